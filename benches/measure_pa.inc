@@ -1,0 +1,58 @@
+* Steady-burst figures over the last 20 carrier periods of the run
+.control
+let tone_period = 1/900e6
+let tone_stop = time[length(time)-1]
+let tone_from = tone_stop - 20*tone_period
+
+* powers
+let p_out_t = v(rfout)*v(rfout)/50
+let p_pa_t = -v(vddpa)*i(vpa)
+let p_dd_t = -v(vddd)*i(vdd)
+let p_in_t = -v(rfin)*i(vrf)
+meas tran p_out avg p_out_t from=$&tone_from to=$&tone_stop
+meas tran p_pa avg p_pa_t from=$&tone_from to=$&tone_stop
+meas tran p_dd avg p_dd_t from=$&tone_from to=$&tone_stop
+meas tran p_in avg p_in_t from=$&tone_from to=$&tone_stop
+
+* first and second harmonic at the port
+let phase_t = 2*pi*time/tone_period
+let c1_t = v(rfout)*cos(phase_t)
+let s1_t = v(rfout)*sin(phase_t)
+let c2_t = v(rfout)*cos(2*phase_t)
+let s2_t = v(rfout)*sin(2*phase_t)
+meas tran c1 avg c1_t from=$&tone_from to=$&tone_stop
+meas tran s1 avg s1_t from=$&tone_from to=$&tone_stop
+meas tran c2 avg c2_t from=$&tone_from to=$&tone_stop
+meas tran s2 avg s2_t from=$&tone_from to=$&tone_stop
+
+* drain stress
+let vdg_t = v(xpa.d) - v(xpa.g)
+meas tran vd_peak_v max v(xpa.d) from=$&tone_from to=$&tone_stop
+meas tran vdg_peak_v max vdg_t from=$&tone_from to=$&tone_stop
+meas tran g_high max v(xpa.g) from=$&tone_from to=$&tone_stop
+meas tran g_low min v(xpa.g) from=$&tone_from to=$&tone_stop
+
+* drain at the end of each on-phase, where the gate falls through mid-swing
+let g_mid = (g_high + g_low)/2
+let vd_on_max_v = -1
+let k = 0
+while k < 19
+  let t_start = tone_from + k*tone_period
+  unlet t_fall
+  unlet vd_on
+  meas tran t_fall when v(xpa.g)=$&g_mid fall=1 td=$&t_start
+  meas tran vd_on find v(xpa.d) at=$&t_fall
+  if vd_on > vd_on_max_v
+    let vd_on_max_v = vd_on
+  end
+  let k = k + 1
+end
+
+* figures
+let pout_dbm = 10*log10(p_out/1e-3)
+let de_pct = 100*p_out/p_pa
+let pae_pct = 100*(p_out - p_in)/(p_pa + p_dd)
+let pdc_mw = 1e3*(p_pa + p_dd)
+let hd2_dbc = 10*log10((c2*c2 + s2*s2)/(c1*c1 + s1*s1))
+print pout_dbm de_pct pae_pct pdc_mw hd2_dbc vd_peak_v vdg_peak_v vd_on_max_v
+.endc

@@ -1,0 +1,18 @@
+Goolark pdown: EN low, clock and carrier running
+.include ../cells/goolark.sp
+.include stimulus.inc
+.param vdd=0.95 vddd=1.26
+.options method=gear reltol=1e-4
+
+VEN ensrc 0 0
+REN ensrc en 50
+VRST rstsrc 0 pwl(0 0 {t_rst} 0 {t_rst+250p} {vddd})
+RRST rstsrc rst_n 50
+
+.control
+set num_threads=1
+save i(vpa) i(vdd)
+tran 5p 133.3333n 0 5p
+.endc
+.include measure_pdown.inc
+.end

@@ -1,0 +1,15 @@
+* Supplies and MCU-side sources, each through 50 ohm with real edges
+.param per={1/900e6} tclk={1/48e6}
+.param t_rst=30n t_en={1n+2*tclk+1n}
+
+VPA vddpa 0 {vdd}
+VDD vddd 0 {vddd}
+
+* carrier 80 ps 10-90 %, clock 200 ps
+VRF rfsrc 0 pulse(0 {vddd} 0 100p 100p {per/2-100p} {per})
+RRF rfsrc rfin 50
+VCLK clksrc 0 pulse(0 {vddd} 1n 250p 250p {tclk/2-250p} {tclk})
+RCLK clksrc clk 50
+
+XPA rfin en clk rst_n rfout vddpa vddd 0 goolark
+RL rfout 0 50

@@ -1,0 +1,22 @@
+Goolark wake: EN up, steady burst, EN down with the soft stop
+.include ../cells/goolark.sp
+.include stimulus.inc
+.param vdd=0.9 vddd=1.2
+.options method=gear reltol=1e-4
+
+* EN falls 1 ns after clock edge 6 plus a stop phase in eighths of a carrier
+* period; the stop-phase sweep moves stop_phase from 0 to 7
+.param stop_phase=0
+.param t_off={1n+6*tclk+1n+stop_phase*per/8}
+VEN ensrc 0 pwl(0 0 {t_en} 0 {t_en+250p} {vddd} {t_off} {vddd} {t_off+250p} 0)
+REN ensrc en 50
+VRST rstsrc 0 pwl(0 0 {t_rst} 0 {t_rst+250p} {vddd})
+RRST rstsrc rst_n 50
+
+.control
+set num_threads=1
+save v(rfout) v(en) i(vpa) v(xpa.d) v(xpa.g) v(xpa.vb)
+tran 5p 180n 0 5p
+.endc
+.include measure_wake.inc
+.end

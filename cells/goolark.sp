@@ -1,0 +1,26 @@
+* Goolark 900 MHz class-E PA, top level
+.include pa_core.sp
+.include pa_match.sp
+.include inductor.sp
+.include ../build/pa_seq/pa_seq.spice
+
+.subckt goolark RFIN EN CLK RST_N RFOUT VDDPA VDDD VSS
+XSEQ CLK EN RST_N BIAS_EN DRV_EN VDDD VSS pa_seq
+XSUP VDDD BIAS_EN VDRV VSS pa_drvsup
+XPRE RFIN DRV_EN DRVIN VDRV VSS pa_predrv
+XCORE VDDD VDRV BIAS_EN DRVIN D G VB VSS pa_core
+
+* feed choke 68 nH with 0.3 ohm of DC resistance
+XCHOKE VDDPA D ind_q10 l=68n rdc=0.3
+XTANK D TK pa_tank
+XMATCH TK RFOUT VSS pa_match
+
+* estimated wire loads
+XWD D VSS cparasitic c=150f
+XWTK TK VSS cparasitic c=50f
+XWOUT RFOUT VSS cparasitic c=100f
+XWVDRV VDRV VSS cparasitic c=50f
+XWIN DRVIN VSS cparasitic c=20f
+XWBIAS BIAS_EN VSS cparasitic c=10f
+XWEN DRV_EN VSS cparasitic c=10f
+.ends goolark

@@ -1,0 +1,28 @@
+* Goolark PA carrier driver
+
+* switched driver rail
+.subckt pa_drvsup VDDD BIAS_EN VDRV VSS
+XMPG HG BIAS_EN VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1       ; weak on purpose, header turns off over about 10 ns
+XMNG HG BIAS_EN VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6        ; VDRV up well before the first edge at 16 ns
+XMPH VDRV HG VDDD VDDD sg13_hv_pmos w=4400u l=0.45u ng=440     ; 46 mV drop at ss 85 C, 41 nA off at ff 85 C
+XMND VDRV HG VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10         ; pulls VDRV to ground once the chain stalls
+XCD VDRV VSS cap_cmim w=240u l=240u                            ; 86 pF, ripple 56 mV pp typ, 72 mV at ff
+.ends pa_drvsup
+
+* gated predriver
+.subckt pa_predrv RFIN DRV_EN OUT VDRV VSS
+XMPA N1 RFIN VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2         ; NAND pull-up, P/N ratio for 50 % duty
+XMPB N1 DRV_EN VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2       ; as XMPA
+XMNA N1 RFIN NS VSS sg13_lv_nmos w=12u l=0.13u ng=2            ; series pair, 32 um gate load on RFIN
+XMNB NS DRV_EN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2          ; as XMNA
+XMP1 N2 N1 VDRV VDRV sg13_lv_pmos w=72u l=0.13u ng=6           ; taper 3 from the NAND
+XMN1 N2 N1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=6             ; P/N 2.2 for 50 % duty
+XMP2 OUT N2 VDRV VDRV sg13_lv_pmos w=300u l=0.13u ng=22        ; taper 4, sets the DRV fall edge
+XMN2 OUT N2 VSS VSS sg13_lv_nmos w=110u l=0.13u ng=22          ; sets the DRV rise edge
+.ends pa_predrv
+
+* last stage into the coupling capacitor
+.subckt pa_drvout IN DRV VDRV VSS
+XMP DRV IN VDRV VDRV sg13_lv_pmos w=900u l=0.13u ng=76         ; rise set by the switch Miller charge, wider only adds self load
+XMN DRV IN VSS VSS sg13_lv_nmos w=380u l=0.13u ng=76           ; fall below 80 ps at ss 85 C
+.ends pa_drvout

@@ -1,0 +1,43 @@
+* Class-E switch and series-tuned branch
+
+.subckt pa_switch D G VSS
+* The kit's sg13_hv model puts 35 ohm of gate resistance (rgo) in every
+* instance, whatever its finger count, so one 300-finger device turns off
+* with a 100 ps tail and burns 50 mW while the drain rises. We repeat the
+* instance 20 times to bring that to 1.75 ohm.
+* 3 mm in all: 140 mA at Vds 0.2 V at slow_hot, drain C 1.05 pF
+XM1  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM2  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM3  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM4  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM5  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM6  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM7  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM8  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM9  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM10 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM11 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM12 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM13 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM14 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM15 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM16 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM17 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM18 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM19 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+XM20 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
+
+* shunt MIM, 1.6 pF: with the switch's 1.05 pF, tuned in the transient
+XCSH D VSS cap_cmim w=32.6u l=32.6u
+.ends pa_switch
+
+.subckt pa_tank D OUT
+* C1 21 pF in four units, series resonance near 490 MHz, so the branch
+* is inductive at 900 MHz as the class-E load angle needs
+XC1A D N1 cap_cmim w=59.1u l=59.1u
+XC1B D N1 cap_cmim w=59.1u l=59.1u
+XC1C D N1 cap_cmim w=59.1u l=59.1u
+XC1D D N1 cap_cmim w=59.1u l=59.1u
+* L2 5 nH, loaded Q about 2
+XL2 N1 OUT ind_q10 l=5n
+.ends pa_tank

@@ -1,0 +1,155 @@
+# ngspice runs of the benches at one corner, outside signoff
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    variable osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+}
+
+# Corners of the locked limits, read from its [[corner]] tables
+proc spice::locked_corners {} {
+    variable root
+    set path [file join $root signoff goolark.limits.toml]
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+
+    set corners [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "\[\[corner\]\]"} {
+            if {$current ne ""} { dict set corners [dict get $current name] $current }
+            set current [dict create res typ cap typ vddd 1.2]
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {$current ne ""} { dict set corners [dict get $current name] $current }
+            set current ""
+            continue
+        }
+        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            error "$path: cannot read corner line '$line'"
+        }
+        if {$key eq "params"} {
+            if {![regexp {vddd\s*=\s*([0-9.]+)} $value -> volts]} {
+                error "$path: corner params without vddd: '$line'"
+            }
+            dict set current vddd $volts
+        } else {
+            dict set current $key [string trim $value {"}]
+        }
+    }
+    if {$current ne ""} { dict set corners [dict get $current name] $current }
+    foreach name {typ slow_hot slow_cold fast_hot} {
+        if {![dict exists $corners $name]} { error "$path: no corner $name" }
+    }
+    return $corners
+}
+
+# The locked corners and the crossings of the specification's ranges
+proc spice::corners {} {
+    set corners [locked_corners]
+    dict set corners ff_cold [dict create name ff_cold process ff vdd 0.95 temp -40 res bcs cap bcs vddd 1.26]
+    dict set corners ff_hot_low [dict create name ff_hot_low process ff vdd 0.85 temp 85 res bcs cap bcs vddd 1.14]
+    dict set corners ss_hot_typcap [dict create name ss_hot_typcap process ss vdd 0.85 temp 85 res typ cap typ vddd 1.14]
+    dict set corners ff_hot_wcscap [dict create name ff_hot_wcscap process ff vdd 0.95 temp 85 res wcs cap wcs vddd 1.26]
+    dict set corners ss_hot_bcscap [dict create name ss_hot_bcscap process ss vdd 0.85 temp 85 res bcs cap bcs vddd 1.14]
+    return $corners
+}
+
+proc spice::header {corner} {
+    variable models
+    set lines {}
+    foreach {file section} [list cornerMOSlv.lib mos_[dict get $corner process] \
+                                cornerMOShv.lib mos_[dict get $corner process] \
+                                cornerRES.lib res_[dict get $corner res] \
+                                cornerCAP.lib cap_[dict get $corner cap]] {
+        lappend lines ".lib [file join $models $file] $section"
+    }
+    lappend lines ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    lappend lines ".temp [dict get $corner temp]"
+    return [join $lines \n]
+}
+
+proc spice::spiceinit {folder} {
+    variable osdi
+    set stream [open [file join $folder .spiceinit] w]
+    puts $stream "set num_threads=1"
+    puts $stream "set ng_nomodcheck"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $stream "osdi [file join $osdi $model.osdi]"
+    }
+    close $stream
+}
+
+# Deck text with its includes made absolute, its title first, the corner after it
+# and the supply parameters last, where they override the deck's defaults
+proc spice::compose {deck corner overrides} {
+    set stream [open $deck]
+    set lines [split [read $stream] \n]
+    close $stream
+
+    set folder [file dirname [file normalize $deck]]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
+            set line ".include [file normalize [file join $folder $path]]"
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        lappend body $line
+    }
+    set params [dict merge [dict create vdd [dict get $corner vdd] vddd [dict get $corner vddd]] $overrides]
+    set tail {}
+    dict for {name value} $params { lappend tail ".param $name=$value" }
+    return [join [list [lindex $lines 0] [header $corner] {*}$body {*}$tail .end] \n]
+}
+
+# Runs one deck, returns a dict of the figures it printed; any error stops
+proc spice::run {deck cornername {overrides {}} {tag ""}} {
+    variable root
+    set corners [corners]
+    if {![dict exists $corners $cornername]} {
+        error "no corner $cornername; there are [dict keys $corners]"
+    }
+    set corner [dict get $corners $cornername]
+    set name [file rootname [file tail $deck]]
+    set folder [file join $root build run $name-$cornername$tag]
+    file delete -force $folder
+    file mkdir $folder
+    spiceinit $folder
+
+    set stream [open [file join $folder run.sp] w]
+    puts $stream [compose $deck $corner $overrides]
+    close $stream
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp >& run.log} message]
+    cd $here
+    set stream [open [file join $folder run.log]]
+    set log [read $stream]
+    close $stream
+    return [figures $log [file join $folder run.log] $status]
+}
+
+# Figures from an ngspice log: every 'name = number' line, last value wins
+proc spice::figures {log where status} {
+    foreach pattern {{(?m)^\s*Error\M.*$} {(?m)^.*\mfailed!?\s*$} {(?m)^.*[Tt]imestep too small.*$}
+                     {(?m)^.*simulation\(s\) aborted.*$} {(?m)^.*no such vector.*$}} {
+        if {[regexp $pattern $log line]} {
+            error "ngspice: [string trim $line] (see $where)"
+        }
+    }
+    if {$status != 0 && ![regexp {Simulation executed} $log]} {
+        error "ngspice exited with an error (see $where)"
+    }
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> key value]} {
+            dict set values [string tolower $key] $value
+        }
+    }
+    return $values
+}

@@ -1,0 +1,29 @@
+Drain peaks of unequal height, the higher first
+* The drain peaks at 3.3 V at 12 ns and 3.0 V at 20 ns, both inside the
+* window, so the peak drain voltage is 3.3 V in either order.
+
+.subckt standin rfin rfout vddpa vddd
+VO1 rfout mid 0 sin(0 1 900e6)
+VO2 mid 0 0 sin(0 0.1 1.8e9)
+RPA vddpa 0 45
+RDD vddd 0 240
+RIN rfin 0 1k
+VD d 0 pwl(0 1 11.9n 1 12n 3.3 12.1n 1 19.9n 1 20n 3.0 20.1n 1)
+VG g 0 pulse(0 0.5 0 1p 1p {0.5/900e6-1p} {1/900e6})
+RD d 0 1k
+RG g 0 1k
+.ends standin
+
+XPA rfin rfout vddpa vddd standin
+VPA vddpa 0 0.9
+VDD vddd 0 1.2
+VRF rfsrc 0 1
+RRF rfsrc rfin 50
+RL rfout 0 50
+
+.control
+set num_threads=1
+tran 1p 30n 0 2p
+.endc
+.include ../../benches/measure_pa.inc
+.end

@@ -1,0 +1,32 @@
+Known-answer case for the wake-up time: carrier steps on 20 ns after EN
+* EN rises at 10 ns and falls at 110 ns. The 1 V carrier starts at 30 ns,
+* exactly 18 periods after EN, so period 17 is the last one out of band and
+* the wake-up time is 19 periods, 21.11 ns. VB sits at 0.6 V, the VDDPA
+* current is 2 mA until 40 ns, and the drain peaks at 3.0 V at 50 ns and
+* 3.3 V at 80 ns.
+
+.subckt standin en rfout vddpa
+VAMP amp 0 pwl(0 0 30n 0 30.001n 1)
+BOUT rfout 0 v=v(amp)*sin(2*3.14159265358979*900e6*(time-30n))
+VB vb 0 0.6
+VG g 0 0.5
+VD d 0 pwl(0 1 49n 1 50n 3.0 51n 1 79n 1 80n 3.3 81n 1)
+IPA vddpa 0 pwl(0 2m 40n 2m 40.1n 0)
+RVB vb 0 1k
+RG g 0 1k
+RD d 0 1k
+REN en 0 1meg
+.ends standin
+
+XPA en rfout vddpa standin
+VPA vddpa 0 0.9
+VEN ensrc 0 pwl(0 0 10n 0 10.2n 1.2 110n 1.2 110.2n 0)
+REN ensrc en 50
+RL rfout 0 50
+
+.control
+set num_threads=1
+tran 2p 130n 0 2p
+.endc
+.include ../../benches/measure_wake.inc
+.end

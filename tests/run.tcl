@@ -1,0 +1,77 @@
+# Measurement tests: known answers, worst-case picks in both orders, garbled input
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {body error}
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts spice.tcl]
+
+proc case {name} {
+    return [spice::run [file join $::here cases $name.sp] typ {} -test]
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} { return ok }
+    return "$value, expected $expected within $tolerance"
+}
+
+proc check {figures expected} {
+    set report {}
+    foreach {name value tolerance} $expected {
+        if {![dict exists $figures $name]} {
+            lappend report "$name missing"
+            continue
+        }
+        set verdict [near [dict get $figures $name] $value $tolerance]
+        if {$verdict ne "ok"} { lappend report "$name $verdict" }
+    }
+    return [expr {$report eq {} ? "ok" : [join $report "; "]}]
+}
+
+# steady burst
+test pa-known {power, efficiency, PAE, HD2 and drain figures of known signals} {
+    check [case pa_known] {
+        pout_dbm 10.0432 0.01  de_pct 56.111 0.05  pae_pct 38.304 0.05
+        pdc_mw 24.0 0.01  hd2_dbc -20.0 0.05
+        vd_peak_v 2.0 0.005  vdg_peak_v 1.5 0.005  vd_on_max_v 1.0 0.02
+    }
+} ok
+test pa-peak-lower-first {worst drain peak, lower spike first} {
+    check [case pa_peak_a] {vd_peak_v 3.3 0.005}
+} ok
+test pa-peak-higher-first {worst drain peak, higher spike first} {
+    check [case pa_peak_b] {vd_peak_v 3.3 0.005}
+} ok
+test pa-missing-gate {a missing gate net stops the measurement} {
+    list [catch {case pa_missing} message] [string match "*ngspice*" $message]
+} {1 1}
+
+# wake-up
+test wake-step-20 {carrier on 20 ns after EN} {
+    check [case wake_step] {
+        wake_ns 21.111 0.05  vd_peak_v 3.3 0.005  vdg_peak_v 2.8 0.005
+        i_park_ua 2000 1  vb_park_v 0.6 0.001
+    }
+} ok
+test wake-step-40 {carrier on 40 ns after EN, peaks in the other order} {
+    check [case wake_late] {wake_ns 41.111 0.05  vd_peak_v 3.3 0.005}
+} ok
+test wake-no-enable {EN that never rises stops the measurement} {
+    list [catch {case wake_no_en} message] [string match "*ngspice*" $message]
+} {1 1}
+
+# power-down
+test pdown-known {supply currents of known sources} {
+    check [case pdown_known] {idd_off_ua 1.3 0.005  idd_off_vddpa_ua 0.4 0.001  idd_off_vddd_ua 0.9 0.005}
+} ok
+test pdown-missing-supply {a missing VDDD source stops the measurement} {
+    list [catch {case pdown_missing} message] [string match "*ngspice*" $message]
+} {1 1}
+
+# tcltest's runner returns normally on failures, so count them here
+set total $::tcltest::numTests(Total)
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "$passed passed, $failed failed"
+if {$failed > 0 || $passed == 0} { exit 1 }
