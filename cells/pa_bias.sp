@@ -44,7 +44,7 @@ XCVB2 VB VSS cap_cmim w=130u l=130u
 
 * gate network
 XRG VB G VSS rppd w=4u l=15u                                     ; 990 ohm, top of range to limit droop of the high level
-XCLAMP G D VB VSS sg13_hv_nmos w=400u l=0.45u ng=40              ; restores the low level to within 80 mV of VB while D is high
+XCLAMP G D VB VSS sg13_hv_nmos w=400u l=0.45u ng=40              ; keeps the low level 40 to 90 mV under VB while D is high
 XCC G DRV cap_cmim w=142u l=142u                                 ; 30.2 pF, 8 x the 3.75 pF on-state gate
 
 .ends pa_bias
