@@ -4,7 +4,7 @@ VDDPA ?= 0.9
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq typ wake corners test clean
+.PHONY: all seq typ wake corners test record clean
 
 all: seq
 
@@ -24,6 +24,9 @@ corners: seq
 test: seq
 	tclsh tests/run.tcl
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+record:
+	tclsh scripts/record_signoff.tcl
 
 clean:
 	rm -rf build

@@ -31,9 +31,11 @@ while k < periods
 end
 let wake_ns = 1e9*(last_out + 2)*wake_period
 
-* park bias just before the earliest first drive edge
+* park bias just before the earliest first drive edge. The VDDPA current is
+* averaged over 10 ns, about three periods of the feed ringing that the bias
+* step starts, so i_park_ua still carries some of that ringing.
 let t_park = t_en_rise + 15e-9
-let t_park_from = t_park - 2e-9
+let t_park_from = t_park - 10e-9
 let i_pa_t = -i(vpa)
 meas tran vb_park_v find v(xpa.vb) at=$&t_park
 meas tran i_park avg i_pa_t from=$&t_park_from to=$&t_park

@@ -12,7 +12,8 @@ RRST rstsrc rst_n 50
 .control
 set num_threads=1
 save i(vpa) i(vdd)
-tran 5p 133.3333n 0 5p
+* 10 ps step: within 0.2 % of a 5 ps run at fast_hot (doc/cpu_times.md)
+tran 10p 133.3333n 0 10p
 .endc
 .include measure_pdown.inc
 .end

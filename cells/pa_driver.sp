@@ -10,10 +10,17 @@ XCD VDRV VSS cap_cmim w=240u l=240u                            ; 86 pF, ripple 5
 .ends pa_drvsup
 
 * gated predriver
+* The carrier is inverted once before the NAND. As VDRV fades, the stage
+* that sees the full-swing RFIN stalls with its output low, so the chain
+* now stalls with DRV low and the switch off. Without the inverter it
+* stalled with DRV high, held the switch on while the choke charged, and
+* the drain rang to 3.45 V when it let go.
 .subckt pa_predrv RFIN DRV_EN OUT VDRV VSS
-XMPA N1 RFIN VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2         ; NAND pull-up, P/N ratio for 50 % duty
+XMP0 RFB RFIN VDRV VDRV sg13_lv_pmos w=16u l=0.13u ng=2         ; taper 2 into the NAND, 23 um load on RFIN
+XMN0 RFB RFIN VSS VSS sg13_lv_nmos w=7u l=0.13u ng=1            ; P/N 2.3 for 50 % duty
+XMPA N1 RFB VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2         ; NAND pull-up, P/N ratio for 50 % duty
 XMPB N1 DRV_EN VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2       ; as XMPA
-XMNA N1 RFIN NS VSS sg13_lv_nmos w=12u l=0.13u ng=2            ; series pair, 32 um gate load on RFIN
+XMNA N1 RFB NS VSS sg13_lv_nmos w=12u l=0.13u ng=2             ; series pair
 XMNB NS DRV_EN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2          ; as XMNA
 XMP1 N2 N1 VDRV VDRV sg13_lv_pmos w=72u l=0.13u ng=6           ; taper 3 from the NAND
 XMN1 N2 N1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=6             ; P/N 2.2 for 50 % duty
