@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second review added one case on reset. Each finding below has the run or test that shows it on the transistors and its state now. All figures are from the schematic, simulated by ngspice: "signoff run" is the recorded ``signoff run signoff/goolark.toml`` in ``doc/runs/signoff.md``, and "make corners" is ``doc/runs/corners.md``. Block benches are the helpers' scratch runs of one block with a stand-in of the rest; they are not kept in the project, and their figures are marked as such.
+The plan was reviewed before any circuit existed, and a second review added one case on reset. Each finding below has the run or test that shows it on the transistors and its state now. All figures are from the schematic, simulated by ngspice: "signoff run" is the recorded ``signoff run signoff/goolark.toml`` in ``doc/runs/signoff.md``, and "make corners" is ``doc/runs/corners.md``. A block bench is a run of one block with a stand-in of the rest, made while that block was designed. Those decks are not kept in the project, and their figures are marked as such.
 
 .. list-table::
    :header-rows: 1

@@ -44,7 +44,9 @@ set out [file join $spice::root doc runs corners.md]
 file mkdir [file dirname $out]
 set stream [open $out w]
 puts $stream "# Corner and crossing runs\n"
-puts $stream "Written by scripts/corners.tcl (make corners). Every figure is from the schematic, simulated by ngspice."
+set commit [string trim [exec git -C $spice::root rev-parse --short HEAD]]
+set dirty [expr {[exec git -C $spice::root status --porcelain -- cells benches rtl scripts] ne ""}]
+puts $stream "Written by scripts/corners.tcl (make corners) on commit $commit[expr {$dirty ? { with uncommitted changes} : {}}]. Every figure is from the schematic, simulated by ngspice."
 puts $stream "Each row is one run: bench, corner and any changed parameter. A failed run is listed with its error.\n"
 puts $stream "| bench | corner | settings | figures |"
 puts $stream "|---|---|---|---|"

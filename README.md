@@ -70,4 +70,4 @@ It builds the sequencer netlist, runs the measurement tests in `tests/`, and the
 
 ## Tools
 
-The project needs ngspice, Yosys, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
+The project needs ngspice, Yosys, Tcl 8.6 (with tcllib for `make record`) and the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
