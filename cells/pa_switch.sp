@@ -5,7 +5,7 @@
 * instance, whatever its finger count, so one 300-finger device turns off
 * with a 100 ps tail and burns 50 mW while the drain rises. We repeat the
 * instance 20 times to bring that to 1.75 ohm.
-* 3 mm in all: 140 mA at Vds 0.2 V at slow_hot, drain C 1.05 pF
+* 3 mm in all: 141 mA at Vds 0.2 V and Vgs 1.65 V at ss 85 C, drain C 1.05 pF at 1.5 V
 XM1  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 XM2  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 XM3  D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
