@@ -60,6 +60,14 @@ test wake-no-enable {EN that never rises stops the measurement} {
     list [catch {case wake_no_en} message] [string match "*ngspice*" $message]
 } {1 1}
 
+# burst before a reset
+test reset-burst {burst power read before RST_N falls, not after} {
+    check [case reset_burst] {pout_dbm 10.0 0.02  vd_peak_v 1.0 0.001}
+} ok
+test reset-no-fall {RST_N that never falls stops the measurement} {
+    list [catch {case reset_no_reset} message] [string match "*ngspice*" $message]
+} {1 1}
+
 # power-down
 test pdown-known {supply currents of known sources} {
     check [case pdown_known] {idd_off_ua 1.3 0.005  idd_off_vddpa_ua 0.4 0.001  idd_off_vddd_ua 0.9 0.005}

@@ -22,9 +22,25 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by ngspice in `signoff run signoff/goolark.toml` on this commit, worst case over the locked corners typ, slow_hot, slow_cold and fast_hot unless a corner is named.
+Every figure below is from the schematic (no layout is drawn yet), simulated by ngspice in the `signoff run signoff/goolark.toml` of commit 0ba37c9 on a clean clone, recorded in `doc/runs/signoff.md`. A figure is the worst case over the locked corners typ, slow_hot, slow_cold and fast_hot unless a corner is named. The rows that the specification binds on the extracted core are judged on the schematic until the core is drawn.
 
-RESULTS_TABLE
+| figure | limit | result | where |
+|---|---|---|---|
+| Pout | at least 10 dBm | 13.28 dBm | typ |
+| Pout, every corner | at least 10 dBm | 12.08 dBm (12.08 to 13.46) | slow_hot |
+| Pout, ten mismatch samples | at least 10 dBm | 13.24 dBm (13.24 to 13.32) | typ |
+| drain efficiency | at least 35 % | 50.7 % | slow_hot |
+| drain efficiency (stretch) | at least 50 % | 54.7 % | typ |
+| PAE | | 39.1 % at typ, 33.1 % at slow_hot | |
+| peak drain voltage, EN up, burst, EN down | at most 3.6 V | 3.06 V (2.37 to 3.06) | slow_cold |
+| peak drain voltage, RST_N mid-burst | at most 3.6 V | 3.07 V (2.37 to 3.07) | slow_cold |
+| peak drain-to-gate voltage | 3.3 V gate rating | 2.34 V | typ, wake bench |
+| wake-up from EN, sequencer included | at most 60 ns | 33.3 ns (28.9 to 33.3) | slow_cold |
+| power-down current, both supplies | at most 2 uA | 0.170 uA (VDDD 0.151, VDDPA 0.018) | fast_hot |
+| second harmonic | at most -25 dBc | -38.7 dBc at typ, -36.1 dBc at worst | typ, slow_cold |
+| DC power, both supplies | at most 80 mW | 54.4 mW | typ |
+
+The switch has L = 0.45 um, and the kit states its 3.3 V gate rating for L of 0.6 um and more. In the steady burst the gate swings from 0.49 to 1.46 V (fast_hot) and from 0.63 to 1.64 V (slow_cold), so VGS stays below 1.7 V, the drain-to-gate voltage stays below 2.4 V in every run, and the switch conducts only while its drain is near zero (at most 0.125 V at the end of the on-phase, slow_hot).
 
 The crossings of the specification's ranges and the stop-phase and reset-phase sweeps are in `doc/runs/corners.md` (make corners). The review findings and the runs that cover them are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures/`.
 
