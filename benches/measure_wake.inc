@@ -31,9 +31,9 @@ while k < periods
 end
 let wake_ns = 1e9*(last_out + 2)*wake_period
 
-* park bias just before the earliest first drive edge. The VDDPA current is
-* averaged over 10 ns, about three periods of the feed ringing that the bias
-* step starts, so i_park_ua still carries some of that ringing.
+* park bias just before the earliest first drive edge. The gate still lags VB
+* through Rg and Cc here, so the switch is not parked yet, and the VDDPA
+* current over these 10 ns mostly shows the feed network settling.
 let t_park = t_en_rise + 15e-9
 let t_park_from = t_park - 10e-9
 let i_pa_t = -i(vpa)

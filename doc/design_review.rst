@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, and a second review added one 
      - about 225 CPU-minutes of simulation, 28 minutes on 8 cores before the flow
      - medium
      - CPU budgets for each run, the model fitted from one run a corner, circuit faults aimed at the pdown bench
-     - CPU times in ``doc/cpu_times.md``. Shown: one pa run takes 75 CPU-seconds at slow_cold, wake 124 s, pdown 43 s, and the whole signoff run took 359 s for the rows and 65 s for the faults on 8 cores
+     - CPU times in ``doc/cpu_times.md``. Shown: one pa run takes 75 CPU-seconds at slow_cold, wake 124 s, pdown 43 s, and the whole signoff run took 344 s for the rows and 53 s for the faults on 8 cores
    * - Second review, case 1. Reset during a burst
      - 0.95 V, RST_N at any carrier phase: an asynchronous clear of DRV_EN cuts an on-pulse short, about 5.6 V by hand analysis
      - high

@@ -22,7 +22,7 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by ngspice in the `signoff run signoff/goolark.toml` of commit 0ba37c9 on a clean clone, recorded in `doc/runs/signoff.md`. A figure is the worst case over the locked corners typ, slow_hot, slow_cold and fast_hot unless a corner is named. The rows that the specification binds on the extracted core are judged on the schematic until the core is drawn.
+Every figure below is from the schematic (no layout is drawn yet), simulated by ngspice in the `signoff run signoff/goolark.toml` of commit 01caf10 on a clean clone, recorded in `doc/runs/signoff.md`. A figure is the worst case over the locked corners typ, slow_hot, slow_cold and fast_hot unless a corner is named. The rows that the specification binds on the extracted core are judged on the schematic until the core is drawn.
 
 | figure | limit | result | where |
 |---|---|---|---|
@@ -33,7 +33,8 @@ Every figure below is from the schematic (no layout is drawn yet), simulated by 
 | drain efficiency (stretch) | at least 50 % | 54.7 % | typ |
 | PAE | | 39.1 % at typ, 33.1 % at slow_hot | |
 | peak drain voltage, EN up, burst, EN down | at most 3.6 V | 3.06 V (2.37 to 3.06) | slow_cold |
-| peak drain voltage, RST_N mid-burst | at most 3.6 V | 3.07 V (2.37 to 3.07) | slow_cold |
+| peak drain voltage, RST_N mid-burst (project row) | at most 3.6 V | 3.07 V (2.37 to 3.07) | slow_cold |
+| Pout of the burst that RST_N interrupts (project row) | at least 10 dBm | 12.14 dBm | slow_hot |
 | peak drain-to-gate voltage | 3.3 V gate rating | 2.34 V | typ, wake bench |
 | wake-up from EN, sequencer included | at most 60 ns | 33.3 ns (28.9 to 33.3) | slow_cold |
 | power-down current, both supplies | at most 2 uA | 0.170 uA (VDDD 0.151, VDDPA 0.018) | fast_hot |

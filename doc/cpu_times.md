@@ -12,4 +12,4 @@ One ngspice run is one thread. The times below are user CPU seconds of one run o
 
 The pdown bench runs with a 10 ps maximum step. At fast_hot it gave 0.16954 uA against 0.16983 uA with 5 ps (VDDPA part 0.018310 against 0.018313 uA), a difference of 0.2 %, and it then fits its budget. The other benches keep 5 ps.
 
-The whole `signoff run signoff/goolark.toml` of the first cut (pa at four corners and ten mismatch samples, wake and reset at four corners, pdown once and once for each of the two planted faults) took 378 s for the specification rows and 64 s for the faults, on 8 cores.
+The whole `signoff run signoff/goolark.toml` of commit 01caf10 on a clean clone (pa at four corners and ten mismatch samples, wake and reset at four corners, pdown once and once for each of the two planted faults) took 344 s for the specification rows and 53 s for the faults, on 8 cores. The whole `.ci/run` took about 7 minutes.

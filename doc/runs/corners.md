@@ -1,6 +1,6 @@
 # Corner and crossing runs
 
-Written by scripts/corners.tcl (make corners) on commit 5058133 with uncommitted changes. Every figure is from the schematic, simulated by ngspice.
+Written by scripts/corners.tcl (make corners) on commit 01caf10. Every figure is from the schematic, simulated by ngspice.
 Each row is one run: bench, corner and any changed parameter. A failed run is listed with its error.
 
 | bench | corner | settings | figures |

@@ -1,6 +1,6 @@
 # Recorded sign-off run
 
-Written by scripts/record_signoff.tcl (make record) from `signoff run signoff/goolark.toml`, run on commit 0ba37c9. Verdict: OPEN. Every figure is from the schematic (no layout is drawn yet), simulated by ngspice at the locked corners.
+Written by scripts/record_signoff.tcl (make record) from `signoff run signoff/goolark.toml`, run on commit 01caf10. Verdict: OPEN. Every figure is from the schematic (no layout is drawn yet), simulated by ngspice at the locked corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -21,6 +21,7 @@ Written by scripts/record_signoff.tcl (make record) from `signoff run signoff/go
 | worst hold slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 | 3.069 | V | slow_cold | 2.3712 | 3.069 | met on the schematic |
+| output power of the burst that RST_N interrupts | at least 10 | 12.139 | dBm | slow_hot | 12.139 | 13.489 | met on the schematic |
 
 ## Planted faults
 
