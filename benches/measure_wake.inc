@@ -41,6 +41,16 @@ meas tran vb_park_v find v(xpa.vb) at=$&t_park
 meas tran i_park avg i_pa_t from=$&t_park_from to=$&t_park
 let i_park_ua = 1e6*i_park
 
-print wake_ns i_park_ua vb_park_v
+print i_park_ua vb_park_v
+
+* A wake-up starts from an output far below the settled one. If the first
+* period after EN is not below the band, the PA was already on or never
+* started, and no wake-up time is printed, so the row fails.
+let first_db = 10*log10(period_power[0]/settled + 1e-30)
+if first_db < -1
+  print wake_ns
+else
+  echo "no wake-up time: the first period after EN is already within 1 dB of the settled output"
+end
 .endc
 .include measure_stress.inc

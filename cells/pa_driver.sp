@@ -16,7 +16,7 @@ XCD VDRV VSS cap_cmim w=240u l=240u                            ; 86 pF, ripple 5
 * stalled with DRV high, held the switch on while the choke charged, and
 * the drain rang to 3.45 V when it let go.
 .subckt pa_predrv RFIN DRV_EN OUT VDRV VSS
-XMP0 RFB RFIN VDRV VDRV sg13_lv_pmos w=16u l=0.13u ng=2         ; taper 2 into the NAND, 23 um load on RFIN
+XMP0 RFB RFIN VDRV VDRV sg13_lv_pmos w=16u l=0.13u ng=2         ; 23 um load on RFIN, drives the 32 um NAND input
 XMN0 RFB RFIN VSS VSS sg13_lv_nmos w=7u l=0.13u ng=1            ; P/N 2.3 for 50 % duty
 XMPA N1 RFB VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2         ; NAND pull-up, P/N ratio for 50 % duty
 XMPB N1 DRV_EN VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2       ; as XMPA

@@ -56,6 +56,9 @@ test wake-step-20 {carrier on 20 ns after EN} {
 test wake-step-40 {carrier on 40 ns after EN, peaks in the other order} {
     check [case wake_late] {wake_ns 41.111 0.05  vd_peak_v 3.3 0.005}
 } ok
+test wake-already-on {a carrier already on at EN gives no wake-up time} {
+    dict exists [case wake_already_on] wake_ns
+} 0
 test wake-no-enable {EN that never rises stops the measurement} {
     list [catch {case wake_no_en} message] [string match "*ngspice*" $message]
 } {1 1}
