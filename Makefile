@@ -1,16 +1,28 @@
-# Goolark make targets, each a Tcl script driving Yosys or ngspice
+# Goolark make targets, each a Tcl script driving Yosys, ngspice, Magic or KLayout
 
 VDDPA ?= 0.9
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq typ wake corners test record clean
+.PHONY: all seq layout extract pex typ wake corners test record clean
 
-all: seq
+all: seq extract
 
 # sequencer netlist, remade every time so that a patched copy is never stale
 seq:
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl
+
+# pa_core drawn from the kit's generators into build/gds/pa_core.gds
+layout:
+	tclsh scripts/layout.tcl
+
+# the core extracted by Magic, capacitance only, into build/pex
+extract: layout
+	tclsh scripts/pex.tcl
+
+# every corner, crossing and sweep on the extracted core
+pex: seq extract
+	GOOLARK_NETLIST=extracted tclsh scripts/corners.tcl
 
 typ: seq
 	tclsh scripts/typ.tcl $(VDDPA)
@@ -21,7 +33,7 @@ wake: seq
 corners: seq
 	tclsh scripts/corners.tcl
 
-test: seq
+test: seq extract
 	tclsh tests/run.tcl
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

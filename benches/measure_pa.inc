@@ -32,16 +32,25 @@ meas tran vdg_peak_v max vdg_t from=$&tone_from to=$&tone_stop
 meas tran g_high max v(xpa.g) from=$&tone_from to=$&tone_stop
 meas tran g_low min v(xpa.g) from=$&tone_from to=$&tone_stop
 
-* drain at the end of each on-phase, where the gate falls through mid-swing
+* drain where the gate rises through mid-swing (zero-voltage turn-on) and
+* where it falls (end of the on-phase), worst of each over the window
 let g_mid = (g_high + g_low)/2
+let vd_turnon_v = -1
 let vd_on_max_v = -1
 let k = 0
 while k < 19
   let t_start = tone_from + k*tone_period
+  unlet t_rise
+  unlet vd_turn
   unlet t_fall
   unlet vd_on
+  meas tran t_rise when v(xpa.g)=$&g_mid rise=1 td=$&t_start
+  meas tran vd_turn find v(xpa.d) at=$&t_rise
   meas tran t_fall when v(xpa.g)=$&g_mid fall=1 td=$&t_start
   meas tran vd_on find v(xpa.d) at=$&t_fall
+  if vd_turn > vd_turnon_v
+    let vd_turnon_v = vd_turn
+  end
   if vd_on > vd_on_max_v
     let vd_on_max_v = vd_on
   end
@@ -54,5 +63,5 @@ let de_pct = 100*p_out/p_pa
 let pae_pct = 100*(p_out - p_in)/(p_pa + p_dd)
 let pdc_mw = 1e3*(p_pa + p_dd)
 let hd2_dbc = 10*log10((c2*c2 + s2*s2)/(c1*c1 + s1*s1))
-print pout_dbm de_pct pae_pct pdc_mw hd2_dbc vd_peak_v vdg_peak_v vd_on_max_v
+print pout_dbm de_pct pae_pct pdc_mw hd2_dbc vd_peak_v vdg_peak_v vd_turnon_v vd_on_max_v
 .endc

@@ -1,6 +1,6 @@
-* pa_bias: gate pre-bias, clamp and coupling cap of the class-E switch
+* pa_bias: gate pre-bias of the class-E switch, with its replica references
 
-.subckt pa_bias VDDD BIAS_EN DRV G D VB VSS
+.subckt pa_bias VDDD BIAS_EN G VB VSS
 
 * enable inverter
 XINP en_b BIAS_EN VDDD VDDD sg13_hv_pmos w=40u l=0.45u ng=4      ; en_b high in power-down, hv for low leakage
@@ -39,13 +39,10 @@ XBOOST9 vdd_boost wake VB VSS pa_bias_ref
 
 * bias node
 XPDN VB en_b VSS VSS sg13_hv_nmos w=10u l=0.45u                  ; holds VB at ground in power-down
-XCVB1 VB VSS cap_cmim w=130u l=130u                              ; 2 x 25.4 pF, at least 50 pF on VB
-XCVB2 VB VSS cap_cmim w=130u l=130u
+XCVB VB VSS cap_cmim w=26u l=26u m=50                            ; 50.7 pF in 26 um units, at least 50 pF on VB
 
-* gate network
+* gate feed
 XRG VB G VSS rppd w=4u l=15u                                     ; 990 ohm, top of range to limit droop of the high level
-XCLAMP G D VB VSS sg13_hv_nmos w=400u l=0.45u ng=40              ; keeps the low level 40 to 90 mV under VB while D is high
-XCC G DRV cap_cmim w=142u l=142u                                 ; 30.2 pF, 8 x the 3.75 pF on-state gate
 
 .ends pa_bias
 
@@ -65,7 +62,13 @@ XLEG rep mirror VDDR VDDR sg13_lv_pmos w=80u l=1u ng=8           ; 0.9 mA into r
 XREP rep rep tail VSS sg13_hv_nmos w=450u l=0.45u ng=45          ; switch L and 10 um fingers, about 1.5 uA/um
 XSINK VB rep tail VSS sg13_hv_nmos w=150u l=0.45u ng=15          ; pulls a third of the replica current through XRTOP
 XRTOP rep VB VSS rppd w=4u l=3.2u                                ; 225 ohm, sets VB 45 mV below threshold at typ
-XRBOT VB tail VSS rppd w=1u l=200u                               ; 51 kohm, DC path while the sink is off
+* XRBOT is drawn as five straight segments in series. Each is shortened so
+* that the four extra pairs of heads keep the total at 51.45 kohm.
+XRBOT1 VB rbot1 VSS rppd w=1u l=39.78u                           ; 51 kohm in all, DC path while the sink is off
+XRBOT2 rbot1 rbot2 VSS rppd w=1u l=39.78u
+XRBOT3 rbot2 rbot3 VSS rppd w=1u l=39.78u
+XRBOT4 rbot3 rbot4 VSS rppd w=1u l=39.78u
+XRBOT5 rbot4 tail VSS rppd w=1u l=39.78u
 XTAIL tail ON VSS VSS sg13_lv_nmos w=200u l=0.13u ng=20          ; 4 mV at 1.2 mA
 
 .ends pa_bias_ref

@@ -28,8 +28,9 @@ XMP2 OUT N2 VDRV VDRV sg13_lv_pmos w=300u l=0.13u ng=22        ; taper 4, sets t
 XMN2 OUT N2 VSS VSS sg13_lv_nmos w=110u l=0.13u ng=22          ; sets the DRV rise edge
 .ends pa_predrv
 
-* last stage into the coupling capacitor
-.subckt pa_drvout IN DRV VDRV VSS
+* last stage and the coupling capacitor
+.subckt pa_drvout IN DRV G VDRV VSS
 XMP DRV IN VDRV VDRV sg13_lv_pmos w=900u l=0.13u ng=76         ; rise set by the switch Miller charge, wider only adds self load
 XMN DRV IN VSS VSS sg13_lv_nmos w=380u l=0.13u ng=76           ; fall below 80 ps at ss 85 C
+XCC G DRV cap_cmim w=28.4u l=28.4u m=25                        ; 30.2 pF in 28.4 um units, 8 x the 3.75 pF on-state gate
 .ends pa_drvout

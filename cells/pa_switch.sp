@@ -1,6 +1,6 @@
-* Class-E switch and series-tuned branch
+* Class-E switch with its shunt MIM and gate clamp, and the series-tuned branch
 
-.subckt pa_switch D G VSS
+.subckt pa_switch D G VB VSS
 * The kit's sg13_hv model puts 35 ohm of gate resistance (rgo) in every
 * instance, whatever its finger count, so one 300-finger device turns off
 * with a 100 ps tail and burns 50 mW while the drain rises. We repeat the
@@ -27,8 +27,11 @@ XM18 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 XM19 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 XM20 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 
-* shunt MIM, 1.6 pF: with the switch's 1.05 pF, tuned in the transient
-XCSH D VSS cap_cmim w=32.6u l=32.6u
+* shunt MIM, 1.6 pF in two units: with the switch's 1.05 pF, tuned in the transient
+XCSH D VSS cap_cmim w=23.05u l=23.05u m=2
+
+* gate clamp to VB while the drain is high
+XCLAMP G D VB VSS sg13_hv_nmos w=400u l=0.45u ng=40              ; keeps the low level 40 to 90 mV under VB while D is high
 .ends pa_switch
 
 .subckt pa_tank D OUT

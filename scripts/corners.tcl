@@ -1,5 +1,6 @@
 # make corners: every bench at the locked corners and the crossings, plus the
-# stop-phase and reset-phase sweeps; the results go to doc/runs/corners.md
+# stop-phase and reset-phase sweeps; the results go to doc/runs/corners.md, or
+# to doc/runs/corners_pex.md with the extracted core (make pex)
 source [file join [file dirname [info script]] spice.tcl]
 
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 4}]
@@ -40,13 +41,21 @@ while {[llength $pending] || [dict size $running]} {
     dict set results $run [expr {$failed ? "FAILED: [string trim $message]" : [string trim $output]}]
 }
 
-set out [file join $spice::root doc runs corners.md]
+set extracted [expr {$spice::netlist eq "extracted"}]
+set out [file join $spice::root doc runs [expr {$extracted ? "corners_pex.md" : "corners.md"}]]
 file mkdir [file dirname $out]
 set stream [open $out w]
-puts $stream "# Corner and crossing runs\n"
+puts $stream "# Corner and crossing runs[expr {$extracted ? {, extracted core} : {}}]\n"
 set commit [string trim [exec git -C $spice::root rev-parse --short HEAD]]
-set dirty [expr {[exec git -C $spice::root status --porcelain -- cells benches rtl scripts] ne ""}]
-puts $stream "Written by scripts/corners.tcl (make corners) on commit $commit[expr {$dirty ? { with uncommitted changes} : {}}]. Every figure is from the schematic, simulated by ngspice."
+set dirty [expr {[exec git -C $spice::root status --porcelain -- cells benches rtl scripts layout] ne ""}]
+if {$extracted} {
+    set origin "the extracted core (build/gds/pa_core.gds, Magic, capacitance only) with the rest of the PA as schematic"
+    set target "make pex"
+} else {
+    set origin "the schematic"
+    set target "make corners"
+}
+puts $stream "Written by scripts/corners.tcl ($target) on commit $commit[expr {$dirty ? { with uncommitted changes} : {}}]. Every figure is from $origin, simulated by ngspice."
 puts $stream "Each row is one run: bench, corner and any changed parameter. A failed run is listed with its error.\n"
 puts $stream "| bench | corner | settings | figures |"
 puts $stream "|---|---|---|---|"

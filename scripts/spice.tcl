@@ -4,6 +4,26 @@ namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     variable osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    # schematic, or extracted for the core from make pex
+    variable netlist [expr {[info exists ::env(GOOLARK_NETLIST)] ? $::env(GOOLARK_NETLIST) : "schematic"}]
+    if {$netlist ni {schematic extracted}} { error "GOOLARK_NETLIST must be schematic or extracted, not $netlist" }
+}
+
+# The includes that stand for one include of the deck: with the extracted
+# core, the top level and the core come from build/pex
+proc spice::includes {path} {
+    variable root
+    variable netlist
+    if {$netlist eq "schematic"} { return [list $path] }
+    set pex [file join $root build pex]
+    set core [file join $pex pa_core.spice]
+    if {![file exists $core]} { error "no $core: run make pex first" }
+    switch -- $path \
+        [file join $root cells goolark.sp] { return [list [file join $pex goolark.sp]] } \
+        [file join $root cells pa_core.sp] {
+            return [list [file join $root cells pa_driver.sp] [file join $root cells pa_switch.sp] $core]
+        }
+    return [list $path]
 }
 
 # Corners of the locked limits, read from its [[corner]] tables
@@ -95,11 +115,17 @@ proc spice::compose {deck corner overrides} {
     set body {}
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
-            set line ".include [file normalize [file join $folder $path]]"
+            set paths [includes [file normalize [file join $folder $path]]]
+            set line [join [lmap path $paths {format ".include %s" $path}] \n]
         }
         if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
         lappend body $line
     }
+    # Magic gives each rppd body a node of its own that has only coupling
+    # capacitance, so the operating point needs a path to ground there.
+    variable netlist
+    if {$netlist eq "extracted"} { lappend body ".options rshunt=1e12" }
+
     set params [dict merge [dict create vdd [dict get $corner vdd] vddd [dict get $corner vddd]] $overrides]
     set tail {}
     dict for {name value} $params { lappend tail ".param $name=$value" }
@@ -115,7 +141,8 @@ proc spice::run {deck cornername {overrides {}} {tag ""}} {
     }
     set corner [dict get $corners $cornername]
     set name [file rootname [file tail $deck]]
-    set folder [file join $root build run $name-$cornername$tag]
+    variable netlist
+    set folder [file join $root build run $name-$cornername$tag[expr {$netlist eq "extracted" ? "-pex" : ""}]]
     file delete -force $folder
     file mkdir $folder
     spiceinit $folder

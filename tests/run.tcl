@@ -33,8 +33,17 @@ test pa-known {power, efficiency, PAE, HD2 and drain figures of known signals} {
     check [case pa_known] {
         pout_dbm 10.0432 0.01  de_pct 56.111 0.05  pae_pct 38.304 0.05
         pdc_mw 24.0 0.01  hd2_dbc -20.0 0.05
-        vd_peak_v 2.0 0.005  vdg_peak_v 1.5 0.005  vd_on_max_v 1.0 0.02
+        vd_peak_v 2.0 0.005  vdg_peak_v 1.5 0.005  vd_turnon_v 1.0 0.02  vd_on_max_v 1.0 0.02
     }
+} ok
+test pa-turnon {drain at the gate's rising and falling edges kept apart} {
+    check [case pa_turnon] {vd_turnon_v 2.0 0.01  vd_on_max_v 0.0 0.01}
+} ok
+test pa-turnon-lower-first {worst turn-on drain, lower bump first} {
+    check [case pa_turnon_a] {vd_turnon_v 1.3 0.01}
+} ok
+test pa-turnon-higher-first {worst turn-on drain, higher bump first} {
+    check [case pa_turnon_b] {vd_turnon_v 1.3 0.01}
 } ok
 test pa-peak-lower-first {worst drain peak, lower spike first} {
     check [case pa_peak_a] {vd_peak_v 3.3 0.005}

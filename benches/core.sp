@@ -1,0 +1,46 @@
+Goolark core: the drawn core in its class-E network, steady burst
+.include ../cells/pa_core.sp
+.include ../cells/pa_match.sp
+.include ../cells/inductor.sp
+.param vdd=0.9 vddd=1.2
+.param per={1/900e6}
+.options method=gear reltol=1e-4
+
+* rail and predriver ahead of the core, feed, branch and match behind it
+.subckt core_fixture rfin rfout vddpa vddd bias_en drv_en
+XSUP vddd bias_en vdrv 0 pa_drvsup
+XPRE rfin drv_en drvin vdrv 0 pa_predrv
+XCORE vddd vdrv bias_en drvin d g vb 0 pa_core
+XCHOKE vddpa d ind_q10 l=68n rdc=0.3
+XTANK d tk pa_tank
+XMATCH tk rfout 0 pa_match
+
+* wiring outside the core, as in the top level
+XWD d 0 cparasitic c=150f
+XWTK tk 0 cparasitic c=50f
+XWOUT rfout 0 cparasitic c=100f
+XWVDRV vdrv 0 cparasitic c=50f
+XWIN drvin 0 cparasitic c=20f
+.ends core_fixture
+
+VPA vddpa 0 {vdd}
+VDD vddd 0 {vddd}
+
+* carrier 80 ps 10-90 %, enables 200 ps, all through 50 ohm
+VRF rfsrc 0 pulse(0 {vddd} 0 100p 100p {per/2-100p} {per})
+RRF rfsrc rfin 50
+VBE besrc 0 pwl(0 0 1n 0 1.25n {vddd})
+RBE besrc bias_en 50
+VDE desrc 0 pwl(0 0 19n 0 19.25n {vddd})
+RDE desrc drv_en 50
+
+XPA rfin rfout vddpa vddd bias_en drv_en core_fixture
+RL rfout 0 50
+
+.control
+set num_threads=1
+save v(rfout) v(rfin) v(vddpa) v(vddd) i(vpa) i(vdd) i(vrf) v(xpa.d) v(xpa.g)
+tran 5p 105n 0 5p
+.endc
+.include measure_pa.inc
+.end
