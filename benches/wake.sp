@@ -13,10 +13,16 @@ REN ensrc en 50
 VRST rstsrc 0 pwl(0 0 {t_rst} 0 {t_rst+250p} {vddd})
 RRST rstsrc rst_n 50
 
+* threshold copy of one switch instance, gate ramped over the run
+XVT vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+VVTD vtd 0 {vdd}
+VVTG vtg 0 pwl(0 0.3 180n 1.0)
+
 .control
 set num_threads=1
-save v(rfout) v(en) i(vpa) v(xpa.d) v(xpa.g) v(xpa.vb)
+save v(rfout) v(en) i(vpa) v(xpa.d) v(xpa.g) v(xpa.vb) v(xpa.drv_en) v(vtg) i(vvtd)
 tran 5p 180n 0 5p
 .endc
 .include measure_wake.inc
+.include measure_park.inc
 .end

@@ -27,20 +27,18 @@ XM18 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 XM19 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 XM20 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 
-* shunt MIM, 1.6 pF in two units: with the switch's 1.05 pF, tuned in the transient
-XCSH D VSS cap_cmim w=23.05u l=23.05u m=2
+* shunt MIM, 1.2 pF in two units: with the switch's 1.05 pF and the drawn
+* drain's 0.5 pF, tuned in the transient on the extracted core
+XCSH D VSS cap_cmim w=20u l=20u m=2
 
 * gate clamp to VB while the drain is high
 XCLAMP G D VB VSS sg13_hv_nmos w=400u l=0.45u ng=40              ; keeps the low level 40 to 90 mV under VB while D is high
 .ends pa_switch
 
 .subckt pa_tank D OUT
-* C1 21 pF in four units, series resonance near 490 MHz, so the branch
-* is inductive at 900 MHz as the class-E load angle needs
-XC1A D N1 cap_cmim w=59.1u l=59.1u
-XC1B D N1 cap_cmim w=59.1u l=59.1u
-XC1C D N1 cap_cmim w=59.1u l=59.1u
-XC1D D N1 cap_cmim w=59.1u l=59.1u
-* L2 5 nH, loaded Q about 2
-XL2 N1 OUT ind_q10 l=5n
+* C1 84 pF in 16 units is little more than a DC block (2 ohm at 900 MHz),
+* so L2 sets the branch's reactance without coil loss spent on cancelling C1
+XC1 D N1 cap_cmim w=59.1u l=59.1u m=16
+* L2 4.5 nH, with the match's reactance about 12 ohm of excess reactance
+XL2 N1 OUT ind_q10 l=4.5n
 .ends pa_tank

@@ -49,7 +49,7 @@ set bus_y1 -8.0
 set bus_y2 -2.0
 set bias_vss_x [expr {$switch_x + 493.5}]
 core::rect m4 -10.0 $bus_y1 [expr {$bias_vss_x + 4.0}] $bus_y2
-core::rect m4 $switch_x $bus_y2 [expr {$switch_x + 354.4}] 2.0
+core::rect m4 $switch_x $bus_y2 [expr {$switch_x + 348.3}] 2.0
 core::rect m4 -10.0 $bus_y1 -4.0 69.2
 core::rect m4 -10.0 64.0 4.7 69.2
 core::rect m4 $bias_vss_x $bus_y1 [expr {$bias_vss_x + 4.0}] [expr {$bias_y + 4.2}]
@@ -61,6 +61,6 @@ core::pin DRVIN m2 0 64.6 3.0 89.94
 core::pin VDRV m3 0 81.94 6.5 87.38
 core::pin G m6 188.4 19.5 [expr {$switch_x + 8.0}] 25.3
 core::pin VB m4 $vb_x 6.4 [expr {$vb_x + 3.0}] [expr {$bias_y + 16.0}]
-core::pin D m7 [expr {$switch_x + 351.945}] 6.4 [expr {$switch_x + 354.445}] 15.6
+core::pin D m7 [expr {$switch_x + 345.845}] 6.4 [expr {$switch_x + 348.345}] 15.6
 core::pin VDDD m4 [expr {$switch_x + 516.0}] [expr {$bias_y + 44.0}] [expr {$switch_x + 519.0}] [expr {$bias_y + 83.1}]
 core::pin BIAS_EN m4 [expr {$switch_x + 539.0}] [expr {$bias_y + 65.0}] [expr {$switch_x + 541.0}] [expr {$bias_y + 83.1}]

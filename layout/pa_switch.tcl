@@ -47,7 +47,8 @@ set switch_cell [pa_switch::device sg13_hv_nmos \
 set clamp_cell [pa_switch::device sg13_hv_nmos \
     {w 10 l 0.45 nf 40 m 1 guard 1 conn_gates 1 topc 0 botc 1 viasrc 97 viadrn 97
      diff_gate_space 0.35}]
-set mim_cell [pa_switch::device cap_cmim {w 23.05 l 23.05 nx 2}]
+set mim_side 20.0
+set mim_cell [pa_switch::device cap_cmim [list w $mim_side l $mim_side nx 2]]
 load pa_switch
 
 # Row geometry
@@ -59,8 +60,10 @@ set pitch 13.47
 set first_x [expr {$clamp_x + 17.11 + 6.735}]
 set last_x [expr {$first_x + 19 * $pitch}]
 set mim_left [expr {$last_x + 8.0}]
-set mim_x [expr {$mim_left + 24.55}]
-set right [expr {$mim_left + 49.1}]
+set mim_width [expr {2 * $mim_side + 3.0}]
+set mim_height [expr {$mim_side + 1.2}]
+set mim_x [expr {$mim_left + $mim_width / 2}]
+set right [expr {$mim_left + $mim_width}]
 set bus_bottom [expr {$y0 + 6.3}]
 set bus_top [expr {$y0 + 14.3}]
 set band_bottom [expr {$y0 - 1.5}]
@@ -72,7 +75,7 @@ pa_switch::place $clamp_cell $clamp_x $y0
 for {set i 0} {$i < 20} {incr i} {
     pa_switch::place $switch_cell [expr {$first_x + $i * $pitch}] $y0
 }
-pa_switch::place $mim_cell $mim_x 12.125
+pa_switch::place $mim_cell $mim_x [expr {$mim_height / 2}]
 
 # VSS bar
 set vss_top [expr {$y0 - 6.3}]
@@ -160,8 +163,8 @@ pa_switch::rect m7 [expr {$clamp_x - 16.8}] $thick_bottom $right $thick_top
 pa_switch::rect via6 [expr {$clamp_x - 16.7}] [expr {$thick_bottom + 0.1}] [expr {$right - 0.1}] [expr {$thick_top - 0.1}]
 
 # Shunt MIM plates
-pa_switch::rect m5 $mim_left 0 $right 24.25
-pa_switch::rect m6 $mim_left 0 $right 24.25
+pa_switch::rect m5 $mim_left 0 $right $mim_height
+pa_switch::rect m6 $mim_left 0 $right $mim_height
 
 # Ports
 pa_switch::pin D m7 [expr {$right - 2.5}] $thick_bottom $right $thick_top

@@ -72,6 +72,14 @@ test wake-no-enable {EN that never rises stops the measurement} {
     list [catch {case wake_no_en} message] [string match "*ngspice*" $message]
 } {1 1}
 
+# park margin at the first drive edge
+test park-known {threshold and VB read at DRV_EN's rise} {
+    check [case park_known] {vb_drive_v 0.55 0.002  vth_switch_v 0.6 0.002  park_margin_mv 50 1}
+} ok
+test park-no-drive {DRV_EN that never rises stops the measurement} {
+    list [catch {case park_no_drive} message] [string match "*ngspice*" $message]
+} {1 1}
+
 # burst before a reset
 test reset-burst {burst power read before RST_N falls, not after} {
     check [case reset_burst] {pout_dbm 10.0 0.02  vd_peak_v 1.0 0.001}
