@@ -22,7 +22,7 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by ngspice in the `signoff run signoff/goolark.toml` of commit 01caf10 on a clean clone, recorded in `doc/runs/signoff.md`. A figure is the worst case over the locked corners typ, slow_hot, slow_cold and fast_hot unless a corner is named. The rows that the specification binds on the extracted core are judged on the schematic until the core is drawn.
+Every figure below is from the schematic with the first-cut network, before pa_core was drawn (make layout) and the network retuned on its extraction (make extract), simulated by ngspice in the `signoff run signoff/goolark.toml` of commit 01caf10 on a clean clone, recorded in `doc/runs/signoff.md`. A figure is the worst case over the locked corners typ, slow_hot, slow_cold and fast_hot unless a corner is named. The rows that the specification binds on the extracted core are judged on the schematic until the core is drawn.
 
 | figure | limit | result | where |
 |---|---|---|---|
