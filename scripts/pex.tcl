@@ -33,6 +33,87 @@ proc read_text {path} {
 set text [read_text $raw]
 regsub -all -line {^(X\S+ .* sg13_(?:lv|hv)_[np]mos .*)$} $text {\1 pre_layout=0} text
 
+# Magic gives each rppd body (the salicide-blocked poly between the heads) a
+# node of its own and hangs the body's capacitances on it; with no DC path the
+# node makes the operating point singular. The body is the resistor itself, so
+# each capacitance on it is split in half onto the two heads (the pi model of a
+# resistor with distributed capacitance).
+set ext [read_text [file join $folder pa_core_flat.ext]]
+set alias [dict create]
+proc canonical {name} {
+    global alias
+    while {[dict exists $alias $name]} { set name [dict get $alias $name] }
+    return $name
+}
+foreach {- a b} [regexp -all -inline -line {^equiv "([^"]+)" "([^"]+)"} $ext] {
+    set ra [canonical $a]
+    set rb [canonical $b]
+    if {$ra ne $rb} { dict set alias $rb $ra }
+}
+# the name Magic chose in the SPICE file for each class of equivalent names
+set spice_nodes [dict create]
+foreach line [split $text \n] {
+    if {[regexp {^[CXR]} $line]} {
+        foreach token [lrange $line 1 end] {
+            if {[string first = $token] < 0} { dict set spice_nodes $token 1 }
+        }
+    }
+}
+set spice_name [dict create]
+foreach name [concat [dict keys $spice_nodes] [dict keys $alias]] {
+    set root_name [canonical $name]
+    if {[dict exists $spice_nodes $name] && ![dict exists $spice_name $root_name]} {
+        dict set spice_name $root_name $name
+    }
+}
+set heads [dict create]
+foreach line [regexp -all -inline -line {^device rsubckt rppd .*$} $ext] {
+    set quoted [regexp -all -inline {"[^"]+"} $line]
+    if {[llength $quoted] != 4} { error "pa_core_flat.ext: unexpected rppd device line: $line" }
+    set names {}
+    foreach q $quoted { lappend names [string trim $q \"] }
+    set body [lindex $names 1]
+    set ends {}
+    foreach head [lrange $names 2 3] {
+        set root_name [canonical $head]
+        if {![dict exists $spice_name $root_name]} { error "rppd head $head is not in the SPICE netlist" }
+        lappend ends [dict get $spice_name $root_name]
+    }
+    dict set heads $body $ends
+}
+proc femto {value} {
+    if {$value eq "0"} { return 0.0 }
+    if {![regexp {^([0-9.eE+-]+)f$} $value -> number]} { error "unexpected capacitance $value" }
+    return $number
+}
+set lines {}
+set split_count 0
+foreach line [split $text \n] {
+    if {[regexp {^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> name a b value]} {
+        set as [expr {[dict exists $heads $a] ? [dict get $heads $a] : [list $a]}]
+        set bs [expr {[dict exists $heads $b] ? [dict get $heads $b] : [list $b]}]
+        if {[llength $as] > 1 || [llength $bs] > 1} {
+            set share [expr {[femto $value] / ([llength $as] * [llength $bs])}]
+            set k 0
+            foreach x $as {
+                foreach y $bs {
+                    if {$x ne $y} { lappend lines "${name}_[incr k] $x $y [format %.6g [expr {$share * 1e-15}]]" }
+                }
+            }
+            incr split_count
+            continue
+        }
+    }
+    lappend lines $line
+}
+set text [join $lines \n]
+foreach line [split $text \n] {
+    foreach token [lrange $line 1 end] {
+        if {[dict exists $heads $token]} { error "rppd body $token is still in the netlist" }
+    }
+}
+puts "split [dict size $heads] rppd bodies' capacitances ($split_count capacitors) onto their heads"
+
 # schematic port order around Magic's own
 if {![regexp -line {^\.subckt\s+pa_core_flat\s+(.*)$} $text -> magic_ports]} {
     error "$raw has no .subckt pa_core_flat"

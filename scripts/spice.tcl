@@ -121,10 +121,6 @@ proc spice::compose {deck corner overrides} {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
         lappend body $line
     }
-    # Magic gives each rppd body a node of its own that has only coupling
-    # capacitance, so the operating point needs a path to ground there.
-    variable netlist
-    if {$netlist eq "extracted"} { lappend body ".options rshunt=1e12" }
 
     set params [dict merge [dict create vdd [dict get $corner vdd] vddd [dict get $corner vddd]] $overrides]
     set tail {}
