@@ -61,7 +61,7 @@ XLEG rep mirror VDDR VDDR sg13_lv_pmos w=80u l=1u ng=8           ; 0.9 mA into r
 * log dependence on a current that moves almost 2 times over corners.
 XREP rep rep tail VSS sg13_hv_nmos w=450u l=0.45u ng=45          ; switch L and 10 um fingers, about 1.5 uA/um
 XSINK VB rep tail VSS sg13_hv_nmos w=150u l=0.45u ng=15          ; pulls a third of the replica current through XRTOP
-XRTOP rep VB VSS rppd w=4u l=3.2u                                ; 225 ohm, sets VB 45 mV below threshold at typ
+XRTOP rep VB VSS rppd w=4u l=4.05u                               ; 280 ohm, VB 21 to 79 mV below the switch threshold over corners
 * XRBOT is drawn as five straight segments in series. Each is shortened so
 * that the four extra pairs of heads keep the total at 51.45 kohm.
 XRBOT1 VB rbot1 VSS rppd w=1u l=39.78u                           ; 51 kohm in all, DC path while the sink is off

@@ -98,9 +98,12 @@ proc bias::draw_ref {} {
 
     # resistors
     bias::place rppd {w 2 l 8 nx 1 m 1 bar 0 guard 0} $xrref $yp
+    # XRTOP, 4.05 um long, sits 0.35 um higher than its first 3.2 um cut so
+    # that its lower head still lands on the VB track
     set xrtop 78.84
-    set yrtop 8.65
-    bias::place rppd {w 4 l 3.2 nx 3 m 1 bar 0 guard 0} $xrtop $yrtop
+    set yrtop 9.0
+    set lrtop 4.05
+    bias::place rppd [list w 4 l $lrtop nx 3 m 1 bar 0 guard 0] $xrtop $yrtop
     # XRBOT lies on its side above the replica: five segments and two dummies
     set xrbot 49.5
     set yrbot 20.44
@@ -143,6 +146,7 @@ proc bias::draw_ref {} {
     bias::rect m3 0 6.4 $width 8.4
     bias::rect m3 [expr {[bias::column $xtref 4 $pitch_lv 0] - 0.2}] 8.9 7.3 10.1
     bias::rect m3 $rep_left 8.9 [expr {$xrtop + 2.2}] 11.0
+    bias::rect m3 [expr {$xrtop - 2.2}] 11.0 [expr {$xrtop + 2.2}] 11.6
     bias::rect m3 $rep_left 11.0 $rep_right 13.02
     bias::rect m3 [expr {[bias::column $xtref 4 $pitch_lv 0] - 0.1}] 12.62 \
         [expr {[bias::column $xtail 20 $pitch_lv 20] + 0.1}] 13.02
@@ -240,8 +244,8 @@ proc bias::draw_ref {} {
     bias::via via3 24.4 11.4 24.6 12.6
 
     # XRTOP: middle segment from VB to rep, dummies to VSS
-    set top_head [expr {$yrtop + 1.6 + 0.24}]
-    set bottom_head [expr {$yrtop - 1.6 - 0.24}]
+    set top_head [expr {$yrtop + $lrtop / 2 + 0.24}]
+    set bottom_head [expr {$yrtop - $lrtop / 2 - 0.24}]
     bias::via via2 [expr {$xrtop - 1.5}] [expr {$top_head - 0.1}] [expr {$xrtop + 1.5}] [expr {$top_head + 0.1}]
     bias::via via2 [expr {$xrtop - 1.5}] [expr {$bottom_head - 0.1}] [expr {$xrtop + 1.5}] [expr {$bottom_head + 0.1}]
     foreach x [list [expr {$xrtop - 4.48}] [expr {$xrtop + 4.48}]] {
