@@ -33,9 +33,17 @@ wake: seq
 corners: seq
 	tclsh scripts/corners.tcl
 
+# the configurations run side by side, each into its own log, printed in turn
 test: seq extract
 	tclsh tests/run.tcl
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/test
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 record:
 	tclsh scripts/record_signoff.tcl

@@ -22,41 +22,52 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-Every figure below is from the schematic with the first-cut network, before pa_core was drawn (make layout) and the network retuned on its extraction (make extract), simulated by ngspice in the `signoff run signoff/goolark.toml` of commit 01caf10 on a clean clone, recorded in `doc/runs/signoff.md`. A figure is the worst case over the locked corners typ, slow_hot, slow_cold and fast_hot unless a corner is named. The rows that the specification binds on the extracted core are judged on the schematic until the core is drawn.
+The extracted column is the recorded `signoff run` of both configurations on commit b5f6a91 (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only), the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists; the run's netlist holds the extracted core (read in `build/signoff/goolark/spec/pa/typ/cells.spice`). The schematic column is `make corners` on the same commit (`doc/runs/corners.md`), the same benches with the drawn core's schematic. A figure is the worst case over the locked corners unless a corner is named. Crossings and sweeps on the extracted core are in `doc/runs/corners_pex.md` (make pex).
 
-| figure | limit | result | where |
-|---|---|---|---|
-| Pout | at least 10 dBm | 13.28 dBm | typ |
-| Pout, every corner | at least 10 dBm | 12.08 dBm (12.08 to 13.46) | slow_hot |
-| Pout, ten mismatch samples | at least 10 dBm | 13.24 dBm (13.24 to 13.32) | typ |
-| drain efficiency | at least 35 % | 50.7 % | slow_hot |
-| drain efficiency (stretch) | at least 50 % | 54.7 % | typ |
-| PAE | | 39.1 % at typ, 33.1 % at slow_hot | |
-| peak drain voltage, EN up, burst, EN down | at most 3.6 V | 3.06 V (2.37 to 3.06) | slow_cold |
-| peak drain voltage, RST_N mid-burst (project row) | at most 3.6 V | 3.07 V (2.37 to 3.07) | slow_cold |
-| Pout of the burst that RST_N interrupts (project row) | at least 10 dBm | 12.14 dBm | slow_hot |
-| peak drain-to-gate voltage | 3.3 V gate rating | 2.34 V | typ, wake bench |
-| wake-up from EN, sequencer included | at most 60 ns | 33.3 ns (28.9 to 33.3) | slow_cold |
-| power-down current, both supplies | at most 2 uA | 0.170 uA (VDDD 0.151, VDDPA 0.018) | fast_hot |
-| second harmonic | at most -25 dBc | -38.7 dBc at typ, -36.1 dBc at worst | typ, slow_cold |
-| DC power, both supplies | at most 80 mW | 54.4 mW | typ |
+| figure | limit | extracted | schematic | where |
+|---|---|---|---|---|
+| Pout | at least 10 dBm | 13.07 dBm | 13.03 dBm | typ |
+| Pout, every corner | at least 10 dBm | 11.86 dBm (11.86 to 13.40) | 11.88 dBm | slow_hot |
+| Pout, ten mismatch samples | at least 10 dBm | 13.04 dBm (13.04 to 13.10) | not run | typ |
+| drain efficiency | at least 35 % | 54.5 % | 52.4 % | slow_hot |
+| drain efficiency (stretch) | at least 50 % | 59.6 % | 57.3 % | typ |
+| PAE | | 40.8 % at typ, 33.6 % at slow_hot | 40.0 %, 33.4 % | |
+| peak drain voltage, EN up, burst, EN down | at most 3.6 V | 2.65 V (2.39 to 2.65) | 2.57 V | slow_cold |
+| peak drain voltage, RST_N mid-burst (project row) | at most 3.6 V | 2.65 V (2.39 to 2.65) | 2.51 V at fast_hot, reset phase 0 (the only locked corner run) | slow_cold |
+| Pout of the burst that RST_N interrupts (project row) | at least 10 dBm | 11.87 dBm | not run | slow_hot |
+| drain voltage at the gate's rising mid-swing | | 0.99 V at typ, 1.38 V at fast_hot | 1.11 V, 1.47 V | |
+| park margin below the switch threshold (1 uA/um), first drive edge | 20 to 80 mV (plan) | 21.1 to 79.4 mV | 21.0 to 77.6 mV | fast_hot, slow_hot |
+| wake-up from EN, sequencer included | at most 60 ns | 32.2 ns (30 to 32.2) | 32.2 ns | slow_hot |
+| power-down current, both supplies | at most 2 uA | 0.171 uA | 0.169 uA | fast_hot |
+| second harmonic | at most -25 dBc | -35.6 dBc at typ, -33.7 dBc at worst (slow_cold) | -35.4 dBc; slow_cold failed, see below | typ |
+| DC power, both supplies | at most 80 mW | 49.8 mW | 50.2 mW | typ |
+| drawn core: core_pout at every corner | at least 10 dBm | 11.89 dBm (11.89 to 13.40) | | slow_hot |
+| drawn core: DRC, LVS | zero errors, match | 0 errors; 180 devices and 8 ports match | | |
 
-The switch has L = 0.45 um, and the kit states its 3.3 V gate rating for L of 0.6 um and more. In the steady burst the gate swings from 0.49 to 1.46 V (fast_hot) and from 0.63 to 1.64 V (slow_cold), so VGS stays below 1.7 V, the drain-to-gate voltage stays below 2.4 V in every run, and the switch conducts only while its drain is near zero (at most 0.125 V at the end of the on-phase, slow_hot).
+The switch has L = 0.45 um, and the kit states its 3.3 V gate rating for L of 0.6 um and more. On the extracted core the drain-to-gate voltage stays below 2.2 V in every run of make pex, and the switch conducts only while its drain is near zero (at most 0.16 V at the end of the on-phase, slow_hot). The drain still stands at 0.99 V (typ) to 1.38 V (fast_hot) when the gate rises, so turn-on is not at zero voltage; see the review of the first cut in `doc/design_review.rst`.
 
-The crossings of the specification's ranges and the stop-phase and reset-phase sweeps are in `doc/runs/corners.md` (make corners). The review findings and the runs that cover them are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures/`.
+The pa bench at slow_cold on the schematic is listed as failed in `doc/runs/corners.md`, and the wake bench at slow_cold on the extracted core in `doc/runs/corners_pex.md`: in both, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed, and the project's reader of ngspice logs refuses such a run. signoff accepts it with a note, and its figures at slow_cold are in the extracted column. The cause is not known yet.
+
+The review findings and the runs that cover them are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures/`.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| `goolark` | `cells/goolark.sp` | top level, feed choke, estimated wire loads |
+| `goolark` | `cells/goolark.sp` | top level, feed choke, estimated wire loads outside the core |
 | `pa_seq` | `rtl/pa_seq.sv` | EN sequencer with its clock gate, mapped to sg13g2 cells by `scripts/synth_seq.tcl` |
-| `pa_drvsup`, `pa_predrv`, `pa_drvout` | `cells/pa_driver.sp` | driver rail header, predriver, last stage |
-| `pa_bias` | `cells/pa_bias.sp` | replica bias with wake boost, VB decoupling, Rg, clamp, Cc |
-| `pa_switch`, `pa_tank` | `cells/pa_switch.sp` | 3 mm switch and shunt MIM, series branch C1 and L2 |
+| `pa_drvsup`, `pa_predrv`, `pa_drvout` | `cells/pa_driver.sp` | driver rail header, predriver, last stage with Cc |
+| `pa_bias`, `pa_bias_ref` | `cells/pa_bias.sp` | replica bias with wake boost, VB decoupling, Rg; the reference copy placed ten times |
+| `pa_switch`, `pa_tank` | `cells/pa_switch.sp` | 3 mm switch as 20 instances, shunt MIM and clamp; series branch C1 and L2 |
 | `pa_match` | `cells/pa_match.sp` | L-match and 1.8 GHz trap |
 | `ind_q10` | `cells/inductor.sp` | lumped inductor, Q of 10 at 900 MHz |
-| `pa_core` | `cells/pa_core.sp` | the core that will be drawn: last driver stage, bias, switch |
+| `pa_core` | `cells/pa_core.sp`, `layout/pa_core.tcl` | the drawn core: last driver stage, bias, switch |
+
+## Layout
+
+`pa_core` is drawn by Magic from Tcl (`layout/*.tcl`, one script a cell) with the kit's own device generators, placed and strapped with straight metal; `pa_bias_ref` is drawn once and placed ten times. `make layout` runs Magic, then a KLayout step (`scripts/extblock.py`) adds the EXTBlock shapes that Magic's IHP output lacks over each rppd, and `scripts/layout_png.py` draws `doc/figures/pa_core_layout.png` (generated, committed with its generator). `make extract` extracts the core with Magic, capacitance only, into `build/pex/`: parallel fingers are merged into one device with a multiplier, each rppd body's capacitance is split onto its two heads, and the kit's pre-layout overlap and fringe are turned off. `signoff/goolark_core.toml` signs the drawn core off (DRC with the kit's KLayout deck, LVS with netgen, the extraction, and the bench `core`); `signoff/goolark.toml` simulates the whole PA with the extracted core. No GDS or extraction output is committed.
+
+![pa_core layout](doc/figures/pa_core_layout.png)
 
 ## Ports
 
@@ -75,7 +86,7 @@ EN high turns on the bias and the driver rail at once, and the carrier is releas
 
 ## Use
 
-`make typ` runs the whole PA at typical, 900 MHz, from a 50 ohm source with real edges, and prints Pout, drain efficiency, PAE and the peak drain voltage (`make typ VDDPA=0.85` sets the drain supply). `make wake` steps EN and reports the wake-up time (`CORNER=slow_cold` picks a corner). `make corners` runs the corners, the crossings and the sweeps and writes `doc/runs/corners.md`.
+`make typ` runs the whole PA at typical, 900 MHz, from a 50 ohm source with real edges, and prints Pout, drain efficiency, PAE and the peak drain voltage (`make typ VDDPA=0.85` sets the drain supply). `make wake` steps EN and reports the wake-up time (`CORNER=slow_cold` picks a corner). `make corners` runs the corners, the crossings and the sweeps on the schematic and writes `doc/runs/corners.md`; `make pex` draws and extracts the core and runs the same on the extracted core into `doc/runs/corners_pex.md`. `make layout` and `make extract` draw and extract the core alone, and `make record` writes the last `signoff run` of each configuration into `doc/runs/signoff.md`.
 
 The test command is:
 
@@ -83,8 +94,8 @@ The test command is:
 make test
 ```
 
-It builds the sequencer netlist, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/`. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet.
+It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`, the whole PA with the extracted core, and `goolark_core.toml`, the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet.
 
 ## Tools
 
-The project needs ngspice, Yosys, Tcl 8.6 (with tcllib for `make record`) and the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
+The project needs ngspice, Yosys, Magic, KLayout (with its Python), netgen, Tcl 8.6 (with tcllib for `make record`) and the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.

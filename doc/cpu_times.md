@@ -13,3 +13,19 @@ One ngspice run is one thread. The times below are user CPU seconds of one run o
 The pdown bench runs with a 10 ps maximum step. At fast_hot it gave 0.16954 uA against 0.16983 uA with 5 ps (VDDPA part 0.018310 against 0.018313 uA), a difference of 0.2 %, and it then fits its budget. The other benches keep 5 ps.
 
 The whole `signoff run signoff/goolark.toml` of commit 01caf10 on a clean clone (pa at four corners and ten mismatch samples, wake and reset at four corners, pdown once and once for each of the two planted faults) took 344 s for the specification rows and 53 s for the faults, on 8 cores. The whole `.ci/run` took about 7 minutes.
+
+## With the extracted core
+
+From commit 0627b82 both configurations simulate pa_core from its extraction (`make extract`: 112 rppd, 78 MIM units and 87 merged MOS devices, 1918 capacitors). `signoff sim signoff/goolark.toml pdown --corner fast_hot` on its own took 218 s of wall time and 216 CPU-seconds with the 10 ps step, against 43 s on the schematic: the extraction costs about five times in the pdown bench. An extraction with one device for each finger ran the switch alone 2.4 times slower again, which is why Magic merges the fingers.
+
+Runs on commit b5f6a91, on the 8-core machine, while `make pex` ran seven ngspice runs beside them:
+
+| run | wall time | CPU time |
+|---|---|---|
+| `signoff run signoff/goolark.toml`: rows (pa at four corners and ten mismatch samples, wake, reset at four corners, pdown once) | 1696 s | |
+| the same, the two planted faults | 239 s | |
+| the same, in all | 32.3 min | 115 CPU-minutes |
+| `signoff run signoff/goolark_core.toml`: drc 133 s, lvs 99 s, pex 91 s, the core bench at four corners 376 s, the layout fault 78 s | 7.6 min | 16.4 CPU-minutes |
+| `make pex` (layout, extraction, 40 runs with seven workers) | about 70 min | |
+
+`make test` runs the two configurations side by side, so that the drawn core's checks fill the cores that the tail of the whole-PA runs leaves idle. The whole `.ci/run` on a clean clone with the extracted core has not been timed yet.

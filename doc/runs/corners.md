@@ -1,59 +1,59 @@
 # Corner and crossing runs
 
-Written by scripts/corners.tcl (make corners) on commit 01caf10. Every figure is from the schematic, simulated by ngspice.
+Written by scripts/corners.tcl (make corners) on commit b5f6a91. Every figure is from the schematic, simulated by ngspice.
 Each row is one run: bench, corner and any changed parameter. A failed run is listed with its error.
 
 | bench | corner | settings | figures |
 |---|---|---|---|
-| pa | typ |  | t_fall 1.036e-07, vd_on 0.05792, pout_dbm 13.28, de_pct 54.7, pae_pct 39.1, pdc_mw 54.38, hd2_dbc -38.71, vd_peak_v 2.323, vdg_peak_v 1.678, vd_on_max_v 0.05799 |
-| wake | typ |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.6302, wake_ns 30, i_park_ua -39.5, vd_peak_v 2.979, vdg_peak_v 2.337 |
-| pa | slow_hot |  | t_fall 1.037e-07, vd_on 0.1246, pout_dbm 12.08, de_pct 50.74, pae_pct 33.09, pdc_mw 48.79, hd2_dbc -36.51, vd_peak_v 2.246, vdg_peak_v 1.58, vd_on_max_v 0.1248 |
-| wake | slow_hot |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.44, wake_ns 32.22, i_park_ua -15.69, vd_peak_v 2.711, vdg_peak_v 2.051 |
-| pa | slow_cold |  | t_fall 1.037e-07, vd_on 0.07225, pout_dbm 12.75, de_pct 54.01, pae_pct 34.32, pdc_mw 54.79, hd2_dbc -36.05, vd_peak_v 2.361, vdg_peak_v 1.621, vd_on_max_v 0.07278 |
-| wake | slow_cold |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5189, wake_ns 33.33, i_park_ua -12.46, vd_peak_v 3.057, vdg_peak_v 2.305 |
-| pa | fast_hot |  | t_fall 1.036e-07, vd_on 0.04724, pout_dbm 13.46, de_pct 54.58, pae_pct 37.68, pdc_mw 58.88, hd2_dbc -39.56, vd_peak_v 2.273, vdg_peak_v 1.746, vd_on_max_v 0.04744 |
-| wake | fast_hot |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.369, vdg_peak_v 1.773 |
-| pa | ff_cold |  | t_fall 1.036e-07, vd_on 0.02102, pout_dbm 14.02, de_pct 57.93, pae_pct 40.5, pdc_mw 62.31, hd2_dbc -39, vd_peak_v 2.366, vdg_peak_v 1.764, vd_on_max_v 0.02168 |
-| wake | ff_cold |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.967, vdg_peak_v 2.329 |
-| pa | ff_hot_low |  | t_fall 1.036e-07, vd_on 0.05516, pout_dbm 12.36, de_pct 53.88, pae_pct 37.29, pdc_mw 46.13, hd2_dbc -39.75, vd_peak_v 2.012, vdg_peak_v 1.49, vd_on_max_v 0.05536 |
-| wake | ff_hot_low |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5424, wake_ns 28.89, i_park_ua -41.92, vd_peak_v 2.209, vdg_peak_v 1.689 |
-| pa | ss_hot_typcap |  | t_fall 1.037e-07, vd_on 0.1112, pout_dbm 12.25, de_pct 52.5, pae_pct 36.1, pdc_mw 46.46, hd2_dbc -38.82, vd_peak_v 2.129, vdg_peak_v 1.47, vd_on_max_v 0.1114 |
-| wake | ss_hot_typcap |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.4771, wake_ns 33.33, i_park_ua -16.7, vd_peak_v 2.685, vdg_peak_v 2.02 |
-| pa | ff_hot_wcscap |  | t_fall 1.036e-07, vd_on 0.06541, pout_dbm 13.37, de_pct 51.78, pae_pct 36.54, pdc_mw 59.47, hd2_dbc -36.83, vd_peak_v 2.552, vdg_peak_v 2.012, vd_on_max_v 0.06642 |
-| wake | ff_hot_wcscap |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5318, wake_ns 30, i_park_ua -46.04, vd_peak_v 2.647, vdg_peak_v 2.042 |
-| pa | ss_hot_bcscap |  | t_fall 1.037e-07, vd_on 0.0958, pout_dbm 12.18, de_pct 53.92, pae_pct 38.33, pdc_mw 43.11, hd2_dbc -39.59, vd_peak_v 2.008, vdg_peak_v 1.364, vd_on_max_v 0.09626 |
-| wake | ss_hot_bcscap |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.4956, wake_ns 32.22, i_park_ua -17.6, vd_peak_v 2.525, vdg_peak_v 1.86 |
-| pdown | fast_hot |  | idd_off_ua 0.1695, idd_off_vddpa_ua 0.01831, idd_off_vddd_ua 0.1512 |
-| pdown | ff_hot_low |  | idd_off_ua 0.1604, idd_off_vddpa_ua 0.01757, idd_off_vddd_ua 0.1429 |
-| wake | fast_hot | stop_phase=0 | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.369, vdg_peak_v 1.773 |
-| reset | fast_hot | reset_phase=0 | vd_peak_v 2.371, vdg_peak_v 1.8, t_rst_rise 3.013e-08, t_rst_fall 1.46e-07, pout_dbm 13.49 |
-| wake | fast_hot | stop_phase=1 | t_en_rise 4.379e-08, t_en_fall 1.273e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.348, vdg_peak_v 1.746 |
-| reset | fast_hot | reset_phase=1 | vd_peak_v 2.355, vdg_peak_v 1.752, t_rst_rise 3.013e-08, t_rst_fall 1.461e-07, pout_dbm 13.49 |
-| wake | fast_hot | stop_phase=2 | t_en_rise 4.379e-08, t_en_fall 1.274e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.334, vdg_peak_v 1.746 |
-| reset | fast_hot | reset_phase=2 | vd_peak_v 2.339, vdg_peak_v 1.746, t_rst_rise 3.013e-08, t_rst_fall 1.462e-07, pout_dbm 13.49 |
-| wake | fast_hot | stop_phase=3 | t_en_rise 4.379e-08, t_en_fall 1.275e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.308, vdg_peak_v 1.746 |
-| reset | fast_hot | reset_phase=3 | vd_peak_v 2.318, vdg_peak_v 1.746, t_rst_rise 3.013e-08, t_rst_fall 1.464e-07, pout_dbm 13.49 |
-| wake | fast_hot | stop_phase=4 | t_en_rise 4.379e-08, t_en_fall 1.277e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.274, vdg_peak_v 1.746 |
-| reset | fast_hot | reset_phase=4 | vd_peak_v 2.278, vdg_peak_v 1.746, t_rst_rise 3.013e-08, t_rst_fall 1.465e-07, pout_dbm 13.49 |
-| wake | fast_hot | stop_phase=5 | t_en_rise 4.379e-08, t_en_fall 1.278e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.274, vdg_peak_v 1.746 |
-| reset | fast_hot | reset_phase=5 | vd_peak_v 2.275, vdg_peak_v 1.746, t_rst_rise 3.013e-08, t_rst_fall 1.467e-07, pout_dbm 13.49 |
-| wake | fast_hot | stop_phase=6 | t_en_rise 4.379e-08, t_en_fall 1.28e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.275, vdg_peak_v 1.746 |
-| reset | fast_hot | reset_phase=6 | vd_peak_v 2.275, vdg_peak_v 1.746, t_rst_rise 3.013e-08, t_rst_fall 1.468e-07, pout_dbm 13.49 |
-| wake | fast_hot | stop_phase=7 | t_en_rise 4.379e-08, t_en_fall 1.281e-07, vb_park_v 0.5527, wake_ns 28.89, i_park_ua -41.85, vd_peak_v 2.325, vdg_peak_v 1.787 |
-| reset | fast_hot | reset_phase=7 | vd_peak_v 2.299, vdg_peak_v 1.766, t_rst_rise 3.013e-08, t_rst_fall 1.469e-07, pout_dbm 13.49 |
-| wake | ff_cold | stop_phase=0 | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.967, vdg_peak_v 2.329 |
-| reset | ff_cold | reset_phase=0 | vd_peak_v 2.981, vdg_peak_v 2.353, t_rst_rise 3.013e-08, t_rst_fall 1.46e-07, pout_dbm 14.03 |
-| wake | ff_cold | stop_phase=1 | t_en_rise 4.379e-08, t_en_fall 1.273e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.767, vdg_peak_v 2.058 |
-| reset | ff_cold | reset_phase=1 | vd_peak_v 2.837, vdg_peak_v 2.146, t_rst_rise 3.013e-08, t_rst_fall 1.461e-07, pout_dbm 14.03 |
-| wake | ff_cold | stop_phase=2 | t_en_rise 4.379e-08, t_en_fall 1.274e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.639, vdg_peak_v 1.905 |
-| reset | ff_cold | reset_phase=2 | vd_peak_v 2.67, vdg_peak_v 1.941, t_rst_rise 3.013e-08, t_rst_fall 1.462e-07, pout_dbm 14.03 |
-| wake | ff_cold | stop_phase=3 | t_en_rise 4.379e-08, t_en_fall 1.275e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.552, vdg_peak_v 1.804 |
-| reset | ff_cold | reset_phase=3 | vd_peak_v 2.579, vdg_peak_v 1.835, t_rst_rise 3.013e-08, t_rst_fall 1.464e-07, pout_dbm 14.03 |
-| wake | ff_cold | stop_phase=4 | t_en_rise 4.379e-08, t_en_fall 1.277e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.454, vdg_peak_v 1.764 |
-| reset | ff_cold | reset_phase=4 | vd_peak_v 2.484, vdg_peak_v 1.764, t_rst_rise 3.013e-08, t_rst_fall 1.465e-07, pout_dbm 14.03 |
-| wake | ff_cold | stop_phase=5 | t_en_rise 4.379e-08, t_en_fall 1.278e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.366, vdg_peak_v 1.764 |
-| reset | ff_cold | reset_phase=5 | vd_peak_v 2.391, vdg_peak_v 1.764, t_rst_rise 3.013e-08, t_rst_fall 1.467e-07, pout_dbm 14.03 |
-| wake | ff_cold | stop_phase=6 | t_en_rise 4.379e-08, t_en_fall 1.28e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.567, vdg_peak_v 1.983 |
-| reset | ff_cold | reset_phase=6 | vd_peak_v 2.457, vdg_peak_v 1.87, t_rst_rise 3.013e-08, t_rst_fall 1.468e-07, pout_dbm 14.03 |
-| wake | ff_cold | stop_phase=7 | t_en_rise 4.379e-08, t_en_fall 1.281e-07, vb_park_v 0.6131, wake_ns 30, i_park_ua -49.71, vd_peak_v 2.868, vdg_peak_v 2.254 |
-| reset | ff_cold | reset_phase=7 | vd_peak_v 2.793, vdg_peak_v 2.192, t_rst_rise 3.013e-08, t_rst_fall 1.469e-07, pout_dbm 14.03 |
+| pa | typ |  | t_rise 1.031e-07, vd_turn 1.096, t_fall 1.036e-07, vd_on 0.05401, pout_dbm 13.03, de_pct 57.32, pae_pct 40.04, pdc_mw 50.2, hd2_dbc -35.43, vd_peak_v 2.545, vdg_peak_v 1.904, vd_turnon_v 1.106, vd_on_max_v 0.05454 |
+| wake | typ |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.6116, i_park_ua -39.95, wake_ns 30, vd_peak_v 2.545, vdg_peak_v 1.904, t_park_en 4.379e-08, t_drive 6.41e-08, vb_drive_v 0.6293, t_threshold 9.579e-08, vth_switch_v 0.6725, park_margin_mv 43.19 |
+| pa | slow_hot |  | t_rise 1.032e-07, vd_turn 0.7598, t_fall 1.037e-07, vd_on 0.1183, pout_dbm 11.88, de_pct 52.42, pae_pct 33.43, pdc_mw 46.06, hd2_dbc -33.7, vd_peak_v 2.438, vdg_peak_v 1.776, vd_turnon_v 0.7611, vd_on_max_v 0.1186 |
+| wake | slow_hot |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.4314, i_park_ua -15.67, wake_ns 32.22, vd_peak_v 2.439, vdg_peak_v 1.776, t_park_en 4.379e-08, t_drive 6.426e-08, vb_drive_v 0.6316, t_threshold 1.052e-07, vth_switch_v 0.7092, park_margin_mv 77.64 |
+| pa | slow_cold |  | FAILED: child process exited abnormally |
+| wake | slow_cold |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5105, i_park_ua -13.56, wake_ns 32.22, vd_peak_v 2.573, vdg_peak_v 1.833, t_park_en 4.379e-08, t_drive 6.423e-08, vb_drive_v 0.7066, t_threshold 1.231e-07, vth_switch_v 0.7787, park_margin_mv 72.12 |
+| pa | fast_hot |  | t_rise 1.03e-07, vd_turn 1.462, t_fall 1.036e-07, vd_on 0.04287, pout_dbm 13.32, de_pct 57.56, pae_pct 39.18, pdc_mw 54.82, hd2_dbc -35.59, vd_peak_v 2.512, vdg_peak_v 1.98, vd_turnon_v 1.47, vd_on_max_v 0.04439 |
+| wake | fast_hot |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| pa | ff_cold |  | t_rise 1.03e-07, vd_turn 1.495, t_fall 1.036e-07, vd_on 0.01913, pout_dbm 13.81, de_pct 60.84, pae_pct 41.87, pdc_mw 57.38, hd2_dbc -35.33, vd_peak_v 2.601, vdg_peak_v 1.997, vd_turnon_v 1.502, vd_on_max_v 0.01954 |
+| wake | ff_cold |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.601, vdg_peak_v 1.997, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| pa | ff_hot_low |  | t_rise 1.031e-07, vd_turn 1.284, t_fall 1.036e-07, vd_on 0.05166, pout_dbm 12.23, de_pct 57.07, pae_pct 38.81, pdc_mw 42.99, hd2_dbc -35.65, vd_peak_v 2.227, vdg_peak_v 1.7, vd_turnon_v 1.291, vd_on_max_v 0.05279 |
+| wake | ff_hot_low |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5279, i_park_ua -46.05, wake_ns 30, vd_peak_v 2.227, vdg_peak_v 1.7, t_park_en 4.379e-08, t_drive 6.404e-08, vb_drive_v 0.5368, t_threshold 6.837e-08, vth_switch_v 0.5659, park_margin_mv 29.07 |
+| pa | ss_hot_typcap |  | t_rise 1.032e-07, vd_turn 0.9802, t_fall 1.037e-07, vd_on 0.1064, pout_dbm 12.1, de_pct 54.85, pae_pct 36.99, pdc_mw 43.8, hd2_dbc -35.43, vd_peak_v 2.334, vdg_peak_v 1.671, vd_turnon_v 0.9819, vd_on_max_v 0.1072 |
+| wake | ss_hot_typcap |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.4672, i_park_ua -16.85, wake_ns 32.22, vd_peak_v 2.334, vdg_peak_v 1.671, t_park_en 4.379e-08, t_drive 6.425e-08, vb_drive_v 0.6456, t_threshold 1.052e-07, vth_switch_v 0.7092, park_margin_mv 63.6 |
+| pa | ff_hot_wcscap |  | t_rise 1.03e-07, vd_turn 0.9668, t_fall 1.036e-07, vd_on 0.05867, pout_dbm 13.09, de_pct 53.75, pae_pct 37.07, pdc_mw 54.87, hd2_dbc -34.07, vd_peak_v 2.773, vdg_peak_v 2.241, vd_turnon_v 0.9783, vd_on_max_v 0.05999 |
+| wake | ff_hot_wcscap |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5106, i_park_ua -51.88, wake_ns 30, vd_peak_v 2.773, vdg_peak_v 2.241, t_park_en 4.379e-08, t_drive 6.399e-08, vb_drive_v 0.5255, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 38.21 |
+| pa | ss_hot_bcscap |  | t_rise 1.032e-07, vd_turn 1.188, t_fall 1.037e-07, vd_on 0.09257, pout_dbm 12.12, de_pct 57, pae_pct 39.88, pdc_mw 40.79, hd2_dbc -35.34, vd_peak_v 2.224, vdg_peak_v 1.57, vd_turnon_v 1.191, vd_on_max_v 0.09315 |
+| wake | ss_hot_bcscap |  | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.4858, i_park_ua -17.48, wake_ns 32.22, vd_peak_v 2.224, vdg_peak_v 1.57, t_park_en 4.379e-08, t_drive 6.425e-08, vb_drive_v 0.656, t_threshold 1.052e-07, vth_switch_v 0.7092, park_margin_mv 53.26 |
+| pdown | fast_hot |  | idd_off_ua 0.1693, idd_off_vddpa_ua 0.01831, idd_off_vddd_ua 0.151 |
+| pdown | ff_hot_low |  | idd_off_ua 0.1607, idd_off_vddpa_ua 0.01757, idd_off_vddd_ua 0.1431 |
+| wake | fast_hot | stop_phase=0 | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| reset | fast_hot | reset_phase=0 | vd_peak_v 2.513, vdg_peak_v 1.981, t_rst_rise 3.013e-08, t_rst_fall 1.46e-07, pout_dbm 13.32 |
+| wake | fast_hot | stop_phase=1 | t_en_rise 4.379e-08, t_en_fall 1.273e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| reset | fast_hot | reset_phase=1 | vd_peak_v 2.513, vdg_peak_v 1.981, t_rst_rise 3.013e-08, t_rst_fall 1.461e-07, pout_dbm 13.31 |
+| wake | fast_hot | stop_phase=2 | t_en_rise 4.379e-08, t_en_fall 1.274e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| reset | fast_hot | reset_phase=2 | vd_peak_v 2.513, vdg_peak_v 1.981, t_rst_rise 3.013e-08, t_rst_fall 1.462e-07, pout_dbm 13.31 |
+| wake | fast_hot | stop_phase=3 | t_en_rise 4.379e-08, t_en_fall 1.275e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| reset | fast_hot | reset_phase=3 | vd_peak_v 2.513, vdg_peak_v 1.981, t_rst_rise 3.013e-08, t_rst_fall 1.464e-07, pout_dbm 13.31 |
+| wake | fast_hot | stop_phase=4 | t_en_rise 4.379e-08, t_en_fall 1.277e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| reset | fast_hot | reset_phase=4 | vd_peak_v 2.513, vdg_peak_v 1.981, t_rst_rise 3.013e-08, t_rst_fall 1.465e-07, pout_dbm 13.32 |
+| wake | fast_hot | stop_phase=5 | t_en_rise 4.379e-08, t_en_fall 1.278e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| reset | fast_hot | reset_phase=5 | vd_peak_v 2.513, vdg_peak_v 1.981, t_rst_rise 3.013e-08, t_rst_fall 1.467e-07, pout_dbm 13.31 |
+| wake | fast_hot | stop_phase=6 | t_en_rise 4.379e-08, t_en_fall 1.28e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| reset | fast_hot | reset_phase=6 | vd_peak_v 2.513, vdg_peak_v 1.981, t_rst_rise 3.013e-08, t_rst_fall 1.468e-07, pout_dbm 13.31 |
+| wake | fast_hot | stop_phase=7 | t_en_rise 4.379e-08, t_en_fall 1.281e-07, vb_park_v 0.5369, i_park_ua -50.78, wake_ns 30, vd_peak_v 2.513, vdg_peak_v 1.981, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5426, t_threshold 6.78e-08, vth_switch_v 0.5637, park_margin_mv 21.02 |
+| reset | fast_hot | reset_phase=7 | vd_peak_v 2.513, vdg_peak_v 1.981, t_rst_rise 3.013e-08, t_rst_fall 1.469e-07, pout_dbm 13.31 |
+| wake | ff_cold | stop_phase=0 | t_en_rise 4.379e-08, t_en_fall 1.271e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.601, vdg_peak_v 1.997, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| reset | ff_cold | reset_phase=0 | vd_peak_v 2.601, vdg_peak_v 1.997, t_rst_rise 3.013e-08, t_rst_fall 1.46e-07, pout_dbm 13.79 |
+| wake | ff_cold | stop_phase=1 | t_en_rise 4.379e-08, t_en_fall 1.273e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.601, vdg_peak_v 1.997, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| reset | ff_cold | reset_phase=1 | vd_peak_v 2.601, vdg_peak_v 1.997, t_rst_rise 3.013e-08, t_rst_fall 1.461e-07, pout_dbm 13.79 |
+| wake | ff_cold | stop_phase=2 | t_en_rise 4.379e-08, t_en_fall 1.274e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.601, vdg_peak_v 1.997, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| reset | ff_cold | reset_phase=2 | vd_peak_v 2.601, vdg_peak_v 1.997, t_rst_rise 3.013e-08, t_rst_fall 1.462e-07, pout_dbm 13.79 |
+| wake | ff_cold | stop_phase=3 | t_en_rise 4.379e-08, t_en_fall 1.275e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.634, vdg_peak_v 2.05, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| reset | ff_cold | reset_phase=3 | vd_peak_v 2.618, vdg_peak_v 2.039, t_rst_rise 3.013e-08, t_rst_fall 1.464e-07, pout_dbm 13.79 |
+| wake | ff_cold | stop_phase=4 | t_en_rise 4.379e-08, t_en_fall 1.277e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.684, vdg_peak_v 2.086, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| reset | ff_cold | reset_phase=4 | vd_peak_v 2.675, vdg_peak_v 2.081, t_rst_rise 3.013e-08, t_rst_fall 1.465e-07, pout_dbm 13.79 |
+| wake | ff_cold | stop_phase=5 | t_en_rise 4.379e-08, t_en_fall 1.278e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.601, vdg_peak_v 1.997, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| reset | ff_cold | reset_phase=5 | vd_peak_v 2.641, vdg_peak_v 2.023, t_rst_rise 3.013e-08, t_rst_fall 1.467e-07, pout_dbm 13.79 |
+| wake | ff_cold | stop_phase=6 | t_en_rise 4.379e-08, t_en_fall 1.28e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.601, vdg_peak_v 1.997, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| reset | ff_cold | reset_phase=6 | vd_peak_v 2.601, vdg_peak_v 1.997, t_rst_rise 3.013e-08, t_rst_fall 1.468e-07, pout_dbm 13.79 |
+| wake | ff_cold | stop_phase=7 | t_en_rise 4.379e-08, t_en_fall 1.281e-07, vb_park_v 0.5969, i_park_ua -55, wake_ns 30, vd_peak_v 2.601, vdg_peak_v 1.997, t_park_en 4.379e-08, t_drive 6.398e-08, vb_drive_v 0.5995, t_threshold 8.582e-08, vth_switch_v 0.6338, park_margin_mv 34.3 |
+| reset | ff_cold | reset_phase=7 | vd_peak_v 2.601, vdg_peak_v 1.997, t_rst_rise 3.013e-08, t_rst_fall 1.469e-07, pout_dbm 13.79 |
