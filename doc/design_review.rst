@@ -67,7 +67,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - about 225 CPU-minutes of simulation, 28 minutes on 8 cores before the flow
      - medium
      - CPU budgets for each run, the model fitted from one run a corner, circuit faults aimed at the pdown bench
-     - CPU times in ``doc/cpu_times.md``. Open until the whole ``.ci/run`` on a clean clone is timed there under the 30 minutes asked
+     - CPU times in ``doc/cpu_times.md``. With the extracted core one pdown run takes five times its schematic time (216 CPU-seconds at fast_hot), and the whole ``.ci/run`` of commit d74df82 on a clean clone took 22.0 minutes on 8 cores, with the two configurations run side by side. Shown, under the 30 minutes asked
    * - 11. No zero-voltage switching
      - typical steady burst, schematic of the first cut: the gate rises through mid-swing with the drain at 1.38 V, about 1.5 VDDPA, so the shunt capacitance is discharged through the switch every cycle
      - medium
@@ -77,7 +77,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - wake bench at slow_cold, schematic of the first cut: the drain rings to 3.06 V after EN falls, against 2.4 V in the steady burst
      - high
      - None needed while the extracted core keeps the stop under 3.45 V at every corner, crossing and stop phase
-     - ``vd_peak_v`` of the wake bench at every corner and crossing: at most 2.73 V (ff, 85 C, cap wcs) (make pex), and 2.65 V at slow_cold against 2.50 V in its steady burst (signoff run and make pex). Stop-phase and reset-phase sweeps of 8 phases at fast_hot and at ff, -40 C: 2.48 V and 2.57 V at every phase, the steady-burst peak, so there the stop adds nothing (make pex). Reset bench at the locked corners: at most 2.65 V (slow_cold) (signoff run). Shown
+     - ``vd_peak_v`` of the wake bench at every corner and crossing: at most 2.73 V (ff, 85 C, cap wcs) (make pex), and 2.65 V at slow_cold against 2.50 V in its steady burst (signoff run and make pex). Stop-phase and reset-phase sweeps of 8 phases at fast_hot and at ff, -40 C (make pex): 2.48 V at every phase at fast_hot, the steady-burst peak, so there the stop adds nothing; at ff, -40 C, 2.57 V (the steady peak) at phases 0 to 3 and 7, and at most 2.70 V at phase 5 for both the stop and the reset. The wake and reset benches of CI stop at phase 0, which at ff, -40 C is 0.13 V under the worst phase and 0.88 V under the 3.45 V budget. Reset bench at the locked corners: at most 2.65 V (slow_cold) (signoff run). Shown
    * - 13. Park margin at the first drive edge
      - 81.6 mV below threshold at slow_hot against the 20 to 80 mV window (bias block bench)
      - medium

@@ -22,7 +22,7 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-The extracted column is the recorded `signoff run` of both configurations on commit b5f6a91 (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only), the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists; the run's netlist holds the extracted core (read in `build/signoff/goolark/spec/pa/typ/cells.spice`). The schematic column is `make corners` on the same commit (`doc/runs/corners.md`), the same benches with the drawn core's schematic. A figure is the worst case over the locked corners unless a corner is named. Crossings and sweeps on the extracted core are in `doc/runs/corners_pex.md` (make pex).
+The extracted column is the recorded `signoff run` of both configurations on commit b5f6a91 (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only), the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists; the run's netlist holds the extracted core (read in `build/signoff/goolark/spec/pa/typ/cells.spice`). The schematic column is `make corners` on the same commit (`doc/runs/corners.md`), the same benches with the drawn core's schematic. The drain voltage at turn-on and the park margin, which no row of the specification bounds, are from `make pex` and `make corners` on the same commit, over the corners and crossings. A figure is the worst case over the locked corners unless a corner is named. Crossings and sweeps on the extracted core are in `doc/runs/corners_pex.md` (make pex).
 
 | figure | limit | extracted | schematic | where |
 |---|---|---|---|---|
