@@ -97,4 +97,4 @@ Minor findings
 - The Q-of-5 trap at 1.8 GHz flatters the second harmonic. The margin to -25 dBc is larger than the 5 dB asked.
 - EN's launch 1 to 5 ns after CLK. The benches launch it 1 ns after the edge, which gives the shortest settling before the first drive edge. The flow's input delay comes with the flow.
 - The highest steady peak is at ff, 85 C, 0.95 V with cap wcs, which is the crossing ``ff_hot_wcscap`` in make pex.
-- Open: the operating point at slow_cold converges only through ngspice's transient fallback, after gmin and source stepping fail, in the wake bench on the extracted core and in the pa bench on the schematic. make pex and make corners list those runs as failed, because the project's reader of ngspice logs refuses a run that reports a failed stepping. signoff's run of the wake bench at slow_cold passed with a note and gave 2.65 V of drain peak, 32.2 ns of wake-up and a park margin of 74.5 mV (read in its log). Its cause was not looked for yet. The other runs converge by gmin stepping.
+- Open: the operating point at slow_cold converges only through ngspice's transient fallback, after gmin and source stepping fail, in the wake bench on the extracted core and in the pa bench on the schematic. make pex and make corners list those runs as failed, because the project's reader of ngspice logs refuses a run that reports a failed stepping. signoff's run of the wake bench at slow_cold passed with a note and gave 2.65 V of drain peak, 32.2 ns of wake-up and a park margin of 74.5 mV (read in its log). Its cause is not settled. In the transient fallback's starting point of the pa bench at slow_cold (schematic, ``build/run/pa-slow_cold/run.log`` of make corners), the power-gated rails of the bias sit at 0.22 V (``vdd_main``) and 0.62 V (``vdd_boost``, with the boost copies' mirror nodes), held only by leakage at -40 C. A pull-down on ``en_b`` for those rails would define them in power-down. It was not tried, so this cause is a guess, not a finding. The other runs converge by gmin stepping.

@@ -146,6 +146,7 @@ proc bias::draw_ref {} {
     bias::rect m3 0 6.4 $width 8.4
     bias::rect m3 [expr {[bias::column $xtref 4 $pitch_lv 0] - 0.2}] 8.9 7.3 10.1
     bias::rect m3 $rep_left 8.9 [expr {$xrtop + 2.2}] 11.0
+    # rep reaches up to XRTOP's upper head, which the 4.05 um length moved to 11.3
     bias::rect m3 [expr {$xrtop - 2.2}] 11.0 [expr {$xrtop + 2.2}] 11.6
     bias::rect m3 $rep_left 11.0 $rep_right 13.02
     bias::rect m3 [expr {[bias::column $xtref 4 $pitch_lv 0] - 0.1}] 12.62 \

@@ -20,11 +20,11 @@ The extraction moves the margin by 0.1 mV at fast_hot and 1.5 mV at slow_hot. Th
 
 ## Cause
 
-XRTOP was sized to put VB 45 mV below a threshold taken from the bias block bench, which used a lower current density than the wake bench's 1 uA/um. The spread from fast_hot to slow_hot (56 mV on the extracted core) fits the 60 mV window. The window's position did not.
+XRTOP was sized in the bias block bench, with a stand-in for the rest of the PA, to put VB 45 mV below the threshold at typ. That deck and its threshold definition are not kept in the project. With the same XRTOP, the wake bench on the whole PA gives 29.4 mV at typ (extracted). The spread from fast_hot to slow_hot (56 mV on the extracted core) fits the 60 mV window. The window's position did not.
 
 ## Fix
 
-XRTOP is 4.05 um long (about 280 ohm), which moves VB down by about 15 mV at fast_hot and 17 mV at slow_hot. It is drawn 0.35 um higher in `pa_bias_ref`, so that its lower head still lands on the VB track. Attempts, all from the wake bench:
+XRTOP is 4.05 um long (280 ohm against 225 ohm, from an ngspice operating point of the kit's rppd at typical and 27 C), which moves VB down by about 15 mV at fast_hot and 17 mV at slow_hot. It is drawn 0.35 um higher in `pa_bias_ref`, so that its lower head still lands on the VB track. Attempts, all from the wake bench:
 
 1. 4.4 um, schematic: 27.0 mV at fast_hot and 84.5 mV at slow_hot. Too far at slow_hot.
 2. 4.1 um, schematic: 21.9 mV and 78.6 mV. Adding the extraction's 1.5 mV at slow_hot would leave about 80 mV.
