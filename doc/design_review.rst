@@ -42,7 +42,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - 27 nH with 2.16 pF, q of 0.73, peak 4.1 VDD (3.70 V at typical)
      - high
      - 68 nH feed, network tuned in the transient with the feed in place
-     - ``vd_peak_v`` of the pa bench at every corner and crossing: 2.18 to 2.73 V, the highest at ff, 85 C, cap wcs, and 2.57 V at ff, -40 C, 0.95 V, cap bcs (make pex) [2.22 to 2.77 V]. Shown, below the 3.45 V budget
+     - ``vd_peak_v`` of the pa bench at every corner and crossing: 2.18 to 2.73 V, the highest at ff, 85 C, cap wcs, and 2.57 V at ff, -40 C, 0.95 V, cap bcs (make pex) [2.22 to 2.77 V, slow_cold failed on the schematic]. Shown, below the 3.45 V budget
    * - 6. Clocked flip-flops in power-down
      - fast_hot, 1.26 V, 48 MHz: 0.9 uA for each idle flip-flop
      - high
@@ -77,7 +77,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - wake bench at slow_cold, schematic of the first cut: the drain rings to 3.06 V after EN falls, against 2.4 V in the steady burst
      - high
      - None needed while the extracted core keeps the stop under 3.45 V at every corner, crossing and stop phase
-     - ``vd_peak_v`` of the wake bench at every corner and crossing: at most 2.73 V (ff, 85 C, cap wcs) (make pex), and 2.65 V at slow_cold against 2.50 V in its steady burst (signoff run and make pex). Stop-phase and reset-phase sweeps of 8 phases at fast_hot and at ff, -40 C (make pex): 2.48 V at every phase at fast_hot, the steady-burst peak, so there the stop adds nothing; at ff, -40 C, 2.57 V (the steady peak) at phases 0 to 3 and 7, and at most 2.70 V at phase 5 for both the stop and the reset. The wake and reset benches of CI stop at phase 0, which at ff, -40 C is 0.13 V under the worst phase and 0.88 V under the 3.45 V budget. Reset bench at the locked corners: at most 2.65 V (slow_cold) (signoff run). Shown
+     - ``vd_peak_v`` of the wake bench at every corner and crossing but slow_cold: at most 2.73 V (ff, 85 C, cap wcs) (make pex). At slow_cold the wake bench gave 2.65 V (signoff run; its make pex run is listed as failed, see the minor findings), against 2.50 V in the pa bench's steady burst there (make pex). Stop-phase and reset-phase sweeps of 8 phases at fast_hot and at ff, -40 C (make pex): 2.48 V at every phase at fast_hot, the steady-burst peak, so there the stop adds nothing; at ff, -40 C, 2.57 V (the steady peak) at phases 0 to 3 and 7, and at most 2.70 V at phase 5 for both the stop and the reset. The wake and reset benches of CI stop at phase 0, which at ff, -40 C is 0.13 V under the worst phase and 0.88 V under the 3.45 V budget. Reset bench at the locked corners: at most 2.65 V (slow_cold) (signoff run). Shown
    * - 13. Park margin at the first drive edge
      - 81.6 mV below threshold at slow_hot against the 20 to 80 mV window (bias block bench)
      - medium
