@@ -4,7 +4,7 @@ VDDPA ?= 0.9
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout extract pex typ wake corners test record clean
+.PHONY: all seq seq_bench seq_flow layout extract pex typ wake corners model datasheet test record clean
 
 all: seq extract
 
@@ -24,6 +24,14 @@ extract: layout
 pex: seq extract
 	GOOLARK_NETLIST=extracted tclsh scripts/corners.tcl
 
+# sequencer testbench and reset test in Icarus, with the model
+seq_bench:
+	tclsh scripts/seq_bench.tcl
+
+# sequencer through the stock OpenROAD flow, slow and fast corners
+seq_flow:
+	tclsh scripts/seq_flow.tcl
+
 typ: seq
 	tclsh scripts/typ.tcl $(VDDPA)
 
@@ -32,6 +40,14 @@ wake: seq
 
 corners: seq
 	tclsh scripts/corners.tcl
+
+# model fitted at every corner and crossing on the extracted core
+model: seq extract
+	tclsh scripts/make_model.tcl
+
+# doc/datasheet.md and its plots from the recorded runs
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 # the configurations run side by side, each into its own log, printed in turn
 test: seq extract

@@ -9,6 +9,37 @@ namespace eval spice {
     if {$netlist ni {schematic extracted}} { error "GOOLARK_NETLIST must be schematic or extracted, not $netlist" }
 }
 
+# The corner that signoff gives a command bench, from its environment
+proc spice::signoff_corner {} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set: run this under signoff" }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $::env($name)]} { error "cannot read $name $::env($name)" }
+    }
+    return [dict create name $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS) \
+                vdd $::env(SIGNOFF_VDD) vddd $::env(SIGNOFF_VDDD) temp $::env(SIGNOFF_TEMP) \
+                header $::env(SIGNOFF_HEADER) core $::env(SIGNOFF_NETLIST)]
+}
+
+# Top level as one text, its includes absolute and the given core netlist in
+# place of the core's schematic
+proc spice::top_text {core} {
+    variable root
+    set lines {}
+    foreach file {cells/pa_driver.sp cells/pa_switch.sp cells/pa_match.sp cells/inductor.sp build/pa_seq/pa_seq.spice} {
+        lappend lines ".include [file join $root $file]"
+    }
+    lappend lines ".include $core"
+    set stream [open [file join $root cells goolark.sp]]
+    foreach line [split [read $stream] \n] {
+        if {[regexp -nocase {^\s*\.include} $line] || [string match "\* Goolark*" $line]} continue
+        lappend lines $line
+    }
+    close $stream
+    return [join $lines \n]
+}
+
 # The includes that stand for one include of the deck: with the extracted
 # core, the top level and the core come from build/pex
 proc spice::includes {path} {
@@ -81,6 +112,9 @@ proc spice::corners {} {
 
 proc spice::header {corner} {
     variable models
+    if {[dict exists $corner header]} {
+        return ".include [dict get $corner header]\n.include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    }
     set lines {}
     foreach {file section} [list cornerMOSlv.lib mos_[dict get $corner process] \
                                 cornerMOShv.lib mos_[dict get $corner process] \
@@ -115,8 +149,13 @@ proc spice::compose {deck corner overrides} {
     set body {}
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
-            set paths [includes [file normalize [file join $folder $path]]]
-            set line [join [lmap path $paths {format ".include %s" $path}] \n]
+            set path [file normalize [file join $folder $path]]
+            if {[dict exists $corner core] && $path eq [file join $spice::root cells goolark.sp]} {
+                set line [top_text [dict get $corner core]]
+            } else {
+                set paths [includes $path]
+                set line [join [lmap path $paths {format ".include %s" $path}] \n]
+            }
         }
         if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
         lappend body $line
@@ -135,11 +174,15 @@ proc spice::run {deck cornername {overrides {}} {tag ""}} {
     if {![dict exists $corners $cornername]} {
         error "no corner $cornername; there are [dict keys $corners]"
     }
-    set corner [dict get $corners $cornername]
     set name [file rootname [file tail $deck]]
     variable netlist
     set folder [file join $root build run $name-$cornername$tag[expr {$netlist eq "extracted" ? "-pex" : ""}]]
     file delete -force $folder
+    return [run_in $deck [dict get $corners $cornername] $overrides $folder]
+}
+
+# Runs one deck at a corner given as a dict, in the given folder
+proc spice::run_in {deck corner overrides folder} {
     file mkdir $folder
     spiceinit $folder
 

@@ -96,6 +96,11 @@ test pdown-missing-supply {a missing VDDD source stops the measurement} {
     list [catch {case pdown_missing} message] [string match "*ngspice*" $message]
 } {1 1}
 
+# the model, sequencer and datasheet scripts' own tests
+foreach file [lsort [glob -nocomplain -directory $here *.test]] {
+    source $file
+}
+
 # tcltest's runner returns normally on failures, so count them here
 set total $::tcltest::numTests(Total)
 set failed $::tcltest::numTests(Failed)
