@@ -9,24 +9,28 @@
 module pa_model #(
   parameter int  SETTLE_EDGES  = 1,
 
-  // settled output power
+  // Settled output power
+  // The defaults are the typical fit of make model (doc/runs/model.md), with
+  // the temperature terms from its runs at -40, 27 and 85 C. A negative
+  // T_RISE_NS means that the first carrier periods after DRV_EN already give
+  // about a third of the settled amplitude.
   parameter real R_LOAD_OHM    = 15.0,   // class-E load at the drain
   parameter real V_REF_V       = 0.9,    // supply of the fit's reference point
   parameter real T_REF_C       = 27.0,   // temperature of the fit's reference point
-  parameter real K_POUT        = 0.42,   // Pout over 0.577 V^2/R at V_REF_V, T_REF_C
-  parameter real N_POUT        = 2.0,    // Pout grows as VDDPA^N_POUT
-  parameter real TC_POUT_PER_C = 0.0,    // relative change of K_POUT per kelvin
+  parameter real K_POUT        = 0.6473, // Pout over 0.577 V^2/R at V_REF_V, T_REF_C
+  parameter real N_POUT        = 1.927,  // Pout grows as VDDPA^N_POUT
+  parameter real TC_POUT_PER_C = -1.002e-3, // relative change of K_POUT per kelvin
 
-  // drain efficiency
-  parameter real DE_REF_PCT    = 58.0,   // at V_REF_V, T_REF_C
-  parameter real N_DE          = 0.0,    // efficiency grows as VDDPA^N_DE
-  parameter real TC_DE_PER_C   = 0.0,    // relative change of DE_REF_PCT per kelvin
+  // Drain efficiency
+  parameter real DE_REF_PCT    = 59.66,  // at V_REF_V, T_REF_C
+  parameter real N_DE          = -0.060, // efficiency grows as VDDPA^N_DE
+  parameter real TC_DE_PER_C   = -4.81e-4, // relative change of DE_REF_PCT per kelvin
 
-  // envelope
-  parameter real T_RISE_NS     = 1.0,    // DRV_EN set to the first output
-  parameter real TAU_RISE_NS   = 3.0,    // amplitude time constant at wake-up
-  parameter real T_FADE_NS     = 3.0,    // BIAS_EN fall to the start of the fade
-  parameter real TAU_FADE_NS   = 2.0,    // amplitude time constant at the stop
+  // Envelope
+  parameter real T_RISE_NS     = -2.08,  // start of the rise after DRV_EN is set
+  parameter real TAU_RISE_NS   = 5.40,   // amplitude time constant at wake-up
+  parameter real T_FADE_NS     = 15.5,   // BIAS_EN fall to the start of the fade
+  parameter real TAU_FADE_NS   = 4.70,   // amplitude time constant at the stop
   parameter real STEP_NS       = 0.05    // evaluation step
 ) (
   input  logic CLK,

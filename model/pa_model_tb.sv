@@ -6,18 +6,21 @@ module pa_model_tb #(
   parameter real TEMP_C        = 27.0,
   parameter real V_REF_V       = 0.9,
   parameter real T_REF_C       = 27.0,
-  parameter real K_POUT        = 0.42,
-  parameter real N_POUT        = 2.0,
-  parameter real TC_POUT_PER_C = 0.0,
-  parameter real DE_REF_PCT    = 58.0,
-  parameter real N_DE          = 0.0,
-  parameter real TC_DE_PER_C   = 0.0,
-  parameter real T_RISE_NS     = 1.0,
-  parameter real TAU_RISE_NS   = 3.0,
-  parameter real T_FADE_NS     = 3.0,
-  parameter real TAU_FADE_NS   = 2.0,
+  parameter real K_POUT        = 0.6473,
+  parameter real N_POUT        = 1.927,
+  parameter real TC_POUT_PER_C = -1.002e-3,
+  parameter real DE_REF_PCT    = 59.66,
+  parameter real N_DE          = -0.060,
+  parameter real TC_DE_PER_C   = -4.81e-4,
+  parameter real T_RISE_NS     = -2.08,
+  parameter real TAU_RISE_NS   = 5.40,
+  parameter real T_FADE_NS     = 15.5,
+  parameter real TAU_FADE_NS   = 4.70,
+  parameter real STEP_1_V      = 0.05,   // supply levels after the held-out one
+  parameter real STEP_2_V      = -0.05,
+  parameter real STEP_3_V      = -0.1,
   parameter real T_OFF_NS      = -1.0,   // EN falling, none if negative
-  parameter real SWEEP_FROM_V  = 0.80,   // settled sweep after the burst
+  parameter real SWEEP_FROM_V  = 0.80,   // settled curves of the model's equations
   parameter real SWEEP_TO_V    = 1.00,
   parameter int  SWEEP_POINTS  = 0
 );
@@ -28,6 +31,7 @@ module pa_model_tb #(
   localparam real T_RST_NS = 30.0 + EDGE_NS;
   localparam real T_EN_NS = 1.0 + 2.0 * CLOCK_NS + 1.0 + EDGE_NS;
   localparam real T_LEVEL_NS = 93.0;          // end of the held-out level
+  localparam real T_STEP_NS = 20.0;
 
   logic clk = 1'b0;
   logic en = 1'b0;
@@ -65,6 +69,12 @@ module pa_model_tb #(
   end
 
   initial begin
+    #(T_LEVEL_NS) vddpa = VDDPA_V + STEP_1_V;
+    #(T_STEP_NS) vddpa = VDDPA_V + STEP_2_V;
+    #(T_STEP_NS) vddpa = VDDPA_V + STEP_3_V;
+  end
+
+  initial begin
     #(T_EN_NS) en = 1'b1;
     if (T_OFF_NS > 0.0) begin
       #(T_OFF_NS + EDGE_NS - T_EN_NS) en = 1'b0;
@@ -93,33 +103,45 @@ module pa_model_tb #(
       wake_at = $realtime;
   end
 
+  // Average power over the last five periods before the given time
+  task automatic level_dbm(input real until_ns, output real level);
+    real dbm;
+    real sum;
+    #(until_ns - 5.0 * TONE_NS - $realtime);
+    sum = 0.0;
+    for (int period = 0; period < 5; period++) begin
+      period_dbm(dbm);
+      sum += 10.0 ** (dbm / 10.0) / 5.0;
+    end
+    level = 10.0 * $log10(sum);
+  endtask
+
   // Figures
   real dbm;
   real settled_dbm;
+  real supply;
   initial begin
+    for (int point = 0; point < SWEEP_POINTS; point++) begin
+      supply = SWEEP_FROM_V + (SWEEP_TO_V - SWEEP_FROM_V) * point / (SWEEP_POINTS - 1);
+      $display("curve_%0d = %.4f %.4f %.4f", point, supply,
+               10.0 * $log10(dut.settled_mw(supply, TEMP_C)), dut.settled_de(supply, TEMP_C));
+    end
+
     @(posedge drv_en);
     for (int period = 0; period < 20; period++) begin
       period_dbm(dbm);
       $display("wake_dbm_%0d = %.4f", period, dbm);
     end
 
-    // the transistor bench's window, the last five periods of the level
-    #(T_LEVEL_NS - 5.0 * TONE_NS - $realtime);
-    settled_dbm = 0.0;
-    for (int period = 0; period < 5; period++) begin
-      period_dbm(dbm);
-      settled_dbm += 10.0 ** (dbm / 10.0) / 5.0;
-    end
-    $display("pout_dbm = %.4f", 10.0 * $log10(settled_dbm));
+    // the transistor bench's windows, the last five periods of each level
+    level_dbm(T_LEVEL_NS, settled_dbm);
+    $display("pout_dbm = %.4f", settled_dbm);
     $display("de_pct = %.4f", de_pct);
     $display("wake_ns = %.3f", wake_at - T_EN_NS);
-
-    for (int point = 0; point < SWEEP_POINTS; point++) begin
-      vddpa = SWEEP_FROM_V + (SWEEP_TO_V - SWEEP_FROM_V) * point / (SWEEP_POINTS - 1);
-      #1;
-      $display("curve_%0d = %.4f %.4f %.4f", point, vddpa, pout_dbm, de_pct);
+    for (int level = 1; level < 4; level++) begin
+      level_dbm(T_LEVEL_NS + level * T_STEP_NS, dbm);
+      $display("pout_dbm_%0d = %.4f", level, dbm);
     end
-    vddpa = VDDPA_V;
 
     if (T_OFF_NS > 0.0) begin
       @(negedge bias_en);

@@ -97,7 +97,7 @@ proc write {path text} {
 
 set param_names {K_POUT N_POUT DE_REF_PCT N_DE T_RISE_NS TAU_RISE_NS T_FADE_NS TAU_FADE_NS}
 set params_csv "# $origin\ncorner,process,temp_c,vdd_v,vddd_v,k_pout,n_pout,de_ref_pct,n_de,t_rise_ns,tau_rise_ns,t_fade_ns,tau_fade_ns,pout_model_dbm,pout_transistor_dbm,pout_error_db\n"
-set points_csv "# $origin\ncorner,process,temp_c,vddpa_v,pout_dbm,de_pct,fitted\n"
+set points_csv "# $origin\ncorner,process,temp_c,vddpa_v,pout_dbm,de_pct,fitted,model_pout_dbm\n"
 set curves_csv "# $origin; tt_cold and tt_hot curves are the typical fit with its temperature terms\ncorner,temp_c,vddpa_v,pout_dbm,de_pct\n"
 set envelope_csv "# $origin; times from the clock edge that sets DRV_EN (wake) and from BIAS_EN falling (stop)\ncorner,event,time_ns,transistor_pout_dbm,model_pout_dbm\n"
 set table "| corner | process | temp (C) | VDDPA (V) | K_POUT | N_POUT | DE_REF (%) | N_DE | T_RISE (ns) | TAU_RISE (ns) | T_FADE (ns) | TAU_FADE (ns) | model Pout (dBm) | transistors (dBm) | error (dB) | model wake (ns) |\n"
@@ -127,7 +127,8 @@ foreach name $names {
     for {set level 0} {$level < 4} {incr level} {
         append points_csv [join [list $name [dict get $corner process] [dict get $corner temp] \
             [format %.4f [dict get $figures vddpa_v_$level]] [format %.4f [dict get $figures pout_dbm_$level]] \
-            [format %.3f [dict get $figures de_pct_$level]] [expr {$level in $model::fitted_levels}]] ,]\n
+            [format %.3f [dict get $figures de_pct_$level]] [expr {$level in $model::fitted_levels}] \
+            [dict get $result [expr {$level == 0 ? "pout_dbm" : "pout_dbm_$level"}]]] ,]\n
     }
     set curve_result [expr {[dict exists $temperature_runs $name] ? [dict get $temperature_runs $name] : $result}]
     for {set point 0} {$point < 21} {incr point} {
