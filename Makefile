@@ -46,7 +46,7 @@ model: seq extract
 	tclsh scripts/make_model.tcl
 
 # doc/datasheet.md and its plots from the recorded runs
-datasheet:
+datasheet: seq extract
 	tclsh scripts/datasheet.tcl
 
 # the configurations run side by side, each into its own log, printed in turn

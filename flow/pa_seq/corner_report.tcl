@@ -1,0 +1,13 @@
+# Worst paths of each corner, appended to the final report
+# report_metrics gives the worst over both corners only, and the flow's
+# figures are read per corner from these sections.
+set filename $::env(REPORTS_DIR)/6_finish.rpt
+foreach corner $::env(CORNERS) {
+  foreach delay {max min} {
+    report_puts "\n=========================================================================="
+    report_puts "finish report_checks -path_delay $delay -scenes $corner"
+    report_puts "--------------------------------------------------------------------------"
+    report_checks -path_delay $delay -scenes $corner -group_path_count 1 \
+      -format full_clock_expanded -digits 4 >> $filename
+  }
+}

@@ -1,0 +1,655 @@
+# make datasheet: doc/datasheet.md and its plots from the committed run records
+
+namespace eval datasheet {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable locked {typ slow_hot slow_cold fast_hot}
+    variable values_header {row where value unit netlist}
+    variable params_header {corner process temp_c vdd_v vddd_v k_pout n_pout de_ref_pct n_de t_rise_ns
+                            tau_rise_ns t_fade_ns tau_fade_ns pout_model_dbm pout_transistor_dbm pout_error_db}
+    variable points_header {corner process temp_c vddpa_v pout_dbm de_pct fitted}
+    variable curves_header {corner temp_c vddpa_v pout_dbm de_pct}
+    variable envelope_header {corner event time_ns transistor_pout_dbm model_pout_dbm}
+
+    # sg13_hv gate rating of the kit's process specification (section 2.4, HV-NMOS)
+    variable gate_rating_v 3.3
+    variable gate_rating_min_l_um 0.6
+}
+
+proc datasheet::fail {message} {
+    return -code error -errorcode DATASHEET "datasheet: $message"
+}
+
+proc datasheet::relative {path {base ""}} {
+    variable root
+    if {$base eq ""} { set base $root }
+    set parts [file split [file normalize $path]]
+    set from [file split [file normalize $base]]
+    while {[llength $parts] && [llength $from] && [lindex $parts 0] eq [lindex $from 0]} {
+        set parts [lrange $parts 1 end]
+        set from [lrange $from 1 end]
+    }
+    set up [lrepeat [llength $from] ..]
+    if {![llength $up] && ![llength $parts]} { return . }
+    return [file join {*}$up {*}$parts]
+}
+
+proc datasheet::read_file {path what} {
+    if {![file exists $path]} { fail "no [relative $path] ($what)" }
+    if {[catch {open $path} stream]} { fail "cannot read [relative $path]: $stream" }
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# Lines of a record below its first line, which must name its generator and commit
+proc datasheet::read_record {path generator what} {
+    set lines [split [string trimright [read_file $path $what] \n] \n]
+    set first [lindex $lines 0]
+    if {![string match {#*} $first] || [string first $generator $first] < 0
+        || ![regexp {\mcommit ([0-9a-f]{7,40})((?: with uncommitted changes)?)} $first -> commit dirty]} {
+        fail "[relative $path] does not begin with a line naming $generator and its commit"
+    }
+    return [list $commit$dirty [lrange $lines 1 end]]
+}
+
+# One CSV line, with the double quotes that Python's csv writer puts around commas
+proc datasheet::split_csv {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $line $i]
+        if {$quoted} {
+            if {$char eq "\""} {
+                if {[string index $line [expr {$i + 1}]] eq "\""} {
+                    append field \"
+                    incr i
+                } else {
+                    set quoted 0
+                }
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} { return -code error "unclosed quote" }
+    lappend fields $field
+    return $fields
+}
+
+# A CSV record as a list of dicts, its header and numeric columns checked
+proc datasheet::read_csv {path generator header numeric what} {
+    lassign [read_record $path $generator $what] commit lines
+    set name [relative $path]
+    if {[string trim [lindex $lines 0]] ne [join $header ,]} {
+        fail "$name: header is not [join $header ,]"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[catch {split_csv [string trimright $line \r]} fields]} { fail "$name line $number: $fields" }
+        if {[llength $fields] != [llength $header]} {
+            fail "$name line $number: [llength $fields] fields, not [llength $header]"
+        }
+        set row [dict create]
+        foreach column $header field $fields {
+            set field [string trim $field]
+            if {$column in $numeric && (![string is double -strict $field] || [regexp -nocase {nan|inf} $field])} {
+                fail "$name line $number: $column is '$field', not a number"
+            }
+            dict set row $column $field
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} { fail "$name holds no rows" }
+    return [dict create commit $commit rows $rows path $path]
+}
+
+# A recorded copy of signoff's values.csv
+proc datasheet::read_values {path} {
+    variable values_header
+    return [read_csv $path scripts/record_signoff.tcl $values_header value \
+        "written by make record from the last signoff run"]
+}
+
+proc datasheet::read_model {path header numeric} {
+    return [read_csv $path scripts/make_model.tcl $header $numeric "written by make model"]
+}
+
+# The [[NAME]] tables of a TOML file as dicts, with the file's include first
+proc datasheet::read_toml_tables {path table} {
+    variable root
+    set text [read_file $path "the sign-off configuration"]
+    set tables {}
+    set inside 0
+    set top 1
+    set includes {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            if {$inside} { lappend tables $current }
+            set inside [expr {$line eq "\[\[$table\]\]"}]
+            set current [dict create]
+            set top 0
+            continue
+        }
+        if {![regexp {^([A-Za-z_][\w-]*)\s*=\s*(.*)$} $line -> key raw]} {
+            fail "[relative $path] line $number: cannot read '$line'"
+        }
+        if {[catch {toml_value $raw} value]} { fail "[relative $path] line $number: $value" }
+        if {$top && $key eq "include"} { lappend includes $value }
+        if {$inside} { dict set current $key $value }
+    }
+    if {$inside} { lappend tables $current }
+    set included {}
+    foreach include $includes {
+        lappend included {*}[read_toml_tables [file join $root $include] $table]
+    }
+    return [concat $included $tables]
+}
+
+proc datasheet::toml_value {raw} {
+    if {[regexp {^"((?:[^"\\]|\\.)*)"} $raw -> text]} { return [subst -nocommands -novariables $text] }
+    set raw [string trim [regsub {\s+#.*$} $raw ""]]
+    if {[string index $raw 0] eq "\["} {
+        return [lmap {whole text} [regexp -all -inline {"([^"]*)"} $raw] { set text }]
+    }
+    if {$raw in {true false}} { return [expr {$raw eq "true"}] }
+    if {[string index $raw 0] eq "\{"} { return $raw }
+    if {[string is double -strict $raw]} { return $raw }
+    return -code error "cannot read the value '$raw'"
+}
+
+# Worst of a row's values: the lowest for a min row, the highest for a max row.
+# The first of equal values is kept, so ties go to the earlier corner.
+proc datasheet::worst {entries sense} {
+    if {$sense ni {min max}} { return -code error "sense must be min or max, not $sense" }
+    if {![llength $entries]} { return "" }
+    lassign [lindex $entries 0] value where
+    set least $value
+    set greatest $value
+    foreach entry [lrange $entries 1 end] {
+        lassign $entry candidate place
+        if {($sense eq "min" && $candidate < $value) || ($sense eq "max" && $candidate > $value)} {
+            set value $candidate
+            set where $place
+        }
+        set least [expr {min($least, $candidate)}]
+        set greatest [expr {max($greatest, $candidate)}]
+    }
+    return [dict create value $value where $where least $least greatest $greatest count [llength $entries]]
+}
+
+# A corner record of make corners or make pex, one dict a run
+proc datasheet::read_corners {path target} {
+    set text [read_file $path "written by $target"]
+    set name [relative $path]
+    if {![regexp {Written by scripts/corners\.tcl \(([^)]*)\) on commit ([0-9a-f]{7,40})((?: with uncommitted changes)?)} \
+            $text -> written commit dirty] || $written ne $target} {
+        fail "$name does not say that scripts/corners.tcl ($target) wrote it and on which commit"
+    }
+    set runs {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match {| *} $line] || [string match {| bench *} $line] || [string match {|---*} $line]} continue
+        set cells [lmap cell [lrange [split $line |] 1 end-1] { string trim $cell }]
+        if {[llength $cells] != 4} { fail "$name line $number: [llength $cells] columns, not 4" }
+        lassign $cells bench corner settings text
+        set run [dict create bench $bench corner $corner settings $settings failed 0 figures {}]
+        if {[string match FAILED* $text]} {
+            dict set run failed 1
+        } else {
+            foreach pair [split $text ,] {
+                if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 1]]} {
+                    fail "$name line $number: cannot read the figure '[string trim $pair]'"
+                }
+                dict set run figures {*}$pair
+            }
+        }
+        lappend runs $run
+    }
+    if {![llength $runs]} { fail "$name holds no runs" }
+    return [dict create commit $commit$dirty runs $runs path $path]
+}
+
+# Worst of one figure over the runs of a corner record that match
+proc datasheet::worst_run {runs figure sense {benches {}} {corners {}} {plain 1}} {
+    set entries {}
+    set failed {}
+    foreach run $runs {
+        if {[llength $benches] && [dict get $run bench] ni $benches} continue
+        if {[llength $corners] && [dict get $run corner] ni $corners} continue
+        if {$plain && [dict get $run settings] ne ""} continue
+        set where [string trim "[dict get $run bench] [dict get $run corner] [dict get $run settings]"]
+        if {[dict get $run failed]} {
+            lappend failed $where
+        } elseif {[dict exists $run figures $figure]} {
+            lappend entries [list [dict get $run figures $figure] $where]
+        }
+    }
+    set result [worst $entries $sense]
+    if {$result eq ""} { set result [dict create count 0] }
+    dict set result failed $failed
+    return $result
+}
+
+# Open items of signoff/pending, each with its reason
+proc datasheet::read_pending {path} {
+    set items {}
+    foreach line [split [read_file $path "the pending list"] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(.+)$} $line -> item reason]} {
+            fail "[relative $path]: the pending row '$line' has no reason"
+        }
+        lappend items [list $item $reason]
+    }
+    return $items
+}
+
+# Width and length of the class-E switch, from its instances in pa_switch
+proc datasheet::switch_size {path} {
+    set width 0.0
+    set lengths {}
+    set inside 0
+    foreach line [split [read_file $path "the switch cell"] \n] {
+        if {[regexp -nocase {^\.subckt\s+pa_switch\M} $line]} { set inside 1 }
+        if {[regexp -nocase {^\.ends} $line]} { set inside 0 }
+        if {$inside && [regexp -nocase {^XM\d+\s.*\msg13_hv_nmos\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> w l]} {
+            set width [expr {$width + $w}]
+            if {$l ni $lengths} { lappend lengths $l }
+        }
+    }
+    if {$width == 0 || [llength $lengths] != 1} { fail "[relative $path]: cannot read the switch instances XM1 to XMn" }
+    return [list $width [lindex $lengths 0]]
+}
+
+proc datasheet::number {value} {
+    if {$value eq ""} { return "" }
+    return [format %.4g $value]
+}
+
+proc datasheet::limit_text {spec} {
+    set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+    if {[dict exists $spec min]} { return "at least [number [dict get $spec min]]$unit" }
+    if {[dict exists $spec max]} { return "at most [number [dict get $spec max]]$unit" }
+    return ""
+}
+
+proc datasheet::sense {spec} {
+    return [expr {[dict exists $spec min] ? "min" : "max"}]
+}
+
+proc datasheet::meets {spec value} {
+    if {[dict exists $spec min]} { return [expr {$value >= [dict get $spec min]}] }
+    return [expr {$value <= [dict get $spec max]}]
+}
+
+proc datasheet::source_of {figure} {
+    switch -- [lindex [split $figure .] 0] {
+        model { return model }
+        seq { return "RTL in Icarus" }
+        seq_flow { return "routed sequencer" }
+    }
+    return "extracted core"
+}
+
+# One electrical row: the worst recorded value, where it is and the schematic's worst
+proc datasheet::electrical_row {spec values schematic pending config} {
+    variable locked
+    set name [dict get $spec name]
+    set entries {}
+    foreach row $values {
+        if {[dict get $row row] eq $name} { lappend entries [list [dict get $row value] [dict get $row where]] }
+    }
+    set result [dict create name $name about [expr {[dict exists $spec about] ? [dict get $spec about] : $name}] \
+        limit [limit_text $spec] unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}] \
+        source [source_of [dict get $spec figure]] worst "" where "" range "" schematic ""]
+    set picked [worst $entries [sense $spec]]
+    set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
+    if {$picked eq ""} {
+        set status "not measured"
+        if {"$config:spec:$name" in $pending} { append status ", pending" }
+    } else {
+        dict set result worst [number [dict get $picked value]]
+        dict set result where [dict get $picked where]
+        if {[dict get $picked count] > 1} {
+            dict set result range "[number [dict get $picked least]] to [number [dict get $picked greatest]]"
+        }
+        set status [expr {[meets $spec [dict get $picked value]] ? "met" : "not met"}]
+    }
+    if {$stretch} { append status " (stretch)" }
+    dict set result status $status
+
+    lassign [split [dict get $spec figure] .] bench figure
+    if {[dict exists $spec samples]} {
+        dict set result schematic "not run"
+    } elseif {$schematic ne ""} {
+        set corners [expr {[dict exists $spec corners] ? [dict get $spec corners] : $locked}]
+        set run [worst_run $schematic $figure [sense $spec] [list $bench] $corners]
+        set parts {}
+        if {[dict get $run count]} { lappend parts "[number [dict get $run value]] at [lindex [dict get $run where] 1]" }
+        foreach where [dict get $run failed] { lappend parts "[lindex $where 1] failed" }
+        if {![llength $parts]} { lappend parts "not run" }
+        dict set result schematic [join $parts ", "]
+    }
+    return $result
+}
+
+# A row of the electrical table by name, for the text around it
+proc datasheet::row_of {lookup name} {
+    if {![dict exists $lookup $name]} { fail "no row $name in the sign-off configurations" }
+    return [dict get $lookup $name]
+}
+
+# A row's worst figure with its unit and corner, for a sentence
+proc datasheet::figure_text {row} {
+    if {[dict get $row worst] eq ""} { return "not measured" }
+    return [string trim "[dict get $row worst] [dict get $row unit]"]
+}
+
+# Model against transistors at every corner and crossing, worst by magnitude
+proc datasheet::model_error {rows} {
+    set entries [lmap row $rows { list [expr {abs([dict get $row pout_error_db])}] [dict get $row corner] }]
+    return [worst $entries max]
+}
+
+proc datasheet::table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join [lmap cell $row { string map {| /} $cell }] { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# Every record the datasheet needs, read and checked before anything runs
+proc datasheet::load {records} {
+    variable root
+    variable params_header
+    variable points_header
+    variable curves_header
+    variable envelope_header
+    set data [dict create records $records]
+    foreach name {goolark goolark_core} {
+        dict set data values $name [read_values [file join $records signoff_$name.csv]]
+        dict set data specs $name [read_toml_tables [file join $root signoff $name.toml] spec]
+    }
+    dict set data schematic [read_corners [file join $records corners.md] "make corners"]
+    dict set data extracted [read_corners [file join $records corners_pex.md] "make pex"]
+    dict set data params [read_model [file join $records model_params.csv] $params_header \
+        [lrange $params_header 2 end]]
+    dict set data points [read_model [file join $records model_points.csv] $points_header \
+        [lrange $points_header 2 end]]
+    dict set data curves [read_model [file join $records model_curves.csv] $curves_header \
+        [lrange $curves_header 1 end]]
+    dict set data envelope [read_model [file join $records model_envelope.csv] $envelope_header \
+        [lrange $envelope_header 2 end]]
+    read_file [file join $records model.md] "written by make model"
+    dict set data corners [read_toml_tables [file join $root signoff goolark.limits.toml] corner]
+    dict set data pending [read_pending [file join $root signoff pending]]
+    dict set data switch [switch_size [file join $root cells pa_switch.sp]]
+    return $data
+}
+
+# doc/datasheet.md
+proc datasheet::compose {data run out} {
+    variable root
+    variable locked
+    variable gate_rating_v
+    variable gate_rating_min_l_um
+    set records [dict get $data records]
+    set values [dict get $data values goolark]
+    set core_values [dict get $data values goolark_core]
+    set schematic [dict get $data schematic]
+    set extracted [dict get $data extracted]
+    set params [dict get $data params]
+    set pending [lmap item [dict get $data pending] { lindex $item 0 }]
+    lassign [dict get $data switch] switch_um switch_l_um
+    set model_commit [dict get $params commit]
+    set signoff_commit [dict get $values commit]
+    set figures [file join $out figures]
+
+    set sources [list [dict get $values path] [dict get $core_values path] [dict get $schematic path] [dict get $extracted path]]
+    foreach name {params points curves envelope} { lappend sources [dict get $data $name path] }
+    lappend sources [file join $records model.md] [file join $root signoff pending]
+    set text {}
+    lappend text "Generated by scripts/datasheet.tcl (make datasheet) from [join [lmap path $sources { relative $path }] {, }] and the rows of signoff/goolark.toml and signoff/goolark_core.toml. Do not edit."
+    lappend text "" "# Goolark datasheet" ""
+
+    # design
+    lappend text "Goolark is the 900 MHz class-E transmit power amplifier of a sub-GHz wireless microcontroller on IHP SG13G2. It delivers at least 10 dBm into the 50 ohm antenna port from a drain supply (VDDPA) of 0.85 to 0.95 V, and the MCU keys it on and off with EN for short FSK bursts. The driver, bias and sequencer run from VDDD, 1.14 to 1.26 V." ""
+    lappend text "A tapered sg13_lv inverter driver drives one sg13_hv switch ([format %g [expr {$switch_um/1000.0}]] mm wide, L = [format %g $switch_l_um] um) through a MIM coupling capacitor. An rppd divider, referenced to a diode-connected replica of the switch, parks the gate just below threshold, so that the 1.2 V drive turns the switch on hard and the voltage-current overlap is short. A clamp from VB to the gate, with its own gate on the drain, holds the gate's low level at the park voltage while the drain is high. The drain has a shunt MIM and a series branch (C1 and L2), followed by a low-pass L-match with a 1.8 GHz second-harmonic trap. The drain supply comes in through a 68 nH feed coil, and every coil is a lumped model with a Q of 10 at 900 MHz." ""
+    lappend text "When EN is asserted, the sequencer turns on the bias and the driver rail at once and releases the carrier on the next rising CLK edge. When EN is deasserted (or RST_N is asserted), the bias and the rail turn off at once and the carrier gate closes two clock edges later, so the drive fades out with the rail and the drain does not ring up." ""
+    set layout [file join $root doc figures pa_core_layout.png]
+    if {![file exists $layout]} { fail "no doc/figures/pa_core_layout.png (written by make layout)" }
+    set layout_commit [string trim [exec git -C $root log -1 --format=%h -- doc/figures/pa_core_layout.png]]
+    lappend text "The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). The rest of the PA is simulated as schematic. The picture below is the drawn layout, from make layout, as committed on commit $layout_commit." ""
+    lappend text "!\[pa_core layout, make layout\]([relative $layout $out])" ""
+
+    # pins
+    lappend text "## Pins" ""
+    lappend text [table {port direction level function} {
+        {RFIN in "0 to VDDD" "900 MHz square carrier from the MCU"}
+        {EN in "0 to VDDD" "transmit enable, launched 1 to 5 ns after a rising CLK edge"}
+        {CLK in "0 to VDDD" "sequencer clock, 48 MHz"}
+        {RST_N in "0 to VDDD" "asynchronous reset, active low"}
+        {RFOUT out "" "antenna port, 50 ohm"}
+        {VDDPA supply "0.85 to 0.95 V" "drain supply through the feed coil"}
+        {VDDD supply "1.14 to 1.26 V" "driver, bias and sequencer"}
+        {VSS ground "" ""}
+    }] ""
+
+    # operating conditions
+    lappend text "## Operating conditions" ""
+    lappend text [table {parameter min max unit} {
+        {"drain supply VDDPA" 0.85 0.95 V}
+        {"driver, bias and sequencer supply VDDD" 1.14 1.26 V}
+        {temperature -40 85 C}
+        {carrier "" 900 MHz}
+        {"sequencer clock CLK" "" 48 MHz}
+        {load "" 50 ohm}
+    }] ""
+    lappend text "The specification's rows are judged at the locked corners below. The corner runs (make corners, make pex) add five crossings of the same ranges, and the model's records add the typical process at -40 and 85 C." ""
+    set rows {}
+    foreach corner [dict get $data corners] {
+        set vddd 1.2
+        if {[dict exists $corner params]} { regexp {vddd\s*=\s*([0-9.]+)} [dict get $corner params] -> vddd }
+        lappend rows [list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] $vddd [dict get $corner temp] \
+            [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}] [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]]
+    }
+    lappend text [table {corner process "VDDPA (V)" "VDDD (V)" "temperature (C)" resistors MIM} $rows] ""
+
+    # electrical table
+    lappend text "## Electrical characteristics" ""
+    lappend text "The figures are from the last recorded sign-off run (`signoff run` on commit $signoff_commit), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit [dict get $schematic commit], with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run." ""
+    set rows {}
+    set lookup [dict create]
+    foreach config {goolark goolark_core} {
+        set config_values [dict get $data values $config rows]
+        set config_schematic [expr {$config eq "goolark" ? [dict get $schematic runs] : ""}]
+        foreach spec [dict get $data specs $config] {
+            set row [electrical_row $spec $config_values $config_schematic $pending $config]
+            dict set lookup [dict get $row name] $row
+            lappend rows [list [dict get $row about] [dict get $row limit] [expr {[dict get $row worst] eq "" ? "" : [figure_text $row]}] \
+                [dict get $row where] [dict get $row range] [dict get $row source] [dict get $row schematic] [dict get $row status]]
+        }
+    }
+    lappend text [table {row limit worst where range from schematic status} $rows] ""
+
+    # steady burst
+    set run_figures [dict get $run figures]
+    lappend text "## Steady burst" ""
+    lappend text [format "The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit %s and gave %.2f dBm at %.1f %% drain efficiency, a drain peak of %.2f V and a drain-to-gate peak of %.2f V. The drain stands at %.2f V when the gate rises through mid-swing%s." \
+        [dict get $run commit] [dict get $run_figures pout_dbm] [dict get $run_figures de_pct] [dict get $run_figures vd_peak_v] \
+        [dict get $run_figures vdg_peak_v] [dict get $run_figures vd_turnon_v] \
+        [expr {[dict get $run_figures vd_turnon_v] > 0.1 ? ", so turn-on is not at zero voltage" : ""}]] ""
+    lappend text "!\[drain and gate at typ, extracted core\]([relative [file join $figures burst_waveforms.png] $out])" ""
+
+    # model
+    lappend text "## Supply and temperature (model)" ""
+    lappend text "The real-number model of make model (commit $model_commit) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is [relative [file join $records model.md]]." ""
+    lappend text "!\[Pout and drain efficiency against VDDPA, model and extracted core\]([relative [file join $figures supply_sweep.png] $out])" ""
+    set rows {}
+    foreach row [dict get $params rows] {
+        lappend rows [list [dict get $row corner] [dict get $row process] [dict get $row temp_c] [dict get $row vdd_v] [dict get $row vddd_v] \
+            [format %.2f [dict get $row pout_model_dbm]] [format %.2f [dict get $row pout_transistor_dbm]] [format %+.2f [dict get $row pout_error_db]]]
+    }
+    set error [model_error [dict get $params rows]]
+    lappend text "At each corner and crossing the model's Pout is compared with the transistors' (extracted core). The largest difference is [format %.2f [dict get $error value]] dB, at [dict get $error where], and the specification asks for [dict get [row_of $lookup model_error] limit]." ""
+    lappend text [table {corner process "temperature (C)" "VDDPA (V)" "VDDD (V)" "model Pout (dBm)" "transistors (dBm)" "difference (dB)"} $rows] ""
+    lappend text "The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit [dict get $data envelope commit]. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN." ""
+    lappend text "!\[output envelope at wake-up and stop, model and extracted core\]([relative [file join $figures envelope.png] $out])" ""
+
+    # power-down
+    lappend text "## Power-down current" ""
+    set idd [row_of $lookup idd_off]
+    set pdown {}
+    foreach record [list $extracted $schematic] label {"extracted core" schematic} {
+        foreach entry [dict get $record runs] {
+            if {[dict get $entry bench] ne "pdown" || [dict get $entry failed]} continue
+            set figures_of [dict get $entry figures]
+            lappend pdown [list [dict get $entry corner] $label [number [dict get $figures_of idd_off_ua]] \
+                [number [dict get $figures_of idd_off_vddpa_ua]] [number [dict get $figures_of idd_off_vddd_ua]]]
+        }
+    }
+    lappend text "Power-down is EN low with CLK and the carrier running. The sign-off row gives [figure_text $idd] from both supplies at [dict get $idd where] ([dict get $idd limit]). The table splits it by supply, from make pex (commit [dict get $extracted commit]) and make corners (commit [dict get $schematic commit])." ""
+    lappend text [table {corner from "both supplies (uA)" "VDDPA (uA)" "VDDD (uA)"} $pdown] ""
+
+    # stress
+    lappend text "## Stress" ""
+    set rows {}
+    foreach name {vd_peak vd_peak_reset} {
+        set row [row_of $lookup $name]
+        lappend rows [list "[dict get $row about] (signoff run)" [dict get $row limit] [figure_text $row] [dict get $row where] "extracted core"]
+    }
+    set failed {}
+    foreach record [list $extracted $schematic] label {"extracted core" schematic} target {"make pex" "make corners"} {
+        set drain [worst_run [dict get $record runs] vd_peak_v max {} {} 0]
+        set gate [worst_run [dict get $record runs] vdg_peak_v max {} {} 0]
+        lappend rows [list "drain peak, every run of $target" "at most 3.6 V" "[number [dict get $drain value]] V" [dict get $drain where] $label]
+        lappend rows [list "drain-to-gate peak, every run of $target" "$gate_rating_v V rating, stated for L of $gate_rating_min_l_um um and more" "[number [dict get $gate value]] V" [dict get $gate where] $label]
+        foreach where [dict get $gate failed] { lappend failed [list $where $target] }
+    }
+    lappend text "The drain peak is bounded by the specification's 3.6 V at every corner. The runs of make pex (commit [dict get $extracted commit]) and make corners (commit [dict get $schematic commit]) cover the pa, wake and reset benches at the corners and crossings, and the stop-phase and reset-phase sweeps." ""
+    lappend text [table {figure "limit or rating" worst where from} $rows] ""
+    if {[llength $failed]} {
+        set covered {}
+        foreach entry $failed {
+            set corner [lindex $entry 0 1]
+            if {$corner ni $covered && [lsearch -exact [lmap row [dict get $values rows] { dict get $row where }] $corner] >= 0} {
+                lappend covered $corner
+            }
+        }
+        set sentence "These runs failed and are left out of the maxima above: [join [lmap entry $failed { join $entry { in } }] {, }]."
+        if {[llength $covered]} { append sentence " The sign-off run has figures at [join $covered {, }] on the extracted core." }
+        lappend text $sentence ""
+    }
+    lappend text "The switch oxide sees the drain-to-gate voltage while the drain is high. The kit's process specification (SG13G2 Process Specification, section 2.4, HV-NMOS) rates the sg13_hv gate at $gate_rating_v V maximum at 27 C for gate lengths of $gate_rating_min_l_um um and more. The switch has L = [format %g $switch_l_um] um, so that rating does not cover it, and the kit states none for that length. The figures above are compared with $gate_rating_v V only because it is the nearest rating the kit gives." ""
+
+    # published design
+    set ideal_mw [expr {0.577*0.85*0.85/15.0*1e3}]
+    set shunt_pf [expr {1e12/(2*acos(-1)*900e6*5.447*15.0)}]
+    set park [worst_run [dict get $extracted runs] park_margin_mv min wake]
+    set threshold [worst_run [dict get $extracted runs] vth_switch_v min wake]
+    set de_typ [row_of $lookup de_typ]
+    set de_slow [row_of $lookup de_slow_hot]
+    set hd2 [row_of $lookup hd2_typ]
+    set steady [worst_run [dict get $extracted runs] vd_peak_v max pa typ]
+    if {![dict get $steady count]} { fail "[relative [dict get $extracted path]] has no pa run at typ" }
+    lappend text "## Changes from the published design" ""
+    lappend text "The technique is the class-E stage with a sub-threshold gate pre-bias from a resistive divider, published in 0.35 um at 2.5 V in \"Class-E Amplifier Design Improvements for GSM Frequencies\" (Z. Nadir, F. Touati). The published values below are from its section 2.1 (equations 1 to 9 and Table 1), its section 3.2 and its Table 2. The Goolark values are those of the cells and of the records named above." ""
+    lappend text [table {"" "published, 0.35 um" Goolark} [list \
+        [list "drain supply" "2.5 V" "VDDPA 0.85 to 0.95 V"] \
+        [list "output power" "20 dBm (100 mW) as the target" "at least 10 dBm, [figure_text [row_of $lookup pout_slow_hot]] at slow_hot"] \
+        [list "class-E load" "36.06 ohm" "about 15 ohm"] \
+        [list "shunt capacitance" "0.9 pF" [format "%.2f pF nominal, about 1.05 pF of it switch drain" $shunt_pf]] \
+        [list "switch" "one device" [format "sg13_hv, %g mm in 20 instances, L = %g um" [expr {$switch_um/1000.0}] $switch_l_um]] \
+        [list "series branch" "C1 1.46 pF, L2 31.9 nH" "C1 84 pF, L2 4.5 nH"] \
+        [list "feed" "30 uH choke" "68 nH with 0.3 ohm"] \
+        [list "matching" "L-match, 3.97 nH and 2.2 pF, 50 to 36 ohm" "L-match, 2 nH and 0.5 pF, with a 2 nH and 3.9 pF trap at 1.8 GHz"] \
+        [list "gate bias" "divider of 4 kohm and 2 kohm" "rppd divider (280 ohm and 51.45 kohm) on a replica of the switch"] \
+        [list "gate low level" "set by the drive coupling" "clamped to the park voltage VB"] \
+        [list "drain efficiency" "64.5 % basic, 67.1 % modified" "[figure_text $de_typ] at typ, [figure_text $de_slow] at slow_hot"] \
+    ]] ""
+    lappend text [format "The supply is the first change. The ideal class-E drain peaks at 3.56 VDD, which is 8.9 V at 2.5 V and 3.38 V at 0.95 V, so VDDPA is kept under 1 V to stay within the sg13_hv ratings and the 3.6 V limit. The recorded peaks are lower still (see Stress), because the 68 nH feed is far from a choke and the network was tuned with it in place. At typ the steady drain peak is %.2f V, %.2f times VDDPA (make pex, pa bench)." \
+        [dict get $steady value] [expr {[dict get $steady value]/0.9}]] ""
+    lappend text [format "The load follows from P = 0.577 VDD^2/R (section 2.1, equation 1). At 0.85 V a load of 15 ohm gives %.1f mW (%.1f dBm) ideal, which leaves room for the switch and coil losses above the 10 dBm asked. The published design, aiming at 100 mW from 2.5 V, needed 36.06 ohm." $ideal_mw [expr {10*log10($ideal_mw)}]] ""
+    lappend text [format "The class-E shunt capacitance is 1/(5.447 w R) (equation 7), %.2f pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 0.5 pF. The shunt MIM (1.2 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune." $shunt_pf] ""
+    lappend text "The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at [figure_text $hd2] at typ ([dict get $hd2 limit])." ""
+    lappend text [format "The divider is resized for the sg13_hv threshold. The published divider (4 kohm and 2 kohm) is a plain voltage division. The threshold of this switch at 1 uA/um moves from %.2f to %.2f V over the corners and crossings (make pex, wake bench), more than the park window allows, so here the divider hangs from a diode-connected replica of the switch. A sink pulls a fixed share of the replica current through the top resistor, so VB tracks the switch threshold over process and temperature. On the extracted core it parks the gate %.1f to %.1f mV below the switch threshold at the first drive edge, %s the 20 to 80 mV that the design aims at." \
+        [dict get $threshold least] [dict get $threshold greatest] [dict get $park least] [dict get $park greatest] \
+        [expr {[dict get $park least] >= 20 && [dict get $park greatest] <= 80 ? "inside" : "not inside"}]] ""
+    lappend text "The clamp is new. With a bare coupled gate the 1.2 V drive swings about the park voltage, so the high level gives only about 0.45 V of overdrive for the class-E peak current at slow_hot, and the low level near 0 V puts about 3.5 V across the drain and gate at fast_hot (design review, findings 1 and 2). The clamp (an sg13_hv NMOS from VB to the gate, its gate on the drain) conducts while the drain is high and holds the gate's low level at VB. The whole coupled swing then lands above the park voltage." ""
+
+    # pending
+    lappend text "## Open items" ""
+    lappend text "signoff/pending lists the rows not met yet and the parts not built yet. It reads as follows when this datasheet was generated." ""
+    lappend text [table {item reason} [dict get $data pending]] ""
+    return [join $text \n]
+}
+
+proc datasheet::main {arguments} {
+    variable root
+    set records [file join $root doc runs]
+    set out [file join $root doc]
+    set reuse 0
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --records { set arguments [lassign $arguments records]; set records [file normalize $records] }
+            --out { set arguments [lassign $arguments out]; set out [file normalize $out] }
+            --reuse-run { set reuse 1 }
+            default { fail "usage: tclsh scripts/datasheet.tcl \[--records FOLDER\] \[--out FOLDER\] \[--reuse-run\]" }
+        }
+    }
+    if {[auto_execok gnuplot] eq ""} { fail "gnuplot is not installed (apt-get install gnuplot-nox)" }
+    set data [load $records]
+
+    source [file join $root scripts plot_figures.tcl]
+    set work [file join $root build datasheet]
+    set figures [file join $out figures]
+    file mkdir $work $figures
+    set run [expr {$reuse ? [plot::waveform_reuse $root] : [plot::waveform_run $root]}]
+    plot::waveforms $run [file join $figures burst_waveforms.png] $work
+
+    set curves [dict get $data curves]
+    set points [dict get $data points]
+    plot::supply [dict get $curves rows] [dict get $points rows] [file join $figures supply_sweep.png] $work \
+        "model (make model, commit [dict get $curves commit]) and transistors (extracted core, commit [dict get $points commit])"
+    set envelope [dict get $data envelope]
+    set typ {}
+    foreach row [dict get $envelope rows] { if {[dict get $row corner] eq "typ"} { lappend typ $row } }
+    if {![llength $typ]} { fail "[relative [dict get $envelope path]] holds no typ rows" }
+    plot::envelope $typ [file join $figures envelope.png] $work \
+        "typ, transistors (extracted core) and model, make model on commit [dict get $envelope commit]"
+
+    set text [compose $data $run $out]
+    set path [file join $out datasheet.md]
+    set stream [open $path w]
+    puts $stream $text
+    close $stream
+    puts "wrote [relative $path] and its figures in [relative $figures]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $argv} message]} {
+        set message [lindex [split $message \n] 0]
+        if {![string match datasheet:* $message]} { set message "datasheet: $message" }
+        puts stderr $message
+        exit 1
+    }
+}
