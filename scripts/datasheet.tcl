@@ -6,7 +6,7 @@ namespace eval datasheet {
     variable values_header {row where value unit netlist}
     variable params_header {corner process temp_c vdd_v vddd_v k_pout n_pout de_ref_pct n_de t_rise_ns
                             tau_rise_ns t_fade_ns tau_fade_ns pout_model_dbm pout_transistor_dbm pout_error_db}
-    variable points_header {corner process temp_c vddpa_v pout_dbm de_pct fitted}
+    variable points_header {corner process temp_c vddpa_v pout_dbm de_pct fitted model_pout_dbm}
     variable curves_header {corner temp_c vddpa_v pout_dbm de_pct}
     variable envelope_header {corner event time_ns transistor_pout_dbm model_pout_dbm}
 

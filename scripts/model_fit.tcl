@@ -64,17 +64,21 @@ proc model::crossing {powers_dbm settled_dbm share direction} {
 # Delayed exponential through the half-amplitude and 1 dB points:
 # rise a = 1 - exp(-(t - t0)/tau), fade a = exp(-(t - t0)/tau)
 proc model::envelope {powers_dbm settled_dbm direction} {
+    variable tone_ns
     set one_db [expr {pow(10.0, -1.0 / 20.0)}]
     set t_half [crossing $powers_dbm $settled_dbm 0.5 $direction]
     set t_one_db [crossing $powers_dbm $settled_dbm $one_db $direction]
+
+    # Both points in one carrier period is an envelope faster than the
+    # per-period powers resolve, so tau is held at a tenth of a period.
+    set floor [expr {$tone_ns / 10.0}]
     if {$direction eq "rise"} {
-        set tau [expr {($t_one_db - $t_half) / log(0.5 / (1.0 - $one_db))}]
+        set tau [expr {max($floor, ($t_one_db - $t_half) / log(0.5 / (1.0 - $one_db)))}]
         set start [expr {$t_half - $tau * log(2.0)}]
     } else {
-        set tau [expr {($t_half - $t_one_db) / (log(2.0) + log($one_db))}]
-        set start [expr {$t_one_db + $tau * log($one_db)}]
+        set tau [expr {max($floor, ($t_half - $t_one_db) / (log(2.0) + log($one_db)))}]
+        set start [expr {$t_half - $tau * log(2.0)}]
     }
-    if {$tau <= 0} { error "envelope time constant $tau ns is not positive ($direction)" }
     return [list $start $tau]
 }
 

@@ -62,6 +62,10 @@ test model-fade {delay and time constant of a known fade} {
     lassign [model::envelope [fade_dbm 5.0 3.0 36] 10.0 fall] start tau
     list [near $start 5.0 0.15] [near $tau 3.0 0.15]
 } {ok ok}
+test model-rise-in-one-period {an envelope already settled in its first period gets the shortest time constant} {
+    lassign [model::envelope [lrepeat 20 10.0] 10.0 rise] start tau
+    near $tau [expr {$model::tone_ns / 10.0}] 1e-9
+} ok
 test model-rise-never {an envelope that never reaches 1 dB below settled fails} {
     catch {model::envelope [lrepeat 20 5.0] 10.0 rise}
 } 1

@@ -63,6 +63,16 @@ The review findings and the runs that cover them are in `doc/design_review.rst`,
 | `ind_q10` | `cells/inductor.sp` | lumped inductor, Q of 10 at 900 MHz |
 | `pa_core` | `cells/pa_core.sp`, `layout/pa_core.tcl` | the drawn core: last driver stage, bias, switch |
 
+## Model
+
+`model/pa_model.sv` is a real-number SystemVerilog model of the PA. Its settled output power is the ideal class-E power 0.577 VDDPA^2/R into R = 15 ohm, scaled by K_POUT (VDDPA/V_REF)^(N_POUT - 2) and by a linear temperature term, and its drain efficiency is a power law of VDDPA of its own. It instantiates `rtl/pa_seq.sv`, so BIAS_EN and DRV_EN follow the sequencer's RTL, and the output amplitude rises as 1 - exp(-(t - T_RISE)/TAU_RISE) after DRV_EN is set and fades as exp(-(t - T_FADE)/TAU_FADE) after BIAS_EN falls.
+
+The parameters come from one transient of the whole PA (extracted core) at each corner, in which VDDPA is held at the corner's own value through the wake-up and then stepped by +50, -50 and -100 mV (`benches/model.sp`). The power laws are fitted on the three stepped levels and the rise on the wake-up; the model then runs in Icarus with the same clock, EN timing and supply, and its Pout is compared with the transistors at the corner's own VDDPA, the level that the fit did not use. The command bench `model` does this at every locked corner in `signoff run` and prints `pout_error_db` and the model's own `pout_dbm`. `make model` does the same at every corner and crossing, adds EN falling to fit the fade, derives the temperature terms of the typical fit from tt at -40, 27 and 85 C, and writes `doc/runs/model.md` with its tables (generated, committed with their generator). The model's default parameters are that typical fit.
+
+## Sequencer
+
+`rtl/pa_seq.sv` raises BIAS_EN with EN at once and sets DRV_EN on the next rising edge of a gated clock, `gclk = CLK | idle`, so that no flip-flop is clocked in power-down. `make seq_bench` runs its Icarus testbench around the model (`benches/seq/seq_tb.sv`: 400 bursts and gaps of fixed-seed random lengths, EN launched 1 to 5 ns after a rising CLK edge, RST_N pulses at random times, at one and two settling edges) and its reset test (`benches/seq/seq_reset_tb.sv`: from power-up with every register unknown, any unknown output after reset with the clock running is a failure), and prints the failures as one figure (command bench `seq`). `make seq_flow` takes `pa_seq` through the stock OpenROAD flow for ihp-sg13g2 (`flow/pa_seq/`) with the slow and fast corners, a 5 % derate and EN's 1 to 5 ns input delay, with the gated clock declared as a generated clock on its OR gate, and prints the worst setup and hold slack and the violations left after detailed routing (command bench `seq_flow`). The flow's own `make lvs` fails as installed on this machine and is not run.
+
 ## Layout
 
 `pa_core` is drawn by Magic from Tcl (`layout/*.tcl`, one script a cell) with the kit's own device generators, placed and strapped with straight metal; `pa_bias_ref` is drawn once and placed ten times. `make layout` runs Magic, then a KLayout step (`scripts/extblock.py`) adds the EXTBlock shapes that Magic's IHP output lacks over each rppd, and `scripts/layout_png.py` draws `doc/figures/pa_core_layout.png` (generated, committed with its generator). `make extract` extracts the core with Magic, capacitance only, into `build/pex/`: parallel fingers are merged into one device with a multiplier, each rppd body's capacitance is split onto its two heads, and the kit's pre-layout overlap and fringe are turned off. `signoff/goolark_core.toml` signs the drawn core off (DRC with the kit's KLayout deck, LVS with netgen, the extraction, and the bench `core`); `signoff/goolark.toml` simulates the whole PA with the extracted core. No GDS or extraction output is committed.
@@ -86,7 +96,7 @@ EN high turns on the bias and the driver rail at once, and the carrier is releas
 
 ## Use
 
-`make typ` runs the whole PA at typical, 900 MHz, from a 50 ohm source with real edges, and prints Pout, drain efficiency, PAE and the peak drain voltage (`make typ VDDPA=0.85` sets the drain supply). `make wake` steps EN and reports the wake-up time (`CORNER=slow_cold` picks a corner). `make corners` runs the corners, the crossings and the sweeps on the schematic and writes `doc/runs/corners.md`; `make pex` draws and extracts the core and runs the same on the extracted core into `doc/runs/corners_pex.md`. `make layout` and `make extract` draw and extract the core alone, and `make record` writes the last `signoff run` of each configuration into `doc/runs/signoff.md`.
+`make typ` runs the whole PA at typical, 900 MHz, from a 50 ohm source with real edges, and prints Pout, drain efficiency, PAE and the peak drain voltage (`make typ VDDPA=0.85` sets the drain supply). `make wake` steps EN and reports the wake-up time (`CORNER=slow_cold` picks a corner). `make corners` runs the corners, the crossings and the sweeps on the schematic and writes `doc/runs/corners.md`; `make pex` draws and extracts the core and runs the same on the extracted core into `doc/runs/corners_pex.md`. `make layout` and `make extract` draw and extract the core alone, and `make record` writes the last `signoff run` of each configuration into `doc/runs/signoff.md`, with its figures in `doc/runs/signoff_goolark.csv` and `doc/runs/signoff_goolark_core.csv`. `make model`, `make seq_bench` and `make seq_flow` run the model fit, the sequencer's testbench and its flow (see above). `make datasheet` comes last: it writes `doc/datasheet.md` and its plots from those records and one waveform run at typical. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The test command is:
 
@@ -94,8 +104,8 @@ The test command is:
 make test
 ```
 
-It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`, the whole PA with the extracted core, and `goolark_core.toml`, the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet.
+It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`: the whole PA with the extracted core, the model, the sequencer's testbench and its flow; `goolark_core.toml`: the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet.
 
 ## Tools
 
-The project needs ngspice, Yosys, Magic, KLayout (with its Python), netgen, Tcl 8.6 (with tcllib for `make record`) and the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
+The project needs ngspice, Yosys, Magic, KLayout (with its Python), netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 (with tcllib for `make record`) and the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `make datasheet` draws its plots with gnuplot (Debian's `gnuplot-nox`, `apt-get install gnuplot-nox`). `signoff run` is the sign-off: only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
