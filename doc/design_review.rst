@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, a second review added one case on reset, and a review of the first cut added findings 11 to 13. Each finding below has the run or test that shows it on the transistors and its state now. The figures are from the extracted core (pa_core extracted by Magic, capacitance only, the rest of the PA as schematic), with the schematic figure of the same commit beside it in brackets where it is given:
 
-- "signoff run" is the recorded ``signoff run`` of both configurations in ``doc/runs/signoff.md`` (extracted core, commit b5f6a91);
+- "signoff run" is the recorded ``signoff run`` of both configurations in ``doc/runs/signoff.md`` (extracted core, commit 5d76492; no circuit, transistor bench or layout changed since b5f6a91, and the figures of the rows that both runs hold are the same);
 - "make pex" is ``doc/runs/corners_pex.md`` (extracted core, the corners, crossings and sweeps, commit b5f6a91);
 - "make corners" is ``doc/runs/corners.md`` (schematic, the same runs, commit b5f6a91).
 
@@ -47,7 +47,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - fast_hot, 1.26 V, 48 MHz: 0.9 uA for each idle flip-flop
      - high
      - Flip-flops on ``gclk = CLK | !run``, ``run = EN | DRV_EN``
-     - ``idd_off_ua`` at fast_hot: 0.171 uA (signoff run) [0.169 uA]. The planted fault that removes the gate is caught by the row ``idd_off`` (signoff run). Shown, with a small catch margin, because the rest of the PA draws far less than budgeted
+     - ``idd_off_ua`` at fast_hot: 0.171 uA (signoff run) [0.169 uA]. The planted fault that removes the gate is caught by the row ``idd_off`` (signoff run), and the sequencer's testbench also fails under it (384 failures in ``make seq_bench`` on a patched copy), because a register written in a long gap must keep its value over two CLK edges. Shown, with a small catch margin, because the rest of the PA draws far less than budgeted
    * - 7. Driver leakage in power-down
      - fast_hot: 700 um of sg13_lv off devices leak 3 to 7 uA
      - high
@@ -87,7 +87,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - 0.95 V, RST_N at any carrier phase: an asynchronous clear of DRV_EN cuts an on-pulse short, about 5.6 V by hand analysis
      - high
      - RST_N reaches the flip-flops only through BIAS_EN, so DRV_EN clears on the second clock edge after, as for EN
-     - Project row ``vd_peak_reset`` (reset bench, RST_N 1 ns before a clock edge) at every corner, with the row ``pout_before_reset`` to show that the burst was running when RST_N fell: 2.39 V (slow_hot) to 2.65 V (slow_cold), with 11.87 to 13.40 dBm before reset (signoff run). Reset-phase sweep: see finding 12. Shown. The first cut reached 3.45 V at typical through the driver stall of finding 8
+     - Project row ``vd_peak_reset`` (reset bench, RST_N 1 ns before a clock edge) at every corner, with the row ``pout_before_reset`` to show that the burst was running when RST_N fell: 2.39 V (slow_hot) to 2.65 V (slow_cold), with 11.87 to 13.40 dBm before reset (signoff run). Reset-phase sweep: see finding 12. The sequencer's testbench checks on the RTL that DRV_EN stays set until the second gated-clock edge after BIAS_EN falls, for RST_N as for EN, and the planted fault that gives the flip-flops an asynchronous clear on RST_N is caught by the row ``seq_failures`` (signoff run). Shown. The first cut reached 3.45 V at typical through the driver stall of finding 8
 
 Minor findings
 --------------
@@ -95,6 +95,8 @@ Minor findings
 - The bias time constant. A 6 ns time constant on 50 pF cannot be had at 2 mW, so the bias has nine wake copies (``doc/failures/bias-wake-settling.md``). The wake-up time is shown by the ``wake`` row: 30 to 32.2 ns (signoff run).
 - The driver's power budget now carries Rg and the clamp. The driver block alone took 11.2 mW at typ in its block bench, and the whole PA takes 49.8 mW at typ (signoff run).
 - The Q-of-5 trap at 1.8 GHz flatters the second harmonic. The margin to -25 dBc is larger than the 5 dB asked.
-- EN's launch 1 to 5 ns after CLK. The benches launch it 1 ns after the edge, which gives the shortest settling before the first drive edge. The flow's input delay comes with the flow.
+- EN's launch 1 to 5 ns after CLK. The transistor benches launch it 1 ns after the edge, which gives the shortest settling before the first drive edge. The sequencer's testbench launches it anywhere from 1 to 5 ns, and the stock flow times it with an input delay of 1 ns (hold) and 5 ns (setup) at the slow and fast corners.
+- Open: a gap in EN that holds no second clock edge leaves DRV_EN set, so when EN returns the drive is already on while VB and the driver rail recover from their fade. The RTL is written so and the testbench accepts it. The PA was not simulated in this case on the transistors, and the model is optimistic there, because its rise restarts from DRV_EN's last rising edge.
+- Open: the transistor benches simulate the sequencer as Yosys maps it (``make seq``), an sg13g2_and2_1 driving BIAS_EN's 0.77 pF of header and bias gates. The routed netlist of the stock flow adds an sg13g2_buf_8 on BIAS_EN and input buffers, so its edges are faster than those simulated. The routed netlist was not simulated.
 - The highest steady peak is at ff, 85 C, 0.95 V with cap wcs, which is the crossing ``ff_hot_wcscap`` in make pex.
 - Open: the operating point at slow_cold converges only through ngspice's transient fallback, after gmin and source stepping fail, in the wake bench on the extracted core and in the pa bench on the schematic. make pex and make corners list those runs as failed, because the project's reader of ngspice logs refuses a run that reports a failed stepping. signoff's run of the wake bench at slow_cold passed with a note and gave 2.65 V of drain peak, 32.2 ns of wake-up and a park margin of 74.5 mV (read in its log). Its cause is not settled. In the transient fallback's starting point of the pa bench at slow_cold (schematic, ``build/run/pa-slow_cold/run.log`` of make corners), the power-gated rails of the bias sit at 0.22 V (``vdd_main``) and 0.62 V (``vdd_boost``, with the boost copies' mirror nodes), held only by leakage at -40 C. A pull-down on ``en_b`` for those rails would define them in power-down. It was not tried, so this cause is a guess, not a finding. The other runs converge by gmin stepping.

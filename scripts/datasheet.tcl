@@ -597,8 +597,12 @@ proc datasheet::compose {data run out} {
 
     # pending
     lappend text "## Open items" ""
-    lappend text "signoff/pending lists the rows not met yet and the parts not built yet. It reads as follows when this datasheet was generated." ""
-    lappend text [table {item reason} [dict get $data pending]] ""
+    if {[llength [dict get $data pending]]} {
+        lappend text "signoff/pending lists the rows not met yet and the parts not built yet. It reads as follows when this datasheet was generated." ""
+        lappend text [table {item reason} [dict get $data pending]] ""
+    } else {
+        lappend text "signoff/pending lists the rows not met yet and the parts not built yet. It held no item when this datasheet was generated: every row of the specification is built and met in the sign-off run above." ""
+    }
     return [join $text \n]
 }
 

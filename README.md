@@ -22,7 +22,7 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-The extracted column is the recorded `signoff run` of both configurations on commit b5f6a91 (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only), the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists; the run's netlist holds the extracted core (read in `build/signoff/goolark/spec/pa/typ/cells.spice`). The schematic column is `make corners` on the same commit (`doc/runs/corners.md`), the same benches with the drawn core's schematic. The drain voltage at turn-on and the park margin, which no row of the specification bounds, are from `make pex` and `make corners` on the same commit, over the corners and crossings. A figure is the worst case over the locked corners unless a corner is named. Crossings and sweeps on the extracted core are in `doc/runs/corners_pex.md` (make pex).
+The extracted column is the recorded `signoff run` of both configurations on commit 5d76492 (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only), the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists; the run's netlist holds the extracted core (read in `build/signoff/goolark/spec/pa/typ/cells.spice`). No circuit, bench of the transistors or layout changed between commit b5f6a91 and that run, and every figure of the rows that both runs hold is the same. The schematic column is `make corners` on commit b5f6a91 (`doc/runs/corners.md`), the same benches with the drawn core's schematic. The drain voltage at turn-on and the park margin, which no row of the specification bounds, are from `make pex` and `make corners` on b5f6a91, over the corners and crossings. The model rows come from the model bench of the same sign-off run (the model in Icarus against the whole PA with the extracted core), and the sequencer rows from its testbench (RTL and model in Icarus) and its stock flow (routed netlist in OpenSTA). A figure is the worst case over the locked corners unless a corner is named. Crossings and sweeps on the extracted core are in `doc/runs/corners_pex.md` (make pex).
 
 | figure | limit | extracted | schematic | where |
 |---|---|---|---|---|
@@ -41,6 +41,11 @@ The extracted column is the recorded `signoff run` of both configurations on com
 | power-down current, both supplies | at most 2 uA | 0.171 uA | 0.169 uA | fast_hot |
 | second harmonic | at most -25 dBc | -35.6 dBc at typ, -33.7 dBc at worst (slow_cold) | -35.4 dBc; slow_cold failed, see below | typ |
 | DC power, both supplies | at most 80 mW | 49.8 mW | 50.2 mW | typ |
+| model against the transistors on Pout, same corner | at most 0.5 dB | 0.092 dB (0.045 to 0.092) | | typ |
+| the model's own Pout (project row) | at least 10 dBm | 11.81 dBm (11.81 to 13.36) | | slow_hot |
+| sequencer testbench and reset test | no failure | 0 failures | | RTL |
+| routed sequencer, worst setup and hold slack at slow and fast, 5 % derate | at least 0 ns | 1.041 ns and 0.159 ns | | slow, fast |
+| routed sequencer, violations after detailed routing | none | 0 | | |
 | drawn core: core_pout at every corner | at least 10 dBm | 11.89 dBm (11.89 to 13.40) | | slow_hot |
 | drawn core: DRC, LVS | zero errors, match | 0 errors; 180 devices and 8 ports match | | |
 

@@ -29,3 +29,9 @@ Runs on commit b5f6a91, on the 8-core machine, while `make pex` ran seven ngspic
 | `make pex` (layout, extraction, 40 runs with seven workers) | about 70 min | |
 
 `make test` runs the two configurations side by side, so that the drawn core's checks fill the cores that the tail of the whole-PA runs leaves idle. The whole `.ci/run` of commit d74df82 on a clean clone, with an empty HOME, took 1321 s (22.0 minutes) on the 8-core machine with nothing else running: the layout, extraction and 17 measurement tests first, then the two configurations side by side, `goolark.toml` with 1082 s for its rows and 171 s for its two faults, and `goolark_core.toml` with drc 112 s, lvs 65 s, pex 55 s, the core bench 345 s and its fault 92 s.
+
+## With the model, the sequencer bench and the flow
+
+The model bench is one stepped-supply run of the whole PA (153 ns) a corner, then Icarus. `signoff sim signoff/goolark.toml model --corner typ` took 159 s of wall time and 159 CPU-seconds on commit 5d692ff, about 1.1 times a pa run at typ on the extracted core. `make model` (eleven runs of 213 ns with the stop, five workers) took about 12 minutes. The sequencer bench (four Icarus runs) takes about 29 s and the stock flow of the sequencer about 55 s on two threads.
+
+`make test` on a clean worktree of commit 5d76492, with nothing else running on the 8-core machine, took 1015 s (16.9 minutes): the sequencer netlist, layout, extraction and 63 measurement tests first, then `goolark.toml` with 607 s for its rows and 368 s for its four faults, beside `goolark_core.toml` (drc 48 s, lvs 34 s, pex 31 s, the core bench 185 s, its fault 49 s).

@@ -1,10 +1,10 @@
 # Recorded sign-off run
 
-Written by scripts/record_signoff.tcl (make record) from `signoff run` on every configuration, run on commit b5f6a91. Every figure is from ngspice at the locked corners, with pa_core extracted by Magic (capacitance only, make extract) and the rest of the PA as schematic.
+Written by scripts/record_signoff.tcl (make record) from `signoff run` on every configuration, run on commit 5d76492. Every figure is from ngspice at the locked corners, with pa_core extracted by Magic (capacitance only, make extract) and the rest of the PA as schematic.
 
 ## signoff/goolark.toml
 
-Verdict: OPEN.
+Verdict: PASS.
 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -20,18 +20,21 @@ Verdict: OPEN.
 | second harmonic at the antenna port, extracted | at most -25 | -35.622 | dBc | typ | -35.622 | -35.622 | met on the schematic |
 | DC power from VDDPA and VDDD together | at most 80 | 49.76 | mW | typ | 49.76 | 49.76 | met on the schematic |
 | drain efficiency at typical, extracted | at least 50 | 59.567 | % | typ | 59.567 | 59.567 | met on the schematic (stretch) |
-| real-number model against the transistors on Pout, same corner | at most 0.5 |  | dB |  |  |  | not measured |
-| self-checking bench and reset test, any unknown output counted | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| real-number model against the transistors on Pout, same corner | at most 0.5 | 0.0916 | dB | typ | 0.0446 | 0.0916 | met |
+| self-checking bench and reset test, any unknown output counted | at most 0 | 0 |  | typ | 0 | 0 | met |
+| worst setup slack of the routed sequencer, slow and fast | at least 0 | 1.0413 | ns | typ | 1.0413 | 1.0413 | met |
+| worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1589 | ns | typ | 0.1589 | 0.1589 | met |
+| violations left after detailed routing | at most 0 | 0 |  | typ | 0 | 0 | met |
 | peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 | 2.6496 | V | slow_cold | 2.3935 | 2.6496 | met on the schematic |
 | output power of the burst that RST_N interrupts | at least 10 | 11.873 | dBm | slow_hot | 11.873 | 13.398 | met on the schematic |
+| the model's own output power at the corner, fitted from that corner's transistor run | at least 10 | 11.814 | dBm | slow_hot | 11.814 | 13.358 | met |
 
 | fault | status | what the run saw |
 |---|---|---|
+| drv_en_reset | pass | caught by spec:seq_failures: 389 (at most 0) at typ |
 | no_clock_gate | pass | caught by spec:idd_off: 2.037234 uA (at most 2) at fast_hot |
 | header_on | pass | caught by spec:idd_off: 6771.858 uA (at most 2) at fast_hot |
+| tank_inductor | pass | caught by spec:model_pout: -8.823 dBm (at least 10) at slow_hot; 4 values from -8.823 to -5.8828, 4 outside |
 
 ## signoff/goolark_core.toml
 
