@@ -5,33 +5,34 @@
 // in temperature. The output amplitude rises as a delayed exponential once
 // DRV_EN is set and fades as one once BIAS_EN falls.
 `timescale 1ns / 1ps
+`include "pa_model_typical.svh"
 
 module pa_model #(
   parameter int  SETTLE_EDGES  = 1,
 
   // Settled output power
-  // The defaults are the typical fit of make model (doc/runs/model.md), with
+  // The defaults are the typical fit of make model (pa_model_typical.svh), with
   // the temperature terms from its runs at -40, 27 and 85 C. A negative
   // T_RISE_NS means that the first carrier periods after DRV_EN already give
   // about a third of the settled amplitude.
-  parameter real R_LOAD_OHM    = 15.0,   // class-E load at the drain
-  parameter real V_REF_V       = 0.9,    // supply of the fit's reference point
-  parameter real T_REF_C       = 27.0,   // temperature of the fit's reference point
-  parameter real K_POUT        = 0.6473, // Pout over 0.577 V^2/R at V_REF_V, T_REF_C
-  parameter real N_POUT        = 1.927,  // Pout grows as VDDPA^N_POUT
-  parameter real TC_POUT_PER_C = -1.002e-3, // relative change of K_POUT per kelvin
+  parameter real R_LOAD_OHM    = 15.0,                // class-E load at the drain
+  parameter real V_REF_V       = 0.9,                 // supply of the fit's reference point
+  parameter real T_REF_C       = 27.0,                // temperature of the fit's reference point
+  parameter real K_POUT        = `PA_K_POUT,          // Pout over 0.577 V^2/R at V_REF_V, T_REF_C
+  parameter real N_POUT        = `PA_N_POUT,          // Pout grows as VDDPA^N_POUT
+  parameter real TC_POUT_PER_C = `PA_TC_POUT_PER_C,   // relative change of K_POUT per kelvin
 
   // Drain efficiency
-  parameter real DE_REF_PCT    = 59.66,  // at V_REF_V, T_REF_C
-  parameter real N_DE          = -0.060, // efficiency grows as VDDPA^N_DE
-  parameter real TC_DE_PER_C   = -4.81e-4, // relative change of DE_REF_PCT per kelvin
+  parameter real DE_REF_PCT    = `PA_DE_REF_PCT,      // at V_REF_V, T_REF_C
+  parameter real N_DE          = `PA_N_DE,            // efficiency grows as VDDPA^N_DE
+  parameter real TC_DE_PER_C   = `PA_TC_DE_PER_C,     // relative change of DE_REF_PCT per kelvin
 
   // Envelope
-  parameter real T_RISE_NS     = -2.08,  // start of the rise after DRV_EN is set
-  parameter real TAU_RISE_NS   = 5.40,   // amplitude time constant at wake-up
-  parameter real T_FADE_NS     = 15.5,   // BIAS_EN fall to the start of the fade
-  parameter real TAU_FADE_NS   = 4.70,   // amplitude time constant at the stop
-  parameter real STEP_NS       = 0.05    // evaluation step
+  parameter real T_RISE_NS     = `PA_T_RISE_NS,       // start of the rise after DRV_EN is set
+  parameter real TAU_RISE_NS   = `PA_TAU_RISE_NS,     // amplitude time constant at wake-up
+  parameter real T_FADE_NS     = `PA_T_FADE_NS,       // BIAS_EN fall to the start of the fade
+  parameter real TAU_FADE_NS   = `PA_TAU_FADE_NS,     // amplitude time constant at the stop
+  parameter real STEP_NS       = 0.05                 // evaluation step
 ) (
   input  logic CLK,
   input  logic EN,

@@ -1,21 +1,23 @@
 // Model bench: the transistor bench's sources and timing around pa_model
 `timescale 1ns / 1ps
+`include "pa_model_typical.svh"
 
 module pa_model_tb #(
   parameter real VDDPA_V       = 0.9,
+  parameter real R_LOAD_OHM    = 15.0,
   parameter real TEMP_C        = 27.0,
   parameter real V_REF_V       = 0.9,
   parameter real T_REF_C       = 27.0,
-  parameter real K_POUT        = 0.6473,
-  parameter real N_POUT        = 1.927,
-  parameter real TC_POUT_PER_C = -1.002e-3,
-  parameter real DE_REF_PCT    = 59.66,
-  parameter real N_DE          = -0.060,
-  parameter real TC_DE_PER_C   = -4.81e-4,
-  parameter real T_RISE_NS     = -2.08,
-  parameter real TAU_RISE_NS   = 5.40,
-  parameter real T_FADE_NS     = 15.5,
-  parameter real TAU_FADE_NS   = 4.70,
+  parameter real K_POUT        = `PA_K_POUT,
+  parameter real N_POUT        = `PA_N_POUT,
+  parameter real TC_POUT_PER_C = `PA_TC_POUT_PER_C,
+  parameter real DE_REF_PCT    = `PA_DE_REF_PCT,
+  parameter real N_DE          = `PA_N_DE,
+  parameter real TC_DE_PER_C   = `PA_TC_DE_PER_C,
+  parameter real T_RISE_NS     = `PA_T_RISE_NS,
+  parameter real TAU_RISE_NS   = `PA_TAU_RISE_NS,
+  parameter real T_FADE_NS     = `PA_T_FADE_NS,
+  parameter real TAU_FADE_NS   = `PA_TAU_FADE_NS,
   parameter real STEP_1_V      = 0.05,   // supply levels after the held-out one
   parameter real STEP_2_V      = -0.05,
   parameter real STEP_3_V      = -0.1,
@@ -42,7 +44,7 @@ module pa_model_tb #(
   real pout_mw, pout_dbm, de_pct;
 
   pa_model #(
-    .V_REF_V(V_REF_V), .T_REF_C(T_REF_C),
+    .R_LOAD_OHM(R_LOAD_OHM), .V_REF_V(V_REF_V), .T_REF_C(T_REF_C),
     .K_POUT(K_POUT), .N_POUT(N_POUT), .TC_POUT_PER_C(TC_POUT_PER_C),
     .DE_REF_PCT(DE_REF_PCT), .N_DE(N_DE), .TC_DE_PER_C(TC_DE_PER_C),
     .T_RISE_NS(T_RISE_NS), .TAU_RISE_NS(TAU_RISE_NS),

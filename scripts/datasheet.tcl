@@ -541,7 +541,7 @@ proc datasheet::compose {data run out} {
         set drain [worst_run [dict get $record runs] vd_peak_v max {} {} 0]
         set gate [worst_run [dict get $record runs] vdg_peak_v max {} {} 0]
         lappend rows [list "drain peak, every run of $target" "at most 3.6 V" "[number [dict get $drain value]] V" [dict get $drain where] $label]
-        lappend rows [list "drain-to-gate peak, every run of $target" "$gate_rating_v V rating, stated for L of $gate_rating_min_l_um um and more" "[number [dict get $gate value]] V" [dict get $gate where] $label]
+        lappend rows [list "drain-to-gate peak, every run of $target" "$gate_rating_v V gate-to-source limit, stated for L of $gate_rating_min_l_um um and more" "[number [dict get $gate value]] V" [dict get $gate where] $label]
         foreach where [dict get $gate failed] { lappend failed [list $where $target] }
     }
     lappend text "The drain peak is bounded by the specification's 3.6 V at every corner. The runs of make pex (commit [dict get $extracted commit]) and make corners (commit [dict get $schematic commit]) cover the pa, wake and reset benches at the corners and crossings, and the stop-phase and reset-phase sweeps." ""
@@ -558,7 +558,7 @@ proc datasheet::compose {data run out} {
         if {[llength $covered]} { append sentence " The sign-off run has figures at [join $covered {, }] on the extracted core." }
         lappend text $sentence ""
     }
-    lappend text "The switch oxide sees the drain-to-gate voltage while the drain is high. The kit's process specification (SG13G2 Process Specification, section 2.4, HV-NMOS) rates the sg13_hv gate at $gate_rating_v V maximum at 27 C for gate lengths of $gate_rating_min_l_um um and more. The switch has L = [format %g $switch_l_um] um, so that rating does not cover it, and the kit states none for that length. The figures above are compared with $gate_rating_v V only because it is the nearest rating the kit gives." ""
+    lappend text "The switch oxide sees the drain-to-gate voltage while the drain is high. The kit's process specification (SG13G2 Process Specification, section 2.4, HV-NMOS) limits the sg13_hv gate-to-source voltage to $gate_rating_v V at 27 C for gate lengths of $gate_rating_min_l_um um and more. It gives no drain-to-gate rating, and the switch has L = [format %g $switch_l_um] um, so that limit does not cover it either. The drain-to-gate figures above are compared with $gate_rating_v V only because it is the nearest rating the kit gives." ""
 
     # published design
     set ideal_mw [expr {0.577*0.85*0.85/15.0*1e3}]
@@ -581,7 +581,7 @@ proc datasheet::compose {data run out} {
         [list "series branch" "C1 1.46 pF, L2 31.9 nH" "C1 84 pF, L2 4.5 nH"] \
         [list "feed" "30 uH choke" "68 nH with 0.3 ohm"] \
         [list "matching" "L-match, 3.97 nH and 2.2 pF, 50 to 36 ohm" "L-match, 2 nH and 0.5 pF, with a 2 nH and 3.9 pF trap at 1.8 GHz"] \
-        [list "gate bias" "divider of 4 kohm and 2 kohm" "rppd divider (280 ohm and 51.45 kohm) on a replica of the switch"] \
+        [list "gate bias" "divider of 4 kohm and 2 kohm" "rppd divider (280 ohm and about 51 kohm) on a replica of the switch"] \
         [list "gate low level" "set by the drive coupling" "clamped to the park voltage VB"] \
         [list "drain efficiency" "64.5 % basic, 67.1 % modified" "[figure_text $de_typ] at typ, [figure_text $de_slow] at slow_hot"] \
     ]] ""

@@ -23,7 +23,7 @@ proc one {name} {
     file delete -force $folder
     set figures [model::transistors $corner [file join $folder transistors] [dict create t_off ${t_off_ns}n]]
     set params [model::parameters $figures $corner]
-    set settings [dict merge [dict create VDDPA_V [dict get $corner vdd] TEMP_C [dict get $corner temp] T_OFF_NS $t_off_ns] $sweep]
+    set settings [dict merge [model::bench_settings $figures $corner] [dict create T_OFF_NS $t_off_ns] $sweep]
     set result [model::icarus $params $settings [file join $folder model]]
     puts [list figures $figures params $params result $result]
 }
@@ -77,7 +77,7 @@ foreach {term key} {TC_POUT_PER_C K_POUT TC_DE_PER_C DE_REF_PCT} {
 set temperature_runs [dict create]
 foreach name {tt_cold tt_hot} {
     set temp [dict get [corner_list] $name temp]
-    set settings [dict merge [dict create VDDPA_V 0.9 TEMP_C $temp] $sweep]
+    set settings [dict merge [model::bench_settings [dict get $results $name figures] [dict get [corner_list] $name]] $sweep]
     dict set temperature_runs $name [model::icarus $typ_params $settings [file join $spice::root build model typ_at_$name]]
 }
 

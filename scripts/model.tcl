@@ -7,8 +7,7 @@ set folder $::env(SIGNOFF_DIR)
 
 set figures [model::transistors $corner [file join $folder transistors]]
 set params [model::parameters $figures $corner]
-set result [model::icarus $params [dict create VDDPA_V [dict get $corner vdd] TEMP_C [dict get $corner temp]] \
-                [file join $folder model]]
+set result [model::icarus $params [model::bench_settings $figures $corner] [file join $folder model]]
 
 set transistor_dbm [model::figure $figures pout_dbm_0]
 set model_dbm [dict get $result pout_dbm]

@@ -128,6 +128,18 @@ proc model::parameters {figures corner} {
     return $params
 }
 
+# The model bench's own settings: the corner, the load of the fit and the
+# supply levels that the transistor run measured
+proc model::bench_settings {figures corner} {
+    variable load_ohm
+    set vdd [dict get $corner vdd]
+    set settings [dict create VDDPA_V $vdd TEMP_C [dict get $corner temp] R_LOAD_OHM $load_ohm]
+    foreach level {1 2 3} {
+        dict set settings STEP_${level}_V [expr {[figure $figures vddpa_v_$level] - $vdd}]
+    }
+    return $settings
+}
+
 # The stepped run at one corner; overrides may set t_off to add the stop
 proc model::transistors {corner folder {overrides {}}} {
     variable root
@@ -139,7 +151,7 @@ proc model::transistors {corner folder {overrides {}}} {
 proc model::icarus {params settings folder} {
     variable root
     file mkdir $folder
-    set command [list iverilog -g2012 -o [file join $folder pa_model_tb.vvp]]
+    set command [list iverilog -g2012 -grelative-include -o [file join $folder pa_model_tb.vvp]]
     dict for {name value} [dict merge $params $settings] {
         lappend command -Ppa_model_tb.$name=$value
     }

@@ -74,7 +74,7 @@ proc seq_bench::run {bench settle seed plusargs} {
     set log [file join $folder $name.log]
 
     set source [file join benches seq $bench.sv]
-    if {[catch {exec iverilog -g2012 -P $bench.SETTLE_EDGES=$settle -s $bench -o $program \
+    if {[catch {exec iverilog -g2012 -grelative-include -P $bench.SETTLE_EDGES=$settle -s $bench -o $program \
                     $source {*}$sources 2>@1} message]} {
         error "iverilog failed for $name: $message"
     }

@@ -10,13 +10,9 @@ module seq_reset_tb #(
   parameter int SETTLE_EDGES = 1
 );
 
-  localparam realtime HALF_NS = 10.417;
-  localparam realtime PERIOD_NS = 2.0 * HALF_NS;
-  localparam realtime SETTLE_NS = 0.01;
-  localparam realtime SAMPLE_NS = 0.5;
+  `include "seq_common.svh"
+
   localparam realtime DEPOSIT_NS = 1.0;
-  localparam realtime WAKE_NS = 60.0;
-  localparam real WAKE_DB = 1.0;
   localparam int RESET_EDGES = 4;
   localparam int BURST_EDGES = 8;
 
@@ -26,14 +22,8 @@ module seq_reset_tb #(
   localparam int UNKNOWN_RUNS = 2;
   localparam int RUNS = UNKNOWN_RUNS + STATES;
 
-  logic CLK = 1'b0;
-  logic RST_N = 1'b0;
   logic en_burst = 1'b0;
   logic en_reset_phase = 1'b1;
-  real VDDPA_V = 0.9;
-  real TEMP_C = 27.0;
-
-  always #(HALF_NS) CLK = ~CLK;
 
   int seed = 1;
   integer stimulus_seed;

@@ -5,23 +5,15 @@ module seq_tb #(
   parameter int SETTLE_EDGES = 1
 );
 
-  localparam realtime HALF_NS = 10.417;
-  localparam realtime PERIOD_NS = 2.0 * HALF_NS;
-  localparam realtime SETTLE_NS = 0.01;
-  localparam realtime SAMPLE_NS = 0.5;
+  `include "seq_common.svh"
+
   localparam realtime MID_LOW_NS = 1.5 * HALF_NS;
   localparam realtime EDGE_SLACK_NS = 0.1;
   localparam realtime PULSE_SLACK_NS = 0.002;
-  localparam realtime WAKE_NS = 60.0;
   localparam realtime WAKE_STEP_NS = 0.05;
-  localparam real WAKE_DB = 1.0;
   localparam int CALIBRATION_EDGES = 20;
 
-  logic CLK = 1'b0;
   logic EN = 1'b0;
-  logic RST_N = 1'b0;
-  real VDDPA_V = 0.9;
-  real TEMP_C = 27.0;
   logic BIAS_EN;
   logic DRV_EN;
   real POUT_MW;
@@ -32,8 +24,6 @@ module seq_tb #(
     .CLK(CLK), .EN(EN), .RST_N(RST_N), .VDDPA_V(VDDPA_V), .TEMP_C(TEMP_C),
     .BIAS_EN(BIAS_EN), .DRV_EN(DRV_EN), .POUT_MW(POUT_MW), .POUT_DBM(POUT_DBM), .DE_PCT(DE_PCT)
   );
-
-  always #(HALF_NS) CLK = ~CLK;
 
   // Run settings
   int seed = 1;

@@ -49,7 +49,7 @@ The extracted column is the recorded `signoff run` of both configurations on com
 | drawn core: core_pout at every corner | at least 10 dBm | 11.89 dBm (11.89 to 13.40) | | slow_hot |
 | drawn core: DRC, LVS | zero errors, match | 0 errors; 180 devices and 8 ports match | | |
 
-The switch has L = 0.45 um, and the kit states its 3.3 V gate rating for L of 0.6 um and more. On the extracted core the drain-to-gate voltage stays below 2.2 V in every run of make pex, and the switch conducts only while its drain is near zero (at most 0.16 V at the end of the on-phase, slow_hot). The drain still stands at 0.99 V (typ) to 1.38 V (fast_hot) when the gate rises, so turn-on is not at zero voltage; see the review of the first cut in `doc/design_review.rst`.
+The switch has L = 0.45 um, and the kit limits the sg13_hv gate-to-source voltage to 3.3 V for L of 0.6 um and more and gives no drain-to-gate rating. On the extracted core the drain-to-gate voltage stays below 2.2 V in every run of make pex, and the switch conducts only while its drain is near zero (at most 0.16 V at the end of the on-phase, slow_hot). The drain still stands at 0.99 V (typ) to 1.38 V (fast_hot) when the gate rises, so turn-on is not at zero voltage; see the review of the first cut in `doc/design_review.rst`.
 
 The pa bench at slow_cold on the schematic is listed as failed in `doc/runs/corners.md`, and the wake bench at slow_cold on the extracted core in `doc/runs/corners_pex.md`: in both, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed, and the project's reader of ngspice logs refuses such a run. signoff accepts it with a note, and its figures at slow_cold are in the extracted column. The cause is not known yet.
 
