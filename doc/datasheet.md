@@ -74,7 +74,7 @@ The figures are from the last recorded sign-off run (`signoff run` on commit 5d7
 
 ## Steady burst
 
-The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit 5d76492 and gave 13.07 dBm at 59.6 % drain efficiency, a drain peak of 2.50 V and a drain-to-gate peak of 1.86 V. The drain stands at 0.99 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
+The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit e047ead and gave 13.07 dBm at 59.6 % drain efficiency, a drain peak of 2.50 V and a drain-to-gate peak of 1.86 V. The drain stands at 0.99 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
 
 ![drain and gate at typ, extracted core](figures/burst_waveforms.png)
 
@@ -124,13 +124,13 @@ The drain peak is bounded by the specification's 3.6 V at every corner. The runs
 | peak drain voltage over EN rising, steady state and EN falling (signoff run) | at most 3.6 V | 2.646 V | slow_cold | extracted core |
 | peak drain voltage with RST_N asserted in the middle of a burst (signoff run) | at most 3.6 V | 2.65 V | slow_cold | extracted core |
 | drain peak, every run of make pex | at most 3.6 V | 2.727 V | wake ff_hot_wcscap | extracted core |
-| drain-to-gate peak, every run of make pex | 3.3 V rating, stated for L of 0.6 um and more | 2.198 V | pa ff_hot_wcscap | extracted core |
+| drain-to-gate peak, every run of make pex | 3.3 V gate-to-source limit, stated for L of 0.6 um and more | 2.198 V | pa ff_hot_wcscap | extracted core |
 | drain peak, every run of make corners | at most 3.6 V | 2.773 V | pa ff_hot_wcscap | schematic |
-| drain-to-gate peak, every run of make corners | 3.3 V rating, stated for L of 0.6 um and more | 2.241 V | pa ff_hot_wcscap | schematic |
+| drain-to-gate peak, every run of make corners | 3.3 V gate-to-source limit, stated for L of 0.6 um and more | 2.241 V | pa ff_hot_wcscap | schematic |
 
 These runs failed and are left out of the maxima above: wake slow_cold in make pex, pa slow_cold in make corners. The sign-off run has figures at slow_cold on the extracted core.
 
-The switch oxide sees the drain-to-gate voltage while the drain is high. The kit's process specification (SG13G2 Process Specification, section 2.4, HV-NMOS) rates the sg13_hv gate at 3.3 V maximum at 27 C for gate lengths of 0.6 um and more. The switch has L = 0.45 um, so that rating does not cover it, and the kit states none for that length. The figures above are compared with 3.3 V only because it is the nearest rating the kit gives.
+The switch oxide sees the drain-to-gate voltage while the drain is high. The kit's process specification (SG13G2 Process Specification, section 2.4, HV-NMOS) limits the sg13_hv gate-to-source voltage to 3.3 V at 27 C for gate lengths of 0.6 um and more. It gives no drain-to-gate rating, and the switch has L = 0.45 um, so that limit does not cover it either. The drain-to-gate figures above are compared with 3.3 V only because it is the nearest rating the kit gives.
 
 ## Changes from the published design
 
@@ -146,7 +146,7 @@ The technique is the class-E stage with a sub-threshold gate pre-bias from a res
 | series branch | C1 1.46 pF, L2 31.9 nH | C1 84 pF, L2 4.5 nH |
 | feed | 30 uH choke | 68 nH with 0.3 ohm |
 | matching | L-match, 3.97 nH and 2.2 pF, 50 to 36 ohm | L-match, 2 nH and 0.5 pF, with a 2 nH and 3.9 pF trap at 1.8 GHz |
-| gate bias | divider of 4 kohm and 2 kohm | rppd divider (280 ohm and 51.45 kohm) on a replica of the switch |
+| gate bias | divider of 4 kohm and 2 kohm | rppd divider (280 ohm and about 51 kohm) on a replica of the switch |
 | gate low level | set by the drive coupling | clamped to the park voltage VB |
 | drain efficiency | 64.5 % basic, 67.1 % modified | 59.57 % at typ, 54.45 % at slow_hot |
 
