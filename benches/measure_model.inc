@@ -43,7 +43,7 @@ print t_release_ns
 
 * stop envelope, from BIAS_EN falling
 if t_off_s < 1
-  meas tran bias_high max v(xpa.bias_en) from=0 to=t_off_s
+  meas tran bias_high max v(xpa.bias_en) from=0 to=$&t_off_s
   let bias_mid = bias_high/2
   meas tran t_bias_off when v(xpa.bias_en)=$&bias_mid fall=1
   let t_bias_off_ns = 1e9*t_bias_off
