@@ -1,8 +1,17 @@
 # Goolark make targets, each a Tcl script driving Yosys, ngspice, Magic or KLayout
 
 VDDPA ?= 0.9
+ALLOW_OUTSIDE ?=
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# make typ checks VDDPA before it builds anything, and stops with one line
+ifneq ($(filter typ,$(MAKECMDGOALS)),)
+  vddpa_problem := $(shell tclsh scripts/typ.tcl --check '$(VDDPA)' '$(ALLOW_OUTSIDE)')
+  ifneq ($(vddpa_problem),)
+    $(error $(vddpa_problem))
+  endif
+endif
 
 .PHONY: all seq seq_bench seq_flow layout extract pex typ wake corners model datasheet test record clean
 
@@ -33,7 +42,7 @@ seq_flow:
 	tclsh scripts/seq_flow.tcl
 
 typ: seq
-	tclsh scripts/typ.tcl $(VDDPA)
+	tclsh scripts/typ.tcl '$(VDDPA)' '$(ALLOW_OUTSIDE)'
 
 wake: seq
 	tclsh scripts/wake.tcl $(CORNER)

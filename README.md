@@ -1,5 +1,11 @@
 # Goolark
 
+```
+export PDK_ROOT=/opt/pdk
+make typ                # whole PA at typical, VDDPA 0.9 V: Pout, drain efficiency, PAE, drain peak
+make typ VDDPA=0.85     # any VDDPA from 0.85 to 0.95 V (ALLOW_OUTSIDE=1 for others)
+```
+
 Goolark is the 900 MHz class-E transmit power amplifier of a sub-GHz wireless microcontroller on IHP SG13G2. It delivers at least 10 dBm into the 50 ohm antenna port from a drain supply (VDDPA) of 0.85 to 0.95 V, and the MCU keys it on and off with EN for short FSK bursts. The driver, bias and sequencer run from VDDD, 1.14 to 1.26 V.
 
 The switch is an sg13_hv NMOS whose gate is parked just below threshold by a divider referenced to a replica of the switch. A clamp holds the gate's low level at that park voltage while the drain is high, so the whole swing coupled through Cc lands above it and a 1.2 V drive turns the switch on hard. The low supply keeps the drain peak inside the sg13_hv ratings.
