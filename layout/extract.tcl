@@ -1,4 +1,4 @@
-# Magic entry of make pex: capacitance-only extraction of pa_core, fingers merged
+# Magic entry of make pex: capacitance-only extraction of pa_core, parallel fingers merged
 set gds $env(PEX_GDS)
 set out $env(PEX_SPICE)
 

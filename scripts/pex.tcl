@@ -115,6 +115,116 @@ foreach line [split $text \n] {
 }
 puts "split [dict size $heads] rppd bodies' capacitances ($split_count capacitors) onto their heads"
 
+# Switch instances
+# The kit's sg13_hv model adds its gate resistance rgo once per instance, so
+# the merged switch (one device of M=300) would lose most of it. Its fingers
+# are regrouped from their positions in the .ext file into the schematic's
+# instances (w and ng each), with the areas and perimeters summed per group.
+set schematic_switch {}
+foreach line [split [read_text [file join $root cells pa_switch.sp]] \n] {
+    if {[regexp {^(X\S+)\s+D\s+G\s+VSS\s+VSS\s+sg13_hv_nmos\s+w=(\S+)u\s+l=(\S+)u\s+ng=(\d+)} $line -> name w l ng]} {
+        lappend schematic_switch [list $name $w $l $ng]
+    }
+}
+if {[llength $schematic_switch] == 0} { error "cells/pa_switch.sp: no switch instance found" }
+lassign [lindex $schematic_switch 0] - switch_w switch_l switch_ng
+foreach instance $schematic_switch {
+    if {[lrange $instance 1 end] ne [list $switch_w $switch_l $switch_ng]} {
+        error "cells/pa_switch.sp: switch instances differ in size: $instance"
+    }
+}
+set switch_nodes {}
+foreach port {D G VSS} {
+    set root_name [canonical $port]
+    if {![dict exists $spice_name $root_name]} { error "the extracted core has no net $port" }
+    lappend switch_nodes [dict get $spice_name $root_name]
+}
+lassign $switch_nodes drain_node gate_node source_node
+
+# one finger per .ext line: position, drain area and perimeter, source ones
+set fingers {}
+foreach line [regexp -all -inline -line {^device msubckt sg13_hv_nmos .*$} $ext] {
+    if {![regexp {^device msubckt sg13_hv_nmos (-?\d+) (-?\d+) \S+ \S+ l=(\d+) w=(\d+) "([^"]+)" "([^"]+)" \S+ \S+ (.*)$} \
+            $line -> x y l w bulk gate terminals]} {
+        error "pa_core_flat.ext: unexpected MOS device line: $line"
+    }
+    if {[dict get $spice_name [canonical $gate]] ne $gate_node} continue
+    set areas [dict create $drain_node {0 0} $source_node {0 0}]
+    set ok 1
+    foreach {name length shape} [regexp -all -inline {"[^"]+"|\S+} $terminals] {
+        set net [dict get $spice_name [canonical [string trim $name \"]]]
+        if {![dict exists $areas $net]} { set ok 0; break }
+        lassign [split $shape ,] area perimeter
+        lassign [dict get $areas $net] sum_area sum_perimeter
+        dict set areas $net [list [expr {$sum_area + $area}] [expr {$sum_perimeter + $perimeter}]]
+    }
+    if {!$ok} continue
+    lappend fingers [list $x $y $l $w {*}[dict get $areas $drain_node] {*}[dict get $areas $source_node]]
+}
+
+# fingers of one instance are 0.83 um apart, instances at least 1.8 um
+set scale 200.0
+set reach [expr {1.2 * $scale}]
+set groups {}
+foreach finger [lsort -real -index 0 [lsort -real -index 1 $fingers]] {
+    lassign $finger x y
+    set placed 0
+    for {set g 0} {$g < [llength $groups]} {incr g} {
+        foreach other [lindex $groups $g] {
+            if {abs($x - [lindex $other 0]) <= $reach && abs($y - [lindex $other 1]) <= $reach} {
+                lset groups $g [concat [lindex $groups $g] [list $finger]]
+                set placed 1
+                break
+            }
+        }
+        if {$placed} break
+    }
+    if {!$placed} { lappend groups [list $finger] }
+}
+if {[llength $groups] != [llength $schematic_switch]} {
+    error "switch fingers fall into [llength $groups] groups, the schematic has [llength $schematic_switch] instances"
+}
+set switch_lines {}
+set k 0
+foreach group [lsort -real -index {0 0} [lsort -real -index {0 1} $groups]] {
+    if {[llength $group] != $switch_ng} {
+        error "a switch instance near [lrange [lindex $group 0] 0 1] has [llength $group] fingers, not $switch_ng"
+    }
+    set sums {0 0 0 0 0}
+    foreach finger $group {
+        lassign $finger - - l w ad pd as ps
+        if {abs($l / $scale - $switch_l) > 1e-6} { error "switch finger of l [expr {$l / $scale}] um" }
+        set sums [lmap sum $sums value [list $w $ad $pd $as $ps] {expr {$sum + $value}}]
+    }
+    lassign $sums w ad pd as ps
+    if {abs($w / $scale - $switch_w) > 1e-6} { error "switch instance of w [expr {$w / $scale}] um, not $switch_w" }
+    set um2 [expr {1e-12 / ($scale * $scale)}]
+    set um [expr {1e-6 / $scale}]
+    lappend switch_lines [format "XSW%d %s %s %s %s sg13_hv_nmos ad=%.4gp pd=%.4gu as=%.4gp ps=%.4gu w=%gu l=%gu ng=%d pre_layout=0" \
+        [incr k] $drain_node $gate_node $source_node $source_node \
+        [expr {$ad * $um2 * 1e12}] [expr {$pd * $um * 1e6}] [expr {$as * $um2 * 1e12}] [expr {$ps * $um * 1e6}] \
+        $switch_w $switch_l $switch_ng]
+}
+
+# Magic's merged switch line gives way to the instances
+set merged_pattern "^X\\S+ [join [list $drain_node $gate_node $source_node $source_node] { }] sg13_hv_nmos .* l=${switch_l}u M=(\\d+) pre_layout=0\$"
+set lines {}
+set replaced 0
+foreach line [split $text \n] {
+    if {[regexp $merged_pattern $line -> count]} {
+        if {$count != [llength $schematic_switch] * $switch_ng} {
+            error "Magic's merged switch has M=$count, not [expr {[llength $schematic_switch] * $switch_ng}]: $line"
+        }
+        lappend lines {*}$switch_lines
+        incr replaced
+        continue
+    }
+    lappend lines $line
+}
+if {$replaced != 1} { error "found $replaced merged switch lines in Magic's netlist, not one" }
+set text [join $lines \n]
+puts "switch extracted as [llength $switch_lines] instances of $switch_ng fingers"
+
 # schematic port order around Magic's own
 if {![regexp -line {^\.subckt\s+pa_core_flat\s+(.*)$} $text -> magic_ports]} {
     error "$raw has no .subckt pa_core_flat"
