@@ -1,4 +1,5 @@
-# pa_bias: gate bias with its ten replica copies, headers, wake logic and the VB capacitor
+# pa_bias: gate bias with its ten replica copies, headers, wake logic and the VB capacitor,
+# drawn in the coordinates of pa_core, which places it at its origin
 
 proc bias::move_to {instance x y} {
     select cell $instance
@@ -46,140 +47,202 @@ proc bias::stub {x y1 y2} {
     bias::rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
+# Each slot holds one reference copy and its header above it. Row rails
+# (VDDR, wake, en_b, VDDD) are drawn by the row.
+proc bias::slot {kind} {
+    variable pitch_hv
+
+    box values {*}[bias::shifted 0 0 0 0]
+    getcell pa_bias_ref
+
+    # VDDR rail, and ON to it (main) or to the wake strap (boost)
+    bias::rect m3 0.5 28.4 85.5 30.4
+    if {$kind eq "main"} {
+        bias::rect m4 1.49 28.4 3.49 30.4
+        bias::via via3 1.79 28.7 3.19 30.1
+    } else {
+        bias::rect m4 1.49 28.4 3.49 30.9
+        bias::via via4 1.79 29.3 3.19 30.6
+    }
+
+    # header, 40 fingers, drains down to VDDR, sources up to VDDD
+    set xc 43.0
+    set yh 38.0
+    bias::place sg13_hv_pmos {w 10 nf 40 l 0.45 m 1 guard 1 conn_gates 1 viasrc 90 viadrn 90} $xc $yh
+    set left [expr {[bias::column $xc 40 $pitch_hv 0] - 0.2}]
+    set right [expr {[bias::column $xc 40 $pitch_hv 40] + 0.2}]
+    bias::rect m3 $left 33.6 $right 36.4
+    bias::rect m3 [expr {$xc - 1.5}] 28.4 [expr {$xc + 1.5}] 33.6
+    bias::taps $xc 40 $pitch_hv [bias::evens 40] 33.7 36.3
+    bias::rect m3 $left 37.0 $right 46.9
+    bias::taps $xc 40 $pitch_hv [bias::odds 40] 37.1 42.35
+    foreach offset {-14 -8 8 14} {
+        bias::gate_pad [expr {$xc + $offset}] [expr {$yh - 5.22}]
+    }
+    foreach side {-1 1} {
+        bias::stub [expr {$xc + $side * (20 * $pitch_hv + 0.51)}] 43.5 44.05
+    }
+}
+
+# rails of one row of slots, x1 to x2 in the row's own coordinates
+proc bias::row_rails {x1 x2} {
+    bias::rect m1 $x1 43.95 $x2 46.9
+    bias::rect m2 $x1 43.75 $x2 46.9
+    bias::rect m3 $x1 43.75 $x2 46.9
+    bias::via via1 [expr {$x1 + 1.0}] 44.4 [expr {$x2 - 1.0}] 46.4
+    bias::via via2 [expr {$x1 + 1.0}] 44.4 [expr {$x2 - 1.0}] 46.4
+}
+
+# vertical strap on Metal4 with a via3 onto each listed Metal3 rail
+proc bias::strap {x1 x2 y1 y2 rails} {
+    bias::rect m4 $x1 $y1 $x2 $y2
+    foreach {r1 r2} $rails {
+        bias::via via3 [expr {$x1 + 0.05}] [expr {$r1 + 0.1}] [expr {$x2 - 0.05}] [expr {$r2 - 0.1}]
+    }
+}
+
 proc bias::draw_bias {} {
     variable pitch_hv
 
     load pa_bias
     box values 0 0 0 0
-
-    set width 1372.0
-    set height 83.1
-    set slot0 512.0
-    set slot 86.0
     set hv {l 0.45 m 1 guard 1 conn_gates 1 viasrc 90 viadrn 90}
 
-    # VB capacitor: 17 + 17 + 16 units of 26 um, plates from x 20 and y 0.3
+    # Floorplan
+    # XMAIN sits alone over the switch, the nine boost copies in two rows
+    # above the driver, the wake logic over the second row and the VB
+    # capacitor on top. Rails cross between rows in two channels of Metal4
+    # straps: between XMAIN and the first row, and at the right edge.
+    set slot 86.0
+    set main_y 120.5
+    set row_a_x 92.0
+    set row_a_y 155.0
+    set row_b_y 206.0
+    set right_end 436.0
+    set cap_y 293.0
     set pitch 27.8
-    set lower [bias::place cap_cmim {w 26 l 26 nx 17 ny 2} 0 0]
-    bias::move_to $lower 20.0 0.0
-    set upper [bias::place cap_cmim {w 26 l 26 nx 16 ny 1} 0 0]
-    bias::move_to $upper 20.0 55.9
-    for {set row 0} {$row < 3} {incr row} {
-        set yc [expr {0.3 + $pitch * $row + 13.6}]
-        set last [expr {$row < 2 ? 15 : 14}]
-        for {set j 0} {$j <= $last} {incr j} {
-            set xp [expr {20.0 + $pitch * $j}]
-            bias::rect m5 [expr {$xp + 27.1}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.1}] [expr {$yc + 1.5}]
-            bias::rect m6 [expr {$xp + 26.4}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.8}] [expr {$yc + 1.5}]
+
+    # Slots
+    bias::origin 0 $main_y
+    bias::slot main
+    for {set i 0} {$i < 4} {incr i} {
+        bias::origin [expr {$row_a_x + $slot * $i}] $row_a_y
+        bias::slot boost
+    }
+    for {set i 0} {$i < 5} {incr i} {
+        bias::origin [expr {$slot * $i}] $row_b_y
+        bias::slot boost
+    }
+
+    # XMAIN rails
+    bias::origin 0 $main_y
+    bias::row_rails 0 $slot
+    bias::rect m4 0.5 31.3 85.4 33.2
+    bias::via via3 84.9 31.4 85.3 33.1
+
+    # first row rails: vdd_boost, wake, en_b, VDDD
+    bias::origin 0 $row_a_y
+    bias::rect m3 [expr {$row_a_x + 0.5}] 28.4 [expr {$right_end - 0.5}] 30.4
+    bias::rect m5 [expr {$row_a_x + 0.6}] 29.0 433.7 30.9
+    bias::rect m4 [expr {$row_a_x + 0.6}] 31.3 430.0 33.2
+    bias::via via3 [expr {$row_a_x + 0.7}] 31.4 [expr {$row_a_x + 1.1}] 33.1
+    bias::via via3 429.5 31.4 429.9 33.1
+    bias::row_rails $row_a_x $right_end
+
+    # second row rails
+    bias::origin 0 $row_b_y
+    bias::rect m3 0.5 28.4 432.8 30.4
+    bias::rect m5 0.6 29.0 433.7 30.9
+    bias::rect m4 1.1 31.3 430.0 33.2
+    bias::via via3 429.5 31.4 429.9 33.1
+    bias::row_rails 0 435.5
+    bias::rect m3 [expr {5 * $slot}] 0 431.0 4.2
+    bias::rect m3 [expr {5 * $slot}] 6.4 431.9 8.4
+    bias::origin 0 0
+
+    # Channel between XMAIN and the first row: VSS, VB, en_b, VDDD
+    set main_rails [list VSS {0 4.2} VB {6.4 8.4} en_b {31.3 33.2} VDDD {43.75 46.9}]
+    set channel {VSS 86.5 VB 87.4 en_b 88.3 VDDD 89.2}
+    foreach {net x} $channel {
+        lassign [dict get $main_rails $net] r1 r2
+        set low [list [expr {$main_y + $r1}] [expr {$main_y + $r2}]]
+        set high [list [expr {$row_a_y + $r1}] [expr {$row_a_y + $r2}]]
+        bias::rect m3 [expr {$net eq "en_b" ? 84.9 : $slot}] [lindex $low 0] [expr {$x + 0.5}] [lindex $low 1]
+        bias::rect m3 $x [lindex $high 0] [expr {$row_a_x + ($net eq "en_b" ? 1.1 : 0.0)}] [lindex $high 1]
+        bias::strap $x [expr {$x + 0.5}] [lindex $low 0] [lindex $high 1] [concat $low $high]
+    }
+
+    # Channel at the right edge: VSS from the bottom bus, VB up to the
+    # capacitor, vdd_boost, wake, en_b down to XPDN, VDDD
+    set rails_a [list VSS {0 4.2} VB {6.4 8.4} vdd_boost {28.4 30.4} wake {29.0 30.9} en_b {31.3 33.2} VDDD {43.75 46.9}]
+    set right {VSS 430.5 VB 431.4 vdd_boost 432.3 wake 433.2 en_b 434.1 VDDD 435.0}
+    foreach {net x} $right {
+        lassign [dict get $rails_a $net] r1 r2
+        set a [list [expr {$row_a_y + $r1}] [expr {$row_a_y + $r2}]]
+        set b [list [expr {$row_b_y + $r1}] [expr {$row_b_y + $r2}]]
+        set low [lindex $a 0]
+        set high [lindex $b 1]
+        switch -- $net {
+            VSS { set low 0.0 }
+            VB { set high [expr {$cap_y + 12.6}] }
+            en_b { set low 146.0 }
         }
+        if {$net eq "wake"} {
+            bias::rect m4 $x $low [expr {$x + 0.5}] $high
+            foreach pair [list $a $b] {
+                bias::via via4 [expr {$x + 0.05}] [expr {[lindex $pair 0] + 0.1}] [expr {$x + 0.45}] [expr {[lindex $pair 1] - 0.1}]
+            }
+            continue
+        }
+        if {$net eq "en_b"} {
+            foreach pair [list $a $b] {
+                bias::rect m3 429.4 [lindex $pair 0] [expr {$x + 0.5}] [lindex $pair 1]
+            }
+        }
+        bias::strap $x [expr {$x + 0.5}] $low $high [concat $a $b]
     }
-    for {set j 0} {$j < 16} {incr j} {
-        set xc [expr {20.0 + $pitch * $j + 13.6}]
-        bias::rect m5 [expr {$xc - 0.5}] 55.2 [expr {$xc + 0.5}] 56.0
-        bias::rect m6 [expr {$xc - 0.82}] 54.4 [expr {$xc + 0.82}] 56.8
-    }
 
-    # VB and G ports at the bottom left, with XRG between them
-    bias::rect m6 0 6.4 20.9 9.4
-    bias::via via5 1.0 6.9 3.0 8.9
-    bias::via via4 1.0 6.9 3.0 8.9
-    bias::place rppd {w 4 l 15 nx 1 m 1 bar 0 guard 0} 13.0 20.0
-    bias::stack 13.0 12.26
-    bias::stack 13.0 27.74
-    bias::rect m4 11.5 0 14.5 12.56
-    bias::rect m4 0.5 0 3.5 28.04
-    bias::rect m4 0.5 27.44 13.3 28.04
-
-    # right spine: VB up to the capacitor, its bottom plates down to VSS
-    bias::rect m6 491.0 6.4 497.0 9.4
-    bias::via via5 494.0 6.9 496.0 8.9
-    bias::via via4 494.0 6.9 496.0 8.9
-    bias::via via3 494.0 6.9 496.0 7.9
-    bias::rect m5 491.9 0.8 501.0 4.0
-    bias::via via4 498.5 1.2 500.5 3.6
-    bias::via via3 498.5 1.2 500.5 3.6
-    bias::rect m5 464.0 80.0 500.5 82.6
-    bias::via via4 497.5 80.4 499.5 82.2
-    bias::via via3 497.5 80.4 499.5 82.2
-
-    # bottom rails and VB bar carried from the copies into the spine
-    bias::rect m1 493.5 0 $slot0 1.5
-    bias::rect m2 493.5 0 $slot0 1.9
-    bias::rect m3 493.5 0 $slot0 4.2
-    bias::via via1 494.0 0.4 511.5 1.1
-    bias::via via2 494.0 0.5 511.5 1.4
-    bias::rect m3 493.5 6.4 $slot0 8.4
-
-    # XPDN: drain up from the VB bar, source down to VSS in Metal4
-    set xpd 506.0
-    set ypd 18.0
+    # XPDN below the first row: drain up to VB, source to the VSS strap, gate to en_b
+    set xpd 422.0
+    set ypd 143.0
     bias::place sg13_hv_nmos [concat {w 10 nf 1} $hv] $xpd $ypd
     bias::widen_gates $xpd $ypd 5.0
-    bias::rect m3 505.2 8.4 505.95 16.5
-    bias::via via2 505.485 13.7 505.685 16.4
-    bias::rect m3 506.1 17.5 509.2 22.4
-    bias::via via2 506.315 17.6 506.515 22.3
-    bias::rect m4 508.4 1.0 509.0 22.4
-    bias::via via3 508.5 18.0 508.9 22.0
-    bias::via via3 508.5 1.3 508.9 3.5
-    bias::rect m3 505.6 22.9 506.4 23.55
-    bias::via via2 505.9 23.12 506.1 23.32
-    bias::via via3 505.9 23.12 506.1 23.32
-    bias::rect m4 505.7 22.9 506.3 33.2
+    set drain [expr {$xpd - 0.415}]
+    set source [expr {$xpd + 0.415}]
+    bias::rect m3 [expr {$drain - 0.385}] 138.5 [expr {$drain + 0.365}] 147.5
+    bias::via via2 [expr {$drain - 0.1}] 138.6 [expr {$drain + 0.1}] 147.4
+    bias::rect m4 [expr {$drain - 0.385}] 138.5 [expr {$drain + 0.365}] [expr {$row_a_y + 8.4}]
+    bias::via via3 [expr {$drain - 0.335}] 138.6 [expr {$drain + 0.315}] 147.4
+    bias::via via3 [expr {$drain - 0.335}] [expr {$row_a_y + 6.5}] [expr {$drain + 0.315}] [expr {$row_a_y + 8.3}]
+    bias::rect m3 [expr {$source - 0.215}] 139.0 425.0 147.0
+    bias::via via2 [expr {$source - 0.1}] 139.1 [expr {$source + 0.1}] 146.9
+    bias::rect m4 [expr {$source - 0.215}] 140.0 431.0 142.0
+    bias::via via3 [expr {$source - 0.1}] 140.1 424.9 141.9
+    bias::rect m3 [expr {$xpd - 0.4}] 147.9 434.6 148.45
+    bias::via via2 [expr {$xpd - 0.1}] 148.12 [expr {$xpd + 0.1}] 148.32
+    bias::via via3 434.15 148.0 434.55 148.35
     foreach x [list [expr {$xpd - 0.925}] [expr {$xpd + 0.925}]] {
-        bias::stub $x 1.4 [expr {$ypd - 5.55}]
+        bias::stub $x [expr {$ypd + 5.55}] [expr {$row_a_y + 0.4}]
     }
 
-    # replica copies: XMAIN, then XBOOST1 to XBOOST9
-    for {set i 0} {$i < 10} {incr i} {
-        box values [expr {$slot0 + $slot * $i}] 0 [expr {$slot0 + $slot * $i}] 0
-        getcell pa_bias_ref
-    }
+    # XRG between XMAIN's channel and the driver: G down to the switch's
+    # gate spine, VB over to the channel's VB strap
+    set xrg 94.5
+    set yrg 130.0
+    bias::place rppd {w 4 l 15 nx 1 m 1 bar 0 guard 0} $xrg $yrg
+    bias::stack $xrg [expr {$yrg - 7.74}]
+    bias::stack $xrg [expr {$yrg + 7.74}]
+    bias::rect m4 93.0 99.0 96.0 [expr {$yrg - 7.44}]
+    bias::rect m4 87.4 [expr {$yrg + 7.44}] 96.0 [expr {$yrg + 8.04}]
 
-    # vdd_main and vdd_boost on the copies' VDDR, ON to vdd_main or wake
-    bias::rect m3 [expr {$slot0 + 0.5}] 28.4 [expr {$slot0 + $slot - 0.5}] 30.4
-    bias::rect m3 [expr {$slot0 + $slot + 0.5}] 28.4 [expr {$width - 0.5}] 30.4
-    bias::rect m4 [expr {$slot0 + 1.49}] 28.4 [expr {$slot0 + 3.49}] 30.4
-    bias::via via3 [expr {$slot0 + 1.79}] 28.7 [expr {$slot0 + 3.19}] 30.1
-    for {set i 1} {$i < 10} {incr i} {
-        set s [expr {$slot0 + $slot * $i}]
-        bias::rect m4 [expr {$s + 1.49}] 28.4 [expr {$s + 3.49}] 30.9
-        bias::via via4 [expr {$s + 1.79}] 29.3 [expr {$s + 3.19}] 30.6
-    }
-    bias::rect m5 [expr {$slot0 + $slot + 0.6}] 29.0 [expr {$slot0 + 9 * $slot + 4.0}] 30.9
-    bias::rect m4 505.7 31.3 [expr {$width - 1.0}] 33.2
-
-    # headers: XRAIL over XMAIN, XRAILB as nine parts of 40 fingers
-    set yh 38.0
-    for {set i 0} {$i < 10} {incr i} {
-        set xc [expr {$slot0 + $slot * $i + 43.0}]
-        bias::place sg13_hv_pmos [concat {w 10 nf 40} $hv] $xc $yh
-        set left [expr {[bias::column $xc 40 $pitch_hv 0] - 0.2}]
-        set right [expr {[bias::column $xc 40 $pitch_hv 40] + 0.2}]
-        bias::rect m3 $left 33.6 $right 36.4
-        bias::rect m3 [expr {$xc - 1.5}] 28.4 [expr {$xc + 1.5}] 33.6
-        bias::taps $xc 40 $pitch_hv [bias::evens 40] 33.7 36.3
-        bias::rect m3 $left 37.0 $right 46.9
-        bias::taps $xc 40 $pitch_hv [bias::odds 40] 37.1 42.35
-        foreach offset {-14 -8 8 14} {
-            bias::gate_pad [expr {$xc + $offset}] [expr {$yh - 5.22}]
-        }
-        foreach side {-1 1} {
-            bias::stub [expr {$xc + $side * (20 * $pitch_hv + 0.51)}] 43.5 44.05
-        }
-    }
-
-    # VDDD rail over the headers, VSS rail along the top
-    bias::rect m1 $slot0 43.95 $width 46.9
-    bias::rect m2 $slot0 43.75 $width 46.9
-    bias::rect m3 $slot0 43.75 $width 46.9
-    bias::via via1 [expr {$slot0 + 1.0}] 44.4 [expr {$width - 1.0}] 46.4
-    bias::via via2 [expr {$slot0 + 1.0}] 44.4 [expr {$width - 1.0}] 46.4
-    bias::rect m1 496.0 79.5 $width $height
-    bias::rect m2 496.0 79.3 $width $height
-    bias::rect m3 496.0 79.3 $width $height
-    bias::via via1 497.0 80.0 [expr {$width - 1.0}] 82.6
-    bias::via via2 497.0 80.0 [expr {$width - 1.0}] 82.6
+    # Wake logic over the second row
+    bias::origin -512.0 $row_b_y
+    set height 83.1
+    bias::rect m1 512.0 79.5 712.0 $height
+    bias::rect m2 512.0 79.3 712.0 $height
+    bias::rect m3 512.0 79.3 712.0 $height
+    bias::via via1 513.0 80.0 711.0 82.6
+    bias::via via2 513.0 80.0 711.0 82.6
 
     # logic rows: PMOS at 53.0 on VDDD, NMOS at 70.4 under VSS
     set yp 53.0
@@ -292,16 +355,58 @@ proc bias::draw_bias {} {
     bias::via via4 699.3 80.2 700.7 82.4
     bias::via via3 699.3 80.2 700.7 82.4
 
-    # VDDD from its rail to the top edge
-    bias::rect m4 516.0 44.0 519.0 $height
+    # VDDD and BIAS_EN up under the capacitor to the top edge
+    bias::rect m4 516.0 44.0 519.0 [expr {$cap_y + 3 * $pitch + 0.6 - $row_b_y}]
     bias::via via3 516.3 44.2 518.7 46.6
+    bias::rect m4 539.0 65.0 541.0 [expr {$cap_y + 3 * $pitch + 0.6 - $row_b_y}]
+    bias::origin 0 0
+
+    # VSS from the second row up the left edge to the logic's top rail
+    bias::strap 0.0 0.8 $row_b_y [expr {$row_b_y + $height}] [list $row_b_y [expr {$row_b_y + 4.2}] [expr {$row_b_y + 79.3}] [expr {$row_b_y + $height}]]
+
+    # VB capacitor: 15 x 3 units of 26 um on top, 5 more beside the logic
+    set big [bias::place cap_cmim {w 26 l 26 nx 15 ny 3} 0 0]
+    bias::move_to $big 0.0 $cap_y
+    set small [bias::place cap_cmim {w 26 l 26 nx 5 ny 1} 0 0]
+    bias::move_to $small [expr {8 * $pitch}] [expr {$cap_y - $pitch}]
+    for {set row 0} {$row < 3} {incr row} {
+        set yc [expr {$cap_y + 0.3 + $pitch * $row + 13.6}]
+        for {set j 0} {$j < 14} {incr j} {
+            set xp [expr {$pitch * $j}]
+            bias::rect m5 [expr {$xp + 27.1}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.1}] [expr {$yc + 1.5}]
+            bias::rect m6 [expr {$xp + 26.4}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.8}] [expr {$yc + 1.5}]
+        }
+    }
+    set yc [expr {$cap_y - $pitch + 0.3 + 13.6}]
+    for {set j 8} {$j < 12} {incr j} {
+        set xp [expr {$pitch * $j}]
+        bias::rect m5 [expr {$xp + 27.1}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.1}] [expr {$yc + 1.5}]
+        bias::rect m6 [expr {$xp + 26.4}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.8}] [expr {$yc + 1.5}]
+    }
+    for {set j 8} {$j < 13} {incr j} {
+        set xc [expr {$pitch * $j + 13.6}]
+        bias::rect m5 [expr {$xc - 0.5}] [expr {$cap_y - 0.7}] [expr {$xc + 0.5}] [expr {$cap_y + 0.1}]
+        bias::rect m6 [expr {$xc - 0.82}] [expr {$cap_y - 1.5}] [expr {$xc + 0.82}] [expr {$cap_y + 0.9}]
+    }
+
+    # its top plates to the VB strap, its bottom plates to the logic's VSS rail
+    set tab_y [expr {$cap_y + 0.3 + 13.6}]
+    bias::rect m6 [expr {14 * $pitch + 26.4}] [expr {$tab_y - 1.5}] 434.0 [expr {$tab_y + 1.5}]
+    bias::rect m5 428.6 [expr {$tab_y - 1.5}] 434.0 [expr {$tab_y + 1.5}]
+    bias::via via5 429.0 [expr {$tab_y - 1.0}] 433.6 [expr {$tab_y + 1.0}]
+    bias::via via4 430.9 [expr {$tab_y - 1.0}] 432.4 [expr {$tab_y + 1.0}]
+    bias::rect m4 430.9 [expr {$tab_y - 1.5}] 432.4 [expr {$tab_y + 1.5}]
+    bias::rect m5 12.1 [expr {$row_b_y + 79.3}] 15.1 [expr {$cap_y + 1.0}]
+    bias::via via4 12.4 [expr {$row_b_y + 79.6}] 14.8 [expr {$row_b_y + 82.8}]
+    bias::via via3 12.4 [expr {$row_b_y + 79.6}] 14.8 [expr {$row_b_y + 82.8}]
 
     # ports
-    bias::pin VB m4 0.5 0 3.5 3.0
-    bias::pin G m4 11.5 0 14.5 3.0
-    bias::pin VSS m3 493.5 0 $width 4.2
-    bias::pin VDDD m4 516.0 80.0 519.0 $height
-    bias::pin BIAS_EN m4 539.0 80.0 541.0 $height
+    set top [expr {$cap_y + 3 * $pitch + 0.6}]
+    bias::pin VB m4 87.4 140.0 87.9 150.0
+    bias::pin G m4 93.0 100.0 96.0 110.0
+    bias::pin VSS m4 430.5 0 431.0 2.0
+    bias::pin VDDD m4 4.0 [expr {$top - 3.0}] 7.0 $top
+    bias::pin BIAS_EN m4 27.0 [expr {$top - 3.0}] 29.0 $top
 
     select top cell
     save pa_bias

@@ -3,24 +3,45 @@ namespace eval bias {
     variable pitch_hv 0.83
     variable pitch_lv 0.51
     variable pitch_mirror 1.38
+    variable dx 0.0
+    variable dy 0.0
 }
 
 # drawing helpers
+# Everything drawn through them is shifted by dx and dy, so that a group drawn
+# in its own coordinates can be placed anywhere in pa_bias.
+proc bias::origin {x y} {
+    variable dx
+    variable dy
+    set dx $x
+    set dy $y
+}
+
+proc bias::shifted {x1 y1 x2 y2} {
+    variable dx
+    variable dy
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
 proc bias::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+    box values {*}[bias::shifted $x1 $y1 $x2 $y2]
     paint $layer
 }
 
 # Via regions through the kit's own via procedures, which read the box in
 # internal units and add the metal end caps.
 proc bias::via {kind x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+    box values {*}[bias::shifted $x1 $y1 $x2 $y2]
     units internal
     sg13g2::${kind}_draw
     units microns
 }
 
 proc bias::place {device parameters x y {angle 0}} {
+    variable dx
+    variable dy
+    set x [expr {$x + $dx}]
+    set y [expr {$y + $dy}]
     box values 0 0 0 0
     set instance [magic::gencell_create $device sg13g2 $parameters]
     select cell $instance
@@ -35,7 +56,7 @@ proc bias::place {device parameters x y {angle 0}} {
 }
 
 proc bias::pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+    box values {*}[bias::shifted $x1 $y1 $x2 $y2]
     label $name c $layer
     select area label
     port make

@@ -1,4 +1,4 @@
-# pa_core: driver and Cc at the left, switch row beside them, bias over the switch
+# pa_core: switch at the bottom left, driver and Cc beside it, bias above both
 namespace eval core {}
 
 proc core::rect {layer x1 y1 x2 y2} {
@@ -23,44 +23,51 @@ proc core::place {cell x y} {
 load pa_core
 box values 0 0 0 0
 
-# floorplan
-set gap 6.0
-set switch_x [expr {198.4 + $gap}]
-set bias_y [expr {25.3 + $gap}]
-core::place pa_drvout 0 0
-core::place pa_switch $switch_x 0
-core::place pa_bias $switch_x $bias_y
+# Floorplan
+# The driver is mirrored so that Cc, whose top plate is G, faces the
+# switch's gate spine and its input and rail face the right edge.
+set driver_x 97.0
+set driver_width 198.4
+set right 436.0
+core::place pa_switch 0 0
+core::place pa_bias 0 0
+box values 0 0 0 0
+set use [getcell pa_drvout child 0 0 parent 0 0]
+select cell $use
+sideways
+select cell $use
+move to ${driver_x}um 0um
+select clear
+set driver_right [expr {$driver_x + $driver_width}]
 
-# G: Cc's top plate over to the gate bus on TopMetal1, the bus up to Rg on Metal4
-core::rect m6 188.4 19.5 [expr {$switch_x + 8.0}] 25.3
-core::rect via5 [expr {$switch_x + 1.0}] 19.9 [expr {$switch_x + 7.6}] 24.9
-set rg_x [expr {$switch_x + 11.5}]
-core::rect m4 $rg_x 17.3 [expr {$rg_x + 3.0}] [expr {$bias_y + 12.56}]
+# G: gate spine's TopMetal1 into Cc's top plate
+core::rect m6 95.0 17.3 [expr {$driver_x + 1.0}] 101.1
 
-# VB: clamp source out into the gap, up beside the bias, into its VB pin
-set vb_x [expr {198.4 + 2.0}]
-core::rect m3 $vb_x 6.4 [expr {$switch_x + 2.5}] 10.7
-core::rect via3 [expr {$vb_x + 0.3}] 6.7 [expr {$vb_x + 2.7}] 10.4
-core::rect m4 $vb_x 6.4 [expr {$vb_x + 3.0}] [expr {$bias_y + 16.0}]
-core::rect m4 $vb_x [expr {$bias_y + 10.0}] [expr {$switch_x + 3.5}] [expr {$bias_y + 16.0}]
+# VSS: the bottom bus from the switch under Cc to the right edge, the
+# driver's NMOS down to it
+foreach layer {m2 m3 m4} {
+    core::rect $layer 95.0 0 $right 4.7
+}
+foreach via {via2 via3} {
+    core::rect $via 95.3 0.3 [expr {$right - 0.3}] 4.4
+}
+core::rect m4 [expr {$driver_right - 4.4}] 0 [expr {$driver_right - 0.4}] 66.0
 
-# VSS: bus below the core on Metal4, up the left to the driver, up the right to the bias
-set bus_y1 -8.0
-set bus_y2 -2.0
-set bias_vss_x [expr {$switch_x + 493.5}]
-core::rect m4 -10.0 $bus_y1 [expr {$bias_vss_x + 4.0}] $bus_y2
-core::rect m4 $switch_x $bus_y2 [expr {$switch_x + 348.3}] 2.0
-core::rect m4 -10.0 $bus_y1 -4.0 69.2
-core::rect m4 -10.0 64.0 4.7 69.2
-core::rect m4 $bias_vss_x $bus_y1 [expr {$bias_vss_x + 4.0}] [expr {$bias_y + 4.2}]
-core::rect via3 [expr {$bias_vss_x + 0.3}] [expr {$bias_y + 0.3}] [expr {$bias_vss_x + 3.7}] [expr {$bias_y + 3.9}]
+# DRVIN and VDRV out to the right edge
+core::rect m2 [expr {$driver_right - 1.0}] 75.0 $right 77.0
+core::rect m3 [expr {$driver_right - 1.0}] 81.94 $right 87.38
+
+# VB: the clamp's source up into XMAIN's VB track
+core::rect m4 30.0 116.0 33.0 128.9
+core::rect via3 30.3 127.2 32.7 128.6
 
 # ports
-core::pin VSS m4 -10.0 $bus_y1 -4.0 $bus_y2
-core::pin DRVIN m2 0 64.6 3.0 89.94
-core::pin VDRV m3 0 81.94 6.5 87.38
-core::pin G m6 188.4 19.5 [expr {$switch_x + 8.0}] 25.3
-core::pin VB m4 $vb_x 6.4 [expr {$vb_x + 3.0}] [expr {$bias_y + 16.0}]
-core::pin D m7 [expr {$switch_x + 345.845}] 6.4 [expr {$switch_x + 348.345}] 15.6
-core::pin VDDD m4 [expr {$switch_x + 516.0}] [expr {$bias_y + 44.0}] [expr {$switch_x + 519.0}] [expr {$bias_y + 83.1}]
-core::pin BIAS_EN m4 [expr {$switch_x + 539.0}] [expr {$bias_y + 65.0}] [expr {$switch_x + 541.0}] [expr {$bias_y + 83.1}]
+core::pin D m7 0 0 2.0 116.5
+core::pin VSS m7 30.0 0 95.0 2.0
+core::pin G m6 $driver_x 0 [expr {$driver_x + 10.0}] 2.0
+core::pin VB m3 0 126.9 1.0 128.9
+core::pin DRVIN m2 [expr {$right - 2.0}] 75.0 $right 77.0
+core::pin VDRV m3 [expr {$right - 2.0}] 81.94 $right 87.38
+set core_top [expr {293.0 + 3 * 27.8 + 0.6}]
+core::pin VDDD m4 4.0 [expr {$core_top - 3.0}] 7.0 $core_top
+core::pin BIAS_EN m4 27.0 [expr {$core_top - 3.0}] 29.0 $core_top

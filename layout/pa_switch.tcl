@@ -1,4 +1,4 @@
-# pa_switch: 20 switch instances in one row, clamp at the left, shunt MIM at the right
+# pa_switch: 20 switch instances in four columns and five rows, shunt MIM at the left, clamp on top
 namespace eval pa_switch {}
 
 proc pa_switch::rect {layer x1 y1 x2 y2} {
@@ -36,141 +36,215 @@ load pa_switch
 box values 0 0 0 0
 
 # Device cells
-# The ring is pushed away from the gate ends because on the side without gate
-# contacts the generator leaves pSD within 0.4 um of the thick-oxide gate (pSD.j1).
-# Drain vias cover only the middle 3 um of each finger to keep the drain's
-# coupling to the sources and gates low. The clamp's vias stop short of the
-# finger ends to clear its gate bar (M2.b).
-set switch_cell [pa_switch::device sg13_hv_nmos \
-    {w 10 l 0.45 nf 15 m 1 guard 1 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 30
-     diff_gate_space 0.35}]
-set clamp_cell [pa_switch::device sg13_hv_nmos \
-    {w 10 l 0.45 nf 40 m 1 guard 1 conn_gates 1 topc 0 botc 1 viasrc 97 viadrn 97
-     diff_gate_space 0.35}]
+# Rows alternate between gate contacts on top and at the bottom, so that two
+# rows share each gate bus and each VSS bar. The ring is pushed away from the
+# gate ends because on the side without gate contacts the generator leaves
+# pSD within 0.4 um of the thick-oxide gate (pSD.j1). Sources stay on Metal1
+# and reach the ring by stubs, so the drain owns Metal2 to Metal5 over the
+# device.
+set hv {w 10 l 0.45 m 1 guard 1 conn_gates 1 diff_gate_space 0.35}
+set up_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 15 topc 1 botc 0 viasrc 0 viadrn 90}]]
+set down_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 15 topc 0 botc 1 viasrc 0 viadrn 90}]]
+set clamp_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 40 topc 1 botc 0 viasrc 97 viadrn 97}]]
 set mim_side 20.0
-set mim_cell [pa_switch::device cap_cmim [list w $mim_side l $mim_side nx 2]]
+set mim_cell [pa_switch::device cap_cmim [list w $mim_side l $mim_side nx 1 ny 2]]
 load pa_switch
 
-# Row geometry
+# Floorplan
 # Neighbouring guard rings overlap exactly, since abutted rings leave their
 # contact columns 0.14 um apart (Cnt.b).
-set y0 11.0
-set clamp_x 17.57
 set pitch 13.47
-set first_x [expr {$clamp_x + 17.11 + 6.735}]
-set last_x [expr {$first_x + 19 * $pitch}]
-set mim_left [expr {$last_x + 8.0}]
-set mim_width [expr {2 * $mim_side + 3.0}]
-set mim_height [expr {$mim_side + 1.2}]
-set mim_x [expr {$mim_left + $mim_width / 2}]
-set right [expr {$mim_left + $mim_width}]
-set bus_bottom [expr {$y0 + 6.3}]
-set bus_top [expr {$y0 + 14.3}]
-set band_bottom [expr {$y0 - 1.5}]
-set band_top [expr {$y0 + 1.3}]
-set row_end [expr {$last_x + 6.5}]
+set columns 4
+set first_x 34.165
+set left_edge 27.0
+set right_edge [expr {$first_x + ($columns - 1) * $pitch + 7.165}]
+set strip_right 25.0
+set vss_plate_left 30.0
+set spine_left 83.5
+set spine_right 93.5
+set cell_right 95.0
+set bar 4.7
+set rows {11.0 up 31.6 down 48.9 up 69.5 down 86.8 up}
+set bars {0.0 37.9 75.8}
+set buses {17.3 55.2 93.1}
+set bus_height 8.0
+set clamp_x 55.0
+set clamp_y 107.4
+set switch_top 116.5
+
+# drain Metal2 from the generator, 90 % of each finger
+set drain_low -4.6
+set drain_high 4.4
 
 # Devices
-pa_switch::place $clamp_cell $clamp_x $y0
-for {set i 0} {$i < 20} {incr i} {
-    pa_switch::place $switch_cell [expr {$first_x + $i * $pitch}] $y0
+foreach {yc direction} $rows {
+    set cell [expr {$direction eq "up" ? $up_cell : $down_cell}]
+    for {set i 0} {$i < $columns} {incr i} {
+        pa_switch::place $cell [expr {$first_x + $i * $pitch}] $yc
+    }
 }
-pa_switch::place $mim_cell $mim_x [expr {$mim_height / 2}]
+pa_switch::place $clamp_cell $clamp_x $clamp_y
+pa_switch::place $mim_cell 12.6 51.5
 
-# VSS bar
-set vss_top [expr {$y0 - 6.3}]
-pa_switch::rect m1 0 0 $right [expr {$y0 - 5.695}]
-foreach layer {m2 m3 m4 m5} {
-    pa_switch::rect $layer 0 0 $right $vss_top
-}
-foreach via {via1 via2 via3 via4} {
-    pa_switch::rect $via 0.3 0.3 [expr {$right - 0.3}] [expr {$vss_top - 0.3}]
-}
-# No VSS on TopMetal2, where a wide line beside the drain band would need 5 um
-# of space (TM2.bR).
-set vss_thick [expr {$vss_top - 0.7}]
-pa_switch::rect m6 0 0 [expr {$last_x + 6.0}] $vss_thick
-pa_switch::rect via5 0.4 0.4 [expr {$last_x + 5.6}] [expr {$vss_thick - 0.4}]
-
-# Switch sources to the ring
-for {set i 0} {$i < 20} {incr i} {
-    set x [expr {$first_x + $i * $pitch}]
-    for {set k 0} {$k < 8} {incr k} {
-        set s [expr {$x - 5.395 + 1.66 * $k}]
-        pa_switch::rect m1 [expr {$s - 0.13}] [expr {$y0 - 5.75}] [expr {$s + 0.13}] [expr {$y0 - 4.95}]
+# Per instance: source stubs to the ring, drain vias, gate feed
+foreach {yc direction} $rows {
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    for {set i 0} {$i < $columns} {incr i} {
+        set x [expr {$first_x + $i * $pitch}]
+        for {set k 0} {$k < 8} {incr k} {
+            set s [expr {$x - 5.395 + 1.66 * $k}]
+            set y1 [expr {$yc - $sign * 5.75}]
+            set y2 [expr {$yc - $sign * 4.95}]
+            pa_switch::rect m1 [expr {$s - 0.13}] [expr {min($y1, $y2)}] [expr {$s + 0.13}] [expr {max($y1, $y2)}]
+            set d [expr {$x - 6.225 + 1.66 * $k}]
+            set y1 [expr {$yc + $sign * ($drain_low + 0.2)}]
+            set y2 [expr {$yc + $sign * ($drain_high - 0.2)}]
+            pa_switch::rect via2 [expr {$d - 0.1}] [expr {min($y1, $y2)}] [expr {$d + 0.1}] [expr {max($y1, $y2)}]
+        }
+        set y1 [expr {$yc + $sign * 5.025}]
+        set y2 [expr {$yc + $sign * 6.8}]
+        pa_switch::rect m2 [expr {$x - 6.225}] [expr {min($y1, $y2)}] [expr {$x + 6.225}] [expr {max($y1, $y2)}]
     }
 }
 
-# Switch drains up to the drain band
-for {set i 0} {$i < 20} {incr i} {
-    set x [expr {$first_x + $i * $pitch}]
-    for {set k 0} {$k < 8} {incr k} {
-        set d [expr {$x - 6.225 + 1.66 * $k}]
-        pa_switch::rect via2 [expr {$d - 0.1}] [expr {$y0 - 1.4}] [expr {$d + 0.1}] [expr {$y0 + 1.2}]
+# Drain bands, Metal3 to Metal5 over each row
+foreach {yc direction} $rows {
+    foreach layer {m3 m4 m5} {
+        pa_switch::rect $layer [expr {$left_edge + 0.3}] [expr {$yc - 4.6}] [expr {$right_edge - 0.3}] [expr {$yc + 4.6}]
+    }
+    foreach via {via3 via4} {
+        pa_switch::rect $via [expr {$left_edge + 0.4}] [expr {$yc - 4.5}] [expr {$right_edge - 0.4}] [expr {$yc + 4.5}]
     }
 }
 
-# Switch gate feeds
-for {set i 0} {$i < 20} {incr i} {
-    set x [expr {$first_x + $i * $pitch}]
-    pa_switch::rect m2 [expr {$x - 6.225}] [expr {$y0 + 5.025}] [expr {$x + 6.225}] [expr {$bus_bottom + 0.5}]
+# VSS bars, Metal1 to TopMetal1, between the rings
+set ring_reach 5.695
+foreach y1 $bars {
+    set y2 [expr {$y1 + $bar}]
+    pa_switch::rect m1 $left_edge [expr {$y1 == 0.0 ? 0.0 : $y1 - 6.3 + $ring_reach}] $right_edge [expr {$y2 + 6.3 - $ring_reach}]
+    foreach layer {m2 m3 m4 m5} {
+        pa_switch::rect $layer $left_edge $y1 $right_edge $y2
+    }
+    foreach via {via1 via2 via3 via4} {
+        pa_switch::rect $via [expr {$left_edge + 0.3}] [expr {$y1 + 0.3}] [expr {$right_edge - 0.3}] [expr {$y2 - 0.3}]
+    }
 }
 
-# Gate bus
+# TopMetal1: D stripes over the drain bands, VSS over the bars
+# The D stripes run over the gate buses between two rows and join the D
+# plate over the shunt MIM, where TopMetal2 feeds them.
+# Every plate stays under 30 um in one direction, since Magic draws no metal
+# slits (Slt.c).
+set d_stripes {7.0 35.6 44.9 73.5 82.8 110.0}
+set vss_stripes {0.0 5.36 37.24 43.26 75.14 81.16}
+foreach {y1 y2} $d_stripes {
+    pa_switch::rect m6 0 $y1 $right_edge $y2
+}
+pa_switch::rect m6 0 0 $strip_right $switch_top
+pa_switch::rect m6 40.0 110.0 68.0 $switch_top
+foreach {y1 y2} $vss_stripes {
+    pa_switch::rect m6 [expr {$strip_right + 1.64}] $y1 $right_edge $y2
+}
+
+# TopVia1 from the drain bands into the D stripes
+set drain_vias {7.32 15.6 27.0 35.28 45.22 53.5 64.9 73.18 83.12 91.4}
+foreach {y1 y2} $drain_vias {
+    pa_switch::rect via5 [expr {$left_edge + 0.4}] $y1 [expr {$right_edge - 0.4}] $y2
+}
+
+# TopVia1 from the VSS bars into their stripes
+foreach y1 $bars {
+    set low [expr {$y1 == 0.0 ? 0.32 : $y1}]
+    pa_switch::rect via5 [expr {$strip_right + 1.64 + 0.4}] $low [expr {$right_edge - 0.4}] [expr {$y1 + $bar}]
+}
+
+# Shunt MIM: its top plate under the D plate, its bottom plate on the VSS bars
+set mim_left 2.0
+set mim_right 23.2
+pa_switch::rect m5 $mim_left 30.0 $mim_right 73.0
+foreach y1 [lrange $bars 1 end] {
+    pa_switch::rect m5 $mim_left $y1 $left_edge [expr {$y1 + $bar}]
+}
+pa_switch::rect m5 $mim_left 73.0 $mim_right 80.5
+
+# TopMetal2: D strip on the left edge, VSS plate over the array
+pa_switch::rect m7 0 0 $strip_right $switch_top
+# The VSS plate is three fingers with 5 um between them (TM2.bR).
+set vss_fingers {30.0 48.3 53.3 71.6 76.6 95.0}
+foreach {x1 x2} $vss_fingers {
+    pa_switch::rect m7 $x1 0 $x2 84.0
+    foreach {y1 y2} $vss_stripes {
+        pa_switch::rect via6 $x1 $y1 [expr {min($x2, $right_edge)}] $y2
+    }
+}
+pa_switch::rect m7 $vss_plate_left 0 $cell_right 20.0
+foreach {y1 y2} {0.0 29.0 74.0 116.5} {
+    pa_switch::rect via6 0 $y1 $strip_right $y2
+}
+
+# Gate buses, Metal2 to Metal4, into the spine at the right
+foreach y1 $buses {
+    set y2 [expr {$y1 + $bus_height}]
+    foreach layer {m2 m3 m4} {
+        pa_switch::rect $layer [expr {$left_edge + 0.5}] $y1 $spine_right $y2
+    }
+    foreach via {via2 via3} {
+        pa_switch::rect $via [expr {$left_edge + 0.8}] [expr {$y1 + 0.3}] [expr {$spine_right - 0.3}] [expr {$y2 - 0.3}]
+    }
+}
+set spine_low [lindex $buses 0]
+set spine_high [expr {[lindex $buses end] + $bus_height}]
 foreach layer {m2 m3 m4 m5} {
-    pa_switch::rect $layer 0 $bus_bottom $row_end $bus_top
+    pa_switch::rect $layer $spine_left $spine_low $spine_right $spine_high
 }
 foreach via {via2 via3 via4} {
-    pa_switch::rect $via 0.3 [expr {$bus_bottom + 0.3}] [expr {$row_end - 0.3}] [expr {$bus_top - 0.3}]
+    pa_switch::rect $via [expr {$spine_left + 0.3}] [expr {$spine_low + 0.3}] [expr {$spine_right - 0.3}] [expr {$spine_high - 0.3}]
+}
+pa_switch::rect m6 $spine_left $spine_low $cell_right $spine_high
+pa_switch::rect via5 [expr {$spine_left + 0.4}] [expr {$spine_low + 0.4}] [expr {$spine_right - 0.4}] [expr {$spine_high - 0.4}]
+
+# VSS out along the bottom edge to the driver and the bias
+foreach layer {m2 m3 m4} {
+    pa_switch::rect $layer $left_edge 0 $cell_right $bar
 }
 
-# Clamp source to VB
-pa_switch::rect m3 0 [expr {$y0 - 4.6}] [expr {$clamp_x + 16.8}] [expr {$y0 - 0.3}]
-for {set j 1} {$j < 41} {incr j 2} {
-    set s [expr {$clamp_x - 16.6 + 0.83 * $j}]
-    pa_switch::rect via2 [expr {$s - 0.1}] [expr {$y0 - 4.5}] [expr {$s + 0.1}] [expr {$y0 - 0.4}]
-}
-
-# Clamp drain to the gate bus
-pa_switch::rect m3 [expr {$clamp_x - 16.8}] [expr {$y0 + 0.3}] [expr {$clamp_x + 16.8}] $bus_bottom
+# Clamp: drain (G) down into the top gate bus, source (VB) out to the left,
+# gate (D) up into the D stripe
+set clamp_half 16.8
+pa_switch::rect m3 [expr {$clamp_x - $clamp_half}] [expr {[lindex $buses end] + 1.0}] [expr {$clamp_x + $clamp_half}] [expr {$clamp_y - 0.3}]
 for {set j 0} {$j < 41} {incr j 2} {
     set d [expr {$clamp_x - 16.6 + 0.83 * $j}]
-    pa_switch::rect via2 [expr {$d - 0.1}] [expr {$y0 + 0.4}] [expr {$d + 0.1}] [expr {$y0 + 4.8}]
+    pa_switch::rect via2 [expr {$d - 0.1}] [expr {$clamp_y - 4.5}] [expr {$d + 0.1}] [expr {$clamp_y - 0.4}]
 }
+set vb_left 30.0
+pa_switch::rect m3 $vb_left [expr {$clamp_y + 0.3}] [expr {$clamp_x + $clamp_half}] [expr {$clamp_y + 4.6}]
+for {set j 1} {$j < 41} {incr j 2} {
+    set s [expr {$clamp_x - 16.6 + 0.83 * $j}]
+    pa_switch::rect via2 [expr {$s - 0.1}] [expr {$clamp_y + 0.4}] [expr {$s + 0.1}] [expr {$clamp_y + 4.5}]
+}
+pa_switch::rect m4 $vb_left [expr {$clamp_y + 0.3}] [expr {$vb_left + 3.0}] $switch_top
+pa_switch::rect via3 [expr {$vb_left + 0.3}] [expr {$clamp_y + 0.6}] [expr {$vb_left + 2.7}] [expr {$clamp_y + 4.3}]
+set gate_y [expr {$clamp_y + 5.125}]
+pa_switch::rect m3 [expr {$clamp_x - 16.6}] [expr {$clamp_y + 4.98}] [expr {$clamp_x + 16.6}] [expr {$clamp_y + 5.27}]
+foreach via {via2 via3} {
+    pa_switch::rect $via [expr {$clamp_x - 16.5}] [expr {$gate_y - 0.1}] [expr {$clamp_x + 16.5}] [expr {$gate_y + 0.1}]
+}
+foreach layer {m4 m5} {
+    pa_switch::rect $layer [expr {$clamp_x - $clamp_half}] [expr {$clamp_y + 4.98}] [expr {$clamp_x + $clamp_half}] [expr {$clamp_y + 8.1}]
+}
+pa_switch::rect via4 [expr {$clamp_x - 16.5}] [expr {$clamp_y + 5.03}] [expr {$clamp_x + 16.5}] [expr {$clamp_y + 8.0}]
+pa_switch::rect via5 40.4 [expr {$clamp_y + 5.5}] 67.6 [expr {$clamp_y + 8.0}]
 
-# Clamp gate up to the drain band
-foreach layer {m2 m3 m4} {
-    pa_switch::rect $layer [expr {$clamp_x - 16.6}] [expr {$y0 - 5.6}] [expr {$clamp_x + 16.6}] [expr {$y0 - 5.025}]
+# clamp ring tied to the ring of the top row
+foreach dx {-10.0 10.0} {
+    pa_switch::rect m1 [expr {$clamp_x + $dx - 0.25}] [expr {86.8 + 5.6}] [expr {$clamp_x + $dx + 0.25}] [expr {$clamp_y - 5.6}]
 }
-pa_switch::rect m5 [expr {$clamp_x - 16.8}] [expr {$y0 - 5.6}] [expr {$clamp_x + 16.8}] $band_top
-foreach via {via2 via3 via4} {
-    pa_switch::rect $via [expr {$clamp_x - 16.5}] [expr {$y0 - 5.55}] [expr {$clamp_x + 16.5}] [expr {$y0 - 5.075}]
-}
-
-# Drain band
-foreach layer {m3 m4} {
-    pa_switch::rect $layer [expr {$first_x - 6.4}] $band_bottom $row_end $band_top
-}
-pa_switch::rect m5 [expr {$clamp_x - 16.8}] $band_bottom $row_end $band_top
-foreach via {via3 via4} {
-    pa_switch::rect $via [expr {$first_x - 6.3}] [expr {$band_bottom + 0.1}] [expr {$row_end - 0.1}] [expr {$band_top - 0.1}]
-}
-set thick_bottom [expr {$y0 - 4.6}]
-set thick_top [expr {$y0 + 4.6}]
-pa_switch::rect m6 [expr {$clamp_x - 16.8}] $thick_bottom [expr {$mim_left + 1.0}] $thick_top
-pa_switch::rect via5 [expr {$clamp_x - 16.4}] [expr {$band_bottom + 0.1}] [expr {$row_end - 0.4}] [expr {$band_top - 0.1}]
-pa_switch::rect m7 [expr {$clamp_x - 16.8}] $thick_bottom $right $thick_top
-pa_switch::rect via6 [expr {$clamp_x - 16.7}] [expr {$thick_bottom + 0.1}] [expr {$right - 0.1}] [expr {$thick_top - 0.1}]
-
-# Shunt MIM plates
-pa_switch::rect m5 $mim_left 0 $right $mim_height
-pa_switch::rect m6 $mim_left 0 $right $mim_height
 
 # Ports
-pa_switch::pin D m7 [expr {$right - 2.5}] $thick_bottom $right $thick_top
-pa_switch::pin G m3 0 $bus_bottom 2.5 $bus_top
-pa_switch::pin VB m3 0 [expr {$y0 - 4.6}] 2.5 [expr {$y0 - 0.3}]
-pa_switch::pin VSS m6 0 0 [expr {$last_x + 6.0}] $vss_thick
+pa_switch::pin D m7 0 0 2.0 $switch_top
+pa_switch::pin VSS m7 $vss_plate_left 0 $cell_right 2.0
+pa_switch::pin G m6 $spine_left $spine_low $cell_right $spine_high
+pa_switch::pin VB m4 $vb_left [expr {$switch_top - 3.0}] [expr {$vb_left + 3.0}] $switch_top
 
 select top cell
 puts "pa_switch box [box values]"
