@@ -114,12 +114,12 @@ proc bias::draw_bias {} {
     # capacitor on top. Rails cross between rows in two channels of Metal4
     # straps: between XMAIN and the first row, and at the right edge.
     set slot 86.0
-    set main_y 120.5
+    set main_y 129.5
     set row_a_x 92.0
-    set row_a_y 155.0
-    set row_b_y 206.0
+    set row_a_y 164.0
+    set row_b_y 215.0
     set right_end 436.0
-    set cap_y 293.0
+    set cap_y 302.0
     set pitch 27.8
 
     # Slots
@@ -185,7 +185,7 @@ proc bias::draw_bias {} {
         switch -- $net {
             VSS { set low 0.0 }
             VB { set high [expr {$cap_y + 12.6}] }
-            en_b { set low 146.0 }
+            en_b { set low 155.0 }
         }
         if {$net eq "wake"} {
             bias::rect m4 $x $low [expr {$x + 0.5}] $high
@@ -204,23 +204,23 @@ proc bias::draw_bias {} {
 
     # XPDN below the first row: drain up to VB, source to the VSS strap, gate to en_b
     set xpd 422.0
-    set ypd 143.0
+    set ypd 152.0
     bias::place sg13_hv_nmos [concat {w 10 nf 1} $hv] $xpd $ypd
     bias::widen_gates $xpd $ypd 5.0
     set drain [expr {$xpd - 0.415}]
     set source [expr {$xpd + 0.415}]
-    bias::rect m3 [expr {$drain - 0.385}] 138.5 [expr {$drain + 0.365}] 147.5
-    bias::via via2 [expr {$drain - 0.1}] 138.6 [expr {$drain + 0.1}] 147.4
-    bias::rect m4 [expr {$drain - 0.385}] 138.5 [expr {$drain + 0.365}] [expr {$row_a_y + 8.4}]
-    bias::via via3 [expr {$drain - 0.335}] 138.6 [expr {$drain + 0.315}] 147.4
+    bias::rect m3 [expr {$drain - 0.385}] 147.5 [expr {$drain + 0.365}] 156.5
+    bias::via via2 [expr {$drain - 0.1}] 147.6 [expr {$drain + 0.1}] 156.4
+    bias::rect m4 [expr {$drain - 0.385}] 147.5 [expr {$drain + 0.365}] [expr {$row_a_y + 8.4}]
+    bias::via via3 [expr {$drain - 0.335}] 147.6 [expr {$drain + 0.315}] 156.4
     bias::via via3 [expr {$drain - 0.335}] [expr {$row_a_y + 6.5}] [expr {$drain + 0.315}] [expr {$row_a_y + 8.3}]
-    bias::rect m3 [expr {$source - 0.215}] 139.0 425.0 147.0
-    bias::via via2 [expr {$source - 0.1}] 139.1 [expr {$source + 0.1}] 146.9
-    bias::rect m4 [expr {$source - 0.215}] 140.0 431.0 142.0
-    bias::via via3 [expr {$source - 0.1}] 140.1 424.9 141.9
-    bias::rect m3 [expr {$xpd - 0.4}] 147.9 434.6 148.45
-    bias::via via2 [expr {$xpd - 0.1}] 148.12 [expr {$xpd + 0.1}] 148.32
-    bias::via via3 434.15 148.0 434.55 148.35
+    bias::rect m3 [expr {$source - 0.215}] 148.0 425.0 156.0
+    bias::via via2 [expr {$source - 0.1}] 148.1 [expr {$source + 0.1}] 155.9
+    bias::rect m4 [expr {$source - 0.215}] 149.0 431.0 151.0
+    bias::via via3 [expr {$source - 0.1}] 149.1 424.9 150.9
+    bias::rect m3 [expr {$xpd - 0.4}] 156.9 434.6 157.45
+    bias::via via2 [expr {$xpd - 0.1}] 157.12 [expr {$xpd + 0.1}] 157.32
+    bias::via via3 434.15 157.0 434.55 157.35
     foreach x [list [expr {$xpd - 0.925}] [expr {$xpd + 0.925}]] {
         bias::stub $x [expr {$ypd + 5.55}] [expr {$row_a_y + 0.4}]
     }
@@ -228,11 +228,11 @@ proc bias::draw_bias {} {
     # XRG between XMAIN's channel and the driver: G down to the switch's
     # gate spine, VB over to the channel's VB strap
     set xrg 94.5
-    set yrg 130.0
+    set yrg 139.0
     bias::place rppd {w 4 l 15 nx 1 m 1 bar 0 guard 0} $xrg $yrg
     bias::stack $xrg [expr {$yrg - 7.74}]
     bias::stack $xrg [expr {$yrg + 7.74}]
-    bias::rect m4 93.0 99.0 96.0 [expr {$yrg - 7.44}]
+    bias::rect m4 93.0 108.0 96.0 [expr {$yrg - 7.44}]
     bias::rect m4 87.4 [expr {$yrg + 7.44}] 96.0 [expr {$yrg + 8.04}]
 
     # Wake logic over the second row
@@ -402,8 +402,8 @@ proc bias::draw_bias {} {
 
     # ports
     set top [expr {$cap_y + 3 * $pitch + 0.6}]
-    bias::pin VB m4 87.4 140.0 87.9 150.0
-    bias::pin G m4 93.0 100.0 96.0 110.0
+    bias::pin VB m4 87.4 149.0 87.9 159.0
+    bias::pin G m4 93.0 109.0 96.0 119.0
     bias::pin VSS m4 430.5 0 431.0 2.0
     bias::pin VDDD m4 4.0 [expr {$top - 3.0}] 7.0 $top
     bias::pin BIAS_EN m4 27.0 [expr {$top - 3.0}] 29.0 $top

@@ -41,7 +41,7 @@ select clear
 set driver_right [expr {$driver_x + $driver_width}]
 
 # G: gate spine's TopMetal1 into Cc's top plate
-core::rect m6 95.0 17.3 [expr {$driver_x + 1.0}] 101.1
+core::rect m6 95.0 20.3 [expr {$driver_x + 1.0}] 110.1
 
 # VSS: the bottom bus from the switch under Cc to the right edge, the
 # driver's NMOS down to it
@@ -58,16 +58,16 @@ core::rect m2 [expr {$driver_right - 1.0}] 75.0 $right 77.0
 core::rect m3 [expr {$driver_right - 1.0}] 81.94 $right 87.38
 
 # VB: the clamp's source up into XMAIN's VB track
-core::rect m4 30.0 116.0 33.0 128.9
-core::rect via3 30.3 127.2 32.7 128.6
+core::rect m4 30.0 125.0 33.0 137.9
+core::rect via3 30.3 136.2 32.7 137.6
 
 # ports
-core::pin D m7 0 0 2.0 116.5
+core::pin D m7 0 0 2.0 125.5
 core::pin VSS m7 30.0 0 95.0 2.0
 core::pin G m6 $driver_x 0 [expr {$driver_x + 10.0}] 2.0
-core::pin VB m3 0 126.9 1.0 128.9
+core::pin VB m3 0 135.9 1.0 137.9
 core::pin DRVIN m2 [expr {$right - 2.0}] 75.0 $right 77.0
 core::pin VDRV m3 [expr {$right - 2.0}] 81.94 $right 87.38
-set core_top [expr {293.0 + 3 * 27.8 + 0.6}]
+set core_top [expr {302.0 + 3 * 27.8 + 0.6}]
 core::pin VDDD m4 4.0 [expr {$core_top - 3.0}] 7.0 $core_top
 core::pin BIAS_EN m4 27.0 [expr {$core_top - 3.0}] 29.0 $core_top

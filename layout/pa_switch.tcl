@@ -63,14 +63,41 @@ set vss_plate_left 30.0
 set spine_left 83.5
 set spine_right 93.5
 set cell_right 95.0
-set bar 4.7
-set rows {11.0 up 31.6 down 48.9 up 69.5 down 86.8 up}
-set bars {0.0 37.9 75.8}
-set buses {17.3 55.2 93.1}
+set bar 7.7
+set rows {14.0 up 34.6 down 54.9 up 75.5 down 95.8 up}
+set bars {0.0 40.9 81.8}
+set buses {20.3 61.2 102.1}
 set bus_height 8.0
 set clamp_x 55.0
-set clamp_y 107.4
-set switch_top 116.5
+set clamp_y 116.4
+set switch_top 125.5
+
+# Resistance from pin to farthest instance, by the drawn geometry at the
+# kit's maximum sheet and via resistance, 85 C (SG13G2 Process Specification,
+# sections 2.13 and 2.14, TC1 of each metal, the Metal2 TC1 for the vias). Each
+# figure is the drop at the farthest instance over the whole switch current,
+# with all 20 instances drawing alike: a stretch of bus counts with the share
+# of the current that passes it, the farthest instance's own vias with 1/20.
+# The contacts and Metal1 of the drains belong to the generator's device.
+#
+#   drain, D pin (TopMetal2, left edge) to row 1, column 4      38.1 mOhm
+#     TopVia2 from the strip to the D plate, 480 cuts             5.5
+#     TopMetal1 and TopMetal2 across the 25 um strip              2.1
+#     TopMetal1 stripe, 28.6 um tall, to the far column         10.5
+#     far instance: TopVia1 160, Via4 and Via3 532 each,
+#       Via2 168, Via1 176                                      20.0
+#   ground, VSS pin (TopMetal2, bottom edge) to row 5, column 4 77.2 mOhm
+#     TopMetal2 fingers, 65 then 55 um wide, to the top bar     15.2
+#     TopVia2 onto the top bar, 80 cuts, 0.4 of the current     13.2
+#     top bar under one column: TopVia1 144, Via4 to Via1 420
+#       each, 0.1 of the current                                26.3
+#     far instance: eight Metal1 sources and their stubs        22.5
+#   gate, Cc's edge to the far gate of the top or middle bus     74.1 mOhm
+#     TopMetal1 from Cc over the spine                            8.9
+#     TopVia1 into the spine                                      4.1
+#     bus, Metal2 to Metal4 in parallel, 8 um, to column 1      60.1
+#     far instance's Metal2 feed                                  0.9
+# At 27 C the same sums are 31.6 (drain), 64.1 (ground) and 61.5 mOhm (gate).
 
 # drain Metal2 from the generator, 90 % of each finger
 set drain_low -4.6
@@ -84,7 +111,7 @@ foreach {yc direction} $rows {
     }
 }
 pa_switch::place $clamp_cell $clamp_x $clamp_y
-pa_switch::place $mim_cell 12.6 51.5
+pa_switch::place $mim_cell 12.6 55.0
 
 # Per instance: source stubs to the ring, drain vias, gate feed
 foreach {yc direction} $rows {
@@ -135,19 +162,19 @@ foreach y1 $bars {
 # plate over the shunt MIM, where TopMetal2 feeds them.
 # Every plate stays under 30 um in one direction, since Magic draws no metal
 # slits (Slt.c).
-set d_stripes {7.0 35.6 44.9 73.5 82.8 110.0}
-set vss_stripes {0.0 5.36 37.24 43.26 75.14 81.16}
+set d_stripes {10.0 38.6 50.9 79.5 91.8 119.0}
+set vss_stripes {0.0 8.36 40.24 49.26 81.14 90.16}
 foreach {y1 y2} $d_stripes {
     pa_switch::rect m6 0 $y1 $right_edge $y2
 }
 pa_switch::rect m6 0 0 $strip_right $switch_top
-pa_switch::rect m6 40.0 110.0 68.0 $switch_top
+pa_switch::rect m6 40.0 119.0 68.0 $switch_top
 foreach {y1 y2} $vss_stripes {
     pa_switch::rect m6 [expr {$strip_right + 1.64}] $y1 $right_edge $y2
 }
 
 # TopVia1 from the drain bands into the D stripes
-set drain_vias {7.32 15.6 27.0 35.28 45.22 53.5 64.9 73.18 83.12 91.4}
+set drain_vias {10.32 18.6 30.0 38.28 51.22 59.5 70.9 79.18 92.12 100.4}
 foreach {y1 y2} $drain_vias {
     pa_switch::rect via5 [expr {$left_edge + 0.4}] $y1 [expr {$right_edge - 0.4}] $y2
 }
@@ -161,24 +188,24 @@ foreach y1 $bars {
 # Shunt MIM: its top plate under the D plate, its bottom plate on the VSS bars
 set mim_left 2.0
 set mim_right 23.2
-pa_switch::rect m5 $mim_left 30.0 $mim_right 73.0
+pa_switch::rect m5 $mim_left 33.5 $mim_right 76.5
 foreach y1 [lrange $bars 1 end] {
     pa_switch::rect m5 $mim_left $y1 $left_edge [expr {$y1 + $bar}]
 }
-pa_switch::rect m5 $mim_left 73.0 $mim_right 80.5
+pa_switch::rect m5 $mim_left 76.5 $mim_right 81.8
 
 # TopMetal2: D strip on the left edge, VSS plate over the array
 pa_switch::rect m7 0 0 $strip_right $switch_top
 # The VSS plate is three fingers with 5 um between them (TM2.bR).
 set vss_fingers {30.0 48.3 53.3 71.6 76.6 95.0}
 foreach {x1 x2} $vss_fingers {
-    pa_switch::rect m7 $x1 0 $x2 84.0
+    pa_switch::rect m7 $x1 0 $x2 93.0
     foreach {y1 y2} $vss_stripes {
         pa_switch::rect via6 $x1 $y1 [expr {min($x2, $right_edge)}] $y2
     }
 }
 pa_switch::rect m7 $vss_plate_left 0 $cell_right 20.0
-foreach {y1 y2} {0.0 29.0 74.0 116.5} {
+foreach {y1 y2} {0.0 32.5 77.5 125.5} {
     pa_switch::rect via6 0 $y1 $strip_right $y2
 }
 
@@ -237,7 +264,7 @@ pa_switch::rect via5 40.4 [expr {$clamp_y + 5.5}] 67.6 [expr {$clamp_y + 8.0}]
 
 # clamp ring tied to the ring of the top row
 foreach dx {-10.0 10.0} {
-    pa_switch::rect m1 [expr {$clamp_x + $dx - 0.25}] [expr {86.8 + 5.6}] [expr {$clamp_x + $dx + 0.25}] [expr {$clamp_y - 5.6}]
+    pa_switch::rect m1 [expr {$clamp_x + $dx - 0.25}] [expr {[lindex $rows end-1] + 5.6}] [expr {$clamp_x + $dx + 0.25}] [expr {$clamp_y - 5.6}]
 }
 
 # Ports
