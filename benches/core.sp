@@ -10,13 +10,16 @@ Goolark core: the drawn core in its class-E network, steady burst
 .subckt core_fixture rfin rfout vddpa vddd bias_en drv_en
 XSUP vddd bias_en vdrv 0 pa_drvsup
 XPRE rfin drv_en drvin vdrv 0 pa_predrv
-XCORE vddd vdrv bias_en drvin d g vb 0 pa_core
-XCHOKE vddpa d ind_q10 l=68n rdc=0.3
-XTANK d tk pa_tank
+XCORE vddd vdrv bias_en drvin d g vb vssc pa_core
+XCHOKE vddpa dpin ind_q10 l=68n rdc=0.3
+XTANK dpin tk pa_tank
 XMATCH tk rfout 0 pa_match
 
-* wiring outside the core, as in the top level
-XWD d 0 cparasitic c=150f
+* wiring as in the top level: the core's drawn drain and ground paths
+* (plain resistors, the kit has none in metal), then the wiring outside
+RWD d dpin 0.032 tc1=3.6e-3
+RWS vssc 0 0.065 tc1=3.5e-3
+XWD dpin 0 cparasitic c=150f
 XWTK tk 0 cparasitic c=50f
 XWOUT rfout 0 cparasitic c=100f
 XWVDRV vdrv 0 cparasitic c=50f

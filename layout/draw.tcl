@@ -22,4 +22,9 @@ load $top
 select top cell
 expand
 gds write $gds
+
+# LEF abstract: pins on their metal, everything else one obstruction per layer
+if {[info exists env(LAYOUT_LEF)]} {
+    lef write $env(LAYOUT_LEF) -hide
+}
 quit -noprompt

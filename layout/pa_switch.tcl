@@ -46,7 +46,7 @@ set hv {w 10 l 0.45 m 1 guard 1 conn_gates 1 diff_gate_space 0.35}
 set up_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 15 topc 1 botc 0 viasrc 0 viadrn 90}]]
 set down_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 15 topc 0 botc 1 viasrc 0 viadrn 90}]]
 set clamp_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 40 topc 1 botc 0 viasrc 97 viadrn 97}]]
-set mim_side 20.0
+set mim_side 18.6
 set mim_cell [pa_switch::device cap_cmim [list w $mim_side l $mim_side nx 1 ny 2]]
 load pa_switch
 

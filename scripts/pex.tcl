@@ -207,7 +207,8 @@ foreach group [lsort -real -index {0 0} [lsort -real -index {0 1} $groups]] {
 }
 
 # Magic's merged switch line gives way to the instances
-set merged_pattern "^X\\S+ [join [list $drain_node $gate_node $source_node $source_node] { }] sg13_hv_nmos .* l=${switch_l}u M=(\\d+) pre_layout=0\$"
+# Magic may name either end of the merged device its drain
+set merged_pattern "^X\\S+ (?:$drain_node $gate_node $source_node|$source_node $gate_node $drain_node) $source_node sg13_hv_nmos .* l=${switch_l}u M=(\\d+) pre_layout=0\$"
 set lines {}
 set replaced 0
 foreach line [split $text \n] {
