@@ -4,7 +4,7 @@ VDDPA ?= 0.9
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq seq_bench seq_flow layout extract pex typ wake corners model datasheet test record clean
+.PHONY: all seq seq_bench seq_flow layout extract picture pex typ wake corners model datasheet test record clean
 
 all: seq extract
 
@@ -12,13 +12,18 @@ all: seq extract
 seq:
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl
 
-# pa_core drawn from the kit's generators into build/gds/pa_core.gds
+# pa_core drawn from the kit's generators into build/gds/pa_core.gds, its LEF into build/lef
 layout:
 	tclsh scripts/layout.tcl
 
 # the core extracted by Magic, capacitance only, into build/pex
 extract: layout
 	tclsh scripts/pex.tcl
+
+# picture of the drawn core for the docs, generated and committed
+picture: layout
+	klayout -zz -r scripts/layout_png.py -rd input=build/gds/pa_core.gds \
+	    -rd output=doc/figures/pa_core_layout.png -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # every corner, crossing and sweep on the extracted core
 pex: seq extract
@@ -46,7 +51,7 @@ model: seq extract
 	tclsh scripts/make_model.tcl
 
 # doc/datasheet.md and its plots from the recorded runs
-datasheet: seq extract
+datasheet: seq extract picture
 	tclsh scripts/datasheet.tcl
 
 # the configurations run side by side, each into its own log, printed in turn
