@@ -85,3 +85,27 @@ The Metal1 source stubs are the only tight item: their average current is within
 `make extract` extracts the core with Magic, capacitance only, into `build/pex/`. Parallel fingers of a device are merged into one device with a multiplier, which keeps the runs fast, except the switch. The kit's sg13_hv model adds its gate resistance once per instance, so `scripts/pex.tcl` regroups the switch's 300 fingers by their positions in Magic's `.ext` file into the schematic's 20 instances of 15 fingers, with their areas and perimeters summed (`doc/failures/switch-merged-extraction.md`).
 
 The drawn drain carries 690 fF of wiring (459 fF to VSS, 208 fF to G, 22 fF to VB), 182 fF more than the first drawing, mostly the TopMetal1 stripes over the VSS bars and the gate buses. The shunt MIM was cut from two 20 um units to two 18.6 um units (1.07 pF) to keep the class-E shunt where it was tuned.
+
+## Figures on the redrawn core
+
+Extracted core with the wire loads, the circuit of commit c307b42, `signoff sim signoff/goolark.toml BENCH --corner C --samples 0` (the core bench through `signoff/goolark_core.toml`). The column before is the first drawing (commit a3b486c, switch merged into one device, no wire loads).
+
+| figure | corner | before | redrawn |
+|---|---|---|---|
+| Pout | slow_hot | 11.864 dBm | 11.706 dBm |
+| drain efficiency | slow_hot | 54.45 % | 52.94 % |
+| drain at the gate's rising mid-swing | slow_hot | 0.696 V | 0.800 V |
+| Pout | typ | 13.07 dBm | 12.95 dBm |
+| drain efficiency | typ | 59.6 % | 58.1 % |
+| second harmonic | typ | -35.6 dBc | -36.0 dBc |
+| peak drain voltage | typ | | 2.45 V |
+| drain at the gate's rising mid-swing | typ | 0.99 V | 1.12 V |
+| Pout, drain efficiency | slow_cold | | 12.35 dBm, 56.6 % |
+| peak drain voltage | slow_cold | | 2.45 V |
+| Pout, drain efficiency | fast_hot | | 13.26 dBm, 58.0 % |
+| peak drain voltage, drain at turn-on | fast_hot | 1.38 V at turn-on | 2.42 V, 1.46 V at turn-on |
+| wake-up, peak drain, park margin | slow_hot (wake) | 32.2 ns | 32.2 ns, 2.34 V, 80.9 mV |
+| wake-up, peak drain, park margin | fast_hot (wake) | | 30.0 ns, 2.42 V, 20.1 mV |
+| core_pout | slow_hot (core) | 11.89 dBm | 11.74 dBm |
+
+Most of the loss at slow_hot is the two wire loads, about 0.1 ohm in the loop of a 2 ohm switch, and about half of it is the per-instance gate resistance that the merged extraction had hidden (`doc/failures/switch-merged-extraction.md`). The park margin at slow_hot moved from 79.4 mV to 80.9 mV, just outside the plan's 20 to 80 mV window, with the bias schematic unchanged.
