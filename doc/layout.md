@@ -108,4 +108,4 @@ Extracted core with the wire loads, the circuit of commit c307b42, `signoff sim 
 | wake-up, peak drain, park margin | fast_hot (wake) | | 30.0 ns, 2.42 V, 20.1 mV |
 | core_pout | slow_hot (core) | 11.89 dBm | 11.74 dBm |
 
-Most of the loss at slow_hot is the two wire loads, about 0.1 ohm in the loop of a 2 ohm switch, and about half of it is the per-instance gate resistance that the merged extraction had hidden (`doc/failures/switch-merged-extraction.md`). The park margin at slow_hot moved from 79.4 mV to 80.9 mV, just outside the plan's 20 to 80 mV window, with the bias schematic unchanged.
+Of the 0.16 dB and 1.5 points lost at slow_hot, 0.04 dB and 0.65 points come from the per-instance gate resistance that the merged extraction had hidden (`doc/failures/switch-merged-extraction.md`), and the rest mostly from the two wire loads, about 0.1 ohm in the loop of a 2 ohm switch. The park margin at slow_hot moved from 79.4 mV to 80.9 mV, just outside the plan's 20 to 80 mV window, with the bias schematic unchanged.
