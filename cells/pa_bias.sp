@@ -2,18 +2,24 @@
 
 .subckt pa_bias VDDD BIAS_EN G VB VSS
 
-* enable inverter
-XINP en_b BIAS_EN VDDD VDDD sg13_hv_pmos w=40u l=0.45u ng=4      ; en_b high in power-down, hv for low leakage
-XINN en_b BIAS_EN VSS VSS sg13_hv_nmos w=320u l=0.45u ng=32      ; pulls the 4 mm of header gates low in about 1 ns at ss
+* enable buffer and inverter
+* BIAS_EN comes from a small standard cell, which took 4 ns at ss to swing
+* the 360 um of XINP and XINN. Two small stages now take that load.
+XEN1P en_n BIAS_EN VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2     ; input load 48 um, BIAS_EN up in 1 ns at ss
+XEN1N en_n BIAS_EN VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4       ; N strong, switches early on the rising edge
+XEN2P en_buf en_n VDDD VDDD sg13_hv_pmos w=120u l=0.45u ng=12
+XEN2N en_buf en_n VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+XINP en_b en_buf VDDD VDDD sg13_hv_pmos w=40u l=0.45u ng=4      ; en_b high in power-down, hv for low leakage
+XINN en_b en_buf VSS VSS sg13_hv_nmos w=320u l=0.45u ng=32      ; pulls the 4 mm of header gates low in about 1 ns at ss
 
 * wake window
 XRW en_b wake_rc VSS rppd w=0.5u l=80u                           ; 41 kohm, RC about 16 ns with XCW
 XCW wake_rc VSS cap_cmim w=16u l=16u                             ; 0.38 pF
-XNDP1 wake_n BIAS_EN VDDD VDDD sg13_hv_pmos w=8u l=0.45u         ; NAND of BIAS_EN and wake_rc
+XNDP1 wake_n en_buf VDDD VDDD sg13_hv_pmos w=8u l=0.45u         ; NAND of BIAS_EN and wake_rc
 XNDP2 wake_n wake_rc VDDD VDDD sg13_hv_pmos w=8u l=0.45u
-XNDN1 wake_n BIAS_EN nand_mid VSS sg13_hv_nmos w=16u l=0.45u
-XNDN2 nand_mid wake_rc VSS VSS sg13_hv_nmos w=16u l=0.45u
-XB1P wake wake_n VDDD VDDD sg13_hv_pmos w=256u l=0.45u ng=32     ; drives ON of nine boost copies, about 3 pF
+XNDN1 wake_n en_buf nand_mid VSS sg13_hv_nmos w=64u l=0.45u ng=4 ; swings the 640 um of XB1P and XB1N in 0.5 ns at ss
+XNDN2 nand_mid wake_rc VSS VSS sg13_hv_nmos w=64u l=0.45u ng=4
+XB1P wake wake_n VDDD VDDD sg13_hv_pmos w=512u l=0.45u ng=64     ; drives ON of nine boost copies, about 4.5 pF
 XB1N wake wake_n VSS VSS sg13_hv_nmos w=128u l=0.45u ng=16       ; fast fall so the copies stop together
 
 * power headers
@@ -21,6 +27,8 @@ XB1N wake wake_n VSS VSS sg13_hv_nmos w=128u l=0.45u ng=16       ; fast fall so 
 * drop and runs at the same density during the wake window.
 XRAIL vdd_main en_b VDDD VDDD sg13_hv_pmos w=400u l=0.45u ng=40       ; about 50 mV at 1.2 mA, 4 nA off at ff 85 C
 XRAILB vdd_boost en_b VDDD VDDD sg13_hv_pmos w=3600u l=0.45u ng=360   ; 9 x XRAIL for the boost copies
+XPDM vdd_main en_b VSS VSS sg13_hv_nmos w=1u l=0.45u                  ; holds the gated rails at ground in power-down
+XPDB vdd_boost en_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * replica references
 * The nine boost copies run only in the wake window. They are identical to
@@ -56,12 +64,14 @@ XTREF tail_ref ON VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4        ; own tail, so 
 XLEG rep mirror VDDR VDDR sg13_lv_pmos w=80u l=1u ng=8           ; 0.9 mA into rep at typ
 
 * replica and divider
-* XSINK draws a fixed fraction of the replica current through XRTOP, so VB
-* drops as the mirror current rises. This cancels most of the replica's
-* log dependence on a current that moves almost 2 times over corners.
-XREP rep rep tail VSS sg13_hv_nmos w=450u l=0.45u ng=45          ; switch L and 10 um fingers, about 1.5 uA/um
-XSINK VB rep tail VSS sg13_hv_nmos w=150u l=0.45u ng=15          ; pulls a third of the replica current through XRTOP
-XRTOP rep VB VSS rppd w=4u l=4.05u                               ; 280 ohm, VB 21 to 79 mV below the switch threshold over corners
+* XSINK copies the replica current through XRTOP, so VB drops as the mirror
+* current rises. This cancels most of the replica's log dependence on a
+* current that moves almost 2 times over corners. The sink takes half of the
+* leg, and its gain lowers the copy's output resistance, so VB droops less
+* while Rg is still charging the gate at the first drive edge.
+XREP rep rep tail VSS sg13_hv_nmos w=450u l=0.45u ng=45          ; switch L and 10 um fingers, about 1 uA/um
+XSINK VB rep tail VSS sg13_hv_nmos w=450u l=0.45u ng=45          ; as XREP
+XRTOP rep VB VSS rppd w=4u l=1.6u                                ; 121 ohm, sets VB about 50 mV below the switch threshold at typ
 * XRBOT is drawn as five straight segments in series. Each is shortened so
 * that the four extra pairs of heads keep the total at 51.45 kohm.
 XRBOT1 VB rbot1 VSS rppd w=1u l=39.78u                           ; 51 kohm in all, DC path while the sink is off
