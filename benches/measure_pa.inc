@@ -29,6 +29,7 @@ meas tran s2 avg s2_t from=$&tone_from to=$&tone_stop
 let vdg_t = v(xpa.d) - v(xpa.g)
 meas tran vd_peak_v max v(xpa.d) from=$&tone_from to=$&tone_stop
 meas tran vdg_peak_v max vdg_t from=$&tone_from to=$&tone_stop
+meas tran vgs_peak_v max v(xpa.g) from=$&tone_from to=$&tone_stop
 meas tran g_high max v(xpa.g) from=$&tone_from to=$&tone_stop
 meas tran g_low min v(xpa.g) from=$&tone_from to=$&tone_stop
 
@@ -63,5 +64,5 @@ let de_pct = 100*p_out/p_pa
 let pae_pct = 100*(p_out - p_in)/(p_pa + p_dd)
 let pdc_mw = 1e3*(p_pa + p_dd)
 let hd2_dbc = 10*log10((c2*c2 + s2*s2)/(c1*c1 + s1*s1))
-print pout_dbm de_pct pae_pct pdc_mw hd2_dbc vd_peak_v vdg_peak_v vd_turnon_v vd_on_max_v
+print pout_dbm de_pct pae_pct pdc_mw hd2_dbc vd_peak_v vdg_peak_v vgs_peak_v vd_turnon_v vd_on_max_v
 .endc

@@ -1,6 +1,7 @@
 * Supplies and MCU-side sources, each through 50 ohm with real edges
 .param per={1/900e6} tclk={1/48e6}
-.param t_rst=30n t_en={1n+2*tclk+1n}
+* EN is launched en_delay after clock edge 2, 1 to 5 ns by the port table
+.param t_rst=30n en_delay=1n t_en={1n+2*tclk+en_delay}
 
 VPA vddpa 0 {vdd}
 VDD vddd 0 {vddd}

@@ -13,8 +13,28 @@ REN ensrc en 50
 VRST rstsrc 0 pwl(0 0 {t_rst} 0 {t_rst+250p} {vddd})
 RRST rstsrc rst_n 50
 
-* threshold copy of one switch instance, gate ramped over the run
-XVT vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+* threshold copy of the switch, gate ramped over the run. It repeats the
+* switch's 20 instances, so that its mismatch averages as the switch's does.
+XVT1 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT2 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT3 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT4 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT5 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT6 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT7 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT8 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT9 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT10 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT11 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT12 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT13 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT14 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT15 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT16 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT17 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT18 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT19 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT20 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
 VVTD vtd 0 {vdd}
 VVTG vtg 0 pwl(0 0.3 180n 1.0)
 

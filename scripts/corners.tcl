@@ -1,21 +1,38 @@
 # make corners: every bench at the locked corners and the crossings, plus the
-# stop-phase and reset-phase sweeps; the results go to doc/runs/corners.md, or
-# to doc/runs/corners_pex.md with the extracted core (make pex)
+# stop-phase and reset-phase sweeps, the park margin under mismatch and, on
+# the extracted core, the VSWR sweep; the results go to doc/runs/corners.md,
+# or to doc/runs/corners_pex.md with the extracted core (make pex)
 source [file join [file dirname [info script]] spice.tcl]
 
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 4}]
 set locked {typ slow_hot slow_cold fast_hot}
 set crossings {ff_cold ff_hot_low ss_hot_typcap ff_hot_wcscap ss_hot_bcscap}
+set extracted [expr {$spice::netlist eq "extracted"}]
 
+# EN 1 ns after a clock edge gives the latest first drive edge, 5 ns the earliest
 set runs {}
 foreach corner [concat $locked $crossings] {
-    lappend runs [list pa $corner] [list wake $corner]
+    lappend runs [list pa $corner] [list wake $corner] [list wake $corner en_delay=5n]
 }
 lappend runs [list pdown fast_hot] [list pdown ff_hot_low]
 foreach corner {fast_hot ff_cold} {
     for {set phase 0} {$phase < 8} {incr phase} {
         lappend runs [list wake $corner stop_phase=$phase]
         lappend runs [list reset $corner reset_phase=$phase]
+    }
+}
+
+# park margin under mismatch, fixed seeds
+foreach corner {typ fast_hot} {
+    for {set seed 1} {$seed <= 10} {incr seed} {
+        lappend runs [list wake $corner seed=$seed]
+    }
+}
+
+# antenna at VSWR 3:1, eight reflection phases, stop included
+if {$extracted} {
+    for {set phase 0} {$phase < 360} {incr phase 45} {
+        lappend runs [list vswr fast_hot load_phase=$phase]
     }
 }
 
@@ -38,10 +55,11 @@ while {[llength $pending] || [dict size $running]} {
     set output [read $channel]
     set failed [catch {close $channel} message]
     dict unset running $channel
-    dict set results $run [expr {$failed ? "FAILED: [string trim $message]" : [string trim $output]}]
+    # a failed run's first line is bench.tcl's error, which names the cause
+    set first [lindex [split [string trim $output] \n] 0]
+    dict set results $run [expr {$failed ? "FAILED: [expr {$first ne {} ? $first : [string trim $message]}]" : [string trim $output]}]
 }
 
-set extracted [expr {$spice::netlist eq "extracted"}]
 set out [file join $spice::root doc runs [expr {$extracted ? "corners_pex.md" : "corners.md"}]]
 file mkdir [file dirname $out]
 set stream [open $out w]
@@ -56,20 +74,55 @@ if {$extracted} {
     set target "make corners"
 }
 puts $stream "Written by scripts/corners.tcl ($target) on commit $commit[expr {$dirty ? { with uncommitted changes} : {}}]. Every figure is from $origin, simulated by ngspice."
-puts $stream "Each row is one run: bench, corner and any changed parameter. A failed run is listed with its error.\n"
+puts $stream "Each row is one run: bench, corner and any changed parameter. A failed run is listed with its error. A run with seed=N takes the kit's mismatch models with that seed, and en_delay=5n launches EN 5 ns after the clock edge instead of 1 ns, for the earliest first drive edge.\n"
 puts $stream "| bench | corner | settings | figures |"
 puts $stream "|---|---|---|---|"
+set methods {}
+set margins {}
+set failed_wake {}
 foreach run $runs {
     set text [dict get $results $run]
+    set where [join $run { }]
     if {[string match FAILED* $text]} {
         set figures [string map {| /} [lindex [split $text \n] end]]
+        lappend methods "- $where: the run failed (its row gives the error)"
+        if {[lindex $run 0] eq "wake"} { lappend failed_wake $where }
     } else {
-        set figures [join [lmap line [split $text \n] {
-            lassign [split $line =] name value
-            format "%s %.4g" [string trim $name] [string trim $value]
-        }] ", "]
+        set pairs {}
+        set method ""
+        foreach line [split $text \n] {
+            if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} {
+                error "$where printed '$line', which is no figure"
+            }
+            if {$name eq "operating_point"} {
+                set method $value
+                continue
+            }
+            lappend pairs [format "%s %.4g" $name $value]
+            if {$name eq "park_margin_mv"} { lappend margins [list $value $where] }
+        }
+        if {$method eq ""} { error "$where printed no operating_point" }
+        set figures [join $pairs ", "]
+        lappend methods "- $where: $method"
     }
     puts $stream "| [lindex $run 0] | [lindex $run 1] | [join [lrange $run 2 end] { }] | $figures |"
 }
+
+puts $stream "\n## Park margin at the first drive edge\n"
+if {[llength $margins]} {
+    set sorted [lsort -real -index 0 $margins]
+    lassign [lindex $sorted 0] low low_where
+    lassign [lindex $sorted end] high high_where
+    puts $stream "Over [llength $margins] wake runs the park margin is [format %.1f $low] mV ($low_where) to [format %.1f $high] mV ($high_where), against the window of 20 to 80 mV."
+} else {
+    puts $stream "No wake run printed a park margin."
+}
+if {[llength $failed_wake]} {
+    puts $stream "These wake runs failed and are not counted: [join $failed_wake {, }]."
+}
+
+puts $stream "\n## Operating points\n"
+puts $stream "How ngspice found the operating point of each run, from its log. The reader refuses a run that needed the transient fallback.\n"
+puts $stream [join $methods \n]
 close $stream
 puts "wrote $out"

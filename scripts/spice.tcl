@@ -115,13 +115,22 @@ proc spice::header {corner} {
     if {[dict exists $corner header]} {
         return ".include [dict get $corner header]\n.include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     }
+
+    # a mismatch sample takes the kit's mismatch sections and a fixed seed
+    set suffix ""
+    if {[dict exists $corner seed]} {
+        set seed [dict get $corner seed]
+        if {![string is integer -strict $seed] || $seed < 1} { error "seed must be a positive integer, not '$seed'" }
+        set suffix _mismatch
+    }
     set lines {}
     foreach {file section} [list cornerMOSlv.lib mos_[dict get $corner process] \
                                 cornerMOShv.lib mos_[dict get $corner process] \
                                 cornerRES.lib res_[dict get $corner res] \
                                 cornerCAP.lib cap_[dict get $corner cap]] {
-        lappend lines ".lib [file join $models $file] $section"
+        lappend lines ".lib [file join $models $file] $section$suffix"
     }
+    if {$suffix ne ""} { lappend lines ".option seed=$seed" }
     lappend lines ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     lappend lines ".temp [dict get $corner temp]"
     return [join $lines \n]
@@ -174,11 +183,16 @@ proc spice::run {deck cornername {overrides {}} {tag ""}} {
     if {![dict exists $corners $cornername]} {
         error "no corner $cornername; there are [dict keys $corners]"
     }
+    set corner [dict get $corners $cornername]
+    if {[dict exists $overrides seed]} {
+        dict set corner seed [dict get $overrides seed]
+        dict unset overrides seed
+    }
     set name [file rootname [file tail $deck]]
     variable netlist
     set folder [file join $root build run $name-$cornername$tag[expr {$netlist eq "extracted" ? "-pex" : ""}]]
     file delete -force $folder
-    return [run_in $deck [dict get $corners $cornername] $overrides $folder]
+    return [run_in $deck $corner $overrides $folder]
 }
 
 # Runs one deck at a corner given as a dict, in the given folder
@@ -200,12 +214,17 @@ proc spice::run_in {deck corner overrides folder} {
     return [figures $log [file join $folder run.log] $status]
 }
 
-# Figures from an ngspice log: every 'name = number' line, last value wins
+# Figures from an ngspice log: every 'name = number' line, last value wins,
+# and operating_point, the way ngspice found the run's operating point
 proc spice::figures {log where status} {
-    foreach pattern {{(?m)^\s*Error\M.*$} {(?m)^.*\mfailed!?\s*$} {(?m)^.*[Tt]imestep too small.*$}
-                     {(?m)^.*simulation\(s\) aborted.*$} {(?m)^.*no such vector.*$}} {
-        if {[regexp $pattern $log line]} {
-            error "ngspice: [string trim $line] (see $where)"
+    set stepping {(?i)\m(gmin|source) step(ping)?\M|further gmin increment}
+    foreach line [split $log \n] {
+        if {[regexp $stepping $line]} continue
+        foreach pattern {{^\s*Error\M} {\mfailed!?\s*$} {[Tt]imestep too small}
+                         {simulation\(s\) aborted} {no such vector}} {
+            if {[regexp $pattern $line]} {
+                error "ngspice: [string trim $line] (see $where)"
+            }
         }
     }
     if {$status != 0 && ![regexp {Simulation executed} $log]} {
@@ -217,5 +236,28 @@ proc spice::figures {log where status} {
             dict set values [string tolower $key] $value
         }
     }
+    dict set values operating_point [operating_point $log $where]
     return $values
+}
+
+# How ngspice found each operating point of a log: "direct" when no search was
+# needed, else the stepping that ended each search. A transient fallback is an
+# error, since it can leave latches and floating nodes anywhere.
+proc spice::operating_point {log where} {
+    set methods {}
+    set searching 0
+    foreach line [split $log \n] {
+        if {[regexp -nocase {starting (dynamic |true |spice3 )?(gmin|source) stepping|transient op started} $line]} {
+            set searching 1
+        } elseif {[regexp -nocase {(dynamic |true |spice3 )?(gmin|source) stepping completed} $line -> kind type]} {
+            if {!$searching} { error "ngspice: '[string trim $line]' without a search before it (see $where)" }
+            lappend methods [string tolower "$kind$type stepping"]
+            set searching 0
+        } elseif {[regexp -nocase {transient op finished} $line]} {
+            error "ngspice found the operating point only through the transient fallback (see $where)"
+        }
+    }
+    if {$searching} { error "ngspice started an operating-point search that never ended (see $where)" }
+    if {$methods eq {}} { return direct }
+    return [join $methods ", "]
 }

@@ -33,7 +33,8 @@ test pa-known {power, efficiency, PAE, HD2 and drain figures of known signals} {
     check [case pa_known] {
         pout_dbm 10.0432 0.01  de_pct 56.111 0.05  pae_pct 38.304 0.05
         pdc_mw 24.0 0.01  hd2_dbc -20.0 0.05
-        vd_peak_v 2.0 0.005  vdg_peak_v 1.5 0.005  vd_turnon_v 1.0 0.02  vd_on_max_v 1.0 0.02
+        vd_peak_v 2.0 0.005  vdg_peak_v 1.5 0.005  vgs_peak_v 0.5 0.005
+        vd_turnon_v 1.0 0.02  vd_on_max_v 1.0 0.02
     }
 } ok
 test pa-turnon {drain at the gate's rising and falling edges kept apart} {
@@ -45,11 +46,11 @@ test pa-turnon-lower-first {worst turn-on drain, lower bump first} {
 test pa-turnon-higher-first {worst turn-on drain, higher bump first} {
     check [case pa_turnon_b] {vd_turnon_v 1.3 0.01}
 } ok
-test pa-peak-lower-first {worst drain peak, lower spike first} {
-    check [case pa_peak_a] {vd_peak_v 3.3 0.005}
+test pa-peak-lower-first {worst drain and gate peaks, lower spike first} {
+    check [case pa_peak_a] {vd_peak_v 3.3 0.005  vgs_peak_v 0.7 0.005}
 } ok
-test pa-peak-higher-first {worst drain peak, higher spike first} {
-    check [case pa_peak_b] {vd_peak_v 3.3 0.005}
+test pa-peak-higher-first {worst drain and gate peaks, higher spike first} {
+    check [case pa_peak_b] {vd_peak_v 3.3 0.005  vgs_peak_v 0.7 0.005}
 } ok
 test pa-missing-gate {a missing gate net stops the measurement} {
     list [catch {case pa_missing} message] [string match "*ngspice*" $message]
@@ -58,12 +59,12 @@ test pa-missing-gate {a missing gate net stops the measurement} {
 # wake-up
 test wake-step-20 {carrier on 20 ns after EN} {
     check [case wake_step] {
-        wake_ns 21.111 0.05  vd_peak_v 3.3 0.005  vdg_peak_v 2.8 0.005
+        wake_ns 21.111 0.05  vd_peak_v 3.3 0.005  vdg_peak_v 2.8 0.005  vgs_peak_v 1.6 0.005
         i_park_ua 2000 1  vb_park_v 0.6 0.001
     }
 } ok
 test wake-step-40 {carrier on 40 ns after EN, peaks in the other order} {
-    check [case wake_late] {wake_ns 41.111 0.05  vd_peak_v 3.3 0.005}
+    check [case wake_late] {wake_ns 41.111 0.05  vd_peak_v 3.3 0.005  vgs_peak_v 1.6 0.005}
 } ok
 test wake-already-on {a carrier already on at EN gives no wake-up time} {
     dict exists [case wake_already_on] wake_ns
@@ -82,10 +83,60 @@ test park-no-drive {DRV_EN that never rises stops the measurement} {
 
 # burst before a reset
 test reset-burst {burst power read before RST_N falls, not after} {
-    check [case reset_burst] {pout_dbm 10.0 0.02  vd_peak_v 1.0 0.001}
+    check [case reset_burst] {pout_dbm 10.0 0.02  vd_peak_v 1.0 0.001  vdg_peak_v 0.5 0.001  vgs_peak_v 0.5 0.001}
 } ok
 test reset-no-fall {RST_N that never falls stops the measurement} {
     list [catch {case reset_no_reset} message] [string match "*ngspice*" $message]
+} {1 1}
+
+# drain stress alone
+test stress-no-gate {a missing gate net stops the stress measurement} {
+    list [catch {case stress_no_gate} message] [string match "*ngspice*" $message]
+} {1 1}
+
+# burst and stop into a mismatched antenna
+test vswr-stop-higher {drain peaks of the burst and the stop kept apart, stop higher} {
+    check [case vswr_stop] {
+        vd_burst_v 2.8 0.005  vd_stop_v 3.1 0.005
+        vd_peak_v 3.1 0.005  vdg_peak_v 2.7 0.005  vgs_peak_v 1.5 0.005
+    }
+} ok
+test vswr-burst-higher {drain peaks of the burst and the stop kept apart, burst higher} {
+    check [case vswr_burst] {vd_burst_v 3.1 0.005  vd_stop_v 2.8 0.005  vd_peak_v 3.1 0.005}
+} ok
+test vswr-no-stop {EN that never falls stops the measurement} {
+    list [catch {case vswr_no_stop} message] [string match "*ngspice*" $message]
+} {1 1}
+
+# operating point from the ngspice log
+proc log_case {name} {
+    set stream [open [file join $::here cases $name.log]]
+    set log [read $stream]
+    close $stream
+    return [spice::figures $log $name.log 0]
+}
+test op-direct {no search in the log: found directly} {
+    set figures [log_case op_direct]
+    list [dict get $figures operating_point] [dict get $figures idd_off_ua]
+} {direct 1.727195e-01}
+test op-gmin {dynamic gmin stepping} {
+    dict get [log_case op_gmin] operating_point
+} {dynamic gmin stepping}
+test op-source {failed gmin steps before source stepping are no error} {
+    set figures [log_case op_source]
+    list [dict get $figures operating_point] [dict get $figures vd_peak_v]
+} {{source stepping} 2.573000e+00}
+test op-two {two searches reported in their order} {
+    dict get [log_case op_two] operating_point
+} {dynamic gmin stepping, true gmin stepping}
+test op-transient {the transient fallback stops the run} {
+    list [catch {log_case op_transient} message] [string match "*transient fallback*" $message]
+} {1 1}
+test op-unfinished {a search that never ends stops the run} {
+    list [catch {log_case op_unfinished} message] [string match "*never ended*" $message]
+} {1 1}
+test op-no-start {a completed search that never started stops the run} {
+    list [catch {log_case op_no_start} message] [string match "*without a search*" $message]
 } {1 1}
 
 # power-down

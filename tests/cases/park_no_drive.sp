@@ -13,7 +13,7 @@ RDE drv_en 0 1k
 XPA standin
 VEN en 0 pwl(0 0 11.9n 0 12.1n 1.2)
 VVTD vtd 0 0.9
-GVT vtd 0 vtg 0 0.25m
+GVT vtd 0 vtg 0 5m
 VVTG vtg 0 pwl(0 0 60n 1.2)
 
 .control

@@ -3,13 +3,14 @@ Known-answer case for the wake-up time: carrier steps on 20 ns after EN
 * exactly 18 periods after EN, so period 17 is the last one out of band and
 * the wake-up time is 19 periods, 21.11 ns. VB sits at 0.6 V, the VDDPA
 * current is 2 mA until 40 ns, and the drain peaks at 3.0 V at 50 ns and
-* 3.3 V at 80 ns.
+* 3.3 V at 80 ns. The gate sits at 0.5 V and peaks at 1.2 V at 60 ns and
+* 1.6 V at 90 ns, while the drain is at 1 V.
 
 .subckt standin en rfout vddpa
 VAMP amp 0 pwl(0 0 30n 0 30.001n 1)
 BOUT rfout 0 v=v(amp)*sin(2*3.14159265358979*900e6*(time-30n))
 VB vb 0 0.6
-VG g 0 0.5
+VG g 0 pwl(0 0.5 59n 0.5 60n 1.2 61n 0.5 89n 0.5 90n 1.6 91n 0.5)
 VD d 0 pwl(0 1 49n 1 50n 3.0 51n 1 79n 1 80n 3.3 81n 1)
 IPA vddpa 0 pwl(0 2m 40n 2m 40.1n 0)
 RVB vb 0 1k

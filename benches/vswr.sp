@@ -1,0 +1,41 @@
+Goolark vswr: burst and stop into an antenna at VSWR 3:1
+.include ../cells/goolark.sp
+.param vdd=0.95 vddd=1.26
+.options method=gear reltol=1e-4
+
+* supplies and MCU-side sources as in stimulus.inc, without its 50 ohm load
+.param per={1/900e6} tclk={1/48e6}
+.param t_rst=30n t_en={1n+2*tclk+1n}
+VPA vddpa 0 {vdd}
+VDD vddd 0 {vddd}
+VRF rfsrc 0 pulse(0 {vddd} 0 100p 100p {per/2-100p} {per})
+RRF rfsrc rfin 50
+VCLK clksrc 0 pulse(0 {vddd} 1n 250p 250p {tclk/2-250p} {tclk})
+RCLK clksrc clk 50
+XPA rfin en clk rst_n rfout vddpa vddd 0 goolark
+
+* antenna: 150 ohm at the end of a 50 ohm line, so |gamma| is 0.5 at every
+* frequency. The line turns the reflection by twice its length, and
+* load_phase is the phase at 900 MHz in degrees (0: 150 ohm, 180: 16.7 ohm).
+.param load_phase=0
+.param t_line={(360-load_phase)/720*per}
+TANT rfout 0 ant 0 z0=50 td={t_line}
+RANT ant 0 150
+
+* EN as in the wake bench: up 1 ns after clock edge 2, down 1 ns after
+* clock edge 6 plus the stop phase in eighths of a carrier period
+.param stop_phase=0
+.param t_off={1n+6*tclk+1n+stop_phase*per/8}
+VEN ensrc 0 pwl(0 0 {t_en} 0 {t_en+250p} {vddd} {t_off} {vddd} {t_off+250p} 0)
+REN ensrc en 50
+VRST rstsrc 0 pwl(0 0 {t_rst} 0 {t_rst+250p} {vddd})
+RRST rstsrc rst_n 50
+
+.control
+set num_threads=1
+save v(en) v(xpa.d) v(xpa.g)
+tran 5p 180n 0 5p
+.endc
+.include measure_stress.inc
+.include measure_vswr.inc
+.end
