@@ -51,12 +51,13 @@ proc bias::stub {x y1 y2} {
 # (VDDR, wake, en_b, VDDD) are drawn by the row.
 proc bias::slot {kind} {
     variable pitch_hv
+    variable ref_width
 
     box values {*}[bias::shifted 0 0 0 0]
     getcell pa_bias_ref
 
     # VDDR rail, and ON to it (main) or to the wake strap (boost)
-    bias::rect m3 0.5 28.4 85.5 30.4
+    bias::rect m3 0.5 28.4 [expr {$ref_width - 0.5}] 30.4
     if {$kind eq "main"} {
         bias::rect m4 1.49 28.4 3.49 30.4
         bias::via via3 1.79 28.7 3.19 30.1
@@ -93,6 +94,45 @@ proc bias::row_rails {x1 x2} {
     bias::via via2 [expr {$x1 + 1.0}] 44.4 [expr {$x2 - 1.0}] 46.4
 }
 
+# Power-down pull-down of w 1 um, gate pad on top. Metal2 on both diffusions
+# would sit within M2.b of the gate pads, so the source reaches the ring on
+# Metal1 and the drain leaves sideways on Metal2 to a via2 and Metal3 pad
+# 2.4 um to the given side.
+proc bias::pulldown {x y side} {
+    bias::place sg13_hv_nmos {w 1 l 0.45 nf 1 m 1 guard 1 conn_gates 1 viasrc 0 viadrn 0} $x $y
+    bias::widen_gates $x $y 0.5
+    set ring [expr {$x - $side * 0.9}]
+    set inner [expr {$x - $side * 0.5}]
+    bias::rect m1 [expr {min($ring, $inner)}] [expr {$y - 0.3}] [expr {max($ring, $inner)}] [expr {$y + 0.3}]
+    set drain [expr {$x + $side * 0.415}]
+    bias::rect via1 [expr {$drain - 0.13}] [expr {$y - 0.13}] [expr {$drain + 0.13}] [expr {$y + 0.13}]
+    set out [expr {$x + $side * 2.4}]
+    bias::rect m2 [expr {min($drain, $out) - 0.15}] [expr {$y - 0.15}] [expr {max($drain, $out) + 0.15}] [expr {$y + 0.15}]
+    bias::rect m3 [expr {$out - 0.25}] [expr {$y - 0.3}] [expr {$out + 0.25}] [expr {$y + 0.3}]
+    bias::rect via2 [expr {$out - 0.1}] [expr {$y - 0.1}] [expr {$out + 0.1}] [expr {$y + 0.1}]
+    bias::rect m3 [expr {$x - 0.3}] [expr {$y + 0.55}] [expr {$x + 0.3}] [expr {$y + 0.9}]
+    bias::rect via2 [expr {$x - 0.1}] [expr {$y + 0.62}] [expr {$x + 0.1}] [expr {$y + 0.82}]
+}
+
+# capacitor units' plates joined along a row: bottom plates on Metal5, top
+# plates on TopMetal1; x0 and y0 are the first unit's Metal5 corner
+proc bias::join_row {x0 y0 units pitch} {
+    set yc [expr {$y0 + 13.6}]
+    for {set j 0} {$j < $units - 1} {incr j} {
+        set xp [expr {$x0 + $pitch * $j}]
+        bias::rect m5 [expr {$xp + 27.1}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.1}] [expr {$yc + 1.5}]
+        bias::rect m6 [expr {$xp + 26.4}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.8}] [expr {$yc + 1.5}]
+    }
+}
+
+# TopMetal1 tab from a row's last top plate to a Metal4 strap at x, 0.5 um wide
+proc bias::plate_tab {right yc x} {
+    bias::rect m6 $right [expr {$yc - 1.5}] [expr {$x + 1.3}] [expr {$yc + 1.5}]
+    bias::rect m5 [expr {$x - 0.3}] [expr {$yc - 1.5}] [expr {$x + 1.3}] [expr {$yc + 1.5}]
+    bias::via via5 [expr {$x + 0.1}] [expr {$yc - 1.0}] [expr {$x + 0.9}] [expr {$yc + 1.0}]
+    bias::via via4 [expr {$x + 0.05}] [expr {$yc - 1.0}] [expr {$x + 0.45}] [expr {$yc + 1.0}]
+}
+
 # vertical strap on Metal4 with a via3 onto each listed Metal3 rail
 proc bias::strap {x1 x2 y1 y2 rails} {
     bias::rect m4 $x1 $y1 $x2 $y2
@@ -103,6 +143,7 @@ proc bias::strap {x1 x2 y1 y2 rails} {
 
 proc bias::draw_bias {} {
     variable pitch_hv
+    variable ref_width
 
     load pa_bias
     box values 0 0 0 0
@@ -110,16 +151,18 @@ proc bias::draw_bias {} {
 
     # Floorplan
     # XMAIN sits alone over the switch, the nine boost copies in two rows
-    # above the driver, the wake logic over the second row and the VB
-    # capacitor on top. Rails cross between rows in two channels of Metal4
+    # above the driver, and the wake logic over the second row. The VB
+    # capacitor is split: 40 units right of the driver under the first row,
+    # 10 beside the logic. Rails cross between rows in two channels of Metal4
     # straps: between XMAIN and the first row, and at the right edge.
-    set slot 86.0
+    set slot $ref_width
     set main_y 129.5
-    set row_a_x 92.0
+    set row_a_x [expr {$slot + 6.0}]
     set row_a_y 164.0
     set row_b_y 215.0
-    set right_end 436.0
-    set cap_y 302.0
+    set right_end [expr {5 * $slot + 6.0}]
+    set height 83.1
+    set top [expr {$row_b_y + $height}]
     set pitch 27.8
 
     # Slots
@@ -137,54 +180,74 @@ proc bias::draw_bias {} {
     # XMAIN rails
     bias::origin 0 $main_y
     bias::row_rails 0 $slot
-    bias::rect m4 0.5 31.3 85.4 33.2
-    bias::via via3 84.9 31.4 85.3 33.1
+    bias::rect m4 0.5 31.3 [expr {$slot - 0.6}] 33.2
+    bias::via via3 [expr {$slot - 1.1}] 31.4 [expr {$slot - 0.7}] 33.1
 
     # first row rails: vdd_boost, wake, en_b, VDDD
     bias::origin 0 $row_a_y
     bias::rect m3 [expr {$row_a_x + 0.5}] 28.4 [expr {$right_end - 0.5}] 30.4
-    bias::rect m5 [expr {$row_a_x + 0.6}] 29.0 433.7 30.9
-    bias::rect m4 [expr {$row_a_x + 0.6}] 31.3 430.0 33.2
+    bias::rect m5 [expr {$row_a_x + 0.6}] 29.0 [expr {$right_end - 2.3}] 30.9
+    bias::rect m4 [expr {$row_a_x + 0.6}] 31.3 [expr {$right_end - 6.0}] 33.2
     bias::via via3 [expr {$row_a_x + 0.7}] 31.4 [expr {$row_a_x + 1.1}] 33.1
-    bias::via via3 429.5 31.4 429.9 33.1
+    bias::via via3 [expr {$right_end - 6.5}] 31.4 [expr {$right_end - 6.1}] 33.1
     bias::row_rails $row_a_x $right_end
 
     # second row rails
     bias::origin 0 $row_b_y
-    bias::rect m3 0.5 28.4 432.8 30.4
-    bias::rect m5 0.6 29.0 433.7 30.9
-    bias::rect m4 1.1 31.3 430.0 33.2
-    bias::via via3 429.5 31.4 429.9 33.1
-    bias::row_rails 0 435.5
-    bias::rect m3 [expr {5 * $slot}] 0 431.0 4.2
-    bias::rect m3 [expr {5 * $slot}] 6.4 431.9 8.4
+    bias::rect m3 0.5 28.4 [expr {$right_end - 3.2}] 30.4
+    bias::rect m5 0.6 29.0 [expr {$right_end - 2.3}] 30.9
+    bias::rect m4 1.1 31.3 [expr {$right_end - 6.0}] 33.2
+    bias::via via3 [expr {$right_end - 6.5}] 31.4 [expr {$right_end - 6.1}] 33.1
+    bias::row_rails 0 [expr {$right_end - 0.5}]
+    bias::rect m3 [expr {5 * $slot}] 0 [expr {$right_end - 5.0}] 4.2
+    bias::rect m3 [expr {5 * $slot}] 6.4 [expr {$right_end - 4.1}] 8.4
+
+    # logic rail on top, VSS, out to the right channel
+    bias::rect m1 0 79.5 [expr {$right_end - 5.0}] $height
+    bias::rect m2 0 79.3 [expr {$right_end - 5.0}] $height
+    bias::rect m3 0 79.3 [expr {$right_end - 5.0}] $height
+    bias::via via1 1.0 80.0 [expr {$right_end - 6.0}] 82.6
+    bias::via via2 1.0 80.0 [expr {$right_end - 6.0}] 82.6
     bias::origin 0 0
 
     # Channel between XMAIN and the first row: VSS, VB, en_b, VDDD
     set main_rails [list VSS {0 4.2} VB {6.4 8.4} en_b {31.3 33.2} VDDD {43.75 46.9}]
-    set channel {VSS 86.5 VB 87.4 en_b 88.3 VDDD 89.2}
+    set channel [list VSS [expr {$slot + 0.5}] VB [expr {$slot + 1.4}] en_b [expr {$slot + 2.3}] VDDD [expr {$slot + 3.2}]]
     foreach {net x} $channel {
         lassign [dict get $main_rails $net] r1 r2
         set low [list [expr {$main_y + $r1}] [expr {$main_y + $r2}]]
         set high [list [expr {$row_a_y + $r1}] [expr {$row_a_y + $r2}]]
-        bias::rect m3 [expr {$net eq "en_b" ? 84.9 : $slot}] [lindex $low 0] [expr {$x + 0.5}] [lindex $low 1]
+        bias::rect m3 [expr {$net eq "en_b" ? $slot - 1.1 : $slot}] [lindex $low 0] [expr {$x + 0.5}] [lindex $low 1]
         bias::rect m3 $x [lindex $high 0] [expr {$row_a_x + ($net eq "en_b" ? 1.1 : 0.0)}] [lindex $high 1]
         bias::strap $x [expr {$x + 0.5}] [lindex $low 0] [lindex $high 1] [concat $low $high]
     }
+    set vb_left [expr {$slot + 1.4}]
 
-    # Channel at the right edge: VSS from the bottom bus, VB up to the
-    # capacitor, vdd_boost, wake, en_b down to XPDN, VDDD
+    # Channel at the right edge: VSS from the bottom bus to the logic rail,
+    # VB from the lower capacitor to the upper one, vdd_boost, wake, en_b
+    # down to the pull-downs, VDDD
     set rails_a [list VSS {0 4.2} VB {6.4 8.4} vdd_boost {28.4 30.4} wake {29.0 30.9} en_b {31.3 33.2} VDDD {43.75 46.9}]
-    set right {VSS 430.5 VB 431.4 vdd_boost 432.3 wake 433.2 en_b 434.1 VDDD 435.0}
-    foreach {net x} $right {
+    set right {VSS -5.5 VB -4.6 vdd_boost -3.7 wake -2.8 en_b -1.9 VDDD -1.0}
+    set lower_tab 131.3
+    set upper_tab 283.1
+    foreach {net offset} $right {
+        set x [expr {$right_end + $offset}]
         lassign [dict get $rails_a $net] r1 r2
         set a [list [expr {$row_a_y + $r1}] [expr {$row_a_y + $r2}]]
         set b [list [expr {$row_b_y + $r1}] [expr {$row_b_y + $r2}]]
+        set rails [concat $a $b]
         set low [lindex $a 0]
         set high [lindex $b 1]
         switch -- $net {
-            VSS { set low 0.0 }
-            VB { set high [expr {$cap_y + 12.6}] }
+            VSS {
+                set low 0.0
+                set high $top
+                lappend rails [expr {$top - 3.8}] $top
+            }
+            VB {
+                set low [expr {$lower_tab - 1.5}]
+                set high [expr {$upper_tab + 1.5}]
+            }
             en_b { set low 155.0 }
         }
         if {$net eq "wake"} {
@@ -196,14 +259,16 @@ proc bias::draw_bias {} {
         }
         if {$net eq "en_b"} {
             foreach pair [list $a $b] {
-                bias::rect m3 429.4 [lindex $pair 0] [expr {$x + 0.5}] [lindex $pair 1]
+                bias::rect m3 [expr {$right_end - 6.6}] [lindex $pair 0] [expr {$x + 0.5}] [lindex $pair 1]
             }
         }
-        bias::strap $x [expr {$x + 0.5}] $low $high [concat $a $b]
+        bias::strap $x [expr {$x + 0.5}] $low $high $rails
     }
+    set vss_right [expr {$right_end - 5.5}]
+    set vb_right [expr {$right_end - 4.6}]
 
     # XPDN below the first row: drain up to VB, source to the VSS strap, gate to en_b
-    set xpd 422.0
+    set xpd [expr {$right_end - 14.0}]
     set ypd 152.0
     bias::place sg13_hv_nmos [concat {w 10 nf 1} $hv] $xpd $ypd
     bias::widen_gates $xpd $ypd 5.0
@@ -214,199 +279,303 @@ proc bias::draw_bias {} {
     bias::rect m4 [expr {$drain - 0.385}] 147.5 [expr {$drain + 0.365}] [expr {$row_a_y + 8.4}]
     bias::via via3 [expr {$drain - 0.335}] 147.6 [expr {$drain + 0.315}] 156.4
     bias::via via3 [expr {$drain - 0.335}] [expr {$row_a_y + 6.5}] [expr {$drain + 0.315}] [expr {$row_a_y + 8.3}]
-    bias::rect m3 [expr {$source - 0.215}] 148.0 425.0 156.0
+    bias::rect m3 [expr {$source - 0.215}] 148.0 [expr {$xpd + 3.0}] 156.0
     bias::via via2 [expr {$source - 0.1}] 148.1 [expr {$source + 0.1}] 155.9
-    bias::rect m4 [expr {$source - 0.215}] 149.0 431.0 151.0
-    bias::via via3 [expr {$source - 0.1}] 149.1 424.9 150.9
-    bias::rect m3 [expr {$xpd - 0.4}] 156.9 434.6 157.45
+    bias::rect m4 [expr {$source - 0.215}] 149.0 [expr {$vss_right + 0.5}] 151.0
+    bias::via via3 [expr {$source - 0.1}] 149.1 [expr {$xpd + 2.9}] 150.9
+    set xpb [expr {$right_end - 24.0}]
+    bias::rect m3 [expr {$xpb - 0.4}] 156.9 [expr {$right_end - 1.4}] 157.45
     bias::via via2 [expr {$xpd - 0.1}] 157.12 [expr {$xpd + 0.1}] 157.32
-    bias::via via3 434.15 157.0 434.55 157.35
+    bias::via via3 [expr {$right_end - 1.85}] 157.0 [expr {$right_end - 1.45}] 157.35
     foreach x [list [expr {$xpd - 0.925}] [expr {$xpd + 0.925}]] {
         bias::stub $x [expr {$ypd + 5.55}] [expr {$row_a_y + 0.4}]
     }
 
-    # XRG between XMAIN's channel and the driver: G down to the switch's
-    # gate spine, VB over to the channel's VB strap
-    set xrg 94.5
-    set yrg 139.0
+    # XPDB beside it: drain up to the first row's vdd_boost rail
+    bias::pulldown $xpb $ypd -1
+    set out [expr {$xpb - 2.4}]
+    bias::rect m4 [expr {$out - 0.3}] [expr {$ypd - 0.3}] [expr {$out + 0.3}] [expr {$row_a_y + 30.4}]
+    bias::via via3 [expr {$out - 0.1}] [expr {$ypd - 0.1}] [expr {$out + 0.1}] [expr {$ypd + 0.1}]
+    bias::via via3 [expr {$out - 0.1}] [expr {$row_a_y + 28.6}] [expr {$out + 0.1}] [expr {$row_a_y + 30.2}]
+    bias::rect m3 [expr {$xpb - 0.3}] [expr {$ypd + 0.55}] [expr {$xpb + 0.3}] 157.45
+    foreach dx {-0.8 0.8} {
+        bias::stub [expr {$xpb + $dx}] [expr {$ypd + 1.05}] [expr {$row_a_y + 0.4}]
+    }
+
+    # XPDM under the first row's left end: drain to XMAIN's VDDR rail, gate
+    # to the channel's en_b
+    set xpm [expr {$row_a_x + 5.0}]
+    set ypm 157.5
+    bias::pulldown $xpm $ypm -1
+    set out [expr {$xpm - 2.4}]
+    bias::rect m3 [expr {$slot - 0.8}] [expr {$ypm - 0.3}] [expr {$out + 0.25}] [expr {$main_y + 28.7}]
+    bias::rect m3 [expr {$slot + 2.3}] [expr {$main_y + 31.3}] [expr {$xpm + 0.3}] [expr {$main_y + 33.2}]
+    bias::rect m3 [expr {$xpm - 0.3}] [expr {$ypm + 0.55}] [expr {$xpm + 0.3}] [expr {$main_y + 33.2}]
+    foreach dx {-0.8 0.8} {
+        bias::stub [expr {$xpm + $dx}] [expr {$ypm + 1.05}] [expr {$row_a_y + 0.4}]
+    }
+
+    # XRG between the switch and the driver, under XMAIN: G down to the
+    # switch's gate spine, VB over to the channel's VB strap
+    set xrg 104.0
+    set yrg 119.0
     bias::place rppd {w 4 l 15 nx 1 m 1 bar 0 guard 0} $xrg $yrg
     bias::stack $xrg [expr {$yrg - 7.74}]
     bias::stack $xrg [expr {$yrg + 7.74}]
-    bias::rect m4 93.0 108.0 96.0 [expr {$yrg - 7.44}]
-    bias::rect m4 87.4 [expr {$yrg + 7.44}] 96.0 [expr {$yrg + 8.04}]
+    bias::rect m4 93.0 108.0 [expr {$xrg + 1.5}] [expr {$yrg - 7.44}]
+    bias::rect m4 [expr {$xrg - 0.3}] [expr {$yrg + 7.44}] [expr {$vb_left + 0.5}] [expr {$yrg + 8.04}]
+    bias::rect m4 $vb_left [expr {$yrg + 7.44}] [expr {$vb_left + 0.5}] [expr {$main_y + 6.5}]
+
+    # Bias ground and supply between the rows
+    # XMAIN's VSS rail is the bias's ground reference: pa_core ties it on
+    # TopMetal2 to the switch's VSS finger below, and a Metal5 plate takes
+    # the first row's and the second row's VSS rails to it. VDDD reaches
+    # XMAIN and the first row on TopMetal1 and Metal5 from the second row's
+    # rail, not round the rows through the 0.5 um channel straps.
+    # The plate keeps left of Cc's bottom plate (DRV, Metal5) below y 151.
+    bias::rect m5 77.0 [expr {$main_y + 0.2}] 115.0 [expr {$main_y + 4.0}]
+    bias::rect m5 77.0 [expr {$main_y + 0.2}] 93.0 [expr {$row_b_y + 4.0}]
+    bias::rect m5 104.0 [expr {$main_y + 0.2}] 115.0 [expr {$row_a_y + 4.0}]
+    bias::rect m5 104.0 [expr {$row_a_y - 4.0}] [expr {$row_a_x + 5.0}] [expr {$row_a_y + 4.0}]
+    foreach {x1 x2 y} [list 77.0 110.4 $main_y 117.4 [expr {$row_a_x + 4.6}] $row_a_y 77.4 92.6 $row_b_y] {
+        bias::rect m4 $x1 [expr {$y + 0.2}] $x2 [expr {$y + 4.0}]
+        bias::via via3 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 3.7}]
+        bias::via via4 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 3.7}]
+    }
+    set vddd_main [expr {$main_y + 43.75}]
+    set vddd_a [expr {$row_a_y + 43.75}]
+    set vddd_b [expr {$row_b_y + 43.75}]
+    bias::rect m5 104.0 [expr {$vddd_main + 0.2}] 110.0 [expr {$vddd_a + 3.0}]
+    bias::rect m5 104.0 [expr {$vddd_a + 0.2}] [expr {$row_a_x + 6.0}] [expr {$vddd_a + 3.0}]
+    bias::rect m5 104.0 [expr {$vddd_b + 0.2}] 110.0 [expr {$vddd_b + 3.0}]
+    foreach {x1 x2 y} [list 104.0 110.0 $vddd_main [expr {$row_a_x + 0.5}] [expr {$row_a_x + 6.0}] $vddd_a 104.0 110.0 $vddd_b] {
+        bias::rect m4 $x1 [expr {$y + 0.2}] $x2 [expr {$y + 3.0}]
+        bias::via via3 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 2.7}]
+        bias::via via4 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 2.7}]
+    }
+    bias::rect m6 104.0 [expr {$vddd_main + 0.2}] 110.0 [expr {$vddd_b + 3.0}]
+    foreach y [list $vddd_main $vddd_b] {
+        bias::via via5 104.4 [expr {$y + 0.5}] 109.6 [expr {$y + 2.7}]
+    }
 
     # Wake logic over the second row
-    bias::origin -512.0 $row_b_y
-    set height 83.1
-    bias::rect m1 512.0 79.5 712.0 $height
-    bias::rect m2 512.0 79.3 712.0 $height
-    bias::rect m3 512.0 79.3 712.0 $height
-    bias::via via1 513.0 80.0 711.0 82.6
-    bias::via via2 513.0 80.0 711.0 82.6
-
-    # logic rows: PMOS at 53.0 on VDDD, NMOS at 70.4 under VSS
+    # P devices sit at yp on VDDD below, N devices at yn under the VSS rail
+    # on top. Between them three Metal3 lanes carry en_b and wake_rc (58.9),
+    # en_buf (59.8) and en_n and wake_n (60.7); every input and output is a
+    # Metal4 line across the lanes with a via3 onto its own lane.
+    bias::origin 0 $row_b_y
     set yp 53.0
     set yn 70.4
 
-    # enable inverter
-    set xi 540.0
+    # enable buffer, first stage: BIAS_EN in from the top edge, en_n out
+    set x1 10.0
+    bias::place sg13_hv_pmos [concat {w 8 nf 2} $hv] $x1 $yp
+    bias::rect m3 [expr {$x1 - 1.03}] 46.5 [expr {$x1 + 1.03}] 52.2
+    bias::taps $x1 2 $pitch_hv {0 2} 49.6 52.1
+    bias::rect m3 [expr {$x1 - 1.03}] 53.6 [expr {$x1 + 3.3}] 56.5
+    bias::taps $x1 2 $pitch_hv {1} 53.7 56.4
+    bias::gate_pad $x1 [expr {$yp + 4.22}]
+    foreach side {-1 1} {bias::stub [expr {$x1 + $side * 1.34}] 46.8 48.45}
+    bias::place sg13_hv_nmos [concat {w 8 nf 4} $hv] $x1 $yn
+    bias::rect m3 [expr {$x1 - 1.86}] 66.9 [expr {$x1 + 3.3}] 69.9
+    bias::taps $x1 4 $pitch_hv {1 3} 67.0 69.8
+    bias::rect m3 [expr {$x1 - 1.86}] 70.9 [expr {$x1 + 1.86}] $height
+    bias::taps $x1 4 $pitch_hv {0 2 4} 71.0 73.9
+    bias::gate_pad $x1 [expr {$yn - 4.22}]
+    foreach side {-1 1} {bias::stub [expr {$x1 + $side * 2.17}] 74.9 79.6}
+    bias::rect m4 [expr {$x1 - 0.3}] [expr {$yp + 4.02}] [expr {$x1 + 0.3}] 65.5
+    bias::rect m4 [expr {$x1 - 1.0}] 65.5 [expr {$x1 + 1.0}] $height
+    set en_n [expr {$x1 + 3.0}]
+    bias::rect m4 $en_n 53.6 [expr {$en_n + 0.6}] 69.9
+    bias::via via3 [expr {$en_n + 0.1}] 53.8 [expr {$en_n + 0.5}] 56.3
+    bias::via via3 [expr {$en_n + 0.1}] 67.1 [expr {$en_n + 0.5}] 69.7
+    bias::via via3 [expr {$en_n + 0.1}] 60.8 [expr {$en_n + 0.5}] 61.0
+
+    # second stage: en_n in, en_buf out
+    set x2 22.0
+    bias::place sg13_hv_pmos [concat {w 10 nf 12} $hv] $x2 $yp
+    bias::rect m3 [expr {$x2 - 5.18}] 46.5 [expr {$x2 + 5.18}] 52.4
+    bias::taps $x2 12 $pitch_hv [bias::evens 12] 48.62 52.3
+    bias::rect m3 [expr {$x2 - 5.18}] 53.4 [expr {$x2 + 5.18}] 57.4
+    bias::taps $x2 12 $pitch_hv [bias::odds 12] 53.5 57.3
+    bias::gate_pad $x2 [expr {$yp + 5.22}]
+    foreach side {-1 1} {bias::stub [expr {$x2 + $side * 5.49}] 46.8 47.45}
+    bias::place sg13_hv_nmos [concat {w 10 nf 8} $hv] $x2 $yn
+    bias::rect m3 [expr {$x2 - 3.52}] 66.0 [expr {$x2 + 3.52}] 69.2
+    bias::taps $x2 8 $pitch_hv [bias::odds 8] 66.1 69.1
+    bias::rect m3 [expr {$x2 - 3.52}] 70.0 [expr {$x2 + 3.52}] $height
+    bias::taps $x2 8 $pitch_hv [bias::evens 8] 70.1 74.8
+    bias::gate_pad $x2 [expr {$yn - 5.22}]
+    foreach side {-1 1} {bias::stub [expr {$x2 + $side * 3.83}] 75.9 79.6}
+    bias::rect m4 [expr {$x2 - 0.3}] 58.0 [expr {$x2 + 0.3}] 65.38
+    bias::via via3 [expr {$x2 - 0.2}] 60.8 [expr {$x2 + 0.2}] 61.0
+    bias::rect m3 [expr {$en_n - 0.3}] 60.7 [expr {$x2 + 0.3}] 61.1
+    set en_buf [expr {$x2 + 2.2}]
+    bias::rect m4 $en_buf 53.4 [expr {$en_buf + 0.6}] 69.2
+    bias::via via3 [expr {$en_buf + 0.1}] 53.6 [expr {$en_buf + 0.5}] 57.2
+    bias::via via3 [expr {$en_buf + 0.1}] 66.3 [expr {$en_buf + 0.5}] 68.9
+    bias::via via3 [expr {$en_buf + 0.1}] 59.9 [expr {$en_buf + 0.5}] 60.1
+
+    # enable inverter: en_buf in, en_b out and down to the row's en_b rail
+    set xi 50.0
     bias::place sg13_hv_pmos [concat {w 10 nf 4} $hv] $xi $yp
-    bias::rect m3 538.14 46.5 541.86 52.4
+    bias::rect m3 [expr {$xi - 1.86}] 46.5 [expr {$xi + 1.86}] 52.4
     bias::taps $xi 4 $pitch_hv {1 3} 48.62 52.3
-    bias::rect m3 538.14 53.4 543.6 57.4
+    bias::rect m3 [expr {$xi - 1.86}] 53.4 [expr {$xi + 3.6}] 57.4
     bias::taps $xi 4 $pitch_hv {0 2 4} 53.5 57.3
     bias::gate_pad $xi [expr {$yp + 5.22}]
     foreach side {-1 1} {bias::stub [expr {$xi + $side * 2.17}] 46.8 47.45}
     bias::place sg13_hv_nmos [concat {w 10 nf 32} $hv] $xi $yn
-    bias::rect m3 526.52 66.0 553.48 69.2
+    bias::rect m3 [expr {$xi - 13.48}] 66.0 [expr {$xi + 13.48}] 69.2
     bias::taps $xi 32 $pitch_hv [bias::evens 32] 66.1 69.1
-    bias::rect m3 526.52 70.0 553.48 $height
+    bias::rect m3 [expr {$xi - 13.48}] 70.0 [expr {$xi + 13.48}] $height
     bias::taps $xi 32 $pitch_hv [bias::odds 32] 70.1 74.8
     bias::gate_pad $xi [expr {$yn - 5.22}]
     foreach side {-1 1} {bias::stub [expr {$xi + $side * 13.79}] 75.9 79.6}
-    bias::rect m4 539.7 58.0 540.3 65.38
-    bias::rect m4 539.0 65.0 541.0 $height
-    bias::rect m4 542.8 31.3 543.4 69.2
-    bias::via via3 542.9 66.3 543.3 68.9
-    bias::via via3 542.9 53.6 543.3 57.2
+    bias::rect m4 [expr {$xi - 0.3}] 58.0 [expr {$xi + 0.3}] 65.38
+    bias::via via3 [expr {$xi - 0.2}] 59.9 [expr {$xi + 0.2}] 60.1
+    set en_b [expr {$xi + 2.8}]
+    bias::rect m4 $en_b 31.3 [expr {$en_b + 0.6}] 69.2
+    bias::via via3 [expr {$en_b + 0.1}] 66.3 [expr {$en_b + 0.5}] 68.9
+    bias::via via3 [expr {$en_b + 0.1}] 53.6 [expr {$en_b + 0.5}] 57.2
 
     # XRW on its side between the inverter and the NAND
-    bias::place rppd {w 0.5 l 80 nx 1 m 1 bar 0 guard 0} 586.5 $yp 90
-    bias::rect m2 545.96 52.8 546.56 53.2
-    bias::rect m2 626.44 52.8 627.04 53.2
-    bias::rect m3 545.96 52.7 546.56 59.3
-    bias::via via2 546.16 52.9 546.36 53.1
-    bias::rect m3 626.44 52.7 627.04 59.3
-    bias::via via2 626.64 52.9 626.84 53.1
+    set xrw [expr {$xi + 46.5}]
+    set rw_left [expr {$xrw - 40.24}]
+    set rw_right [expr {$xrw + 40.24}]
+    bias::place rppd {w 0.5 l 80 nx 1 m 1 bar 0 guard 0} $xrw $yp 90
+    foreach x [list $rw_left $rw_right] {
+        bias::rect m2 [expr {$x - 0.3}] 52.8 [expr {$x + 0.3}] 53.2
+        bias::rect m3 [expr {$x - 0.3}] 52.7 [expr {$x + 0.3}] 59.3
+        bias::via via2 [expr {$x - 0.1}] 52.9 [expr {$x + 0.1}] 53.1
+    }
 
-    # lanes: en_b and wake_rc, BIAS_EN, wake_n
-    bias::rect m3 542.6 58.9 546.56 59.3
-    bias::via via3 542.9 59.0 543.3 59.2
-    bias::rect m3 626.44 58.9 688.0 59.3
-    bias::rect m3 539.7 59.8 632.3 60.2
-    bias::via via3 539.8 59.9 540.2 60.1
-    bias::rect m3 629.5 60.7 660.3 61.1
-
-    # NAND of BIAS_EN and wake_rc
-    set xa 632.0
-    set xb 638.0
+    # NAND of en_buf and wake_rc
+    set xa [expr {$rw_right + 5.26}]
+    set xb [expr {$xa + 6.0}]
     foreach x [list $xa $xb] {
         bias::place sg13_hv_pmos [concat {w 8 nf 1} $hv] $x $yp
         bias::widen_gates $x $yp 4.0
         bias::gate_pad $x [expr {$yp + 4.22}] 0.5
         foreach side {-1 1} {bias::stub [expr {$x + $side * 0.925}] 46.8 48.45}
-        bias::place sg13_hv_nmos [concat {w 16 nf 1} $hv] $x $yn
-        bias::widen_gates $x $yn 8.0
+        bias::place sg13_hv_nmos [concat {w 16 nf 4} $hv] $x $yn
         bias::gate_pad $x [expr {$yn - 8.22}] 0.5
-        foreach side {-1 1} {bias::stub [expr {$x + $side * 0.925}] 78.9 79.6}
+        foreach side {-1 1} {bias::stub [expr {$x + $side * 2.17}] 78.9 79.6}
         bias::rect m4 [expr {$x - 0.3}] [expr {$yp + 4.02}] [expr {$x + 0.3}] [expr {$yn - 7.98}]
     }
     bias::via via3 [expr {$xa - 0.2}] 59.9 [expr {$xa + 0.2}] 60.1
     bias::via via3 [expr {$xb - 0.2}] 59.0 [expr {$xb + 0.2}] 59.2
-    bias::rect m3 629.3 46.5 638.7 52.2
-    bias::rect m3 629.3 53.6 638.7 56.5
+    bias::rect m3 [expr {$xa - 2.7}] 46.5 [expr {$xb + 0.7}] 52.2
+    bias::rect m3 [expr {$xa - 2.7}] 53.6 [expr {$xb + 0.7}] 56.5
     foreach x [list $xa $xb] {
         bias::via via2 [expr {$x + 0.315}] 49.6 [expr {$x + 0.515}] 52.1
         bias::via via2 [expr {$x - 0.515}] 53.7 [expr {$x - 0.315}] 56.4
     }
-    bias::rect m3 629.3 63.3 632.0 67.0
-    bias::via via2 [expr {$xa - 0.515}] 63.4 [expr {$xa - 0.315}] 66.9
-    bias::rect m3 632.2 68.0 637.8 71.0
-    bias::via via2 [expr {$xa + 0.315}] 68.1 [expr {$xa + 0.515}] 70.9
-    bias::via via2 [expr {$xb - 0.515}] 68.1 [expr {$xb - 0.315}] 70.9
-    bias::rect m3 638.2 72.0 639.0 $height
-    bias::via via2 [expr {$xb + 0.315}] 72.1 [expr {$xb + 0.515}] 77.5
-    bias::rect m4 629.5 53.6 630.1 67.0
-    bias::via via3 629.6 53.8 630.0 56.3
-    bias::via via3 629.6 63.5 630.0 66.8
-    bias::via via3 629.6 60.8 630.0 61.0
+    # XNDN1 drains on wake_n low, its sources and XNDN2's drains on
+    # nand_mid in the middle, XNDN2's sources up to VSS
+    bias::rect m3 [expr {$xa - 2.5}] 63.3 [expr {$xa + 1.86}] 67.0
+    bias::taps $xa 4 $pitch_hv {0 2 4} 63.4 66.9
+    bias::rect m3 [expr {$xa - 1.03}] 68.0 [expr {$xb + 1.03}] 71.0
+    bias::taps $xa 4 $pitch_hv {1 3} 68.1 70.9
+    bias::taps $xb 4 $pitch_hv {1 3} 68.1 70.9
+    bias::rect m3 [expr {$xb - 1.86}] 72.0 [expr {$xb + 1.86}] $height
+    bias::taps $xb 4 $pitch_hv {0 2 4} 72.1 77.5
+    set wake_n [expr {$xa - 2.5}]
+    bias::rect m4 $wake_n 53.6 [expr {$wake_n + 0.6}] 67.0
+    bias::via via3 [expr {$wake_n + 0.1}] 53.8 [expr {$wake_n + 0.5}] 56.3
+    bias::via via3 [expr {$wake_n + 0.1}] 63.5 [expr {$wake_n + 0.5}] 66.8
+    bias::via via3 [expr {$wake_n + 0.1}] 60.8 [expr {$wake_n + 0.5}] 61.0
 
-    # wake drivers
-    set xx 660.0
-    bias::place sg13_hv_pmos [concat {w 8 nf 32} $hv] $xx $yp
-    bias::rect m3 646.52 46.5 673.48 52.2
-    bias::taps $xx 32 $pitch_hv [bias::odds 32] 49.6 52.1
-    bias::rect m3 646.52 53.6 673.48 56.5
-    bias::taps $xx 32 $pitch_hv [bias::evens 32] 53.7 56.4
+    # wake drivers, wake out on Metal5 down to the row's wake rail
+    set xx [expr {$xb + 32.0}]
+    bias::place sg13_hv_pmos [concat {w 8 nf 64} $hv] $xx $yp
+    bias::rect m3 [expr {$xx - 26.76}] 46.5 [expr {$xx + 26.76}] 52.2
+    bias::taps $xx 64 $pitch_hv [bias::odds 64] 49.6 52.1
+    bias::rect m3 [expr {$xx - 26.76}] 53.6 [expr {$xx + 26.76}] 56.5
+    bias::taps $xx 64 $pitch_hv [bias::evens 64] 53.7 56.4
     bias::gate_pad $xx [expr {$yp + 4.22}]
-    foreach side {-1 1} {bias::stub [expr {$xx + $side * 13.79}] 46.8 48.45}
+    foreach side {-1 1} {bias::stub [expr {$xx + $side * 27.07}] 46.8 48.45}
     bias::place sg13_hv_nmos [concat {w 8 nf 16} $hv] $xx $yn
-    bias::rect m3 653.16 66.9 666.84 69.9
+    bias::rect m3 [expr {$xx - 6.84}] 66.9 [expr {$xx + 6.84}] 69.9
     bias::taps $xx 16 $pitch_hv [bias::evens 16] 67.0 69.8
-    bias::rect m3 653.16 70.9 666.84 $height
+    bias::rect m3 [expr {$xx - 6.84}] 70.9 [expr {$xx + 6.84}] $height
     bias::taps $xx 16 $pitch_hv [bias::odds 16] 71.0 73.9
     bias::gate_pad $xx [expr {$yn - 4.22}]
     foreach side {-1 1} {bias::stub [expr {$xx + $side * 7.15}] 74.9 79.6}
-    bias::rect m4 659.7 57.0 660.3 66.38
-    bias::via via3 659.8 60.8 660.2 61.0
-    bias::rect m4 663.0 53.6 663.6 69.9
-    bias::via via3 663.1 53.8 663.5 56.3
-    bias::via via3 663.1 67.1 663.5 69.7
-    bias::via via4 663.1 54.0 663.5 56.0
-    bias::rect m5 662.8 29.0 663.8 56.3
+    bias::rect m4 [expr {$xx - 0.3}] 57.0 [expr {$xx + 0.3}] 66.38
+    bias::via via3 [expr {$xx - 0.2}] 60.8 [expr {$xx + 0.2}] 61.0
+    bias::rect m3 $wake_n 60.7 [expr {$xx + 0.3}] 61.1
+    set wake [expr {$xx + 3.0}]
+    bias::rect m4 $wake 53.6 [expr {$wake + 0.6}] 69.9
+    bias::via via3 [expr {$wake + 0.1}] 53.8 [expr {$wake + 0.5}] 56.3
+    bias::via via3 [expr {$wake + 0.1}] 67.1 [expr {$wake + 0.5}] 69.7
+    bias::via via4 [expr {$wake + 0.1}] 54.0 [expr {$wake + 0.5}] 56.0
+    bias::rect m5 [expr {$wake - 0.2}] 29.0 [expr {$wake + 0.8}] 56.3
 
     # XCW: top plate to wake_rc, bottom plate up to VSS
-    bias::place cap_cmim {w 16 l 16 nx 1 ny 1} 700.0 57.0
-    bias::rect m6 686.5 58.3 693.0 59.94
-    bias::via via5 687.0 58.6 688.0 59.6
-    bias::via via4 687.3 58.9 687.7 59.3
-    bias::via via3 687.4 59.0 687.6 59.2
-    bias::rect m5 699.0 65.5 701.0 82.8
-    bias::via via4 699.3 80.2 700.7 82.4
-    bias::via via3 699.3 80.2 700.7 82.4
+    set xcw [expr {$xx + 44.0}]
+    set tab [expr {$xcw - 12.5}]
+    bias::place cap_cmim {w 16 l 16 nx 1 ny 1} $xcw 57.0
+    bias::rect m6 [expr {$xcw - 13.5}] 58.3 [expr {$xcw - 7.0}] 59.94
+    bias::via via5 [expr {$xcw - 13.0}] 58.6 [expr {$xcw - 12.0}] 59.6
+    bias::via via4 [expr {$tab - 0.2}] 58.9 [expr {$tab + 0.2}] 59.3
+    bias::via via3 [expr {$tab - 0.1}] 59.0 [expr {$tab + 0.1}] 59.2
+    bias::rect m5 [expr {$xcw - 1.0}] 65.5 [expr {$xcw + 1.0}] 82.8
+    bias::via via4 [expr {$xcw - 0.7}] 80.2 [expr {$xcw + 0.7}] 82.4
+    bias::via via3 [expr {$xcw - 0.7}] 80.2 [expr {$xcw + 0.7}] 82.4
 
-    # VDDD and BIAS_EN up under the capacitor to the top edge
-    bias::rect m4 516.0 44.0 519.0 [expr {$cap_y + 3 * $pitch + 0.6 - $row_b_y}]
-    bias::via via3 516.3 44.2 518.7 46.6
-    bias::rect m4 539.0 65.0 541.0 [expr {$cap_y + 3 * $pitch + 0.6 - $row_b_y}]
+    # lanes: en_b to XRW, wake_rc from XRW to the NAND and XCW, en_buf
+    bias::rect m3 [expr {$en_b - 0.2}] 58.9 [expr {$rw_left + 0.3}] 59.3
+    bias::via via3 [expr {$en_b + 0.1}] 59.0 [expr {$en_b + 0.5}] 59.2
+    bias::rect m3 [expr {$rw_right - 0.3}] 58.9 [expr {$tab + 0.3}] 59.3
+    bias::rect m3 [expr {$en_buf - 0.2}] 59.8 [expr {$xa + 0.3}] 60.2
+
+    # VDDD up to the top edge
+    bias::rect m4 4.0 44.0 7.0 $height
+    bias::via via3 4.3 44.2 6.7 46.6
     bias::origin 0 0
 
-    # VSS from the second row up the left edge to the logic's top rail
-    bias::strap 0.0 0.8 $row_b_y [expr {$row_b_y + $height}] [list $row_b_y [expr {$row_b_y + 4.2}] [expr {$row_b_y + 79.3}] [expr {$row_b_y + $height}]]
+    # VSS from the second row up the left edge to the logic rail
+    bias::strap 0.0 0.8 $row_b_y $top [list $row_b_y [expr {$row_b_y + 4.2}] [expr {$top - 3.8}] $top]
 
-    # VB capacitor: 15 x 3 units of 26 um on top, 5 more beside the logic
-    set big [bias::place cap_cmim {w 26 l 26 nx 15 ny 3} 0 0]
-    bias::move_to $big 0.0 $cap_y
-    set small [bias::place cap_cmim {w 26 l 26 nx 5 ny 1} 0 0]
-    bias::move_to $small [expr {8 * $pitch}] [expr {$cap_y - $pitch}]
-    for {set row 0} {$row < 3} {incr row} {
-        set yc [expr {$cap_y + 0.3 + $pitch * $row + 13.6}]
-        for {set j 0} {$j < 14} {incr j} {
-            set xp [expr {$pitch * $j}]
-            bias::rect m5 [expr {$xp + 27.1}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.1}] [expr {$yc + 1.5}]
-            bias::rect m6 [expr {$xp + 26.4}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.8}] [expr {$yc + 1.5}]
-        }
+    # VB capacitor
+    # 40 units right of the driver, their bottom plates up to the first
+    # row's VSS rail, and 10 beside the logic, bottom plates on the right VSS
+    # strap. Both top plates go to the right VB strap. The bottom plates stay
+    # off the bus along the bottom edge, which carries the driver's current.
+    set cap_right [expr {$right_end - 7.0}]
+    set lower_x [expr {$cap_right - 8 * $pitch + 0.6}]
+    set lower_y 6.5
+    set lower [bias::place cap_cmim {w 26 l 26 nx 8 ny 5} 0 0]
+    bias::move_to $lower $lower_x [expr {$lower_y - 0.3}]
+    for {set row 0} {$row < 5} {incr row} {
+        bias::join_row $lower_x [expr {$lower_y + $pitch * $row}] 8 $pitch
     }
-    set yc [expr {$cap_y - $pitch + 0.3 + 13.6}]
-    for {set j 8} {$j < 12} {incr j} {
-        set xp [expr {$pitch * $j}]
-        bias::rect m5 [expr {$xp + 27.1}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.1}] [expr {$yc + 1.5}]
-        bias::rect m6 [expr {$xp + 26.4}] [expr {$yc - 1.5}] [expr {$xp + $pitch + 0.8}] [expr {$yc + 1.5}]
+    set lower_top [expr {$lower_y + 5 * $pitch - 0.6}]
+    for {set j 0} {$j < 7} {incr j} {
+        set xc [expr {$lower_x + $pitch * $j + 13.6}]
+        bias::rect m5 [expr {$xc - 1.5}] [expr {$lower_top - 0.3}] [expr {$xc + 1.5}] [expr {$row_a_y + 4.0}]
+        bias::rect m4 [expr {$xc - 1.5}] [expr {$row_a_y + 0.2}] [expr {$xc + 1.5}] [expr {$row_a_y + 4.0}]
+        bias::via via3 [expr {$xc - 1.2}] [expr {$row_a_y + 0.5}] [expr {$xc + 1.2}] [expr {$row_a_y + 3.7}]
+        bias::via via4 [expr {$xc - 1.2}] [expr {$row_a_y + 0.5}] [expr {$xc + 1.2}] [expr {$row_a_y + 3.7}]
     }
-    for {set j 8} {$j < 13} {incr j} {
-        set xc [expr {$pitch * $j + 13.6}]
-        bias::rect m5 [expr {$xc - 0.5}] [expr {$cap_y - 0.7}] [expr {$xc + 0.5}] [expr {$cap_y + 0.1}]
-        bias::rect m6 [expr {$xc - 0.82}] [expr {$cap_y - 1.5}] [expr {$xc + 0.82}] [expr {$cap_y + 0.9}]
-    }
+    bias::plate_tab [expr {$cap_right - 0.8}] [expr {$lower_y + 4 * $pitch + 13.6}] $vb_right
 
-    # its top plates to the VB strap, its bottom plates to the logic's VSS rail
-    set tab_y [expr {$cap_y + 0.3 + 13.6}]
-    bias::rect m6 [expr {14 * $pitch + 26.4}] [expr {$tab_y - 1.5}] 434.0 [expr {$tab_y + 1.5}]
-    bias::rect m5 428.6 [expr {$tab_y - 1.5}] 434.0 [expr {$tab_y + 1.5}]
-    bias::via via5 429.0 [expr {$tab_y - 1.0}] 433.6 [expr {$tab_y + 1.0}]
-    bias::via via4 430.9 [expr {$tab_y - 1.0}] 432.4 [expr {$tab_y + 1.0}]
-    bias::rect m4 430.9 [expr {$tab_y - 1.5}] 432.4 [expr {$tab_y + 1.5}]
-    bias::rect m5 12.1 [expr {$row_b_y + 79.3}] 15.1 [expr {$cap_y + 1.0}]
-    bias::via via4 12.4 [expr {$row_b_y + 79.6}] 14.8 [expr {$row_b_y + 82.8}]
-    bias::via via3 12.4 [expr {$row_b_y + 79.6}] 14.8 [expr {$row_b_y + 82.8}]
+    set upper_x [expr {$cap_right - 10 * $pitch + 0.6}]
+    set upper_y [expr {$upper_tab - 13.6}]
+    set upper [bias::place cap_cmim {w 26 l 26 nx 10 ny 1} 0 0]
+    bias::move_to $upper $upper_x [expr {$upper_y - 0.3}]
+    bias::join_row $upper_x $upper_y 10 $pitch
+    bias::plate_tab [expr {$cap_right - 0.8}] $upper_tab $vb_right
+    bias::rect m5 [expr {$cap_right - 0.5}] [expr {$upper_y + 2.0}] [expr {$vss_right + 0.5}] [expr {$upper_y + 5.0}]
+    bias::via via4 [expr {$vss_right + 0.05}] [expr {$upper_y + 2.3}] [expr {$vss_right + 0.45}] [expr {$upper_y + 4.7}]
 
     # ports
-    set top [expr {$cap_y + 3 * $pitch + 0.6}]
-    bias::pin VB m4 87.4 149.0 87.9 159.0
-    bias::pin G m4 93.0 109.0 96.0 119.0
-    bias::pin VSS m4 430.5 0 431.0 2.0
+    bias::pin VB m4 $vb_left [expr {$main_y + 19.5}] [expr {$vb_left + 0.5}] [expr {$main_y + 29.5}]
+    bias::pin G m4 95.0 108.0 98.0 111.0
+    bias::pin VSS m4 $vss_right 0 [expr {$vss_right + 0.5}] 2.0
     bias::pin VDDD m4 4.0 [expr {$top - 3.0}] 7.0 $top
-    bias::pin BIAS_EN m4 27.0 [expr {$top - 3.0}] 29.0 $top
+    bias::pin BIAS_EN m4 [expr {$x1 - 1.0}] [expr {$top - 3.0}] [expr {$x1 + 1.0}] $top
 
     select top cell
     save pa_bias

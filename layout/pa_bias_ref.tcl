@@ -3,6 +3,7 @@ namespace eval bias {
     variable pitch_hv 0.83
     variable pitch_lv 0.51
     variable pitch_mirror 1.38
+    variable ref_width 110.9
     variable dx 0.0
     variable dy 0.0
 }
@@ -84,12 +85,13 @@ proc bias::draw_ref {} {
     variable pitch_hv
     variable pitch_lv
     variable pitch_mirror
+    variable ref_width
 
     load pa_bias_ref
     select top cell
     box values 0 0 0 0
 
-    set width 86.0
+    set width $ref_width
     set height 28.4
 
     # rows: NMOS centred at 7.6, PMOS at 20.8; Metal2 strips reach 4.48 either side
@@ -99,13 +101,13 @@ proc bias::draw_ref {} {
     # NMOS row
     set xtref 2.49
     set xtail 11.55
-    set xrep 45.49
+    set xrep 57.94
     set mos {m 1 guard 1 conn_gates 1 viasrc 90 viadrn 90}
     bias::place sg13_lv_nmos [concat {w 10 l 0.13 nf 4} $mos] $xtref $yn
     bias::place sg13_lv_nmos [concat {w 10 l 0.13 nf 20} $mos] $xtail $yn
-    # XREP (45 fingers) and XSINK (15) share gate and source, so they are one
-    # row of 60 fingers; every fourth inner drain and the left end drain are XSINK
-    bias::place sg13_hv_nmos [concat {w 10 l 0.45 nf 60} $mos] $xrep $yn
+    # XREP and XSINK (45 fingers each) share gate and source, so they are one
+    # row of 90 fingers whose drains alternate between them, left end on XSINK
+    bias::place sg13_hv_nmos [concat {w 10 l 0.45 nf 90} $mos] $xrep $yn
 
     # PMOS row
     set xoff 2.49
@@ -119,11 +121,10 @@ proc bias::draw_ref {} {
 
     # resistors
     bias::place rppd {w 2 l 8 nx 1 m 1 bar 0 guard 0} $xrref $yp
-    # XRTOP, 4.05 um long, sits 0.35 um higher than its first 3.2 um cut so
-    # that its lower head still lands on the VB track
-    set xrtop 78.84
-    set yrtop 9.0
-    set lrtop 4.05
+    # XRTOP's lower head lands on the VB track, its upper one on rep
+    set xrtop 103.74
+    set yrtop 8.26
+    set lrtop 1.6
     bias::place rppd [list w 4 l $lrtop nx 3 m 1 bar 0 guard 0] $xrtop $yrtop
     # XRBOT lies on its side above the replica: five segments and two dummies
     set xrbot 49.5
@@ -146,7 +147,7 @@ proc bias::draw_ref {} {
     bias::via via1 1.0 27.3 [expr {$width - 1.0}] 27.9
     bias::via via2 1.0 27.1 [expr {$width - 1.0}] 27.9
     foreach {x ring} [list $xtref [expr {2 * $pitch_lv + 0.51}] $xtail [expr {10 * $pitch_lv + 0.51}] \
-            $xrep [expr {30 * $pitch_hv + 0.51}]] {
+            $xrep [expr {45 * $pitch_hv + 0.51}]] {
         foreach side {-1 1} {
             set xs [expr {$x + $side * $ring}]
             bias::rect m1 [expr {$xs - 0.13}] 1.4 [expr {$xs + 0.13}] 2.0
@@ -160,15 +161,13 @@ proc bias::draw_ref {} {
     }
 
     # NMOS tracks: tail 4.7-5.9, VB 6.4-8.4 across the cell, tail_ref and rep 8.9 up
-    set nrep 60
+    set nrep 90
     set rep_left [expr {[bias::column $xrep $nrep $pitch_hv 0] - 0.2}]
     set rep_right [expr {[bias::column $xrep $nrep $pitch_hv $nrep] + 0.2}]
     bias::rect m3 [expr {[bias::column $xtail 20 $pitch_lv 0] - 0.2}] 4.7 $rep_right 5.9
     bias::rect m3 0 6.4 $width 8.4
     bias::rect m3 [expr {[bias::column $xtref 4 $pitch_lv 0] - 0.2}] 8.9 7.3 10.1
     bias::rect m3 $rep_left 8.9 [expr {$xrtop + 2.2}] 11.0
-    # rep reaches up to XRTOP's upper head, which the 4.05 um length moved to 11.3
-    bias::rect m3 [expr {$xrtop - 2.2}] 11.0 [expr {$xrtop + 2.2}] 11.6
     bias::rect m3 $rep_left 11.0 $rep_right 13.02
     bias::rect m3 [expr {[bias::column $xtref 4 $pitch_lv 0] - 0.1}] 12.62 \
         [expr {[bias::column $xtail 20 $pitch_lv 20] + 0.1}] 13.02
@@ -188,7 +187,7 @@ proc bias::draw_ref {} {
         set x [bias::column $xrep $nrep $pitch_hv $k]
         if {$k % 2 == 1} {
             bias::tap $x 4.7 5.9
-        } elseif {$k == 0 || ($k > 0 && $k < $nrep && ($k / 2 - 1) % 4 == 2)} {
+        } elseif {($k / 2) % 2 == 0} {
             bias::tap $x 6.4 8.4
         } else {
             bias::tap $x 8.9 12.0

@@ -26,9 +26,9 @@ box values 0 0 0 0
 # Floorplan
 # The driver is mirrored so that Cc, whose top plate is G, faces the
 # switch's gate spine and its input and rail face the right edge.
-set driver_x 97.0
+set driver_x 116.0
 set driver_width 198.4
-set right 436.0
+set right [expr {5 * $bias::ref_width + 6.0}]
 core::place pa_switch 0 0
 core::place pa_bias 0 0
 box values 0 0 0 0
@@ -41,7 +41,11 @@ select clear
 set driver_right [expr {$driver_x + $driver_width}]
 
 # G: gate spine's TopMetal1 into Cc's top plate
-core::rect m6 95.0 20.3 [expr {$driver_x + 1.0}] 110.1
+# The bridge is three teeth, one at each gate bus, because spine and bridge
+# together are wider than 30 um and Magic draws no slits (Slt.c).
+foreach {y1 y2} {20.3 46.3 52.2 78.2 84.1 110.1} {
+    core::rect m6 95.0 $y1 [expr {$driver_x + 1.0}] $y2
+}
 
 # VSS: the bottom bus from the switch under Cc to the right edge, the
 # driver's NMOS down to it
@@ -57,6 +61,13 @@ core::rect m4 [expr {$driver_right - 4.4}] 0 [expr {$driver_right - 0.4}] 66.0
 core::rect m2 [expr {$driver_right - 1.0}] 75.0 $right 77.0
 core::rect m3 [expr {$driver_right - 1.0}] 81.94 $right 87.38
 
+# Bias ground: the switch's right VSS finger up on TopMetal2 to XMAIN's
+# VSS rail, where pa_bias has its Metal5 ground plate
+core::rect m7 76.6 93.0 95.0 133.7
+core::rect m6 77.0 129.7 94.6 133.5
+core::rect via6 77.5 130.1 94.1 133.1
+core::rect via5 77.4 130.1 94.2 133.1
+
 # VB: the clamp's source up into XMAIN's VB track
 core::rect m4 30.0 125.0 33.0 137.9
 core::rect via3 30.3 136.2 32.7 137.6
@@ -68,6 +79,6 @@ core::pin G m6 $driver_x 0 [expr {$driver_x + 10.0}] 2.0
 core::pin VB m3 0 135.9 1.0 137.9
 core::pin DRVIN m2 [expr {$right - 2.0}] 75.0 $right 77.0
 core::pin VDRV m3 [expr {$right - 2.0}] 81.94 $right 87.38
-set core_top [expr {302.0 + 3 * 27.8 + 0.6}]
+set core_top [expr {215.0 + 83.1}]
 core::pin VDDD m4 4.0 [expr {$core_top - 3.0}] 7.0 $core_top
-core::pin BIAS_EN m4 27.0 [expr {$core_top - 3.0}] 29.0 $core_top
+core::pin BIAS_EN m4 9.0 [expr {$core_top - 3.0}] 11.0 $core_top

@@ -92,12 +92,12 @@ set switch_top 125.5
 #     top bar under one column: TopVia1 144, Via4 to Via1 420
 #       each, 0.1 of the current                                26.3
 #     far instance: eight Metal1 sources and their stubs        22.5
-#   gate, Cc's edge to the far gate of the top or middle bus     74.1 mOhm
-#     TopMetal1 from Cc over the spine                            8.9
+#   gate, Cc's edge to the far gate of the top or middle bus     79.0 mOhm
+#     TopMetal1, 21 um of bridge tooth and 6.5 um of spine       13.8
 #     TopVia1 into the spine                                      4.1
 #     bus, Metal2 to Metal4 in parallel, 8 um, to column 1      60.1
 #     far instance's Metal2 feed                                  0.9
-# At 27 C the same sums are 31.6 (drain), 64.1 (ground) and 61.5 mOhm (gate).
+# At 27 C the same sums are 31.6 (drain), 64.1 (ground) and 65.5 mOhm (gate).
 
 # drain Metal2 from the generator, 90 % of each finger
 set drain_low -4.6
