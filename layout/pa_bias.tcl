@@ -333,11 +333,12 @@ proc bias::draw_bias {} {
     # XMAIN and the first row on TopMetal1 and Metal5 from the second row's
     # rail, not round the rows through the 0.5 um channel straps.
     # The plate keeps left of Cc's bottom plate (DRV, Metal5) below y 151.
-    bias::rect m5 77.0 [expr {$main_y + 0.2}] 115.0 [expr {$main_y + 4.0}]
+    bias::rect m5 34.0 [expr {$main_y + 0.2}] 115.0 [expr {$main_y + 4.0}]
     bias::rect m5 77.0 [expr {$main_y + 0.2}] 93.0 [expr {$row_b_y + 4.0}]
     bias::rect m5 104.0 [expr {$main_y + 0.2}] 115.0 [expr {$row_a_y + 4.0}]
-    bias::rect m5 104.0 [expr {$row_a_y - 4.0}] [expr {$row_a_x + 5.0}] [expr {$row_a_y + 4.0}]
-    foreach {x1 x2 y} [list 77.0 110.4 $main_y 117.4 [expr {$row_a_x + 4.6}] $row_a_y 77.4 92.6 $row_b_y] {
+    bias::rect m5 104.0 [expr {$row_a_y - 4.0}] [expr {$row_a_x + 18.0}] [expr {$row_a_y + 4.0}]
+    # XMAIN's stack is split round the via3 of XRBOT's dummy strap at x 49.5
+    foreach {x1 x2 y} [list 34.0 48.6 $main_y 50.4 110.4 $main_y [expr {$row_a_x + 0.5}] [expr {$row_a_x + 18.0}] $row_a_y 77.4 92.6 $row_b_y] {
         bias::rect m4 $x1 [expr {$y + 0.2}] $x2 [expr {$y + 4.0}]
         bias::via via3 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 3.7}]
         bias::via via4 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 3.7}]
@@ -345,18 +346,17 @@ proc bias::draw_bias {} {
     set vddd_main [expr {$main_y + 43.75}]
     set vddd_a [expr {$row_a_y + 43.75}]
     set vddd_b [expr {$row_b_y + 43.75}]
-    bias::rect m5 104.0 [expr {$vddd_main + 0.2}] 110.0 [expr {$vddd_a + 3.0}]
-    bias::rect m5 104.0 [expr {$vddd_a + 0.2}] [expr {$row_a_x + 6.0}] [expr {$vddd_a + 3.0}]
-    bias::rect m5 104.0 [expr {$vddd_b + 0.2}] 110.0 [expr {$vddd_b + 3.0}]
-    foreach {x1 x2 y} [list 104.0 110.0 $vddd_main [expr {$row_a_x + 0.5}] [expr {$row_a_x + 6.0}] $vddd_a 104.0 110.0 $vddd_b] {
+    bias::rect m5 98.0 [expr {$vddd_main - 3.5}] 110.0 [expr {$vddd_a + 3.0}]
+    bias::rect m5 98.0 [expr {$vddd_a + 0.2}] [expr {$row_a_x + 18.0}] [expr {$vddd_a + 3.0}]
+    bias::rect m5 98.0 [expr {$vddd_b - 6.0}] 110.0 [expr {$vddd_b + 3.0}]
+    foreach {x1 x2 y} [list 98.0 110.0 $vddd_main [expr {$row_a_x + 0.5}] [expr {$row_a_x + 18.0}] $vddd_a 98.0 110.0 $vddd_b] {
         bias::rect m4 $x1 [expr {$y + 0.2}] $x2 [expr {$y + 3.0}]
         bias::via via3 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 2.7}]
         bias::via via4 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 2.7}]
     }
-    bias::rect m6 104.0 [expr {$vddd_main + 0.2}] 110.0 [expr {$vddd_b + 3.0}]
-    foreach y [list $vddd_main $vddd_b] {
-        bias::via via5 104.4 [expr {$y + 0.5}] 109.6 [expr {$y + 2.7}]
-    }
+    bias::rect m6 98.0 [expr {$vddd_main - 3.5}] 110.0 [expr {$vddd_b + 3.0}]
+    bias::via via5 98.4 [expr {$vddd_main - 3.1}] 109.6 [expr {$vddd_main + 2.7}]
+    bias::via via5 98.4 [expr {$vddd_b - 5.6}] 109.6 [expr {$vddd_b + 2.7}]
 
     # Wake logic over the second row
     # P devices sit at yp on VDDD below, N devices at yn under the VSS rail

@@ -61,12 +61,17 @@ core::rect m4 [expr {$driver_right - 4.4}] 0 [expr {$driver_right - 0.4}] 66.0
 core::rect m2 [expr {$driver_right - 1.0}] 75.0 $right 77.0
 core::rect m3 [expr {$driver_right - 1.0}] 81.94 $right 87.38
 
-# Bias ground: the switch's right VSS finger up on TopMetal2 to XMAIN's
-# VSS rail, where pa_bias has its Metal5 ground plate
+# Bias ground: the switch's outer VSS fingers up on TopMetal2 to XMAIN's
+# VSS rail, where pa_bias has its Metal5 ground plate. The left pad stays
+# 1.7 um above the D plate over the clamp.
 core::rect m7 76.6 93.0 95.0 133.7
-core::rect m6 77.0 129.7 94.6 133.5
-core::rect via6 77.5 130.1 94.1 133.1
+core::rect m6 77.0 121.0 94.6 133.5
+core::rect via6 77.5 121.5 94.1 133.1
 core::rect via5 77.4 130.1 94.2 133.1
+core::rect m7 30.0 93.0 48.3 133.7
+core::rect m6 34.0 127.2 48.0 133.5
+core::rect via6 34.4 127.7 47.6 133.1
+core::rect via5 34.4 130.1 47.6 133.1
 
 # VB: the clamp's source up into XMAIN's VB track
 core::rect m4 30.0 125.0 33.0 137.9
