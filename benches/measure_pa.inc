@@ -29,6 +29,8 @@ meas tran s2 avg s2_t from=$&tone_from to=$&tone_stop
 let vdg_t = v(xpa.d) - v(xpa.g)
 meas tran vd_peak_v max v(xpa.d) from=$&tone_from to=$&tone_stop
 meas tran vdg_peak_v max vdg_t from=$&tone_from to=$&tone_stop
+* gate to ground, since the core bench saves no vssc: while the switch
+* conducts, its source sits a few mV above ground, so this reads high
 meas tran vgs_peak_v max v(xpa.g) from=$&tone_from to=$&tone_stop
 meas tran g_high max v(xpa.g) from=$&tone_from to=$&tone_stop
 meas tran g_low min v(xpa.g) from=$&tone_from to=$&tone_stop

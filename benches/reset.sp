@@ -15,7 +15,7 @@ RRST rstsrc rst_n 50
 
 .control
 set num_threads=1
-save v(xpa.d) v(xpa.g) v(rfout) v(rst_n)
+save v(xpa.d) v(xpa.g) v(xpa.vssc) v(rfout) v(rst_n)
 tran 5p 200n 0 5p
 .endc
 .include measure_stress.inc

@@ -40,7 +40,7 @@ VVTG vtg 0 pwl(0 0.3 180n 1.0)
 
 .control
 set num_threads=1
-save v(rfout) v(en) i(vpa) v(xpa.d) v(xpa.g) v(xpa.vb) v(xpa.drv_en) v(vtg) i(vvtd)
+save v(rfout) v(en) i(vpa) v(xpa.d) v(xpa.g) v(xpa.vssc) v(xpa.vb) v(xpa.drv_en) v(vtg) i(vvtd)
 tran 5p 180n 0 5p
 .endc
 .include measure_wake.inc

@@ -59,12 +59,12 @@ test pa-missing-gate {a missing gate net stops the measurement} {
 # wake-up
 test wake-step-20 {carrier on 20 ns after EN} {
     check [case wake_step] {
-        wake_ns 21.111 0.05  vd_peak_v 3.3 0.005  vdg_peak_v 2.8 0.005  vgs_peak_v 1.6 0.005
+        wake_ns 21.111 0.05  vd_peak_v 3.3 0.005  vdg_peak_v 2.8 0.005  vgs_peak_v 1.5 0.005
         i_park_ua 2000 1  vb_park_v 0.6 0.001
     }
 } ok
 test wake-step-40 {carrier on 40 ns after EN, peaks in the other order} {
-    check [case wake_late] {wake_ns 41.111 0.05  vd_peak_v 3.3 0.005  vgs_peak_v 1.6 0.005}
+    check [case wake_late] {wake_ns 41.111 0.05  vd_peak_v 3.3 0.005  vgs_peak_v 1.5 0.005}
 } ok
 test wake-already-on {a carrier already on at EN gives no wake-up time} {
     dict exists [case wake_already_on] wake_ns
@@ -98,7 +98,7 @@ test stress-no-gate {a missing gate net stops the stress measurement} {
 test vswr-stop-higher {drain peaks of the burst and the stop kept apart, stop higher} {
     check [case vswr_stop] {
         vd_burst_v 2.8 0.005  vd_stop_v 3.1 0.005
-        vd_peak_v 3.1 0.005  vdg_peak_v 2.7 0.005  vgs_peak_v 1.5 0.005
+        vd_peak_v 3.1 0.005  vdg_peak_v 2.7 0.005  vgs_peak_v 1.4 0.005
     }
 } ok
 test vswr-burst-higher {drain peaks of the burst and the stop kept apart, burst higher} {

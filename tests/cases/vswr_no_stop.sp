@@ -6,6 +6,7 @@ VD d 0 pwl(0 0.9 29n 0.9 30n 2.8 31n 0.9)
 VG g 0 0.4
 RD d 0 1k
 RG g 0 1k
+VSC vssc 0 0
 .ends standin
 
 XPA standin

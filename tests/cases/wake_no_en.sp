@@ -11,6 +11,7 @@ VD d 0 pwl(0 1 49n 1 50n 3.0 51n 1 79n 1 80n 3.3 81n 1)
 IPA vddpa 0 pwl(0 2m 40n 2m 40.1n 0)
 RVB vb 0 1k
 RG g 0 1k
+VSC vssc 0 0
 RD d 0 1k
 REN en 0 1meg
 .ends standin

@@ -4,7 +4,8 @@ Known-answer case for the wake-up time: carrier steps on 20 ns after EN
 * the wake-up time is 19 periods, 21.11 ns. VB sits at 0.6 V, the VDDPA
 * current is 2 mA until 40 ns, and the drain peaks at 3.0 V at 50 ns and
 * 3.3 V at 80 ns. The gate sits at 0.5 V and peaks at 1.2 V at 60 ns and
-* 1.6 V at 90 ns, while the drain is at 1 V.
+* 1.6 V at 90 ns, while the drain is at 1 V. The core's VSS sits at 0.1 V,
+* so the gate-to-source peak is 1.5 V.
 
 .subckt standin en rfout vddpa
 VAMP amp 0 pwl(0 0 30n 0 30.001n 1)
@@ -15,6 +16,7 @@ VD d 0 pwl(0 1 49n 1 50n 3.0 51n 1 79n 1 80n 3.3 81n 1)
 IPA vddpa 0 pwl(0 2m 40n 2m 40.1n 0)
 RVB vb 0 1k
 RG g 0 1k
+VSC vssc 0 0.1
 RD d 0 1k
 REN en 0 1meg
 .ends standin
