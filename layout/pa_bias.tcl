@@ -530,9 +530,11 @@ proc bias::draw_bias {} {
     bias::rect m3 [expr {$rw_right - 0.3}] 58.9 [expr {$tab + 0.3}] 59.3
     bias::rect m3 [expr {$en_buf - 0.2}] 59.8 [expr {$xa + 0.3}] 60.2
 
-    # VDDD up to the top edge
-    bias::rect m4 4.0 44.0 7.0 $height
-    bias::via via3 4.3 44.2 6.7 46.6
+    # VDDD up to the top edge, Metal4 and Metal5 for the copies' wake current
+    bias::rect m4 3.0 44.0 7.0 $height
+    bias::rect m5 3.0 44.0 7.0 $height
+    bias::via via3 3.3 44.2 6.7 46.6
+    bias::via via4 3.3 44.3 6.7 [expr {$height - 0.3}]
     bias::origin 0 0
 
     # VSS from the second row up the left edge to the logic rail
