@@ -1,10 +1,10 @@
-// Enable sequencer for the PA. BIAS_EN follows EN and RST_N with no clock in
-// the path, while DRV_EN turns on at the SETTLE_EDGES-th clock edge with the
-// bias on and turns off at the second edge with the bias off. RST_N reaches the
-// flip-flops only through BIAS_EN, so a reset during a burst gives the driver
-// rail the same fade time as EN falling. The flip-flops are clocked only while
-// a burst is starting, running or stopping, which keeps the power-down current
-// low.
+// Enable sequencer for the PA. BIAS_EN is a latch that EN or RST_N low clears
+// at once, with no clock, and that can only be set while the sequencer is
+// idle, so once the bias goes off it stays off until the stop has run. DRV_EN
+// rises on the SETTLE_EDGES-th clock edge with the bias on and falls on the
+// second edge after the bias went off, which gives the driver a full period to
+// fade out. The sequencer is idle, and its clock is gated off, from that edge
+// until the bias comes on again.
 module pa_seq #(
   parameter int SETTLE_EDGES = 1
 ) (
@@ -17,50 +17,74 @@ module pa_seq #(
 
   localparam int COUNT_WIDTH = (SETTLE_EDGES > 2) ? $clog2(SETTLE_EDGES) : 1;
 
-  logic run;
+  logic enable;
   (* keep *) logic idle;
   logic gclk;
-  logic counting;
+  logic stop_edge;
+  logic stopped;
   logic settled;
-  logic bias_was_low;
   logic [COUNT_WIDTH-1:0] settle_count;
 
-  assign BIAS_EN = EN & RST_N;
+  // Bias latch
+  // EN and RST_N act on the latch's reset, never on its gate, so that no race
+  // between them and idle can set it. Synthesis would fold them into the gate
+  // and data of a plain latch, so we place the kit's latch with reset there.
+  assign enable = EN & RST_N;
+
+`ifdef SYNTHESIS
+  sg13g2_dlhrq_1 bias_latch (.D(1'b1), .GATE(idle), .RESET_B(enable), .Q(BIAS_EN));
+`else
+  always_latch
+    if (!enable) BIAS_EN <= 1'b0;
+    else if (idle) BIAS_EN <= 1'b1;
+`endif
 
   // Clock gate
-  // EN moves only while CLK is high and DRV_EN only just after a gclk edge, so
-  // gclk cannot glitch. RST_N must stay out of run because it is asynchronous
-  // and could cut a gclk low pulse short. A part-filled settle counter also
-  // keeps the clock on until an edge with BIAS_EN low has cleared it.
-  //
-  // We keep the idle net so that CLK enters a plain OR2. Left free, synthesis
-  // puts CLK on an inverting input, and the inverter it adds toggles in
-  // power-down (about 0.36 uA at ff, 85 C, 1.26 V).
-  assign run  = EN | DRV_EN | counting;
-  assign idle = ~run;
+  // idle rises only on a gclk edge, while CLK is high, and falls when BIAS_EN
+  // rises, which can only pull gclk low. So every rising edge of gclk is one of
+  // CLK. The gate is the kit's OR2 because, left free, synthesis puts CLK on
+  // an inverting input, and the inverter it adds toggles in power-down (about
+  // 0.36 uA at ff, 85 C, 1.26 V).
+  assign idle = stopped & ~DRV_EN;
+
+`ifdef SYNTHESIS
+  sg13g2_or2_1 clock_gate (.A(CLK), .B(idle), .X(gclk));
+`else
   assign gclk = CLK | idle;
+`endif
+
+  // Stop
+  // BIAS_EN high holds both stages clear, so any fall of the bias, however
+  // short and wherever it lies between edges, is counted from the next edge.
+  always_ff @(posedge gclk or posedge BIAS_EN)
+    if (BIAS_EN) begin
+      stop_edge <= 1'b0;
+      stopped <= 1'b0;
+    end else begin
+      stop_edge <= 1'b1;
+      stopped <= stop_edge;
+    end
 
   // Settle counter
   if (SETTLE_EDGES > 1) begin : gen_count
-    assign settled  = settle_count >= COUNT_WIDTH'(SETTLE_EDGES - 1);
-    assign counting = |settle_count;
+    always_ff @(posedge gclk or negedge BIAS_EN)
+      if (!BIAS_EN) settle_count <= '0;
+      else if (!settled) settle_count <= settle_count + 1'b1;
+
+    assign settled = settle_count >= COUNT_WIDTH'(SETTLE_EDGES - 1);
   end else begin : gen_no_count
-    assign settled  = 1'b1;
-    assign counting = 1'b0;
+    assign settle_count = '0;
+    assign settled = 1'b1;
   end
 
-  always_ff @(posedge gclk) begin
-    bias_was_low <= ~BIAS_EN;
-
-    if (!BIAS_EN) begin
-      settle_count <= '0;
-      if (bias_was_low)
-        DRV_EN <= 1'b0;
-    end else if (settled) begin
-      DRV_EN <= 1'b1;
-    end else begin
-      settle_count <= settle_count + 1'b1;
+  // Drive
+  // DRV_EN has no reset: RST_N during a burst must leave the soft stop to the
+  // clock, and the latch keeps the bias off until an unknown DRV_EN is cleared.
+  always_ff @(posedge gclk)
+    if (BIAS_EN) begin
+      if (settled) DRV_EN <= 1'b1;
+    end else if (stop_edge) begin
+      DRV_EN <= 1'b0;
     end
-  end
 
 endmodule

@@ -13,6 +13,8 @@ foreach path [list rtl/pa_seq.sv $liberty $cell_spice] {
 file mkdir $out_dir
 
 # Synthesis and mapping
+# The kit cells that the RTL places itself are read as black boxes first.
+yosys read_liberty -lib $liberty
 yosys read_verilog -sv rtl/pa_seq.sv
 yosys synth -top pa_seq -flatten
 yosys dfflibmap -liberty $liberty
@@ -21,6 +23,8 @@ yosys opt_clean -purge
 yosys rename -enumerate
 yosys select -assert-none {t:$*}
 yosys select -assert-min 1 {t:sg13g2_df*}
+yosys select -assert-count 1 {t:sg13g2_dl*}
+yosys select -assert-count 1 {pa_seq/bias_latch}
 yosys write_verilog -noattr $out_dir/pa_seq.v
 
 # Cell stubs with the kit pin order
@@ -37,7 +41,7 @@ set stub_file $out_dir/kit_cells.v
 set handle [open $stub_file w]
 puts -nonewline $handle $stubs
 close $handle
-yosys read_verilog -lib $stub_file
+yosys read_verilog -lib -overwrite $stub_file
 file delete $stub_file
 yosys hierarchy -check -top pa_seq
 
