@@ -1,0 +1,26 @@
+A PA that never stopped in the gap gives no return time
+* The carrier runs at 1 V throughout, so the first period after EN's return is
+* already in the band and the measurement must print no return time.
+
+.subckt standin en rfout
+VAMP amp 0 1
+BOUT rfout 0 v=v(amp)*sin(2*3.14159265358979*900e6*(time-110.1n))
+VD d 0 pwl(0 1 29n 1 30n 2.5 31n 1 119n 1 120n 2.9 121n 1)
+VG g 0 0.5
+RD d 0 1k
+RG g 0 1k
+REN en 0 1meg
+.ends standin
+
+XPA en rfout standin
+VEN ensrc 0 pwl(0 0 10n 0 10.2n 1.2 60n 1.2 60.2n 0 80n 0 80.2n 1.2)
+REN ensrc en 50
+RL rfout 0 50
+
+.control
+set num_threads=1
+tran 2p 150n 0 2p
+.endc
+.include ../../benches/measure_gap.inc
+.include ../../benches/measure_stress.inc
+.end
