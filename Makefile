@@ -4,7 +4,7 @@ VDDPA ?= 0.9
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq seq_bench seq_flow layout extract pex typ wake corners model datasheet test record clean
+.PHONY: all seq seq_bench seq_flow seq_routed layout extract pex typ wake corners model datasheet test record clean
 
 all: seq extract
 
@@ -31,6 +31,10 @@ seq_bench:
 # sequencer through the stock OpenROAD flow, slow and fast corners
 seq_flow:
 	tclsh scripts/seq_flow.tcl
+
+# the routed sequencer of make seq_flow as SPICE, for scripts/seq_routed.tcl
+seq_routed:
+	SEQ_NETLIST=routed TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl
 
 typ: seq
 	tclsh scripts/typ.tcl $(VDDPA)

@@ -22,12 +22,13 @@ proc spice::signoff_corner {} {
                 header $::env(SIGNOFF_HEADER) core $::env(SIGNOFF_NETLIST)]
 }
 
-# Top level as one text, its includes absolute and the given core netlist in
-# place of the core's schematic
-proc spice::top_text {core} {
+# Top level as one text, its includes absolute, with the given core netlist in
+# place of the core's schematic and the given sequencer netlist (by default
+# the mapped one)
+proc spice::top_text {core {sequencer build/pa_seq/pa_seq.spice}} {
     variable root
     set lines {}
-    foreach file {cells/pa_driver.sp cells/pa_switch.sp cells/pa_match.sp cells/inductor.sp build/pa_seq/pa_seq.spice} {
+    foreach file [list cells/pa_driver.sp cells/pa_switch.sp cells/pa_match.sp cells/inductor.sp $sequencer] {
         lappend lines ".include [file join $root $file]"
     }
     lappend lines ".include $core"
@@ -151,7 +152,7 @@ proc spice::compose {deck corner overrides} {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
             set path [file normalize [file join $folder $path]]
             if {[dict exists $corner core] && $path eq [file join $spice::root cells goolark.sp]} {
-                set line [top_text [dict get $corner core]]
+                set line [top_text [dict get $corner core] {*}[expr {[dict exists $corner sequencer] ? [list [dict get $corner sequencer]] : {}}]]
             } else {
                 set paths [includes $path]
                 set line [join [lmap path $paths {format ".include %s" $path}] \n]
