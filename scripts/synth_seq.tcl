@@ -103,6 +103,19 @@ if {[lsort $found] ne [lsort $ports]} {
 }
 regsub -line {^\.subckt pa_seq .*$} $text ".subckt pa_seq $ports" text
 
+# Power-up state
+# A flip-flop can power up either way, and from that freedom ngspice found no
+# operating point of the whole PA at slow_cold. A nodeset starts its search
+# with every flip-flop clear. It moves no device and no later time point.
+set nodes {}
+foreach {line output} [regexp -all -inline -line {^X\S+\s+(\S+)\s.*\ssg13g2_dfrbpq?_\d+$} $text] {
+    lappend nodes "v($output)=0"
+}
+if {[llength $nodes] == 0} {
+    error "$spice_file has no flip-flop"
+}
+regsub -line {^\.ends pa_seq$} $text ".nodeset [join $nodes]\n.ends pa_seq" text
+
 set handle [open $spice_file w]
 puts -nonewline $handle $text
 close $handle
