@@ -3,14 +3,17 @@ current_design pa_seq
 
 set clk_period 20.833
 
+# EN and RST_N reach BIAS_EN, and through it the flip-flops, by the clear arc
+# of the bias latch, which OpenSTA leaves untimed unless asked.
+set ::sta_preset_clear_arcs_enabled 1
+
 # Clocks
 create_clock -name CLK -period $clk_period [get_ports CLK]
 
-# The flip-flops run from gclk = CLK | idle, an OR2 that synthesis makes
-# (sg13g2_or2_1 _07_, output X). We take the gate from the gclk net, so that a
-# renumbered netlist still finds it, and make its output a combinational
-# generated clock so that the registers and the tree behind it are timed from
-# CLK.
+# The flip-flops run from gclk = CLK | idle, the kit's OR2 that the RTL
+# places as clock_gate. We take the gate from the gclk net, so that a resized
+# cell still finds it, and make its output a combinational generated clock so
+# that the registers and the tree behind it are timed from CLK.
 set gate_output [get_pins -of_objects [get_nets gclk] -filter "direction == output"]
 if {[llength $gate_output] != 1} {
     error "net gclk has no single driver"
@@ -19,12 +22,16 @@ create_generated_clock -name gclk -source [get_ports CLK] -combinational $gate_o
 
 # The generated clock keeps OpenSTA from inferring the OR2's own gating
 # check, so we bound its idle input instead. idle must settle while CLK is
-# still high, within half a period of the rising edge. The other side of the
-# window needs no check, because EN moves at least 1 ns after the edge and
-# DRV_EN only after gclk has risen.
-set gate_enable [get_pins -of_objects [get_nets idle] -filter "direction == input"]
+# still high, within half a period of the rising edge. It falls early only
+# when BIAS_EN rises, which can only pull gclk low, so the other side of the
+# window needs no check.
+set gate_cell [get_full_name [get_cells -of_objects $gate_output]]
+set gate_enable {}
+foreach pin [get_pins -of_objects [get_nets idle] -filter "direction == input"] {
+    if {[get_full_name [get_cells -of_objects $pin]] eq $gate_cell} { lappend gate_enable $pin }
+}
 if {[llength $gate_enable] != 1} {
-    error "net idle has no single load"
+    error "net idle does not reach the clock gate once"
 }
 set_max_delay [expr {$clk_period / 2}] -to $gate_enable
 
@@ -44,9 +51,10 @@ set_input_delay -clock CLK -min 1.0 [get_ports EN]
 set_input_delay -clock CLK -max 5.0 [get_ports EN]
 
 # Reset
-# RST_N is asynchronous, so it gets no input delay and no hold check. It still
-# reaches the flip-flops as data through BIAS_EN, and a bound of one period
-# makes sure that the first or second edge after a reset samples it.
+# RST_N is asynchronous, so it gets no input delay and no hold check. It acts
+# through the bias latch's reset, and from there reaches the flip-flops as
+# data and as their reset, and a bound of one period makes sure that the first
+# or second edge after a reset sees it.
 set_max_delay -ignore_clock_latency $clk_period -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 
