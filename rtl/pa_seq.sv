@@ -1,10 +1,11 @@
-// Enable sequencer for the PA. BIAS_EN is a latch that EN or RST_N low clears
-// at once, with no clock, and that can only be set while the sequencer is
-// idle, so once the bias goes off it stays off until the stop has run. DRV_EN
-// rises on the SETTLE_EDGES-th clock edge with the bias on and falls on the
-// second edge after the bias went off, which gives the driver a full period to
-// fade out. The sequencer is idle, and its clock is gated off, from that edge
-// until the bias comes on again.
+// Enable sequencer for the PA. BIAS_EN is EN and RST_N through one AND gate,
+// with no clock in the path, gated by allow, a latch that is set while the
+// sequencer is idle and cleared by EN or RST_N low at any other time. So once
+// the bias goes off it stays off until the stop has run. DRV_EN rises on the
+// SETTLE_EDGES-th clock edge with the bias on and falls on the second edge
+// after the bias went off, which gives the driver a full period to fade out.
+// The sequencer is idle, and its clock is gated off, from that edge until the
+// bias comes on again.
 module pa_seq #(
   parameter int SETTLE_EDGES = 1
 ) (
@@ -18,6 +19,8 @@ module pa_seq #(
   localparam int COUNT_WIDTH = (SETTLE_EDGES > 2) ? $clog2(SETTLE_EDGES) : 1;
 
   logic enable;
+  logic retain;
+  logic allow;
   (* keep *) logic idle;
   logic gclk;
   logic stop_edge;
@@ -25,18 +28,22 @@ module pa_seq #(
   logic settled;
   logic [COUNT_WIDTH-1:0] settle_count;
 
-  // Bias latch
+  // Bias gate
   // EN and RST_N act on the latch's reset, never on its gate, so that no race
-  // between them and idle can set it. Synthesis would fold them into the gate
-  // and data of a plain latch, so we place the kit's latch with reset there.
+  // between them and idle can set it. Synthesis would fold the reset into the
+  // gate and data of a plain latch, so we place the kit's latch with reset.
+  // While idle the latch is open with its reset released, so a glitch on EN
+  // or RST_N then leaves allow set.
   assign enable = EN & RST_N;
+  assign retain = enable | idle;
+  assign BIAS_EN = enable & allow;
 
 `ifdef SYNTHESIS
-  sg13g2_dlhrq_1 bias_latch (.D(1'b1), .GATE(idle), .RESET_B(enable), .Q(BIAS_EN));
+  sg13g2_dlhrq_1 allow_latch (.D(1'b1), .GATE(idle), .RESET_B(retain), .Q(allow));
 `else
   always_latch
-    if (!enable) BIAS_EN <= 1'b0;
-    else if (idle) BIAS_EN <= 1'b1;
+    if (!retain) allow <= 1'b0;
+    else if (idle) allow <= 1'b1;
 `endif
 
   // Clock gate
@@ -67,9 +74,14 @@ module pa_seq #(
 
   // Settle counter
   if (SETTLE_EDGES > 1) begin : gen_count
+    // Written with the count first, so that Icarus clears an unknown count
+    // on an edge with BIAS_EN unknown, as the reset does on a chip.
     always_ff @(posedge gclk or negedge BIAS_EN)
-      if (!BIAS_EN) settle_count <= '0;
-      else if (!settled) settle_count <= settle_count + 1'b1;
+      if (BIAS_EN) begin
+        if (!settled) settle_count <= settle_count + 1'b1;
+      end else begin
+        settle_count <= '0;
+      end
 
     assign settled = settle_count >= COUNT_WIDTH'(SETTLE_EDGES - 1);
   end else begin : gen_no_count

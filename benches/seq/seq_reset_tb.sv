@@ -19,6 +19,7 @@ module seq_reset_tb #(
 
   `include "seq_common.svh"
 
+  localparam realtime POWER_UP_NS = 0.001;
   localparam realtime DEPOSIT_NS = 1.0;
   localparam realtime SHORT_RESET_NS = 1.5;
   localparam realtime LONG_RESET_NS = HALF_NS + 3.0 * PERIOD_NS + 3.0;
@@ -51,8 +52,10 @@ module seq_reset_tb #(
   endtask
 
   // Shared stimulus
-  logic reset_short = 1'b0;
-  logic reset_long = 1'b0;
+  // RST_N is unknown for the first picosecond, as the supply comes up, so that
+  // its fall to low is an event that every process sees.
+  logic reset_short = 1'bx;
+  logic reset_long = 1'bx;
   logic en_burst = 1'b0;
   logic en_held = 1'b1;
   bit started_low = 1'b0;
@@ -62,7 +65,10 @@ module seq_reset_tb #(
   int x_edges = 0;
 
   initial begin
-    #(SHORT_RESET_NS) reset_short = 1'b1;
+    #(POWER_UP_NS);
+    reset_short = 1'b0;
+    reset_long = 1'b0;
+    #(SHORT_RESET_NS - POWER_UP_NS) reset_short = 1'b1;
     #(LONG_RESET_NS - SHORT_RESET_NS) reset_long = 1'b1;
     #(EN_RISE_NS - LONG_RESET_NS) en_burst = 1'b1;
     #(START_HIGH_NS - EN_RISE_NS) started_high = 1'b1;
@@ -146,7 +152,9 @@ module seq_reset_tb #(
       gclk_was = dut.seq.gclk;
     end
 
-    // BIAS_EN: known throughout, low in reset, never rising over DRV_EN
+    // BIAS_EN: low in reset, never rising over DRV_EN, and known throughout
+    // where the power-up state is. From an unknown state it may stay unknown
+    // while EN and RST_N are high until the clock has cleared the registers.
     realtime bias_rise = -1.0e9;
     realtime bias_fall = -1.0e9;
     int bias_edges = 0;
@@ -154,19 +162,21 @@ module seq_reset_tb #(
 
     always @(EN, run_rst_n, BIAS_EN, DRV_EN) begin
       #(SETTLE_NS);
-      check(!$isunknown(BIAS_EN), name, "bias_unknown", "BIAS_EN is unknown");
+      if (!UNKNOWN && $realtime > POWER_UP_NS)
+        check(!$isunknown(BIAS_EN), name, "bias_unknown", "BIAS_EN is unknown");
       if (run_rst_n === 1'b0)
         check(BIAS_EN === 1'b0, name, "bias_reset", "BIAS_EN is high with RST_N low");
       if (EN === 1'b0)
         check(BIAS_EN === 1'b0, name, "bias_en", "BIAS_EN is high with EN low");
     end
 
-    always @(posedge BIAS_EN) begin
-      bias_rise = $realtime;
-      bias_edges = 0;
-      clock_at_rise = CLOCK_MODE == 0 || (CLOCK_MODE == 1 ? started_low : started_high);
-      check(DRV_EN === 1'b0, name, "bias_over_drive", $sformatf("BIAS_EN rose with DRV_EN %b", DRV_EN));
-    end
+    always @(posedge BIAS_EN)
+      if (BIAS_EN === 1'b1) begin
+        bias_rise = $realtime;
+        bias_edges = 0;
+        clock_at_rise = CLOCK_MODE == 0 || (CLOCK_MODE == 1 ? started_low : started_high);
+        check(DRV_EN === 1'b0, name, "bias_over_drive", $sformatf("BIAS_EN rose with DRV_EN %b", DRV_EN));
+      end
 
     always @(negedge BIAS_EN) bias_fall = $realtime;
 
@@ -197,15 +207,15 @@ module seq_reset_tb #(
       drive_was = DRV_EN;
     end
 
-    // DRV_EN and gclk known from the second rising clock edge on
+    // Outputs and gclk known from the second rising clock edge on
     int known_edge = -1;
 
     always @(posedge run_clk) begin
       #(SAMPLE_NS);
       if (known_edge < 0 && !$isunknown(DRV_EN)) known_edge = edges;
       if (edges >= 2) begin
-        check(!$isunknown(DRV_EN) && !$isunknown(dut.seq.gclk), name, "unknown",
-              $sformatf("DRV_EN %b, gclk %b on clock edge %0d", DRV_EN, dut.seq.gclk, edges));
+        check(!$isunknown(BIAS_EN) && !$isunknown(DRV_EN) && !$isunknown(dut.seq.gclk), name, "unknown",
+              $sformatf("BIAS_EN %b, DRV_EN %b, gclk %b on clock edge %0d", BIAS_EN, DRV_EN, dut.seq.gclk, edges));
       end
       if (DRV_EN !== 1'b1)
         check(POUT_MW == 0.0, name, "pout_off", $sformatf("Pout %g mW with DRV_EN %b", POUT_MW, DRV_EN));
@@ -219,11 +229,12 @@ module seq_reset_tb #(
     real wake_dbm;
     bit woke = 1'b0;
 
-    always @(posedge BIAS_EN) begin
-      #(WAKE_NS);
-      wake_dbm = POUT_DBM;
-      woke = BIAS_EN === 1'b1;
-    end
+    always @(posedge BIAS_EN)
+      if (BIAS_EN === 1'b1) begin
+        #(WAKE_NS);
+        wake_dbm = POUT_DBM;
+        woke = BIAS_EN === 1'b1;
+      end
 
     always @(negedge EN) begin
       check(BIAS_EN === 1'b1 && DRV_EN === 1'b1 && POUT_MW > 0.0, name, "burst",
