@@ -1,5 +1,5 @@
-// Enable sequencer for the PA. BIAS_EN is EN and RST_N through one AND gate,
-// with no clock in the path, gated by allow, a latch that is set while the
+// Enable sequencer for the PA. BIAS_EN is EN through one AND gate, with no
+// clock in the path, gated by RST_N and by allow, a latch that is set while the
 // sequencer is idle and cleared by EN or RST_N low at any other time. So once
 // the bias goes off it stays off until the stop has run. DRV_EN rises on the
 // SETTLE_EDGES-th clock edge with the bias on and falls on the second edge
@@ -21,6 +21,7 @@ module pa_seq #(
   logic enable;
   logic retain;
   logic allow;
+  logic permit;
   (* keep *) logic idle;
   logic gclk;
   logic stop_edge;
@@ -36,7 +37,17 @@ module pa_seq #(
   // or RST_N then leaves allow set.
   assign enable = EN & RST_N;
   assign retain = enable | idle;
-  assign BIAS_EN = enable & allow;
+  assign permit = RST_N & allow;
+
+  // EN reaches BIAS_EN through one AND2 with nothing else on its inputs, as in
+  // the first sequencer. The park voltage at the first drive edge was centred
+  // with that edge, and synthesis left free merges the gate into a NAND3 that
+  // moves it by 1.2 mV at slow_hot.
+`ifdef SYNTHESIS
+  sg13g2_and2_1 bias_gate (.A(EN), .B(permit), .X(BIAS_EN));
+`else
+  assign BIAS_EN = EN & permit;
+`endif
 
 `ifdef SYNTHESIS
   sg13g2_dlhrq_1 allow_latch (.D(1'b1), .GATE(idle), .RESET_B(retain), .Q(allow));

@@ -47,6 +47,7 @@ if {$source eq "mapped"} {
     yosys select -assert-min 1 {t:sg13g2_df*}
     yosys select -assert-count 1 {t:sg13g2_dl*}
     yosys select -assert-count 1 {pa_seq/allow_latch}
+    yosys select -assert-count 1 {pa_seq/bias_gate}
     yosys write_verilog -noattr $out_dir/pa_seq.v
     yosys read_verilog -lib -overwrite $stub_file
     set spice_file $out_dir/pa_seq.spice
