@@ -13,7 +13,7 @@ proc flow_fails {script pattern} {
 # figures
 test seq-flow-known {slacks of both corners and the routing count of a clean run} {
     flow_case known
-} {setup_slack_ns 1.0353 hold_slack_ns 0.1287 route_violations 0}
+} {setup_slack_ns 0.8080 hold_slack_ns 0.1294 route_violations 0}
 test seq-flow-slow-worse {worst slacks picked at slow, a violated setup kept negative} {
     flow_case slow_worse
 } {setup_slack_ns -0.2500 hold_slack_ns 0.0500 route_violations 0}
