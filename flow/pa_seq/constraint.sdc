@@ -3,8 +3,8 @@ current_design pa_seq
 
 set clk_period 20.833
 
-# EN and RST_N reach BIAS_EN, and through it the flip-flops, by the clear arc
-# of the bias latch, which OpenSTA leaves untimed unless asked.
+# EN and RST_N also reach BIAS_EN through the reset of the allow latch, a
+# clear arc that OpenSTA leaves untimed unless asked.
 set ::sta_preset_clear_arcs_enabled 1
 
 # Clocks
@@ -51,10 +51,9 @@ set_input_delay -clock CLK -min 1.0 [get_ports EN]
 set_input_delay -clock CLK -max 5.0 [get_ports EN]
 
 # Reset
-# RST_N is asynchronous, so it gets no input delay and no hold check. It acts
-# through the bias latch's reset, and from there reaches the flip-flops as
-# data and as their reset, and a bound of one period makes sure that the first
-# or second edge after a reset sees it.
+# RST_N is asynchronous, so it gets no input delay and no hold check. Through
+# BIAS_EN it reaches the flip-flops as data and as their reset, and a bound of
+# one period makes sure that the first or second edge after a reset sees it.
 set_max_delay -ignore_clock_latency $clk_period -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 

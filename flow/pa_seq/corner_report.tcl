@@ -2,7 +2,7 @@
 # report_metrics gives the worst over both corners only, and the flow's
 # figures are read per corner from these sections.
 # The final stage reads the constraints that the flow wrote, which do not
-# keep the clear arcs of constraint.sdc.
+# keep the clear arcs that constraint.sdc turns on.
 set ::sta_preset_clear_arcs_enabled 1
 set filename $::env(REPORTS_DIR)/6_finish.rpt
 foreach corner $::env(CORNERS) {
