@@ -2,7 +2,7 @@
 test gap-known {return time, settled power and gap length of known signals} {
     check [case gap_known] {
         gap_return_ns 31.111 0.05  gap_pout_dbm 10.0 0.01  gap_ns 20.0 0.01
-        vd_peak_v 2.9 0.005  vdg_peak_v 2.4 0.005
+        vd_peak_v 2.9 0.005  vdg_peak_v 2.4 0.005  vgs_peak_v 0.4 0.005
     }
 } ok
 test gap-dip-first {the later excursion sets the return time, dip first} {

@@ -7,6 +7,7 @@ VAMP amp 0 pwl(0 1 62.0000n 1 62.0010n 0)
 BOUT rfout 0 v=v(amp)*sin(2*3.14159265358979*900e6*(time-110.1n))
 VD d 0 pwl(0 1 29n 1 30n 2.5 31n 1 119n 1 120n 2.9 121n 1)
 VG g 0 0.5
+VSC vssc 0 0.1
 RD d 0 1k
 RG g 0 1k
 REN en 0 1meg
