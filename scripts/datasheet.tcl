@@ -261,6 +261,15 @@ proc datasheet::read_pending {path} {
     return $items
 }
 
+# Width and height of the drawn core, from the SIZE line of its LEF
+proc datasheet::core_size {path} {
+    set text [read_file $path "the core's LEF (make layout)"]
+    if {![regexp {\mSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        fail "[relative $path] has no SIZE line"
+    }
+    return [list $width $height]
+}
+
 # Width and length of the class-E switch, from its instances in pa_switch
 proc datasheet::switch_size {path} {
     set width 0.0
@@ -433,11 +442,13 @@ proc datasheet::compose {data run out} {
     # design
     lappend text "Goolark is the 900 MHz class-E transmit power amplifier of a sub-GHz wireless microcontroller on IHP SG13G2. It delivers at least 10 dBm into the 50 ohm antenna port from a drain supply (VDDPA) of 0.85 to 0.95 V, and the MCU keys it on and off with EN for short FSK bursts. The driver, bias and sequencer run from VDDD, 1.14 to 1.26 V." ""
     lappend text "A tapered sg13_lv inverter driver drives one sg13_hv switch ([format %g [expr {$switch_um/1000.0}]] mm wide, L = [format %g $switch_l_um] um) through a MIM coupling capacitor. An rppd divider, referenced to a diode-connected replica of the switch, parks the gate just below threshold, so that the 1.2 V drive turns the switch on hard and the voltage-current overlap is short. A clamp from VB to the gate, with its own gate on the drain, holds the gate's low level at the park voltage while the drain is high. The drain has a shunt MIM and a series branch (C1 and L2), followed by a low-pass L-match with a 1.8 GHz second-harmonic trap. The drain supply comes in through a 68 nH feed coil, and every coil is a lumped model with a Q of 10 at 900 MHz." ""
-    lappend text "When EN is asserted, the sequencer turns on the bias and the driver rail at once and releases the carrier on the next rising CLK edge. When EN is deasserted (or RST_N is asserted), the bias and the rail turn off at once and the carrier gate closes two clock edges later, so the drive fades out with the rail and the drain does not ring up." ""
+    lappend text "When EN is asserted, the sequencer turns on the bias and the driver rail at once and releases the carrier on the next rising CLK edge. When EN is deasserted (or RST_N is asserted), the bias and the rail turn off at once and the carrier gate closes two clock edges later, so the drive fades out with the rail and the drain does not ring up. The PA never restarts before that stop has run (see Enable, clock and reset)." ""
     set layout [file join $root doc figures pa_core_layout.png]
     if {![file exists $layout]} { fail "no doc/figures/pa_core_layout.png (written by make layout)" }
     set layout_commit [string trim [exec git -C $root log -1 --format=%h -- doc/figures/pa_core_layout.png]]
-    lappend text "The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). The rest of the PA is simulated as schematic. The picture below is the drawn layout, from make layout, as committed on commit $layout_commit." ""
+    lassign [core_size [file join $root build lef pa_core.lef]] core_width core_height
+    lappend text [format "The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). It measures %.1f um by %.1f um (%.3f mm²). The rest of the PA is simulated as schematic. The drawn drain and ground paths of the switch are carried as wire loads at the core's pins in every run, because the extraction sees no wire resistance (doc/layout.md). The picture below is the drawn layout, from make picture, as committed on commit %s." \
+        $core_width $core_height [expr {$core_width*$core_height/1e6}] $layout_commit] ""
     lappend text "!\[pa_core layout, make layout\]([relative $layout $out])" ""
 
     # pins
@@ -452,6 +463,17 @@ proc datasheet::compose {data run out} {
         {VDDD supply "1.14 to 1.26 V" "driver, bias and sequencer"}
         {VSS ground "" ""}
     }] ""
+
+    # enable, clock and reset
+    lappend text "## Enable, clock and reset" ""
+    lappend text "The sequencer turns the PA on and off from EN, clocked by CLK. When EN rises, the gate bias and the driver rail are switched on at once, and the carrier is released on the next rising CLK edge, 16 to 20 ns later. When EN falls, the bias and the rail are switched off at once, so the drive fades out over about 10 ns. The carrier is gated off on the second rising CLK edge after EN fell. The PA does not start again before that edge. If EN is high by then, the bias comes on right after it and the carrier one clock period later. The flip-flops are clocked only from EN's rise to the end of the stop, so CLK can keep running in power-down." ""
+    lappend text [table {signal requirement} {
+        {CLK "48 MHz, 0 to VDDD. It may stop at either level at any time."}
+        {EN "both edges launched 1 to 5 ns after a rising CLK edge"}
+        {RST_N "asynchronous, active low, at least 1 ns long, with CLK running or stopped"}
+    }] ""
+    lappend text "RST_N low has the same effect as EN low. The bias and the rail go off at once and the carrier gate closes on the second rising CLK edge after RST_N fell, so a reset during a burst stops the PA as gently as EN does. The next EN rise after the reset gets a full sequenced start. If EN is already high when RST_N rises, the PA starts at that moment, so RST_N must then rise 1 to 5 ns after a rising CLK edge, as EN would. The flip-flops power up in an arbitrary state, so EN or RST_N must be low at power-up. The first two CLK edges then clear them." ""
+    lappend text "Any low on EN ends the burst with the full stop, however short it is and whether or not it holds a CLK edge. A gap that holds fewer than two rising CLK edges therefore delays the restart (see the gap runs in doc/runs/corners_pex.md). A pulse on EN or RST_N shorter than 1 ns may not be seen. With CLK stopped, EN or RST_N low still switches the PA off at once. The carrier gate then stays open on a rail that is already off until CLK runs again and the stop completes. EN rising with CLK stopped switches the bias on only if the previous stop has finished, and the carrier always waits for the clock." ""
 
     # operating conditions
     lappend text "## Operating conditions" ""
@@ -581,14 +603,14 @@ proc datasheet::compose {data run out} {
         [list "series branch" "C1 1.46 pF, L2 31.9 nH" "C1 84 pF, L2 4.5 nH"] \
         [list "feed" "30 uH choke" "68 nH with 0.3 ohm"] \
         [list "matching" "L-match, 3.97 nH and 2.2 pF, 50 to 36 ohm" "L-match, 2 nH and 0.5 pF, with a 2 nH and 3.9 pF trap at 1.8 GHz"] \
-        [list "gate bias" "divider of 4 kohm and 2 kohm" "rppd divider (280 ohm and about 51 kohm) on a replica of the switch"] \
+        [list "gate bias" "divider of 4 kohm and 2 kohm" "rppd divider (121 ohm and about 51 kohm) on a replica of the switch"] \
         [list "gate low level" "set by the drive coupling" "clamped to the park voltage VB"] \
         [list "drain efficiency" "64.5 % basic, 67.1 % modified" "[figure_text $de_typ] at typ, [figure_text $de_slow] at slow_hot"] \
     ]] ""
     lappend text [format "The supply is the first change. The ideal class-E drain peaks at 3.56 VDD, which is 8.9 V at 2.5 V and 3.38 V at 0.95 V, so VDDPA is kept under 1 V to stay within the sg13_hv ratings and the 3.6 V limit. The recorded peaks are lower still (see Stress), because the 68 nH feed is far from a choke and the network was tuned with it in place. At typ the steady drain peak is %.2f V, %.2f times VDDPA (make pex, pa bench)." \
         [dict get $steady value] [expr {[dict get $steady value]/0.9}]] ""
     lappend text [format "The load follows from P = 0.577 VDD^2/R (section 2.1, equation 1). At 0.85 V a load of 15 ohm gives %.1f mW (%.1f dBm) ideal, which leaves room for the switch and coil losses above the 10 dBm asked. The published design, aiming at 100 mW from 2.5 V, needed 36.06 ohm." $ideal_mw [expr {10*log10($ideal_mw)}]] ""
-    lappend text [format "The class-E shunt capacitance is 1/(5.447 w R) (equation 7), %.2f pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 0.5 pF. The shunt MIM (1.2 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune." $shunt_pf] ""
+    lappend text [format "The class-E shunt capacitance is 1/(5.447 w R) (equation 7), %.2f pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 0.70 pF. The shunt MIM (1.07 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune." $shunt_pf] ""
     lappend text "The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at [figure_text $hd2] at typ ([dict get $hd2 limit])." ""
     lappend text [format "The divider is resized for the sg13_hv threshold. The published divider (4 kohm and 2 kohm) is a plain voltage division. The threshold of this switch at 1 uA/um moves from %.2f to %.2f V over the corners and crossings (make pex, wake bench), more than the park window allows, so here the divider hangs from a diode-connected replica of the switch. A sink pulls a fixed share of the replica current through the top resistor, so VB tracks the switch threshold over process and temperature. On the extracted core it parks the gate %.1f to %.1f mV below the switch threshold at the first drive edge, %s the 20 to 80 mV that the design aims at." \
         [dict get $threshold least] [dict get $threshold greatest] [dict get $park least] [dict get $park greatest] \

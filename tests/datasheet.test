@@ -93,3 +93,14 @@ test datasheet-corners-target {a corner record of the other target is refused} {
     list [catch {datasheet::read_corners [datasheet_case datasheet_corners.md] "make corners"} message] \
         [string match "*does not say that scripts/corners.tcl (make corners) wrote it*" $message]
 } {1 1}
+
+# drawn core size from its LEF
+test datasheet-core-size {width and height from the SIZE line, in that order} {
+    datasheet::core_size [datasheet_case datasheet_core.lef]
+} {560.500 298.100}
+test datasheet-core-no-size {a LEF without SIZE is refused} {
+    list [catch {datasheet::core_size [datasheet_case datasheet_core_nosize.lef]} message] [string match "*no SIZE*" $message]
+} {1 1}
+test datasheet-core-missing {a missing LEF is refused} {
+    list [catch {datasheet::core_size [datasheet_case no_such.lef]} message] [string match "*no *" $message]
+} {1 1}
