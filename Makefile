@@ -35,7 +35,7 @@ picture: layout
 	    -rd output=doc/figures/pa_core_layout.png -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # every corner, crossing and sweep on the extracted core
-pex: seq extract
+pex: seq extract seq_flow seq_routed
 	GOOLARK_NETLIST=extracted tclsh scripts/corners.tcl
 
 # sequencer testbench and reset test in Icarus, with the model

@@ -66,5 +66,5 @@ let de_pct = 100*p_out/p_pa
 let pae_pct = 100*(p_out - p_in)/(p_pa + p_dd)
 let pdc_mw = 1e3*(p_pa + p_dd)
 let hd2_dbc = 10*log10((c2*c2 + s2*s2)/(c1*c1 + s1*s1))
-print pout_dbm de_pct pae_pct pdc_mw hd2_dbc vd_peak_v vdg_peak_v vgs_peak_v vd_turnon_v vd_on_max_v
+print pout_dbm de_pct pae_pct pdc_mw hd2_dbc vd_peak_v vdg_peak_v vgs_peak_v vd_turnon_v vd_on_max_v g_high
 .endc

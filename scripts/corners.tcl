@@ -36,13 +36,29 @@ if {$extracted} {
     }
 }
 
+# EN gaps of one and two clock periods mid-burst, and the routed sequencer
+if {$extracted} {
+    foreach corner {fast_hot slow_cold} {
+        foreach periods {1 2} {
+            lappend runs [list gap $corner gap_periods=$periods]
+        }
+    }
+    lappend runs [list wake typ sequencer=routed] [list reset typ sequencer=routed]
+}
+
 # a small pool of tclsh workers, one ngspice each
 set results [dict create]
 set pending $runs
 set running [dict create]
 proc start {run} {
     global running
-    set channel [open "|[list [info nameofexecutable] [file join $spice::root scripts bench.tcl] {*}$run] 2>@1"]
+    set script bench.tcl
+    set arguments $run
+    if {[lsearch -exact $run sequencer=routed] >= 0} {
+        set script seq_routed.tcl
+        set arguments [lsearch -all -inline -not -exact $run sequencer=routed]
+    }
+    set channel [open "|[list [info nameofexecutable] [file join $spice::root scripts $script] {*}$arguments] 2>@1"]
     dict set running $channel $run
 }
 while {[llength $pending] || [dict size $running]} {
@@ -58,6 +74,22 @@ while {[llength $pending] || [dict size $running]} {
     # a failed run's first line is bench.tcl's error, which names the cause
     set first [lindex [split [string trim $output] \n] 0]
     dict set results $run [expr {$failed ? "FAILED: [expr {$first ne {} ? $first : [string trim $message]}]" : [string trim $output]}]
+}
+
+# switch current at each locked corner, with the gate at the on-level of
+# that corner's pa run
+foreach corner $locked {
+    set pa [dict get $results [list pa $corner]]
+    if {[string match FAILED* $pa] || ![regexp -line {^g_high = (\S+)$} $pa -> level]} {
+        dict set results [list switch_iv $corner] "FAILED: no gate on-level from the pa run at $corner"
+    } elseif {[set level [format %.4g $level]] eq "" || [catch {exec [info nameofexecutable] [file join $spice::root scripts bench.tcl] switch_iv $corner vg_on=$level 2>@1} output]} {
+        dict set results [list switch_iv $corner vg_on=$level] "FAILED: [lindex [split $output \n] 0]"
+    } else {
+        dict set results [list switch_iv $corner vg_on=$level] [string trim $output]
+    }
+}
+foreach key [dict keys $results] {
+    if {[lindex $key 0] eq "switch_iv"} { lappend runs $key }
 }
 
 set out [file join $spice::root doc runs [expr {$extracted ? "corners_pex.md" : "corners.md"}]]

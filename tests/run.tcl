@@ -34,7 +34,7 @@ test pa-known {power, efficiency, PAE, HD2 and drain figures of known signals} {
         pout_dbm 10.0432 0.01  de_pct 56.111 0.05  pae_pct 38.304 0.05
         pdc_mw 24.0 0.01  hd2_dbc -20.0 0.05
         vd_peak_v 2.0 0.005  vdg_peak_v 1.5 0.005  vgs_peak_v 0.5 0.005
-        vd_turnon_v 1.0 0.02  vd_on_max_v 1.0 0.02
+        vd_turnon_v 1.0 0.02  vd_on_max_v 1.0 0.02  g_high 0.5 0.005
     }
 } ok
 test pa-turnon {drain at the gate's rising and falling edges kept apart} {
