@@ -82,10 +82,13 @@ foreach corner $locked {
     set pa [dict get $results [list pa $corner]]
     if {[string match FAILED* $pa] || ![regexp -line {^g_high = (\S+)$} $pa -> level]} {
         dict set results [list switch_iv $corner] "FAILED: no gate on-level from the pa run at $corner"
-    } elseif {[set level [format %.4g $level]] eq "" || [catch {exec [info nameofexecutable] [file join $spice::root scripts bench.tcl] switch_iv $corner vg_on=$level 2>@1} output]} {
-        dict set results [list switch_iv $corner vg_on=$level] "FAILED: [lindex [split $output \n] 0]"
+        continue
+    }
+    set run [list switch_iv $corner vg_on=[format %.4g $level]]
+    if {[catch {exec [info nameofexecutable] [file join $spice::root scripts bench.tcl] {*}$run 2>@1} output]} {
+        dict set results $run "FAILED: [lindex [split $output \n] 0]"
     } else {
-        dict set results [list switch_iv $corner vg_on=$level] [string trim $output]
+        dict set results $run [string trim $output]
     }
 }
 foreach key [dict keys $results] {
