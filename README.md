@@ -65,10 +65,10 @@ The review findings and the runs that cover them are in `doc/design_review.rst`,
 
 | cell | file | contents |
 |---|---|---|
-| `goolark` | `cells/goolark.sp` | top level, feed choke, estimated wire loads outside the core |
+| `goolark` | `cells/goolark.sp` | top level, feed choke, the drawn drain and ground paths at the core's pins, estimated wire loads outside the core |
 | `pa_seq` | `rtl/pa_seq.sv` | EN sequencer with its clock gate, mapped to sg13g2 cells by `scripts/synth_seq.tcl` |
 | `pa_drvsup`, `pa_predrv`, `pa_drvout` | `cells/pa_driver.sp` | driver rail header, predriver, last stage with Cc |
-| `pa_bias`, `pa_bias_ref` | `cells/pa_bias.sp` | replica bias with wake boost, VB decoupling, Rg; the reference copy placed ten times |
+| `pa_bias`, `pa_bias_ref` | `cells/pa_bias.sp` | replica bias with wake boost, enable buffer, power-down pull-downs, VB decoupling, Rg; the reference copy placed ten times |
 | `pa_switch`, `pa_tank` | `cells/pa_switch.sp` | 3 mm switch as 20 instances, shunt MIM and clamp; series branch C1 and L2 |
 | `pa_match` | `cells/pa_match.sp` | L-match and 1.8 GHz trap |
 | `ind_q10` | `cells/inductor.sp` | lumped inductor, Q of 10 at 900 MHz |
@@ -82,11 +82,13 @@ The parameters come from one transient of the whole PA (extracted core) at each 
 
 ## Sequencer
 
-`rtl/pa_seq.sv` raises BIAS_EN with EN at once and sets DRV_EN on the next rising edge of a gated clock, `gclk = CLK | idle`, so that no flip-flop is clocked in power-down. `make seq_bench` runs its Icarus testbench around the model (`benches/seq/seq_tb.sv`: 400 bursts and gaps of fixed-seed random lengths, EN launched 1 to 5 ns after a rising CLK edge, RST_N pulses at random times, at one and two settling edges) and its reset test (`benches/seq/seq_reset_tb.sv`: from power-up with every register unknown, any unknown output after reset with the clock running is a failure), and prints the failures as one figure (command bench `seq`). `make seq_flow` takes `pa_seq` through the stock OpenROAD flow for ihp-sg13g2 (`flow/pa_seq/`) with the slow and fast corners, a 5 % derate and EN's 1 to 5 ns input delay, with the gated clock declared as a generated clock on its OR gate, and prints the worst setup and hold slack and the violations left after detailed routing (command bench `seq_flow`). The flow's own `make lvs` fails as installed on this machine and is not run.
+`rtl/pa_seq.sv` drives BIAS_EN from EN and RST_N through one AND gate, whose third input is a latch (`allow`) that is open only while the sequencer is idle. Any low on EN or RST_N clears the latch at once, so after any fall of the bias it stays off until the stop has run, and the gate bias never rises while DRV_EN is still high. Two flip-flops, held clear while BIAS_EN is high, count the stop from the next rising CLK edge, and DRV_EN falls on the second. DRV_EN rises on the first rising edge with the bias on. The flip-flops run from a gated clock, `gclk = CLK | idle`, so that none is clocked in power-down. The latch, the AND gate and the clock gate's OR are placed kit cells, because synthesis would otherwise fold the latch's reset into its gate and put CLK on an inverting input (`doc/failures/seq-latch-mapping.md`).
+
+`make seq_bench` runs the Icarus testbench around the model (`benches/seq/seq_tb.sv`) and the reset test (`benches/seq/seq_reset_tb.sv`), and prints the failures as one figure (command bench `seq`). The testbench's reference is a phase model written from the sequencing rule, not from the RTL. It drives gaps that hold one, two and three CLK edges, EN glitches with no edge, short resets, resets with CLK stopped at either level, the clock stopped mid-burst and 400 fixed-seed random bursts, at one and two settling edges. The reset test starts from every power-up state of the flip-flops and from an unknown one, and any unknown output after reset is a failure. `make seq_flow` takes `pa_seq` through the stock OpenROAD flow for ihp-sg13g2 (`flow/pa_seq/`) with the slow and fast corners, a 5 % derate and EN's 1 to 5 ns input delay, and prints the worst setup and hold slack and the violations left after detailed routing (command bench `seq_flow`). The flow's own `make lvs` fails as installed on this machine and is not run. `make seq_routed` turns the routed netlist into SPICE, and `scripts/seq_routed.tcl` runs a bench with it in place of the mapped one (make pex runs the wake and reset benches so).
 
 ## Layout
 
-`pa_core` is drawn by Magic from Tcl (`layout/*.tcl`, one script a cell) with the kit's own device generators, placed and strapped with straight metal; `pa_bias_ref` is drawn once and placed ten times. `make layout` runs Magic, then a KLayout step (`scripts/extblock.py`) adds the EXTBlock shapes that Magic's IHP output lacks over each rppd, and `scripts/layout_png.py` draws `doc/figures/pa_core_layout.png` (generated, committed with its generator). `make extract` extracts the core with Magic, capacitance only, into `build/pex/`: parallel fingers are merged into one device with a multiplier, each rppd body's capacitance is split onto its two heads, and the kit's pre-layout overlap and fringe are turned off. `signoff/goolark_core.toml` signs the drawn core off (DRC with the kit's KLayout deck, LVS with netgen, the extraction, and the bench `core`); `signoff/goolark.toml` simulates the whole PA with the extracted core. No GDS or extraction output is committed.
+`pa_core` is drawn by Magic from Tcl (`layout/*.tcl`, one script a cell) with the kit's own device generators, around the switch's current loop: the switch in four columns by five rows with its drain and ground on TopMetal1 and TopMetal2, the D and VSS pins on TopMetal2 on the core's edge beside it, the main replica right above it, and every pin on the edge. `doc/layout.md` explains the floorplan and gives the resistance of the drain, ground and gate paths worked out from the drawing, the current densities and the core's size. `make layout` runs Magic, then a KLayout step (`scripts/extblock.py`) adds the EXTBlock shapes that Magic's IHP output lacks over each rppd, and Magic writes the LEF abstract `build/lef/pa_core.lef`. `make picture` draws `doc/figures/pa_core_layout.png` with `scripts/layout_png.py` (generated, committed with its generator). `make extract` extracts the core with Magic, capacitance only, into `build/pex/`: the switch stays as its 20 instances of 15 fingers, other parallel fingers are merged into one device with a multiplier, each rppd body's capacitance is split onto its two heads, and the kit's pre-layout overlap and fringe are turned off. The extraction sees no wire resistance, so the drawn drain and ground paths are carried as resistors at the core's pins in the top level and the core bench. `signoff/goolark_core.toml` signs the drawn core off (DRC with the kit's KLayout deck, LVS with netgen, the extraction, the LEF and the bench `core`); `signoff/goolark.toml` simulates the whole PA with the extracted core. No GDS or extraction output is committed.
 
 ![pa_core layout](doc/figures/pa_core_layout.png)
 
@@ -103,11 +105,11 @@ The parameters come from one transient of the whole PA (extracted core) at each 
 | VDDD | supply | 1.14 to 1.26 V | driver, bias and sequencer |
 | VSS | ground | | |
 
-EN high turns on the bias and the driver rail at once, and the carrier is released on the next rising CLK edge. EN low (or RST_N low) turns them off at once, and the carrier gate closes two clock edges later, so the drive fades out with the rail. RST_N reaches the flip-flops only through BIAS_EN, so a reset in the middle of a burst stops the PA as gently as EN does.
+EN high turns on the bias and the driver rail at once, and the carrier is released on the next rising CLK edge. EN low (or RST_N low) turns them off at once, and the carrier gate closes on the second rising CLK edge after, so the drive fades out with the rail. The PA does not start again before that edge, however short the gap in EN. The datasheet states what EN, CLK and RST_N must do.
 
 ## Use
 
-`make typ` runs the whole PA at typical, 900 MHz, from a 50 ohm source with real edges, and prints Pout, drain efficiency, PAE and the peak drain voltage (`make typ VDDPA=0.85` sets the drain supply). `make wake` steps EN and reports the wake-up time (`CORNER=slow_cold` picks a corner). `make corners` runs the corners, the crossings and the sweeps on the schematic and writes `doc/runs/corners.md`; `make pex` draws and extracts the core and runs the same on the extracted core into `doc/runs/corners_pex.md`. `make layout` and `make extract` draw and extract the core alone, and `make record` writes the last `signoff run` of each configuration into `doc/runs/signoff.md`, with its figures in `doc/runs/signoff_goolark.csv` and `doc/runs/signoff_goolark_core.csv`. `make model`, `make seq_bench` and `make seq_flow` run the model fit, the sequencer's testbench and its flow (see above). `make datasheet` comes last: it writes `doc/datasheet.md` and its plots from those records and one waveform run at typical. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+`make typ` runs the whole PA at typical, 900 MHz, from a 50 ohm source with real edges, and prints Pout, drain efficiency, PAE and the peak drain voltage (`make typ VDDPA=0.85` sets the drain supply, and a value that is no voltage or lies outside 0.85 to 0.95 V stops it with one line, unless `ALLOW_OUTSIDE=1` is given). `make wake` steps EN and reports the wake-up time (`CORNER=slow_cold` picks a corner). `make corners` runs the corners, the crossings, the stop- and reset-phase sweeps and ten mismatch samples of the park margin at typ and fast_hot on the schematic, and writes `doc/runs/corners.md`; `make pex` draws and extracts the core and runs the same on the extracted core, with the VSWR 3:1 sweep, the EN gap runs, the routed sequencer and the switch current at each locked corner, into `doc/runs/corners_pex.md`. Both records say how ngspice found each run's operating point. `make layout` and `make extract` draw and extract the core alone, `make picture` draws its picture, and `make record` writes the last `signoff run` of each configuration into `doc/runs/signoff.md`, with its figures in `doc/runs/signoff_goolark.csv` and `doc/runs/signoff_goolark_core.csv`. `make model`, `make seq_bench` and `make seq_flow` run the model fit, the sequencer's testbench and its flow (see above). `make datasheet` comes last: it writes `doc/datasheet.md` and its plots from those records and one waveform run at typical. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The test command is:
 
