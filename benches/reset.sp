@@ -5,8 +5,9 @@ Goolark reset: RST_N asserted in the middle of a burst
 .options method=gear reltol=1e-4
 
 * EN stays high. RST_N falls from 1 ns before clock edge 7 onwards, moved in
-* eighths of a carrier period by reset_phase, and stays low.
-.param reset_phase=0
+* eighths of a carrier period by reset_phase, and stays low. The default is
+* the phase whose stop rang highest in the sweep of make pex (ff, -40 C).
+.param reset_phase=2
 .param t_reset={1n+7*tclk-1n+reset_phase*per/8}
 VEN ensrc 0 pwl(0 0 {t_en} 0 {t_en+250p} {vddd})
 REN ensrc en 50

@@ -5,8 +5,9 @@ Goolark wake: EN up, steady burst, EN down with the soft stop
 .options method=gear reltol=1e-4
 
 * EN falls 1 ns after clock edge 6 plus a stop phase in eighths of a carrier
-* period; the stop-phase sweep moves stop_phase from 0 to 7
-.param stop_phase=0
+* period. The stop-phase sweep of make pex moves stop_phase from 0 to 7, and
+* the default is the phase whose stop rang highest there (ff, -40 C).
+.param stop_phase=2
 .param t_off={1n+6*tclk+1n+stop_phase*per/8}
 VEN ensrc 0 pwl(0 0 {t_en} 0 {t_en+250p} {vddd} {t_off} {vddd} {t_off+250p} 0)
 REN ensrc en 50
