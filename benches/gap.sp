@@ -18,7 +18,7 @@ RRST rstsrc rst_n 50
 
 .control
 set num_threads=1
-save v(rfout) v(en) v(xpa.d) v(xpa.g)
+save v(rfout) v(en) v(xpa.d) v(xpa.g) v(xpa.vssc)
 tran 5p $&t_gap_stop 0 5p
 .endc
 .include measure_gap.inc

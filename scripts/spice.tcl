@@ -262,3 +262,39 @@ proc spice::operating_point {log where} {
     if {$methods eq {}} { return direct }
     return [join $methods ", "]
 }
+
+# Vectors that a deck's measure includes read but its save line leaves out.
+# ngspice would stop only at the first of them, at the end of a long run.
+proc spice::unsaved {deck} {
+    set stream [open $deck]
+    set text [read $stream]
+    close $stream
+    set saved {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*save\s+(.*)$} $line -> list]} {
+            set found 1
+            foreach vector [regexp -all -inline {[vi]\([^()]+\)} [string tolower $list]] {
+                lappend saved $vector
+            }
+        }
+    }
+    if {!$found} { error "$deck has no save line" }
+
+    set read {}
+    foreach {line name} [regexp -all -inline -line {^\s*\.include\s+(\S*measure_\S+)\s*$} $text] {
+        set path [file join [file dirname $deck] $name]
+        if {![file exists $path]} { error "$deck includes $name, which does not exist" }
+        set stream [open $path]
+        set measures [read $stream]
+        close $stream
+        foreach vector [regexp -all -inline {\m[vi]\([^()]+\)} [string tolower $measures]] {
+            if {$vector ni $read} { lappend read $vector }
+        }
+    }
+    set missing {}
+    foreach vector $read {
+        if {$vector ni $saved} { lappend missing $vector }
+    }
+    return $missing
+}
