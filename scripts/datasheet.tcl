@@ -414,6 +414,26 @@ proc datasheet::load {records} {
     return $data
 }
 
+# The sg13_hv voltage limits of the kit's model card, as ngspice reads it
+proc datasheet::card_limits {} {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moshv_parm.lib]
+    if {![file readable $path]} { fail "no $path: the sg13_hv model card's limits are read from it" }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set limits [dict create model sg13_hv file "libs.tech/ngspice/models/sg13g2_moshv_parm.lib of the kit"]
+    foreach name {VDS_MAX VGD_MAX VGS_MAX VGB_MAX VDB_MAX VSB_MAX} {
+        set values [lsort -unique [lmap {match value} [regexp -all -inline -- "$name = (\[0-9.\]+)" $text] { set value }]]
+        if {[llength $values] != 1} { fail "$path: $name is [expr {[llength $values] ? "given as [join $values {, }]" : "missing"}], not one value" }
+        dict set limits $name [lindex $values 0]
+    }
+    return $limits
+}
+
+proc datasheet::margin_text {limit value} {
+    return [format "%+.2f V" [expr {$limit - $value}]]
+}
+
 # doc/datasheet.md
 proc datasheet::compose {data run out} {
     variable root
@@ -553,34 +573,63 @@ proc datasheet::compose {data run out} {
 
     # stress
     lappend text "## Stress" ""
+    set card [card_limits]
+    set card_name "sg13_hv model card ([dict get $card file])"
     set rows {}
     foreach name {vd_peak vd_peak_reset} {
         set row [row_of $lookup $name]
-        lappend rows [list "[dict get $row about] (signoff run)" [dict get $row limit] [figure_text $row] [dict get $row where] "extracted core"]
+        set value [dict get $row worst]
+        lappend rows [list "[dict get $row about] (signoff run)" [figure_text $row] [dict get $row where] "extracted core" \
+            "VDS_MAX [dict get $card VDS_MAX] V" [margin_text [dict get $card VDS_MAX] $value] "3.6 V" [margin_text 3.6 $value]]
     }
+    # each peak, the card's limit it is held to, and whether the specification's 3.6 V applies
+    set peaks [list \
+        [list vd_peak_v "drain to source" VDS_MAX 1] \
+        [list vdg_peak_v "drain to gate" VGD_MAX 0] \
+        [list vgs_peak_v "gate to source and bulk" VGS_MAX 0] \
+        [list vd_peak_v "drain to bulk" VDB_MAX 0]]
     set failed {}
+    set drain_max 0
     foreach record [list $extracted $schematic] label {"extracted core" schematic} target {"make pex" "make corners"} {
-        set drain [worst_run [dict get $record runs] vd_peak_v max {} {} 0]
-        set gate [worst_run [dict get $record runs] vdg_peak_v max {} {} 0]
-        lappend rows [list "drain peak, every run of $target" "at most 3.6 V" "[number [dict get $drain value]] V" [dict get $drain where] $label]
-        lappend rows [list "drain-to-gate peak, every run of $target" "$gate_rating_v V gate-to-source limit, stated for L of $gate_rating_min_l_um um and more" "[number [dict get $gate value]] V" [dict get $gate where] $label]
-        foreach where [dict get $gate failed] { lappend failed [list $where $target] }
-    }
-    lappend text "The drain peak is bounded by the specification's 3.6 V at every corner. The runs of make pex (commit [dict get $extracted commit]) and make corners (commit [dict get $schematic commit]) cover the pa, wake and reset benches at the corners and crossings, and the stop-phase and reset-phase sweeps." ""
-    lappend text [table {figure "limit or rating" worst where from} $rows] ""
-    if {[llength $failed]} {
-        set covered {}
-        foreach entry $failed {
-            set corner [lindex $entry 0 1]
-            if {$corner ni $covered && [lsearch -exact [lmap row [dict get $values rows] { dict get $row where }] $corner] >= 0} {
-                lappend covered $corner
+        foreach peak $peaks {
+            lassign $peak figure what limit spec
+            set worst [worst_run [dict get $record runs] $figure max {} {} 0]
+            if {![dict get $worst count]} { fail "[relative [dict get $record path]] has no run that prints $figure" }
+            set value [dict get $worst value]
+            if {$spec} { set drain_max [expr {max($drain_max, $value)}] }
+            lappend rows [list "$what, every run of $target" "[number $value] V" [dict get $worst where] $label \
+                "$limit [dict get $card $limit] V" [margin_text [dict get $card $limit] $value] \
+                [expr {$spec ? "3.6 V" : ""}] [expr {$spec ? [margin_text 3.6 $value] : ""}]]
+            foreach where [dict get $worst failed] {
+                if {[list $where $target] ni $failed} { lappend failed [list $where $target] }
             }
         }
-        set sentence "These runs failed and are left out of the maxima above: [join [lmap entry $failed { join $entry { in } }] {, }]."
-        if {[llength $covered]} { append sentence " The sign-off run has figures at [join $covered {, }] on the extracted core." }
-        lappend text $sentence ""
     }
-    lappend text "The switch oxide sees the drain-to-gate voltage while the drain is high. The kit's process specification (SG13G2 Process Specification, section 2.4, HV-NMOS) limits the sg13_hv gate-to-source voltage to $gate_rating_v V at 27 C for gate lengths of $gate_rating_min_l_um um and more. It gives no drain-to-gate rating, and the switch has L = [format %g $switch_l_um] um, so that limit does not cover it either. The drain-to-gate figures above are compared with $gate_rating_v V only because it is the nearest rating the kit gives." ""
+    set vswr {}
+    foreach figure {vd_burst_v vd_stop_v vdg_peak_v vgs_peak_v} what {"drain to source, steady burst" "drain to source, stop after EN falls" "drain to gate, burst and stop" "gate to source, burst and stop"} \
+            limit {VDS_MAX VDS_MAX VGD_MAX VGS_MAX} {
+        set worst [worst_run [dict get $extracted runs] $figure max vswr {} 0]
+        if {![dict get $worst count]} continue
+        set value [dict get $worst value]
+        set spec [string match "drain to source*" $what]
+        if {$spec} { set drain_max [expr {max($drain_max, $value)}] }
+        lappend vswr [list $what "[number $value] V" [dict get $worst where] "[number [dict get $worst least]] to [number $value] V" \
+            "$limit [dict get $card $limit] V" [margin_text [dict get $card $limit] $value] \
+            [expr {$spec ? "3.6 V" : ""}] [expr {$spec ? [margin_text 3.6 $value] : ""}]]
+    }
+    lappend text "The switch's peaks are held to two sets of limits. The specification bounds the drain at 3.6 V, at every corner and in every transient. The kit's [dict get $card model] model card gives VDS_MAX, VGD_MAX, VGS_MAX and VGB_MAX of [dict get $card VDS_MAX], [dict get $card VGD_MAX], [dict get $card VGS_MAX] and [dict get $card VGB_MAX] V, and VDB_MAX and VSB_MAX of [dict get $card VDB_MAX] and [dict get $card VSB_MAX] V ([dict get $card file], read by make datasheet). The switch's source and bulk are both on the core's VSS, so its gate-to-source peak is also its gate-to-bulk peak and its drain peak is also its drain-to-bulk peak. A margin is the limit less the peak, and a negative one means the peak is above the limit." ""
+    lappend text "The runs of make pex (commit [dict get $extracted commit]) and make corners (commit [dict get $schematic commit]) cover the pa, wake and reset benches at the corners and crossings, the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only." ""
+    lappend text [table {peak worst where from "card limit" "margin to card" specification "margin to specification"} $rows] ""
+    if {[llength $failed]} {
+        lappend text "These runs failed and are left out of the maxima above: [join [lmap entry $failed { join $entry { in } }] {, }]." ""
+    }
+    if {[llength $vswr]} {
+        lappend text "With the antenna at VSWR 3:1 (a lumped load that reflects a third of the wave at eight phases, 45 degrees apart, benches/vswr.sp), fast_hot, extracted core (make pex, commit [dict get $extracted commit]), the burst runs from EN's rise to its fall and the stop from EN's fall to the end of the run, at one stop phase for each load phase. The range is over the eight load phases." ""
+        lappend text [table {peak worst where range "card limit" "margin to card" specification "margin to specification"} $vswr] ""
+    } else {
+        lappend text "The record of make pex holds no VSWR run." ""
+    }
+    lappend text "Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, [expr {$drain_max <= 3.6 ? "which every run above meets" : "which the runs above miss at [number $drain_max] V"}]. Its VDS_MAX of the card is exceeded wherever its margin above is negative, and the switch then holds only the specification's limit. The drain-to-bulk junction is the drain's own voltage, so every burst exceeds the card's VDB_MAX of [dict get $card VDB_MAX] V. The card's junction limit is not what the junction breaks down at: the design review quotes the SG13G2 Process Specification (HV NMOS) with a drain breakdown of at least 5.3 V, [format %.2f [expr {5.3 - $drain_max}]] V above the highest drain peak here, [number $drain_max] V. That document's text was not read here. The gate's oxide sees the drain-to-gate voltage while the drain is high and the gate-to-source voltage while the switch is on. Both are held to the card's [dict get $card VGD_MAX] V, with the margins above. The same process specification gives a gate-to-source rating of $gate_rating_v V only for gate lengths of $gate_rating_min_l_um um and more, and the switch has L = [format %g $switch_l_um] um, so that rating does not cover it, and the card's limits are the ones held." ""
 
     # published design
     set ideal_mw [expr {0.577*0.85*0.85/15.0*1e3}]

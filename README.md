@@ -28,36 +28,42 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-The extracted column is the recorded `signoff run` of both configurations on commit 5d76492 (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only), the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists; the run's netlist holds the extracted core (read in `build/signoff/goolark/spec/pa/typ/cells.spice`). No circuit, bench of the transistors or layout changed between commit b5f6a91 and that run, and every figure of the rows that both runs hold is the same. The schematic column is `make corners` on commit b5f6a91 (`doc/runs/corners.md`), the same benches with the drawn core's schematic. The drain voltage at turn-on and the park margin, which no row of the specification bounds, are from `make pex` and `make corners` on b5f6a91, over the corners and crossings. The model rows come from the model bench of the same sign-off run (the model in Icarus against the whole PA with the extracted core), and the sequencer rows from its testbench (RTL and model in Icarus) and its stock flow (routed netlist in OpenSTA). A figure is the worst case over the locked corners unless a corner is named. Crossings and sweeps on the extracted core are in `doc/runs/corners_pex.md` (make pex).
+The extracted column is the recorded `signoff run` of both configurations in the CI run of commit 1ad9227 on a clean clone (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only, the switch as its 20 instances), the drawn drain and ground paths as resistors at the core's pins, the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists. The circuits, benches, layout and scripts of 1ad9227 are those of b1de215 but for the datasheet's generator. The crossings, sweeps, mismatch samples of the park margin, VSWR, EN gap and routed-sequencer runs are `make pex` on b1de215 (`doc/runs/corners_pex.md`, extracted core), and the model's records are `make model` on b1de215 (`doc/runs/model.md`). The schematic record `doc/runs/corners.md` is of commit adb8378, with the same cells but the sequencer before its latch redraw, and is not quoted here: its cells equal b1de215's (`git diff adb8378 b1de215 -- cells` is empty, and the schematic runs read no layout) but its sequencer and its wake and reset benches are older, and the datasheet's schematic column still comes from it. It was not remade on b1de215 (make corners takes about two hours on two workers). A figure is the worst over the locked corners unless a corner is named.
 
-| figure | limit | extracted | schematic | where |
-|---|---|---|---|---|
-| Pout | at least 10 dBm | 13.07 dBm | 13.03 dBm | typ |
-| Pout, every corner | at least 10 dBm | 11.86 dBm (11.86 to 13.40) | 11.88 dBm | slow_hot |
-| Pout, ten mismatch samples | at least 10 dBm | 13.04 dBm (13.04 to 13.10) | not run | typ |
-| drain efficiency | at least 35 % | 54.5 % | 52.4 % | slow_hot |
-| drain efficiency (stretch) | at least 50 % | 59.6 % | 57.3 % | typ |
-| PAE | | 40.8 % at typ, 33.6 % at slow_hot | 40.0 %, 33.4 % | |
-| peak drain voltage, EN up, burst, EN down | at most 3.6 V | 2.65 V (2.39 to 2.65) | 2.57 V | slow_cold |
-| peak drain voltage, RST_N mid-burst (project row) | at most 3.6 V | 2.65 V (2.39 to 2.65) | 2.51 V at fast_hot, reset phase 0 (the only locked corner run) | slow_cold |
-| Pout of the burst that RST_N interrupts (project row) | at least 10 dBm | 11.87 dBm | not run | slow_hot |
-| drain voltage at the gate's rising mid-swing | | 0.99 V at typ, 1.38 V at fast_hot | 1.11 V, 1.47 V | |
-| park margin below the switch threshold (1 uA/um), first drive edge | 20 to 80 mV (plan) | 21.1 to 79.4 mV | 21.0 to 77.6 mV | fast_hot, slow_hot |
-| wake-up from EN, sequencer included | at most 60 ns | 32.2 ns (30 to 32.2) | 32.2 ns | slow_hot |
-| power-down current, both supplies | at most 2 uA | 0.171 uA | 0.169 uA | fast_hot |
-| second harmonic | at most -25 dBc | -35.6 dBc at typ, -33.7 dBc at worst (slow_cold) | -35.4 dBc; slow_cold failed, see below | typ |
-| DC power, both supplies | at most 80 mW | 49.8 mW | 50.2 mW | typ |
-| model against the transistors on Pout, same corner | at most 0.5 dB | 0.092 dB (0.045 to 0.092) | | typ |
-| the model's own Pout (project row) | at least 10 dBm | 11.81 dBm (11.81 to 13.36) | | slow_hot |
-| sequencer testbench and reset test | no failure | 0 failures | | RTL |
-| routed sequencer, worst setup and hold slack at slow and fast, 5 % derate | at least 0 ns | 1.041 ns and 0.159 ns | | slow, fast |
-| routed sequencer, violations after detailed routing | none | 0 | | |
-| drawn core: core_pout at every corner | at least 10 dBm | 11.89 dBm (11.89 to 13.40) | | slow_hot |
-| drawn core: DRC, LVS | zero errors, match | 0 errors; 180 devices and 8 ports match | | |
+`make test` took 55.5 minutes of the whole `.ci/run` (3332 s) on the 8-core machine, against the project's 30 minutes (`doc/cpu_times.md`; open as `ci_time`).
 
-The switch has L = 0.45 um, and the kit limits the sg13_hv gate-to-source voltage to 3.3 V for L of 0.6 um and more and gives no drain-to-gate rating. On the extracted core the drain-to-gate voltage stays below 2.2 V in every run of make pex, and the switch conducts only while its drain is near zero (at most 0.16 V at the end of the on-phase, slow_hot). The drain still stands at 0.99 V (typ) to 1.38 V (fast_hot) when the gate rises, so turn-on is not at zero voltage; see the review of the first cut in `doc/design_review.rst`.
+| figure | limit | extracted core | where |
+|---|---|---|---|
+| Pout | at least 10 dBm | 12.94 dBm | typ |
+| Pout, every corner | at least 10 dBm | 11.70 dBm (11.70 to 13.26) | slow_hot |
+| Pout, ten mismatch samples | at least 10 dBm | 12.91 dBm (12.91 to 12.96) | typ |
+| drain efficiency | at least 35 % | 53.7 % | slow_hot |
+| drain efficiency (stretch) | at least 50 % | 58.8 % | typ |
+| PAE, both supplies (make pex) | | 35.6 % at typ, 30.1 % at slow_hot | |
+| peak drain voltage, EN up, burst, EN down | at most 3.6 V | 2.62 V (2.33 to 2.62) | slow_cold |
+| peak drain voltage, RST_N mid-burst (project row) | at most 3.6 V | 2.62 V (2.33 to 2.62) | slow_cold |
+| Pout of the burst that RST_N interrupts (project row) | at least 10 dBm | 11.70 dBm | slow_hot |
+| drain voltage at the gate's rising mid-swing (make pex) | | 1.12 V at typ, 1.50 V at ff, -40 C | |
+| park margin below the switch threshold (1 uA/um), first drive edge, with mismatch samples (make pex) | 20 to 80 mV (plan) | 35.0 to 68.0 mV | fast_hot sample 5, slow_hot |
+| wake-up from EN, sequencer included | at most 60 ns | 32.2 ns (30 to 32.2) | slow_hot |
+| power-down current, both supplies | at most 2 uA | 0.240 uA | fast_hot |
+| second harmonic | at most -25 dBc | -36.0 dBc at typ, -34.1 dBc at worst (slow_cold, make pex) | typ |
+| DC power, both supplies | at most 80 mW | 55.3 mW | typ |
+| model against the transistors on Pout, same corner | at most 0.5 dB | 0.085 dB (0.055 to 0.085) | slow_cold |
+| the model's own Pout (project row) | at least 10 dBm | 11.63 dBm (11.63 to 13.21) | slow_hot |
+| sequencer testbench and reset test | no failure | 0 failures | RTL |
+| routed sequencer, worst setup and hold slack at slow and fast, 5 % derate | at least 0 ns | 0.808 ns and 0.129 ns | slow, fast |
+| routed sequencer, violations after detailed routing | none | 0 | |
+| drawn core: core_pout at every corner | at least 10 dBm | 11.71 dBm (11.71 to 13.25) | slow_hot |
+| drawn core: DRC, LVS, extraction, LEF | zero errors, match | passed (signoff run) | |
+| drain, ground and gate paths, pin to farthest instance, 85 C (from the drawing) | 0.1, 0.1, 0.5 ohm | 38.1, 77.2, 79.0 mOhm | `doc/layout.md` |
+| core size | aspect at most 3:1 | 560.5 um by 298.1 um, 0.167 mm² | |
 
-The pa bench at slow_cold on the schematic is listed as failed in `doc/runs/corners.md`, and the wake bench at slow_cold on the extracted core in `doc/runs/corners_pex.md`: in both, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed, and the project's reader of ngspice logs refuses such a run. signoff accepts it with a note, and its figures at slow_cold are in the extracted column. The cause is not known yet.
+The first drawn core had 3.1 ohm of Metal4 in its ground return that no run saw: with it in the pa bench at slow_hot on the extracted core of commit a3b486c, Pout was 9.36 dBm and drain efficiency 38.0 % (`doc/failures/core-ground-return.md`); that commit is cited on purpose, as the failing layout. The redrawn core gives 11.70 dBm and 53.7 % there with its drawn paths in place (signoff run).
+
+The switch has L = 0.45 um. The kit's sg13_hv model card gives VDS, VGD, VGS and VGB limits of 3.0 V and drain- and source-to-bulk limits of 1.6 V, and the specification bounds the drain at 3.6 V. In a 50 ohm load the drain stays at or below 2.66 V and the drain-to-gate voltage at or below 2.15 V in every run of make pex, and the switch conducts only while its drain is near zero (at most 0.15 V at the end of the on-phase, slow_hot). The drain is also the switch's drain-to-bulk voltage, so every burst exceeds the card's 1.6 V junction limit; the datasheet's stress table gives each limit with its source and every margin. Into a VSWR 3:1 antenna at fast_hot the steady burst reaches 3.16 V and a stop at load phase 315 degrees 4.20 V, above both the card's 3.0 V and the specification's 3.6 V: that case is open (`vswr_stop` in `signoff/pending`). The drain still stands at 1.12 V (typ) to 1.50 V (ff, -40 C) when the gate rises, so turn-on is not at zero voltage (`zero_voltage_turnon`).
+
+Since the bias's gated rails have pull-downs in power-down, every run of make pex found its operating point by gmin stepping or directly, none through ngspice's transient fallback (the record lists each run's method).
 
 The review findings and the runs that cover them are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures/`.
 

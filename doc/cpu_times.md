@@ -35,3 +35,20 @@ Runs on commit b5f6a91, on the 8-core machine, while `make pex` ran seven ngspic
 The model bench is one stepped-supply run of the whole PA (153 ns) a corner, then Icarus. `signoff sim signoff/goolark.toml model --corner typ` took 159 s of wall time and 159 CPU-seconds on commit 5d692ff, about 1.1 times a pa run at typ on the extracted core. `make model` (eleven runs of 213 ns with the stop, five workers) took about 12 minutes. The sequencer bench (four Icarus runs) takes about 29 s and the stock flow of the sequencer about 55 s on two threads.
 
 `make test` on a clean worktree of commit 5d76492, with nothing else running on the 8-core machine, took 1015 s (16.9 minutes): the sequencer netlist, layout, extraction and 63 measurement tests first, then `goolark.toml` with 607 s for its rows and 368 s for its four faults, beside `goolark_core.toml` (drc 48 s, lvs 34 s, pex 31 s, the core bench 185 s, its fault 49 s).
+
+## With the redrawn core
+
+From commit b1de215 the extracted switch is its 20 instances of 15 fingers, with the kit's gate resistance in each, and the core carries the drawn drain and ground paths as resistors at its pins. The whole `.ci/run` of commit 1ad9227 (circuits, benches, layout and scripts of b1de215 but for the datasheet's generator) on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 3332 s (55.5 minutes). The wall time of each run below is from its folder under `build/signoff/` (first to last file written), with the two configurations side by side, so up to 16 ngspice runs shared the 8 cores in the first half of the run.
+
+| part | runs | wall time of one run |
+|---|---|---|
+| `goolark_core.toml`: drc, lvs, pex, lef | one each | 146 s, 66 s, 54 s, 10 s |
+| `goolark_core.toml`: the core bench at four corners, its fault | 4, 1 | 485 s for the four, 87 s |
+| `goolark.toml`: pa at four corners and ten mismatch samples | 14 | 337 to 539 s |
+| `goolark.toml`: wake at four corners | 4 | 534 to 671 s |
+| `goolark.toml`: model at four corners | 4 | 374 to 528 s |
+| `goolark.toml`: reset at four corners, pdown at fast_hot | 4, 1 | 477 to 523 s, 199 s |
+| `goolark.toml`: seq, seq_flow | one each | 125 s, 80 s |
+| `goolark.toml`: the five planted faults | 1400 s in all |
+
+The planted faults run after the rows, one at a time, and the fault in the tank inductor runs the model bench at every corner of the row ``model_pout``, one corner after another, at about 6 minutes each with the core extracted as 20 switch instances. That tail of 1400 s, after 1864 s of rows, is the part of the run that leaves most cores idle. The rows of `goolark.toml` took 1864 s, and `goolark_core.toml` passed in about 15 minutes beside them. The project's 30 minutes on 8 cores is not met; the item stands as ``ci_time`` in `signoff/pending`.

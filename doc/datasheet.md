@@ -6,9 +6,9 @@ Goolark is the 900 MHz class-E transmit power amplifier of a sub-GHz wireless mi
 
 A tapered sg13_lv inverter driver drives one sg13_hv switch (3 mm wide, L = 0.45 um) through a MIM coupling capacitor. An rppd divider, referenced to a diode-connected replica of the switch, parks the gate just below threshold, so that the 1.2 V drive turns the switch on hard and the voltage-current overlap is short. A clamp from VB to the gate, with its own gate on the drain, holds the gate's low level at the park voltage while the drain is high. The drain has a shunt MIM and a series branch (C1 and L2), followed by a low-pass L-match with a 1.8 GHz second-harmonic trap. The drain supply comes in through a 68 nH feed coil, and every coil is a lumped model with a Q of 10 at 900 MHz.
 
-When EN is asserted, the sequencer turns on the bias and the driver rail at once and releases the carrier on the next rising CLK edge. When EN is deasserted (or RST_N is asserted), the bias and the rail turn off at once and the carrier gate closes two clock edges later, so the drive fades out with the rail and the drain does not ring up.
+When EN is asserted, the sequencer turns on the bias and the driver rail at once and releases the carrier on the next rising CLK edge. When EN is deasserted (or RST_N is asserted), the bias and the rail turn off at once and the carrier gate closes two clock edges later, so the drive fades out with the rail and the drain does not ring up. The PA never restarts before that stop has run (see Enable, clock and reset).
 
-The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). The rest of the PA is simulated as schematic. The picture below is the drawn layout, from make layout, as committed on commit d74df82.
+The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). It measures 560.5 um by 298.1 um (0.167 mm²). The rest of the PA is simulated as schematic. The drawn drain and ground paths of the switch are carried as wire loads at the core's pins in every run, because the extraction sees no wire resistance (doc/layout.md). The picture below is the drawn layout, from make picture, as committed on commit fa28b09.
 
 ![pa_core layout, make layout](figures/pa_core_layout.png)
 
@@ -24,6 +24,20 @@ The drawn core (last driver stage, bias and switch) is the part that is laid out
 | VDDPA | supply | 0.85 to 0.95 V | drain supply through the feed coil |
 | VDDD | supply | 1.14 to 1.26 V | driver, bias and sequencer |
 | VSS | ground |  |  |
+
+## Enable, clock and reset
+
+The sequencer turns the PA on and off from EN, clocked by CLK. When EN rises, the gate bias and the driver rail are switched on at once, and the carrier is released on the next rising CLK edge, 16 to 20 ns later. When EN falls, the bias and the rail are switched off at once, so the drive fades out over about 10 ns. The carrier is gated off on the second rising CLK edge after EN fell. The PA does not start again before that edge. If EN is high by then, the bias comes on right after it and the carrier one clock period later. The flip-flops are clocked only from EN's rise to the end of the stop, so CLK can keep running in power-down.
+
+| signal | requirement |
+|---|---|
+| CLK | 48 MHz, 0 to VDDD. It may stop at either level at any time. |
+| EN | both edges launched 1 to 5 ns after a rising CLK edge |
+| RST_N | asynchronous, active low, at least 1 ns long, with CLK running or stopped |
+
+RST_N low has the same effect as EN low. The bias and the rail go off at once and the carrier gate closes on the second rising CLK edge after RST_N fell, so a reset during a burst stops the PA as gently as EN does. The next EN rise after the reset gets a full sequenced start. If EN is already high when RST_N rises, the PA starts at that moment, so RST_N must then rise 1 to 5 ns after a rising CLK edge, as EN would. The flip-flops power up in an arbitrary state, so EN or RST_N must be low at power-up. The first two CLK edges then clear them.
+
+Any low on EN ends the burst with the full stop, however short it is and whether or not it holds a CLK edge. A gap that holds fewer than two rising CLK edges therefore delays the restart (see the gap runs in doc/runs/corners_pex.md). A pulse on EN or RST_N shorter than 1 ns may not be seen. With CLK stopped, EN or RST_N low still switches the PA off at once. The carrier gate then stays open on a rail that is already off until CLK runs again and the stop completes. EN rising with CLK stopped switches the bias on only if the previous stop has finished, and the carrier always waits for the clock.
 
 ## Operating conditions
 
@@ -47,90 +61,103 @@ The specification's rows are judged at the locked corners below. The corner runs
 
 ## Electrical characteristics
 
-The figures are from the last recorded sign-off run (`signoff run` on commit 5d76492), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit b5f6a91, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
+The figures are from the last recorded sign-off run (`signoff run` on commit 1ad9227), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit adb8378, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
 
 | row | limit | worst | where | range | from | schematic | status |
 |---|---|---|---|---|---|---|---|
-| output power into the 50 ohm antenna port | at least 10 dBm | 13.07 dBm | typ |  | extracted core | 13.03 at typ | met |
-| output power into 50 ohm at every corner, VDDPA 0.85 to 0.95 V | at least 10 dBm | 11.86 dBm | slow_hot | 11.86 to 13.4 | extracted core | 11.88 at slow_hot, slow_cold failed | met |
-| output power over ten fixed-seed mismatch samples | at least 10 dBm | 13.04 dBm | typ sample 4 | 13.04 to 13.1 | extracted core | not run | met |
-| output power at slow, 0.85 V, 85 C, extracted | at least 10 dBm | 11.86 dBm | slow_hot |  | extracted core | 11.88 at slow_hot | met |
-| drain efficiency at slow, 0.85 V, 85 C, extracted | at least 35 % | 54.45 % | slow_hot |  | extracted core | 52.42 at slow_hot | met |
-| peak drain voltage over EN rising, steady state and EN falling | at most 3.6 V | 2.646 V | slow_cold | 2.395 to 2.646 | extracted core | 2.573 at slow_cold | met |
+| output power into the 50 ohm antenna port | at least 10 dBm | 12.94 dBm | typ |  | extracted core | 12.97 at typ | met |
+| output power into 50 ohm at every corner, VDDPA 0.85 to 0.95 V | at least 10 dBm | 11.7 dBm | slow_hot | 11.7 to 13.26 | extracted core | 11.81 at slow_hot | met |
+| output power over ten fixed-seed mismatch samples | at least 10 dBm | 12.91 dBm | typ sample 1 | 12.91 to 12.96 | extracted core | not run | met |
+| output power at slow, 0.85 V, 85 C, extracted | at least 10 dBm | 11.7 dBm | slow_hot |  | extracted core | 11.81 at slow_hot | met |
+| drain efficiency at slow, 0.85 V, 85 C, extracted | at least 35 % | 53.72 % | slow_hot |  | extracted core | 52.11 at slow_hot | met |
+| peak drain voltage over EN rising, steady state and EN falling | at most 3.6 V | 2.62 V | slow_cold | 2.327 to 2.62 | extracted core | 2.609 at slow_cold | met |
 | EN to Pout within 1 dB of its settled value, sequencer included | at most 60 ns | 32.22 ns | slow_hot | 30 to 32.22 | extracted core | 32.22 at slow_hot | met |
-| power-down current, VDDPA and VDDD together | at most 2 uA | 0.1712 uA | fast_hot |  | extracted core | 0.1693 at fast_hot | met |
-| second harmonic at the antenna port, extracted | at most -25 dBc | -35.62 dBc | typ |  | extracted core | -35.43 at typ | met |
-| DC power from VDDPA and VDDD together | at most 80 mW | 49.76 mW | typ |  | extracted core | 50.2 at typ | met |
-| drain efficiency at typical, extracted | at least 50 % | 59.57 % | typ |  | extracted core | 57.32 at typ | met (stretch) |
-| real-number model against the transistors on Pout, same corner | at most 0.5 dB | 0.0916 dB | typ | 0.0446 to 0.0916 | model | not run | met |
+| power-down current, VDDPA and VDDD together | at most 2 uA | 0.24 uA | fast_hot |  | extracted core | 0.1728 at fast_hot | met |
+| second harmonic at the antenna port, extracted | at most -25 dBc | -36.02 dBc | typ |  | extracted core | -35.07 at typ | met |
+| DC power from VDDPA and VDDD together | at most 80 mW | 55.27 mW | typ |  | extracted core | 56.02 at typ | met |
+| drain efficiency at typical, extracted | at least 50 % | 58.75 % | typ |  | extracted core | 57.22 at typ | met (stretch) |
+| real-number model against the transistors on Pout, same corner | at most 0.5 dB | 0.0853 dB | slow_cold | 0.0554 to 0.0853 | model | not run | met |
 | self-checking bench and reset test, any unknown output counted | at most 0 | 0 | typ |  | RTL in Icarus | not run | met |
-| worst setup slack of the routed sequencer, slow and fast | at least 0 ns | 1.041 ns | typ |  | routed sequencer | not run | met |
-| worst hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.1589 ns | typ |  | routed sequencer | not run | met |
+| worst setup slack of the routed sequencer, slow and fast | at least 0 ns | 0.808 ns | typ |  | routed sequencer | not run | met |
+| worst hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.1294 ns | typ |  | routed sequencer | not run | met |
 | violations left after detailed routing | at most 0 | 0 | typ |  | routed sequencer | not run | met |
-| peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 V | 2.65 V | slow_cold | 2.394 to 2.65 | extracted core | not run | met |
-| output power of the burst that RST_N interrupts | at least 10 dBm | 11.87 dBm | slow_hot | 11.87 to 13.4 | extracted core | not run | met |
-| the model's own output power at the corner, fitted from that corner's transistor run | at least 10 dBm | 11.81 dBm | slow_hot | 11.81 to 13.36 | model | not run | met |
-| output power of the extracted core in its class-E network into 50 ohm, at every corner | at least 10 dBm | 11.89 dBm | slow_hot | 11.89 to 13.4 | extracted core |  | met |
+| peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 V | 2.615 V | slow_cold | 2.327 to 2.615 | extracted core | not run | met |
+| output power of the burst that RST_N interrupts | at least 10 dBm | 11.7 dBm | slow_hot | 11.7 to 13.24 | extracted core | not run | met |
+| the model's own output power at the corner, fitted from that corner's transistor run | at least 10 dBm | 11.63 dBm | slow_hot | 11.63 to 13.21 | model | not run | met |
+| output power of the extracted core in its class-E network into 50 ohm, at every corner | at least 10 dBm | 11.71 dBm | slow_hot | 11.71 to 13.25 | extracted core |  | met |
 
 ## Steady burst
 
-The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit e047ead and gave 13.07 dBm at 59.6 % drain efficiency, a drain peak of 2.50 V and a drain-to-gate peak of 1.86 V. The drain stands at 0.99 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
+The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit e0658cd and gave 12.94 dBm at 58.8 % drain efficiency, a drain peak of 2.44 V and a drain-to-gate peak of 1.82 V. The drain stands at 1.11 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
 
 ![drain and gate at typ, extracted core](figures/burst_waveforms.png)
 
 ## Supply and temperature (model)
 
-The real-number model of make model (commit 0b7fd29) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is doc/runs/model.md.
+The real-number model of make model (commit b1de215) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is doc/runs/model.md.
 
 ![Pout and drain efficiency against VDDPA, model and extracted core](figures/supply_sweep.png)
 
-At each corner and crossing the model's Pout is compared with the transistors' (extracted core). The largest difference is 0.09 dB, at typ, and the specification asks for at most 0.5 dB.
+At each corner and crossing the model's Pout is compared with the transistors' (extracted core). The largest difference is 0.09 dB, at ff_hot_low, and the specification asks for at most 0.5 dB.
 
 | corner | process | temperature (C) | VDDPA (V) | VDDD (V) | model Pout (dBm) | transistors (dBm) | difference (dB) |
 |---|---|---|---|---|---|---|---|
-| typ | tt | 27 | 0.9 | 1.2 | 13.00 | 13.09 | +0.09 |
-| slow_hot | ss | 85 | 0.85 | 1.14 | 11.81 | 11.87 | +0.06 |
-| slow_cold | ss | -40 | 0.85 | 1.14 | 12.42 | 12.49 | +0.07 |
-| fast_hot | ff | 85 | 0.95 | 1.26 | 13.36 | 13.40 | +0.04 |
-| ff_cold | ff | -40 | 0.95 | 1.26 | 13.82 | 13.89 | +0.07 |
-| ff_hot_low | ff | 85 | 0.85 | 1.14 | 12.24 | 12.29 | +0.05 |
-| ss_hot_typcap | ss | 85 | 0.85 | 1.14 | 12.04 | 12.09 | +0.05 |
-| ff_hot_wcscap | ff | 85 | 0.95 | 1.26 | 13.06 | 13.14 | +0.08 |
-| ss_hot_bcscap | ss | 85 | 0.85 | 1.14 | 12.05 | 12.14 | +0.09 |
-| tt_cold | tt | -40 | 0.9 | 1.2 | 13.27 | 13.33 | +0.07 |
-| tt_hot | tt | 85 | 0.9 | 1.2 | 12.72 | 12.81 | +0.09 |
+| typ | tt | 27 | 0.9 | 1.2 | 12.87 | 12.94 | +0.07 |
+| slow_hot | ss | 85 | 0.85 | 1.14 | 11.63 | 11.71 | +0.08 |
+| slow_cold | ss | -40 | 0.85 | 1.14 | 12.31 | 12.39 | +0.09 |
+| fast_hot | ff | 85 | 0.95 | 1.26 | 13.20 | 13.26 | +0.06 |
+| ff_cold | ff | -40 | 0.95 | 1.26 | 13.72 | 13.80 | +0.08 |
+| ff_hot_low | ff | 85 | 0.85 | 1.14 | 12.08 | 12.18 | +0.09 |
+| ss_hot_typcap | ss | 85 | 0.85 | 1.14 | 11.87 | 11.94 | +0.06 |
+| ff_hot_wcscap | ff | 85 | 0.95 | 1.26 | 12.90 | 12.97 | +0.08 |
+| ss_hot_bcscap | ss | 85 | 0.85 | 1.14 | 11.91 | 11.96 | +0.05 |
+| tt_cold | tt | -40 | 0.9 | 1.2 | 13.16 | 13.23 | +0.07 |
+| tt_hot | tt | 85 | 0.9 | 1.2 | 12.56 | 12.63 | +0.07 |
 
-The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit 0b7fd29. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN.
+The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit b1de215. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN.
 
 ![output envelope at wake-up and stop, model and extracted core](figures/envelope.png)
 
 ## Power-down current
 
-Power-down is EN low with CLK and the carrier running. The sign-off row gives 0.1712 uA from both supplies at fast_hot (at most 2 uA). The table splits it by supply, from make pex (commit b5f6a91) and make corners (commit b5f6a91).
+Power-down is EN low with CLK and the carrier running. The sign-off row gives 0.24 uA from both supplies at fast_hot (at most 2 uA). The table splits it by supply, from make pex (commit b1de215) and make corners (commit adb8378).
 
 | corner | from | both supplies (uA) | VDDPA (uA) | VDDD (uA) |
 |---|---|---|---|---|
-| fast_hot | extracted core | 0.1712 | 0.01831 | 0.1529 |
-| ff_hot_low | extracted core | 0.1617 | 0.01757 | 0.1442 |
-| fast_hot | schematic | 0.1693 | 0.01831 | 0.151 |
-| ff_hot_low | schematic | 0.1607 | 0.01757 | 0.1431 |
+| fast_hot | extracted core | 0.24 | 0.01831 | 0.2217 |
+| ff_hot_low | extracted core | 0.2241 | 0.01757 | 0.2065 |
+| fast_hot | schematic | 0.1728 | 0.01831 | 0.1545 |
+| ff_hot_low | schematic | 0.1641 | 0.01757 | 0.1465 |
 
 ## Stress
 
-The drain peak is bounded by the specification's 3.6 V at every corner. The runs of make pex (commit b5f6a91) and make corners (commit b5f6a91) cover the pa, wake and reset benches at the corners and crossings, and the stop-phase and reset-phase sweeps.
+The switch's peaks are held to two sets of limits. The specification bounds the drain at 3.6 V, at every corner and in every transient. The kit's sg13_hv model card gives VDS_MAX, VGD_MAX, VGS_MAX and VGB_MAX of 3.0, 3.0, 3.0 and 3.0 V, and VDB_MAX and VSB_MAX of 1.6 and 1.6 V (libs.tech/ngspice/models/sg13g2_moshv_parm.lib of the kit, read by make datasheet). The switch's source and bulk are both on the core's VSS, so its gate-to-source peak is also its gate-to-bulk peak and its drain peak is also its drain-to-bulk peak. A margin is the limit less the peak, and a negative one means the peak is above the limit.
 
-| figure | limit or rating | worst | where | from |
-|---|---|---|---|---|
-| peak drain voltage over EN rising, steady state and EN falling (signoff run) | at most 3.6 V | 2.646 V | slow_cold | extracted core |
-| peak drain voltage with RST_N asserted in the middle of a burst (signoff run) | at most 3.6 V | 2.65 V | slow_cold | extracted core |
-| drain peak, every run of make pex | at most 3.6 V | 2.727 V | wake ff_hot_wcscap | extracted core |
-| drain-to-gate peak, every run of make pex | 3.3 V gate-to-source limit, stated for L of 0.6 um and more | 2.198 V | pa ff_hot_wcscap | extracted core |
-| drain peak, every run of make corners | at most 3.6 V | 2.773 V | pa ff_hot_wcscap | schematic |
-| drain-to-gate peak, every run of make corners | 3.3 V gate-to-source limit, stated for L of 0.6 um and more | 2.241 V | pa ff_hot_wcscap | schematic |
+The runs of make pex (commit b1de215) and make corners (commit adb8378) cover the pa, wake and reset benches at the corners and crossings, the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only.
 
-These runs failed and are left out of the maxima above: wake slow_cold in make pex, pa slow_cold in make corners. The sign-off run has figures at slow_cold on the extracted core.
+| peak | worst | where | from | card limit | margin to card | specification | margin to specification |
+|---|---|---|---|---|---|---|---|
+| peak drain voltage over EN rising, steady state and EN falling (signoff run) | 2.62 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.38 V | 3.6 V | +0.98 V |
+| peak drain voltage with RST_N asserted in the middle of a burst (signoff run) | 2.615 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.38 V | 3.6 V | +0.98 V |
+| drain to source, every run of make pex | 4.202 V | vswr fast_hot load_phase=315 | extracted core | VDS_MAX 3.0 V | -1.20 V | 3.6 V | -0.60 V |
+| drain to gate, every run of make pex | 3.687 V | vswr fast_hot load_phase=315 | extracted core | VGD_MAX 3.0 V | -0.69 V |  |  |
+| gate to source and bulk, every run of make pex | 1.604 V | wake slow_cold | extracted core | VGS_MAX 3.0 V | +1.40 V |  |  |
+| drain to bulk, every run of make pex | 4.202 V | vswr fast_hot load_phase=315 | extracted core | VDB_MAX 1.6 V | -2.60 V |  |  |
+| drain to source, every run of make corners | 2.809 V | pa ff_hot_wcscap | schematic | VDS_MAX 3.0 V | +0.19 V | 3.6 V | +0.79 V |
+| drain to gate, every run of make corners | 2.295 V | pa ff_hot_wcscap | schematic | VGD_MAX 3.0 V | +0.71 V |  |  |
+| gate to source and bulk, every run of make corners | 1.63 V | wake slow_cold | schematic | VGS_MAX 3.0 V | +1.37 V |  |  |
+| drain to bulk, every run of make corners | 2.809 V | pa ff_hot_wcscap | schematic | VDB_MAX 1.6 V | -1.21 V |  |  |
 
-The switch oxide sees the drain-to-gate voltage while the drain is high. The kit's process specification (SG13G2 Process Specification, section 2.4, HV-NMOS) limits the sg13_hv gate-to-source voltage to 3.3 V at 27 C for gate lengths of 0.6 um and more. It gives no drain-to-gate rating, and the switch has L = 0.45 um, so that limit does not cover it either. The drain-to-gate figures above are compared with 3.3 V only because it is the nearest rating the kit gives.
+With the antenna at VSWR 3:1 (a lumped load that reflects a third of the wave at eight phases, 45 degrees apart, benches/vswr.sp), fast_hot, extracted core (make pex, commit b1de215), the burst runs from EN's rise to its fall and the stop from EN's fall to the end of the run, at one stop phase for each load phase. The range is over the eight load phases.
+
+| peak | worst | where | range | card limit | margin to card | specification | margin to specification |
+|---|---|---|---|---|---|---|---|
+| drain to source, steady burst | 3.163 V | vswr fast_hot load_phase=270 | 2.174 to 3.163 V | VDS_MAX 3.0 V | -0.16 V | 3.6 V | +0.44 V |
+| drain to source, stop after EN falls | 4.202 V | vswr fast_hot load_phase=315 | 2.329 to 4.202 V | VDS_MAX 3.0 V | -1.20 V | 3.6 V | -0.60 V |
+| drain to gate, burst and stop | 3.687 V | vswr fast_hot load_phase=315 | 1.666 to 3.687 V | VGD_MAX 3.0 V | -0.69 V |  |  |
+| gate to source, burst and stop | 1.445 V | vswr fast_hot load_phase=315 | 1.371 to 1.445 V | VGS_MAX 3.0 V | +1.55 V |  |  |
+
+Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, which the runs above miss at 4.202 V. Its VDS_MAX of the card is exceeded wherever its margin above is negative, and the switch then holds only the specification's limit. The drain-to-bulk junction is the drain's own voltage, so every burst exceeds the card's VDB_MAX of 1.6 V. The card's junction limit is not what the junction breaks down at: the design review quotes the SG13G2 Process Specification (HV NMOS) with a drain breakdown of at least 5.3 V, 1.10 V above the highest drain peak here, 4.202 V. That document's text was not read here. The gate's oxide sees the drain-to-gate voltage while the drain is high and the gate-to-source voltage while the switch is on. Both are held to the card's 3.0 V, with the margins above. The same process specification gives a gate-to-source rating of 3.3 V only for gate lengths of 0.6 um and more, and the switch has L = 0.45 um, so that rating does not cover it, and the card's limits are the ones held.
 
 ## Changes from the published design
 
@@ -139,30 +166,44 @@ The technique is the class-E stage with a sub-threshold gate pre-bias from a res
 |  | published, 0.35 um | Goolark |
 |---|---|---|
 | drain supply | 2.5 V | VDDPA 0.85 to 0.95 V |
-| output power | 20 dBm (100 mW) as the target | at least 10 dBm, 11.86 dBm at slow_hot |
+| output power | 20 dBm (100 mW) as the target | at least 10 dBm, 11.7 dBm at slow_hot |
 | class-E load | 36.06 ohm | about 15 ohm |
 | shunt capacitance | 0.9 pF | 2.16 pF nominal, about 1.05 pF of it switch drain |
 | switch | one device | sg13_hv, 3 mm in 20 instances, L = 0.45 um |
 | series branch | C1 1.46 pF, L2 31.9 nH | C1 84 pF, L2 4.5 nH |
 | feed | 30 uH choke | 68 nH with 0.3 ohm |
 | matching | L-match, 3.97 nH and 2.2 pF, 50 to 36 ohm | L-match, 2 nH and 0.5 pF, with a 2 nH and 3.9 pF trap at 1.8 GHz |
-| gate bias | divider of 4 kohm and 2 kohm | rppd divider (280 ohm and about 51 kohm) on a replica of the switch |
+| gate bias | divider of 4 kohm and 2 kohm | rppd divider (121 ohm and about 51 kohm) on a replica of the switch |
 | gate low level | set by the drive coupling | clamped to the park voltage VB |
-| drain efficiency | 64.5 % basic, 67.1 % modified | 59.57 % at typ, 54.45 % at slow_hot |
+| drain efficiency | 64.5 % basic, 67.1 % modified | 58.75 % at typ, 53.72 % at slow_hot |
 
-The supply is the first change. The ideal class-E drain peaks at 3.56 VDD, which is 8.9 V at 2.5 V and 3.38 V at 0.95 V, so VDDPA is kept under 1 V to stay within the sg13_hv ratings and the 3.6 V limit. The recorded peaks are lower still (see Stress), because the 68 nH feed is far from a choke and the network was tuned with it in place. At typ the steady drain peak is 2.50 V, 2.78 times VDDPA (make pex, pa bench).
+The supply is the first change. The ideal class-E drain peaks at 3.56 VDD, which is 8.9 V at 2.5 V and 3.38 V at 0.95 V, so VDDPA is kept under 1 V to stay within the sg13_hv ratings and the 3.6 V limit. The recorded peaks are lower still (see Stress), because the 68 nH feed is far from a choke and the network was tuned with it in place. At typ the steady drain peak is 2.44 V, 2.72 times VDDPA (make pex, pa bench).
 
 The load follows from P = 0.577 VDD^2/R (section 2.1, equation 1). At 0.85 V a load of 15 ohm gives 27.8 mW (14.4 dBm) ideal, which leaves room for the switch and coil losses above the 10 dBm asked. The published design, aiming at 100 mW from 2.5 V, needed 36.06 ohm.
 
-The class-E shunt capacitance is 1/(5.447 w R) (equation 7), 2.16 pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 0.5 pF. The shunt MIM (1.2 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune.
+The class-E shunt capacitance is 1/(5.447 w R) (equation 7), 2.16 pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 0.70 pF. The shunt MIM (1.07 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune.
 
-The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at -35.62 dBc at typ (at most -25 dBc).
+The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at -36.02 dBc at typ (at most -25 dBc).
 
-The divider is resized for the sg13_hv threshold. The published divider (4 kohm and 2 kohm) is a plain voltage division. The threshold of this switch at 1 uA/um moves from 0.56 to 0.71 V over the corners and crossings (make pex, wake bench), more than the park window allows, so here the divider hangs from a diode-connected replica of the switch. A sink pulls a fixed share of the replica current through the top resistor, so VB tracks the switch threshold over process and temperature. On the extracted core it parks the gate 21.1 to 79.4 mV below the switch threshold at the first drive edge, inside the 20 to 80 mV that the design aims at.
+The divider is resized for the sg13_hv threshold. The published divider (4 kohm and 2 kohm) is a plain voltage division. The threshold of this switch at 1 uA/um moves from 0.56 to 0.78 V over the corners and crossings (make pex, wake bench), more than the park window allows, so here the divider hangs from a diode-connected replica of the switch. A sink pulls a fixed share of the replica current through the top resistor, so VB tracks the switch threshold over process and temperature. On the extracted core it parks the gate 35.3 to 65.1 mV below the switch threshold at the first drive edge, inside the 20 to 80 mV that the design aims at.
 
 The clamp is new. With a bare coupled gate the 1.2 V drive swings about the park voltage, so the high level gives only about 0.45 V of overdrive for the class-E peak current at slow_hot, and the low level near 0 V puts about 3.5 V across the drain and gate at fast_hot (design review, findings 1 and 2). The clamp (an sg13_hv NMOS from VB to the gate, its gate on the drain) conducts while the drain is high and holds the gate's low level at VB. The whole coupled swing then lands above the park voltage.
 
 ## Open items
 
-signoff/pending lists the rows not met yet and the parts not built yet. It held no item when this datasheet was generated: every row of the specification is built and met in the sign-off run above.
+signoff/pending lists the rows not met yet and the parts not built yet. It reads as follows when this datasheet was generated.
+
+| item | reason |
+|---|---|
+| goolark_cas | the 1.5 V mode (stacked switch, its top level and benches cas_pa, cas_wake, cas_reset and cas_pdown) is not built yet, so signoff/goolark_cas.toml does not exist and none of its locked rows is run |
+| goolark_cas_core | the 1.5 V mode's drawn core pa_core_cas and its configuration are not built yet |
+| zero_voltage_turnon | the drain still stands at about 1 V (typ) to 1.4 V (fast_hot) when the gate rises, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
+| vswr_stop | a stop into a VSWR 3:1 antenna rings the drain above the kit card's 3.0 V and the specification's 3.6 V: 4.202 V (drain to gate 3.687 V) at fast_hot, load phase 315 degrees, the bench's stop phase, extracted core (make pex on b1de215), and 3.554 V at load phase 0, stop phase 5, with the switch half on (design review, finding 22); the steady burst reaches 3.163 V (load phase 270); the stop is not reshaped yet and only one stop phase a load phase has been run |
+| source_metal_density | the switch's interior Metal1 source lines carry 0.396 mA average against the kit's 0.36 mA rating in continuous transmit into VSWR 3:1 at fast_hot, margin 0.91 (design review, finding 23) |
+| boost_ground_drop | the boost copies' ground drop (about 1.8 ohm) is not carried in the runs; with it the park margin at fast_hot with the earliest drive edge falls to 17.6 mV on the schematic core, against the 20 mV floor (design review, finding 24) |
+| vddd_power | VDDD takes about 21 mW at typ since the bias redraw, against about 15 mW before, PAE 35.6 % extracted against 40 % before; not accounted for by block yet (design review, finding 25) |
+| clamp_extraction | the clamp is extracted as M=40 of w=10u against one ng=40 instance in the schematic, so its gate resistance falls from about 35 to 0.9 ohm (design review, finding 26) |
+| drain_sum_farthest | the drain sum and RWD are taken at 38 mOhm, while the truly farthest instance is 45 to 48 mOhm at 85 C (design review, finding 26) |
+| integrator_datasheet | the LEF's pin uses (VDDD, VDRV, VSS), supply current by state, input capacitance, reset rule and on- and off-chip split are not in the datasheet yet (design review, finding 28); its stress table holds the card's limits read from the kit, but the process specification's drain breakdown and gate rating are quoted from the design review, its text not read here (finding 27) |
+| ci_time | .ci/run took 3332 s (55.5 minutes) on a clean clone of commit 1ad9227, against 30 minutes on 8 cores; the five planted faults run one after another for 1400 s after 1864 s of rows, and the tank-inductor fault runs the model bench at four corners in turn (doc/cpu_times.md) |
 

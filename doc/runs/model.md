@@ -1,23 +1,23 @@
 # Model fit at every corner and crossing
 
-Written by scripts/make_model.tcl (make model) on commit 0b7fd29. Each corner is one ngspice run of the whole PA (pa_core extracted by Magic, capacitance only, the rest as schematic) with VDDPA held at the corner's own value for the wake-up, then stepped by +50, -50 and -100 mV, and EN falling after the last level. The power law and the envelope are fitted on the three stepped levels, the wake-up and the stop; the model (model/pa_model.sv in Icarus) is then compared with the transistors at the corner's own VDDPA, which the fit did not use. Every Pout is the average of the last five carrier periods of its level.
+Written by scripts/make_model.tcl (make model) on commit b1de215. Each corner is one ngspice run of the whole PA (pa_core extracted by Magic, capacitance only, the rest as schematic) with VDDPA held at the corner's own value for the wake-up, then stepped by +50, -50 and -100 mV, and EN falling after the last level. The power law and the envelope are fitted on the three stepped levels, the wake-up and the stop; the model (model/pa_model.sv in Icarus) is then compared with the transistors at the corner's own VDDPA, which the fit did not use. Every Pout is the average of the last five carrier periods of its level.
 
 | corner | process | temp (C) | VDDPA (V) | K_POUT | N_POUT | DE_REF (%) | N_DE | T_RISE (ns) | TAU_RISE (ns) | T_FADE (ns) | TAU_FADE (ns) | model Pout (dBm) | transistors (dBm) | error (dB) | model wake (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | tt | 27 | 0.9 | 0.64734 | 1.9265 | 59.656 | -0.059857 | -2.0777 | 5.395 | 15.546 | 4.7014 | 13.0018 | 13.0935 | 0.0917 | 29.8 |
-| slow_hot | ss | 85 | 0.85 | 0.55503 | 1.9497 | 54.941 | -0.090394 | -1.3382 | 5.7052 | 16.873 | 4.5633 | 11.8140 | 11.8717 | 0.0577 | 31.2 |
-| slow_cold | ss | -40 | 0.85 | 0.63943 | 1.9549 | 57.817 | -0.22544 | -1.2633 | 5.7711 | 14.682 | 1.2611 | 12.4239 | 12.4891 | 0.0652 | 31.4 |
-| fast_hot | ff | 85 | 0.95 | 0.62805 | 1.893 | 59.012 | -0.034318 | -2.2487 | 4.9532 | 15.1 | 5.3539 | 13.3579 | 13.4027 | 0.0448 | 28.6 |
-| ff_cold | ff | -40 | 0.95 | 0.69926 | 1.9223 | 62.607 | -0.061606 | -2.2918 | 5.1643 | 15.213 | 1.0908 | 13.8174 | 13.8856 | 0.0682 | 29.0 |
-| ff_hot_low | ff | 85 | 0.85 | 0.60719 | 1.8814 | 58.521 | -0.052843 | -2.0461 | 4.9587 | 15.99 | 5.3196 | 12.2437 | 12.2914 | 0.0477 | 28.8 |
-| ss_hot_typcap | ss | 85 | 0.85 | 0.58513 | 1.928 | 57.13 | -0.090529 | -1.4004 | 5.8135 | 16.436 | 4.4757 | 12.0377 | 12.0874 | 0.0497 | 31.4 |
-| ff_hot_wcscap | ff | 85 | 0.95 | 0.58681 | 1.9435 | 56.22 | -0.036287 | -2.3269 | 5.1454 | 17.148 | 4.3926 | 13.0569 | 13.1392 | 0.0823 | 29.0 |
-| ss_hot_bcscap | ss | 85 | 0.85 | 0.58731 | 1.9031 | 58.708 | -0.097973 | -1.4278 | 5.8147 | 16.156 | 4.5294 | 12.0541 | 12.1449 | 0.0908 | 31.3 |
-| tt_cold | tt | -40 | 0.9 | 0.68804 | 1.9424 | 61.4 | -0.081452 | -2.0483 | 5.4151 | 15.999 | 1.1833 | 13.2655 | 13.3314 | 0.0659 | 29.8 |
-| tt_hot | tt | 85 | 0.9 | 0.60656 | 1.9083 | 57.785 | -0.049061 | -2.024 | 5.272 | 17.242 | 4.8678 | 12.7240 | 12.8108 | 0.0868 | 29.5 |
+| typ | tt | 27 | 0.9 | 0.6273 | 1.9258 | 58.895 | -0.067176 | -2.0216 | 5.3062 | 15.11 | 4.0762 | 12.8686 | 12.9417 | 0.0731 | 29.6 |
+| slow_hot | ss | 85 | 0.85 | 0.53108 | 1.9103 | 53.81 | -0.13608 | -1.2923 | 5.5217 | 18.254 | 1.2302 | 11.6320 | 11.7137 | 0.0817 | 30.8 |
+| slow_cold | ss | -40 | 0.85 | 0.62143 | 1.9195 | 57.756 | -0.097422 | -1.293 | 5.677 | 13.008 | 1.446 | 12.3058 | 12.3910 | 0.0852 | 31.2 |
+| fast_hot | ff | 85 | 0.95 | 0.60608 | 1.8826 | 58.374 | -0.045011 | -2.1963 | 4.8906 | 15.449 | 3.3369 | 13.2049 | 13.2604 | 0.0555 | 28.5 |
+| ff_cold | ff | -40 | 0.95 | 0.68415 | 1.9197 | 62.027 | -0.06797 | -2.281 | 5.1577 | 13.011 | 1.2056 | 13.7227 | 13.8009 | 0.0782 | 29.0 |
+| ff_hot_low | ff | 85 | 0.85 | 0.58503 | 1.8738 | 57.821 | -0.067734 | -2.0394 | 4.9659 | 15.822 | 4.0651 | 12.0820 | 12.1769 | 0.0949 | 28.9 |
+| ss_hot_typcap | ss | 85 | 0.85 | 0.56213 | 1.9409 | 56.119 | -0.1152 | -1.3462 | 5.6164 | 16.096 | 3.8225 | 11.8743 | 11.9353 | 0.0610 | 31.0 |
+| ff_hot_wcscap | ff | 85 | 0.95 | 0.56562 | 1.9313 | 55.372 | -0.040044 | -2.282 | 5.0763 | 16.55 | 3.8243 | 12.8993 | 12.9744 | 0.0751 | 28.9 |
+| ss_hot_bcscap | ss | 85 | 0.85 | 0.5656 | 1.9419 | 57.752 | -0.11123 | -1.2787 | 5.4773 | 16.128 | 2.5951 | 11.9077 | 11.9566 | 0.0489 | 30.8 |
+| tt_cold | tt | -40 | 0.9 | 0.67176 | 1.9549 | 60.721 | -0.084307 | -1.9453 | 5.3771 | 13.308 | 4.0683 | 13.1623 | 13.2300 | 0.0677 | 29.9 |
+| tt_hot | tt | 85 | 0.9 | 0.58371 | 1.9001 | 56.964 | -0.058703 | -1.9321 | 5.1355 | 17.281 | 2.9317 | 12.5620 | 12.6339 | 0.0719 | 29.3 |
 
-Temperature terms of the typical fit (from tt at -40, 27 and 85 C, a line through zero at 27 C): TC_POUT_PER_C = -0.001002, TC_DE_PER_C = -0.0004811.
-The typical model with these terms at tt_cold (-40 C, 0.9 V) gives 13.284 dBm against 13.331 dBm on the transistors, 0.048 dB apart.
-The typical model with these terms at tt_hot (85 C, 0.9 V) gives 12.742 dBm against 12.811 dBm on the transistors, 0.069 dB apart.
+Temperature terms of the typical fit (from tt at -40, 27 and 85 C, a line through zero at 27 C): TC_POUT_PER_C = -0.001118, TC_DE_PER_C = -0.0005066.
+The typical model with these terms at tt_cold (-40 C, 0.9 V) gives 13.182 dBm against 13.230 dBm on the transistors, 0.048 dB apart.
+The typical model with these terms at tt_hot (85 C, 0.9 V) gives 12.578 dBm against 12.634 dBm on the transistors, 0.056 dB apart.
 
 The tables beside this record (model_params.csv, model_points.csv, model_curves.csv, model_envelope.csv) are generated by the same run.
