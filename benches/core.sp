@@ -4,7 +4,7 @@ Goolark core: the drawn core in its class-E network, steady burst
 .include ../cells/inductor.sp
 .param vdd=0.9 vddd=1.2
 .param per={1/900e6}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * rail and predriver ahead of the core, feed, branch and match behind it
 .subckt core_fixture rfin rfout vddpa vddd bias_en drv_en
@@ -43,7 +43,7 @@ RL rfout 0 50
 .control
 set num_threads=1
 save v(rfout) v(rfin) v(vddpa) v(vddd) i(vpa) i(vdd) i(vrf) v(xpa.d) v(xpa.g)
-tran 5p 105n 0 5p
+tran 10p 105n 0 10p
 .endc
 .include measure_pa.inc
 .end

@@ -2,7 +2,7 @@ Goolark gap: EN low mid-burst for a whole number of clock periods, then back
 .include ../cells/goolark.sp
 .include stimulus.inc
 .param vdd=0.9 vddd=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * EN rises 1 ns after clock edge 2 and falls 1 ns after edge 6. It comes back
 * gap_periods clock periods later, again 1 ns after an edge, so that the gap
@@ -19,7 +19,7 @@ RRST rstsrc rst_n 50
 .control
 set num_threads=1
 save v(rfout) v(en) v(xpa.d) v(xpa.g) v(xpa.vssc)
-tran 5p $&t_gap_stop 0 5p
+tran 10p $&t_gap_stop 0 10p
 .endc
 .include measure_gap.inc
 .include measure_stress.inc

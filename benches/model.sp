@@ -2,7 +2,7 @@ Goolark model: steady burst with VDDPA stepped, for the real-number model's fit
 .include ../cells/goolark.sp
 .include stimulus.inc
 .param vdd=0.9 vddd=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * the corner's own VDDPA first, held out of the fit, then three fitted levels
 .param step_1=0.05 step_2=-0.05 step_3=-0.1
@@ -41,7 +41,7 @@ alter @vpa[pwl] = [ 0 $&vdd_level $&t_1 $&vdd_level $&t_1r $&level_1 $&t_2 $&lev
 if t_off_s < 1
   let t_end = t_off_s + 44n
 end
-tran 5p $&t_end 0 5p
+tran 10p $&t_end 0 10p
 .endc
 .include measure_model.inc
 .end

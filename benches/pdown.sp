@@ -2,7 +2,7 @@ Goolark pdown: EN low, clock and carrier running
 .include ../cells/goolark.sp
 .include stimulus.inc
 .param vdd=0.95 vddd=1.26
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 VEN ensrc 0 0
 REN ensrc en 50

@@ -2,7 +2,7 @@ Goolark reset: RST_N asserted in the middle of a burst
 .include ../cells/goolark.sp
 .include stimulus.inc
 .param vdd=0.95 vddd=1.26
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * EN stays high. RST_N falls from 1 ns before clock edge 7 onwards, moved in
 * eighths of a carrier period by reset_phase, and stays low. The default is
@@ -17,7 +17,7 @@ RRST rstsrc rst_n 50
 .control
 set num_threads=1
 save v(xpa.d) v(xpa.g) v(xpa.vssc) v(rfout) v(rst_n)
-tran 5p 200n 0 5p
+tran 10p 200n 0 10p
 .endc
 .include measure_stress.inc
 .include measure_reset.inc

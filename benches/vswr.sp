@@ -1,7 +1,7 @@
 Goolark vswr: burst and stop into an antenna at VSWR 3:1
 .include ../cells/goolark.sp
 .param vdd=0.95 vddd=1.26
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * supplies and MCU-side sources as in stimulus.inc, without its 50 ohm load
 .param per={1/900e6} tclk={1/48e6}
@@ -40,7 +40,7 @@ RRST rstsrc rst_n 50
 .control
 set num_threads=1
 save v(en) v(xpa.d) v(xpa.g) v(xpa.vssc)
-tran 5p 180n 0 5p
+tran 10p 180n 0 10p
 .endc
 .include measure_stress.inc
 .include measure_vswr.inc

@@ -2,7 +2,7 @@ Goolark wake: EN up, steady burst, EN down with the soft stop
 .include ../cells/goolark.sp
 .include stimulus.inc
 .param vdd=0.9 vddd=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * EN falls 1 ns after clock edge 6 plus a stop phase in eighths of a carrier
 * period. The stop-phase sweep of make pex moves stop_phase from 0 to 7, and
@@ -42,7 +42,7 @@ VVTG vtg 0 pwl(0 0.3 180n 1.0)
 .control
 set num_threads=1
 save v(rfout) v(en) i(vpa) v(xpa.d) v(xpa.g) v(xpa.vssc) v(xpa.vb) v(xpa.drv_en) v(vtg) i(vvtd)
-tran 5p 180n 0 5p
+tran 10p 180n 0 10p
 .endc
 .include measure_wake.inc
 .include measure_park.inc

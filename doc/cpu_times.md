@@ -52,3 +52,18 @@ From commit b1de215 the extracted switch is its 20 instances of 15 fingers, with
 | `goolark.toml`: the five planted faults | 1400 s in all |
 
 The planted faults run after the rows, one at a time, and the fault in the tank inductor runs the model bench at every corner of the row ``model_pout``, one corner after another, at about 6 minutes each with the core extracted as 20 switch instances. That tail of 1400 s, after 1864 s of rows, is the part of the run that leaves most cores idle. The rows of `goolark.toml` took 1864 s, and `goolark_core.toml` passed in about 15 minutes beside them. The project's 30 minutes on 8 cores is not met; the item stands as ``ci_time`` in `signoff/pending`.
+
+## Ten-picosecond steps and a relative tolerance of 1e-3
+
+The whole-PA benches (pa, wake, reset, model, pdown, core, gap and vswr) run with a maximum step of 10 ps and `reltol=1e-3` under the gear method, where they ran with 5 ps and `reltol=1e-4`. The pa bench at typ on the extracted core of commit b708f52 (`GOOLARK_NETLIST=extracted tclsh scripts/bench.tcl pa typ`, four variants at once on the 8-core machine) gave:
+
+| maximum step | reltol | CPU time | Pout | DE | PAE | HD2 | drain peak | drain at turn-on |
+|---|---|---|---|---|---|---|---|---|
+| 5 ps | 1e-4 | 174 s | 12.9354 dBm | 58.752 % | 35.547 % | -36.016 dBc | 2.4436 V | 1.1146 V |
+| 10 ps | 1e-4 | 137 s | 12.9362 dBm | 58.780 % | 35.559 % | -36.035 dBc | 2.4452 V | 1.1138 V |
+| 5 ps | 1e-3 | 127 s | 12.9343 dBm | 58.746 % | 35.542 % | -36.010 dBc | 2.4435 V | 1.1092 V |
+| 10 ps | 1e-3 | 81 s | 12.9258 dBm | 58.710 % | 35.486 % | -36.026 dBc | 2.4440 V | 1.0947 V |
+
+The last setting costs 0.01 dB of Pout, 0.04 points of DE and 0.4 mV of drain peak against the first, and runs in 47 % of its time. The drain at the gate's rising edge moves by 20 mV, since it is read at an instant on a steep slope; it bounds no row, and its pending item quotes runs with the older setting by name. `signoff sim` of the worst corners with the new setting, eight at once, gave user CPU time for the whole sim (every run of the bench at that corner) of: pa at slow_cold and at fast_hot with their ten mismatch samples 1001 s and 1029 s (about 92 s a run), wake 189 s (slow_cold) and 184 s (fast_hot), reset at fast_hot 201 s, model at typ 168 s, pdown at fast_hot 121 s, and the core bench at slow_hot 74 s. The figures of those runs against the sign-off run of commit 1ad9227 (5 ps, 1e-4): Pout at slow_cold 12.359 dBm, at fast_hot 13.263 dBm (13.26), wake 32.2 ns at slow_cold and 30.0 ns at fast_hot (unchanged), drain peak 2.620 V at slow_cold (2.62), idd_off 0.2368 uA (0.240), model error at typ 0.075 dB (0.085 at worst), core Pout at slow_hot 11.701 dBm (11.70).
+
+The fault in the tank inductor is judged on a row of its own at typ, ``model_pout_typ``, so that it reruns one model run and not the four corners of ``model_pout`` in turn; ``model_pout`` still holds the model's figure at every corner.
