@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before any circuit existed, a second review added one case on reset, a review of the first cut added findings 11 to 13, the review of the drawn core findings 14 to 21, and the review of the redrawn core findings 22 to 28. Each finding below has the run or test that shows it on the transistors and its state now. The figures are from the redrawn, extracted core (pa_core extracted by Magic, capacitance only, the switch as its 20 instances, the drawn drain and ground paths carried as resistors at the core's pins, the rest of the PA as schematic):
 
-- "signoff run" is the recorded ``signoff run`` of both configurations in ``doc/runs/signoff.md`` (extracted core, the CI run of commit 1ad9227, whose circuits, benches, layout and scripts are those of b1de215 but for the datasheet's generator);
-- "make pex" is ``doc/runs/corners_pex.md`` (extracted core, the corners, crossings, sweeps, mismatch samples, VSWR, EN gap and routed-sequencer runs, commit b1de215);
-- "make model" is ``doc/runs/model.md`` (commit b1de215);
-- "make corners" is ``doc/runs/corners.md`` (schematic, commit adb8378, before the bias redraw; the schematic record was not remade on b1de215, see the minor findings).
+- "signoff run" is the recorded ``signoff run`` of both configurations in ``doc/runs/signoff.md`` (extracted core, the CI run of commit ea34fb6 on a clean clone);
+- "make pex" is ``doc/runs/corners_pex.md`` (extracted core, the corners, crossings, sweeps, mismatch samples, VSWR, EN gap and routed-sequencer runs, commit ea34fb6);
+- "make model" is ``doc/runs/model.md`` (commit ea34fb6);
+- "make corners" is ``doc/runs/corners.md`` (schematic, commit ea34fb6).
+
+All four were made in one clean clone of ea34fb6, the records after its CI run.
 
 A block bench is a run of one block with a stand-in of the rest, made while that block was designed. Those decks are not kept in the project, and their figures are marked as such.
 
@@ -23,22 +25,22 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - slow_hot, 0.85 V: 94 mA needed, a bare AC-coupled gate gives 0.45 V of overdrive and 45 to 68 mA
      - high
      - Clamp from VB to the gate, its gate on the drain, so the gate's low level is VB. Switch widened to 3 mm as 20 repeated instances
-     - ``vd_on_max_v`` at every corner and crossing in the pa bench: 0.029 V (ff, -40 C) to 0.149 V (slow_hot) (make pex). Switch current at each locked corner with the gate at that corner's on-level (``switch_iv``, make pex): 67.1 mA at 0.1 V and 118.7 mA at 0.2 V at slow_hot, 1.49 ohm. Pout and drain efficiency at slow_hot: 11.70 dBm and 53.7 % (make pex). Shown. The block bench of the bias gave 132 mA at Vds 0.2 V at slow_hot against the 140 mA budget line, which is not met, but the rows it protects are
+     - ``vd_on_max_v`` at every corner and crossing in the pa bench: 0.030 V (ff, -40 C) to 0.150 V (slow_hot) (make pex). Switch current at each locked corner with the gate at that corner's on-level (``switch_iv``, make pex): 67.1 mA at 0.1 V and 118.7 mA at 0.2 V at slow_hot, 1.49 ohm. Pout and drain efficiency at slow_hot: 11.69 dBm and 53.7 % (make pex). Shown. The block bench of the bias gave 132 mA at Vds 0.2 V at slow_hot against the 140 mA budget line, which is not met, but the rows it protects are
    * - 2. Drain-to-gate voltage above the gate rating
      - fast_hot: the gate's low level near 0 V gives VDG of 3.47 V steady and 3.57 V in transients
      - high
      - The clamp of finding 1 keeps the low level at VB
-     - ``vdg_peak_v`` in the pa, wake, reset and gap benches at every corner, crossing, sweep and mismatch sample in a 50 ohm load: at most 2.15 V (wake, ff at 85 C with cap wcs) (make pex). Shown, below the 3.1 V budget. Into a VSWR 3:1 antenna the stop reaches 3.69 V (finding 22)
+     - ``vdg_peak_v`` in the pa, wake, reset and gap benches at every corner, crossing, sweep and mismatch sample in a 50 ohm load: at most 2.15 V (wake, ff at 85 C with cap wcs) (make pex). Shown, below the 3.1 V budget. Into a VSWR 3:1 antenna the stop reaches 3.70 V (finding 22)
    * - 3. MIM corner detune at slow_hot
      - cap wcs moves the load from 14.5+j16.8 to 13.2+j19.9 ohm, 1.2 to 1.45 dB less Pout
      - medium
      - The network was tuned in the transient with typ and slow_hot (cap wcs) scored together; it was retuned on the extracted core (finding 11)
-     - Pout at slow_hot and the crossings ss_hot_typcap, ss_hot_bcscap and ff_hot_wcscap (make pex): slow_hot gives 11.70 dBm and 53.7 % with cap wcs, 11.92 dBm and 55.8 % with cap typ and 11.95 dBm with cap bcs, so the MIM corner costs at most 0.25 dB there, and ff at 85 C with cap wcs gives 12.97 dBm and 55.6 %. Shown
+     - Pout at slow_hot and the crossings ss_hot_typcap, ss_hot_bcscap and ff_hot_wcscap (make pex): slow_hot gives 11.69 dBm and 53.7 % with cap wcs, 11.91 dBm and 55.8 % with cap typ and 11.95 dBm with cap bcs, so the MIM corner costs at most 0.26 dB there, and ff at 85 C with cap wcs gives 12.96 dBm and 55.5 %. Shown
    * - 4. Second harmonic
      - typical: -23 to -24 dBc without a trap
      - medium
      - Series trap of 2 nH and 3.9 pF at the port, tuned to 1.8 GHz, Cm reduced to 0.5 pF
-     - ``hd2_dbc`` at every corner and crossing: -36.0 dBc at typ, at worst -34.1 dBc at slow_cold (make pex). Shown, inside the -30 dBc target
+     - ``hd2_dbc`` at every corner and crossing: -36.0 dBc at typ, at worst -34.0 dBc at slow_cold (make pex). Shown, inside the -30 dBc target
    * - 5. Feed inductance is no choke
      - 27 nH with 2.16 pF, q of 0.73, peak 4.1 VDD (3.70 V at typical)
      - high
@@ -48,7 +50,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - fast_hot, 1.26 V, 48 MHz: 0.9 uA for each idle flip-flop
      - high
      - Flip-flops on ``gclk = CLK | !run``, ``run = EN | DRV_EN``
-     - ``idd_off_ua`` at fast_hot: 0.240 uA, of which 0.222 uA from VDDD (make pex; it was 0.171 uA before the bias redraw, finding 25). The planted fault that removes the gate is caught by the row ``idd_off`` (signoff run), and the sequencer's testbench also fails under it (384 failures in ``make seq_bench`` on a patched copy), because a register written in a long gap must keep its value over two CLK edges. Shown, with a small catch margin, because the rest of the PA draws far less than budgeted
+     - ``idd_off_ua`` at fast_hot: 0.237 uA, of which 0.219 uA from VDDD (make pex; it was 0.171 uA before the bias redraw, finding 25). The planted fault that removes the gate is caught by the row ``idd_off`` (signoff run), and the sequencer's testbench also fails under it (384 failures in ``make seq_bench`` on a patched copy), because a register written in a long gap must keep its value over two CLK edges. Shown, with a small catch margin, because the rest of the PA draws far less than budgeted
    * - 7. Driver leakage in power-down
      - fast_hot: 700 um of sg13_lv off devices leak 3 to 7 uA
      - high
@@ -68,17 +70,17 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - about 225 CPU-minutes of simulation, 28 minutes on 8 cores before the flow
      - medium
      - CPU budgets for each run, the model fitted from one run a corner, circuit faults aimed at the pdown bench
-     - CPU times in ``doc/cpu_times.md``. With the extracted core one pdown run takes five times its schematic time (216 CPU-seconds at fast_hot), and the whole ``.ci/run`` of commit d74df82 on a clean clone took 22.0 minutes on 8 cores. With the switch extracted as its 20 instances it took 44 minutes on the landing of the redrawn core; see ``doc/cpu_times.md`` for the run of 1ad9227. Open, on the pending list (``ci_time``)
+     - CPU times in ``doc/cpu_times.md``. With the extracted core one pdown run takes five times its schematic time (216 CPU-seconds at fast_hot), and the whole ``.ci/run`` of commit d74df82 on a clean clone took 22.0 minutes on 8 cores. With the switch extracted as its 20 instances it took 44 minutes on the landing of the redrawn core and 55.5 minutes in a later run. With a 10 ps maximum step, ``reltol=1e-3`` (47 % of the CPU time, Pout within 0.01 dB) and the tank fault judged at typ alone, the whole ``.ci/run`` of ea34fb6 on a clean clone took 654 s (10.9 minutes) on 8 cores. Shown
    * - 11. No zero-voltage switching
      - typical steady burst, schematic of the first cut: the gate rises through mid-swing with the drain at 1.38 V, about 1.5 VDDPA, so the shunt capacitance is discharged through the switch every cycle
      - medium
      - Drawn drain wiring (about 0.5 pF) taken out of the shunt MIM (1.6 to 1.2 pF), C1 84 pF (a DC block), L2 4.5 nH, tuned in the transient on the extracted core (``doc/failures/switch-drain-wiring.md``)
-     - ``vd_turnon_v`` of the pa bench at typ: 1.378 V on the schematic and 1.284 V on the extracted core before the retune (``tclsh scripts/bench.tcl pa typ`` at commit bcdae20, drain efficiency 54.8 % and 56.0 %), 0.992 V after on the core of b5f6a91 (59.6 %), and 1.115 V on the redrawn core with the switch extracted as its 20 instances (make pex, 58.8 % and 12.94 dBm). Pout at slow_hot stays 1.70 dB above its limit. Mended in part: turn-on is not at zero voltage, and at fast_hot and ff, -40 C it is 1.48 V and 1.50 V. Open, on the pending list (``zero_voltage_turnon``)
+     - ``vd_turnon_v`` of the pa bench at typ: 1.378 V on the schematic and 1.284 V on the extracted core before the retune (``tclsh scripts/bench.tcl pa typ`` at commit bcdae20, drain efficiency 54.8 % and 56.0 %), 0.992 V after on the core of b5f6a91 (59.6 %), and 1.095 V on the redrawn core with the switch extracted as its 20 instances (make pex, 58.7 % and 12.93 dBm). Pout at slow_hot stays 1.69 dB above its limit. Mended in part: turn-on is not at zero voltage, and at fast_hot and ff, -40 C it is 1.45 V and 1.48 V. Open, on the pending list (``zero_voltage_turnon``)
    * - 12. The stop is the worst drain stress
      - wake bench at slow_cold, schematic of the first cut: the drain rings to 3.06 V after EN falls, against 2.4 V in the steady burst
      - high
      - None needed while the extracted core keeps the stop under 3.45 V at every corner, crossing and stop phase
-     - ``vd_peak_v`` of the wake bench at every corner and crossing, slow_cold included: at most 2.66 V (ff, 85 C, cap wcs) (make pex). Stop-phase and reset-phase sweeps of 8 phases at fast_hot and at ff, -40 C (make pex): 2.44 V at every phase at fast_hot, the steady-burst peak, so there the stop adds nothing; at ff, -40 C, 2.52 V (the steady peak) at phases 4 to 7 and at most 2.65 V and 2.66 V at phase 2 for the stop and the reset. The wake and reset benches of CI stop at phase 2, the worst of that sweep. Shown in a 50 ohm load. Into a VSWR 3:1 antenna the stop rings the drain to 4.20 V at fast_hot (finding 22, open)
+     - ``vd_peak_v`` of the wake bench at every corner and crossing, slow_cold included: at most 2.66 V (ff, 85 C, cap wcs) (make pex). Stop-phase and reset-phase sweeps of 8 phases at fast_hot and at ff, -40 C (make pex): 2.44 V at every phase at fast_hot, the steady-burst peak, so there the stop adds nothing; at ff, -40 C, 2.52 V (the steady peak) at phases 4 to 7 and at most 2.65 V and 2.66 V at phase 2 for the stop and the reset. The wake and reset benches of CI stop at phase 2, the worst of that sweep. Shown in a 50 ohm load. Into a VSWR 3:1 antenna the stop rings the drain to 4.22 V at fast_hot (finding 22, open)
    * - 13. Park margin at the first drive edge
      - 81.6 mV below threshold at slow_hot against the 20 to 80 mV window (bias block bench)
      - medium
@@ -93,7 +95,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - pa bench at slow_hot, extracted core of commit a3b486c, 3.1 ohm in the core's ground leg: 9.36 dBm and 38.0 % (limit 10 dBm), against 11.86 dBm and 54.5 % without it
      - high
      - Core redrawn around the loop: switch, shunt MIM, drain bus and ground return on TopMetal1 and TopMetal2 with via stacks at every instance, D and VSS pins on the core's edge on TopMetal2; the drawn sums carried as RWD and RWS at the core's pins in every run (``doc/failures/core-ground-return.md``, ``doc/layout.md``)
-     - The failing case is recorded in ``doc/failures/core-ground-return.md``. Drawn sums at the kit's maximum sheet and via resistance at 85 C (``layout/pa_switch.tcl``): drain 38.1 mOhm, ground 77.2 mOhm, gate bus 79.0 mOhm, against 100, 100 and 500 mOhm. Pout and drain efficiency at slow_hot with the wire loads: 11.70 dBm and 53.7 % (make pex). Shown. The farthest drain instance is 45 to 48 mOhm, not 38 (finding 26, open)
+     - The failing case is recorded in ``doc/failures/core-ground-return.md``. Drawn sums at the kit's maximum sheet and via resistance at 85 C (``layout/pa_switch.tcl``): drain 38.1 mOhm, ground 77.2 mOhm, gate bus 79.0 mOhm, against 100, 100 and 500 mOhm. Pout and drain efficiency at slow_hot with the wire loads: 11.69 dBm and 53.7 % (make pex). Shown. The farthest drain instance is 45 to 48 mOhm, not 38 (finding 26, open)
    * - 15. Merged fingers change the switch's gate network
      - extraction of one device of m = 300: about 0.24 ohm of gate resistance against 1.9 ohm in the schematic; extracted efficiency above the schematic's
      - medium
@@ -103,7 +105,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - the kit's sg13_hv card sets VDS, VGD and VGS limits of 3.0 V; the datasheet compared with 3.3 V and no run drove a mismatched antenna
      - medium
      - The datasheet's stress table reads the card's limits from the kit and gives every peak's margin against them and against the specification's 3.6 V; VSWR 3:1 sweep of 8 load phases at fast_hot with the stop (``benches/vswr.sp``) in make pex
-     - make pex: in a 50 ohm load the drain reaches 2.66 V (margin 0.34 V to the card's 3.0 V), the drain-to-gate 2.15 V and the gate-to-source 1.60 V. At VSWR 3:1 the steady burst reaches 3.16 V (load phase 270 degrees) and the stop 4.20 V with 3.69 V drain to gate (load phase 315 degrees), above the card's 3.0 V and the specification's 3.6 V. Shown for 50 ohm; the mismatched stop is open (finding 22, ``vswr_stop``)
+     - make pex: in a 50 ohm load the drain reaches 2.66 V (margin 0.34 V to the card's 3.0 V), the drain-to-gate 2.15 V and the gate-to-source 1.60 V. At VSWR 3:1 the steady burst reaches 3.16 V (load phase 270 degrees) and the stop 4.22 V with 3.70 V drain to gate (load phase 315 degrees), above the card's 3.0 V and the specification's 3.6 V. Shown for 50 ohm; the mismatched stop is open (finding 22, ``vswr_stop``)
    * - 17. An EN gap of one clock edge restarts the drive before the bias
      - EN low across at most one rising CLK edge left DRV_EN set while BIAS_EN dropped
      - high
@@ -113,7 +115,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - the bias's gated rails floated in power-down, so ngspice found the slow_cold operating point only through its transient fallback
      - high
      - Pull-downs XPDM and XPDB on the gated rails, held by en_b (``doc/failures/bias-powerdown-rails.md``, ``doc/failures/seq-operating-point.md``)
-     - Operating points of make pex: 95 runs by gmin stepping and 4 direct, none by the transient fallback, slow_cold included. ``idd_off_ua`` at fast_hot 0.240 uA (make pex). Shown. The schematic record was not remade on this commit
+     - Operating points of make pex: 95 runs by gmin stepping and 4 direct, none by the transient fallback, slow_cold included. ``idd_off_ua`` at fast_hot 0.237 uA (make pex). Shown
    * - 19. Reset does not clear the flip-flops
      - RST_N acted only through BIAS_EN; a short reset or one with CLK stopped left DRV_EN at its power-up value
      - high
@@ -123,7 +125,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - the EN gap, the slow_cold operating point and the unsimulated routed sequencer stood in prose while ``signoff/pending`` was empty
      - medium
      - Every open item is a row of ``signoff/pending`` with its reason; the records are made from the landed code
-     - ``signoff/pending`` holds the open rows, printed by CI. make pex and make model are of b1de215, the signoff run of 1ad9227. Shown, except the schematic record (make corners), which is of adb8378
+     - ``signoff/pending`` holds the open rows, printed by CI. make pex, make model, make corners and the signoff run are of ea34fb6, in one clean clone. Shown
    * - 21. The core is a long strip with its replica far from the switch
      - 1.59 mm by 0.16 mm; the main replica 0.25 to 0.55 mm from the switch; the park margin 1 mV inside its window and never sampled under mismatch
      - medium
@@ -134,10 +136,10 @@ Minor findings
 --------------
 
 - The bias time constant. A 6 ns time constant on 50 pF cannot be had at 2 mW, so the bias has nine wake copies (``doc/failures/bias-wake-settling.md``). Wake-up over the corners, crossings and samples: 25.6 to 32.2 ns (make pex); the ``wake`` row at the locked corners is in the signoff run.
-- The driver's power budget carries Rg and the clamp. The whole PA takes 55.3 mW at typ, and PAE is 35.6 % at typ (make pex), against 40.8 % before the bias redraw (finding 25, open as ``vddd_power``).
+- The driver's power budget carries Rg and the clamp. The whole PA takes 55.2 mW at typ, and PAE is 35.5 % at typ (make pex), against 40.8 % before the bias redraw (finding 25, open as ``vddd_power``).
 - The Q-of-5 trap at 1.8 GHz flatters the second harmonic. The margin to -25 dBc is larger than the 5 dB asked.
 - EN's launch 1 to 5 ns after CLK. make pex runs every corner and crossing with EN 1 ns and 5 ns after the edge; the sequencer's testbench launches it anywhere from 1 to 5 ns, and the stock flow times it with an input delay of 1 ns (hold) and 5 ns (setup) at the slow and fast corners.
 - The EN gap of one clock edge (formerly open here) is finding 17, closed.
-- The routed sequencer. make pex runs the wake and reset benches at typ with the routed netlist of the stock flow in place of the mapped one (``scripts/seq_routed.tcl``): park margin 50.0 mV against 50.1 mV with the mapped netlist, wake-up 31.1 ns against 30.0 ns (one carrier period, the measure's step), drain peak 2.50 V against 2.46 V, and 12.91 dBm before reset. The routed netlist adds an sg13g2_buf_8 on BIAS_EN and input buffers; the runs show it moves the park margin by 0.1 mV.
+- The routed sequencer. make pex runs the wake and reset benches at typ with the routed netlist of the stock flow in place of the mapped one (``scripts/seq_routed.tcl``): park margin 50.0 mV against 50.1 mV with the mapped netlist, wake-up 31.1 ns against 30.0 ns (one carrier period, the measure's step), drain peak 2.50 V against 2.46 V, and 12.90 dBm before reset. The routed netlist adds an sg13g2_buf_8 on BIAS_EN and input buffers; the runs show it moves the park margin by 0.1 mV.
 - The highest steady peak in a 50 ohm load is at ff, 85 C, 0.95 V with cap wcs, the crossing ``ff_hot_wcscap`` in make pex.
-- The slow_cold operating point (formerly open here) is finding 18, closed on the extracted core. The schematic record (make corners) was last made on adb8378 and was not remade on b1de215: a run of it was started and ended unfinished to leave the cores to CI.
+- The slow_cold operating point (formerly open here) is finding 18, closed on the extracted core. The schematic record (make corners) is of ea34fb6 too.

@@ -38,7 +38,7 @@ The model bench is one stepped-supply run of the whole PA (153 ns) a corner, the
 
 ## With the redrawn core
 
-From commit b1de215 the extracted switch is its 20 instances of 15 fingers, with the kit's gate resistance in each, and the core carries the drawn drain and ground paths as resistors at its pins. The whole `.ci/run` of commit 1ad9227 (circuits, benches, layout and scripts of b1de215 but for the datasheet's generator) on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 3332 s (55.5 minutes). The wall time of each run below is from its folder under `build/signoff/` (first to last file written), with the two configurations side by side, so up to 16 ngspice runs shared the 8 cores in the first half of the run.
+With the redrawn core the extracted switch is its 20 instances of 15 fingers, with the kit's gate resistance in each, and the core carries the drawn drain and ground paths as resistors at its pins. The whole `.ci/run` of commit 1ad9227 (a commit lost from the history when its machine was shut down; its circuits, benches, layout and scripts are those of b708f52) on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 3332 s (55.5 minutes). The wall time of each run below is from its folder under `build/signoff/` (first to last file written), with the two configurations side by side, so up to 16 ngspice runs shared the 8 cores in the first half of the run.
 
 | part | runs | wall time of one run |
 |---|---|---|
@@ -64,6 +64,8 @@ The whole-PA benches (pa, wake, reset, model, pdown, core, gap and vswr) run wit
 | 5 ps | 1e-3 | 127 s | 12.9343 dBm | 58.746 % | 35.542 % | -36.010 dBc | 2.4435 V | 1.1092 V |
 | 10 ps | 1e-3 | 81 s | 12.9258 dBm | 58.710 % | 35.486 % | -36.026 dBc | 2.4440 V | 1.0947 V |
 
-The last setting costs 0.01 dB of Pout, 0.04 points of DE and 0.4 mV of drain peak against the first, and runs in 47 % of its time. The drain at the gate's rising edge moves by 20 mV, since it is read at an instant on a steep slope; it bounds no row, and its pending item quotes runs with the older setting by name. `signoff sim` of the worst corners with the new setting, eight at once, gave user CPU time for the whole sim (every run of the bench at that corner) of: pa at slow_cold and at fast_hot with their ten mismatch samples 1001 s and 1029 s (about 92 s a run), wake 189 s (slow_cold) and 184 s (fast_hot), reset at fast_hot 201 s, model at typ 168 s, pdown at fast_hot 121 s, and the core bench at slow_hot 74 s. The figures of those runs against the sign-off run of commit 1ad9227 (5 ps, 1e-4): Pout at slow_cold 12.359 dBm, at fast_hot 13.263 dBm (13.26), wake 32.2 ns at slow_cold and 30.0 ns at fast_hot (unchanged), drain peak 2.620 V at slow_cold (2.62), idd_off 0.2368 uA (0.240), model error at typ 0.075 dB (0.085 at worst), core Pout at slow_hot 11.701 dBm (11.70).
+The last setting costs 0.01 dB of Pout, 0.04 points of DE and 0.4 mV of drain peak against the first, and runs in 47 % of its time. The drain at the gate's rising edge moves by 20 mV, since it is read at an instant on a steep slope; it bounds no row, and its pending item quotes make pex of ea34fb6, with the new setting. `signoff sim` of the worst corners with the new setting, eight at once, gave user CPU time for the whole sim (every run of the bench at that corner) of: pa at slow_cold and at fast_hot with their ten mismatch samples 1001 s and 1029 s (about 92 s a run), wake 189 s (slow_cold) and 184 s (fast_hot), reset at fast_hot 201 s, model at typ 168 s, pdown at fast_hot 121 s, and the core bench at slow_hot 74 s. The figures of those runs against the sign-off run of commit 1ad9227 (5 ps, 1e-4): Pout at slow_cold 12.359 dBm, at fast_hot 13.263 dBm (13.26), wake 32.2 ns at slow_cold and 30.0 ns at fast_hot (unchanged), drain peak 2.620 V at slow_cold (2.62), idd_off 0.2368 uA (0.240), model error at typ 0.075 dB (0.085 at worst), core Pout at slow_hot 11.701 dBm (11.70).
 
 The fault in the tank inductor is judged on a row of its own at typ, ``model_pout_typ``, so that it reruns one model run and not the four corners of ``model_pout`` in turn; ``model_pout`` still holds the model's figure at every corner.
+
+The whole `.ci/run` of commit ea34fb6 on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 654 s (10.9 minutes): the sequencer netlist, layout, extraction and 97 measurement tests first, then `goolark.toml` with 466 s for its 19 rows and 144 s for its five planted faults, beside `goolark_core.toml` (drc 60 s, lvs 34 s, pex 28 s, lef 6 s, the core bench at four corners 114 s, its fault 39 s). Against the run of commit 1ad9227 (55.5 minutes), the rows take half the CPU time, and the fault tail, which the tank fault's four model runs in turn had made 1400 s, is 144 s.

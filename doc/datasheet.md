@@ -61,103 +61,104 @@ The specification's rows are judged at the locked corners below. The corner runs
 
 ## Electrical characteristics
 
-The figures are from the last recorded sign-off run (`signoff run` on commit 1ad9227), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit adb8378, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
+The figures are from the last recorded sign-off run (`signoff run` on commit ea34fb6), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit ea34fb6, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
 
 | row | limit | worst | where | range | from | schematic | status |
 |---|---|---|---|---|---|---|---|
-| output power into the 50 ohm antenna port | at least 10 dBm | 12.94 dBm | typ |  | extracted core | 12.97 at typ | met |
-| output power into 50 ohm at every corner, VDDPA 0.85 to 0.95 V | at least 10 dBm | 11.7 dBm | slow_hot | 11.7 to 13.26 | extracted core | 11.81 at slow_hot | met |
-| output power over ten fixed-seed mismatch samples | at least 10 dBm | 12.91 dBm | typ sample 1 | 12.91 to 12.96 | extracted core | not run | met |
-| output power at slow, 0.85 V, 85 C, extracted | at least 10 dBm | 11.7 dBm | slow_hot |  | extracted core | 11.81 at slow_hot | met |
-| drain efficiency at slow, 0.85 V, 85 C, extracted | at least 35 % | 53.72 % | slow_hot |  | extracted core | 52.11 at slow_hot | met |
-| peak drain voltage over EN rising, steady state and EN falling | at most 3.6 V | 2.62 V | slow_cold | 2.327 to 2.62 | extracted core | 2.609 at slow_cold | met |
+| output power into the 50 ohm antenna port | at least 10 dBm | 12.93 dBm | typ |  | extracted core | 12.96 at typ | met |
+| output power into 50 ohm at every corner, VDDPA 0.85 to 0.95 V | at least 10 dBm | 11.69 dBm | slow_hot | 11.69 to 13.26 | extracted core | 11.8 at slow_hot | met |
+| output power over ten fixed-seed mismatch samples | at least 10 dBm | 12.9 dBm | typ sample 1 | 12.9 to 12.95 | extracted core | not run | met |
+| output power at slow, 0.85 V, 85 C, extracted | at least 10 dBm | 11.69 dBm | slow_hot |  | extracted core | 11.8 at slow_hot | met |
+| drain efficiency at slow, 0.85 V, 85 C, extracted | at least 35 % | 53.65 % | slow_hot |  | extracted core | 52.06 at slow_hot | met |
+| peak drain voltage over EN rising, steady state and EN falling | at most 3.6 V | 2.62 V | slow_cold | 2.326 to 2.62 | extracted core | 2.709 at slow_cold | met |
 | EN to Pout within 1 dB of its settled value, sequencer included | at most 60 ns | 32.22 ns | slow_hot | 30 to 32.22 | extracted core | 32.22 at slow_hot | met |
-| power-down current, VDDPA and VDDD together | at most 2 uA | 0.24 uA | fast_hot |  | extracted core | 0.1728 at fast_hot | met |
-| second harmonic at the antenna port, extracted | at most -25 dBc | -36.02 dBc | typ |  | extracted core | -35.07 at typ | met |
-| DC power from VDDPA and VDDD together | at most 80 mW | 55.27 mW | typ |  | extracted core | 56.02 at typ | met |
-| drain efficiency at typical, extracted | at least 50 % | 58.75 % | typ |  | extracted core | 57.22 at typ | met (stretch) |
-| real-number model against the transistors on Pout, same corner | at most 0.5 dB | 0.0853 dB | slow_cold | 0.0554 to 0.0853 | model | not run | met |
+| power-down current, VDDPA and VDDD together | at most 2 uA | 0.2368 uA | fast_hot |  | extracted core | 0.2364 at fast_hot | met |
+| second harmonic at the antenna port, extracted | at most -25 dBc | -36.03 dBc | typ |  | extracted core | -35.07 at typ | met |
+| DC power from VDDPA and VDDD together | at most 80 mW | 55.25 mW | typ |  | extracted core | 56.04 at typ | met |
+| drain efficiency at typical, extracted | at least 50 % | 58.71 % | typ |  | extracted core | 57.2 at typ | met (stretch) |
+| real-number model against the transistors on Pout, same corner | at most 0.5 dB | 0.0796 dB | slow_cold | 0.0595 to 0.0796 | model | not run | met |
 | self-checking bench and reset test, any unknown output counted | at most 0 | 0 | typ |  | RTL in Icarus | not run | met |
 | worst setup slack of the routed sequencer, slow and fast | at least 0 ns | 0.808 ns | typ |  | routed sequencer | not run | met |
 | worst hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.1294 ns | typ |  | routed sequencer | not run | met |
 | violations left after detailed routing | at most 0 | 0 | typ |  | routed sequencer | not run | met |
-| peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 V | 2.615 V | slow_cold | 2.327 to 2.615 | extracted core | not run | met |
-| output power of the burst that RST_N interrupts | at least 10 dBm | 11.7 dBm | slow_hot | 11.7 to 13.24 | extracted core | not run | met |
-| the model's own output power at the corner, fitted from that corner's transistor run | at least 10 dBm | 11.63 dBm | slow_hot | 11.63 to 13.21 | model | not run | met |
-| output power of the extracted core in its class-E network into 50 ohm, at every corner | at least 10 dBm | 11.71 dBm | slow_hot | 11.71 to 13.25 | extracted core |  | met |
+| peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 V | 2.615 V | slow_cold | 2.326 to 2.615 | extracted core | not run | met |
+| output power of the burst that RST_N interrupts | at least 10 dBm | 11.69 dBm | slow_hot | 11.69 to 13.24 | extracted core | not run | met |
+| the model's own output power at the corner, fitted from that corner's transistor run | at least 10 dBm | 11.62 dBm | slow_hot | 11.62 to 13.2 | model | not run | met |
+| the model's own output power at the typical corner, fitted from that corner's transistor run | at least 10 dBm | 12.86 dBm | typ |  | model | not run | met |
+| output power of the extracted core in its class-E network into 50 ohm, at every corner | at least 10 dBm | 11.7 dBm | slow_hot | 11.7 to 13.25 | extracted core |  | met |
 
 ## Steady burst
 
-The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit e0658cd and gave 12.94 dBm at 58.8 % drain efficiency, a drain peak of 2.44 V and a drain-to-gate peak of 1.82 V. The drain stands at 1.11 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
+The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit ea34fb6 and gave 12.93 dBm at 58.7 % drain efficiency, a drain peak of 2.44 V and a drain-to-gate peak of 1.82 V. The drain stands at 1.09 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
 
 ![drain and gate at typ, extracted core](figures/burst_waveforms.png)
 
 ## Supply and temperature (model)
 
-The real-number model of make model (commit b1de215) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is doc/runs/model.md.
+The real-number model of make model (commit ea34fb6) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is doc/runs/model.md.
 
 ![Pout and drain efficiency against VDDPA, model and extracted core](figures/supply_sweep.png)
 
-At each corner and crossing the model's Pout is compared with the transistors' (extracted core). The largest difference is 0.09 dB, at ff_hot_low, and the specification asks for at most 0.5 dB.
+At each corner and crossing the model's Pout is compared with the transistors' (extracted core). The largest difference is 0.10 dB, at ff_hot_low, and the specification asks for at most 0.5 dB.
 
 | corner | process | temperature (C) | VDDPA (V) | VDDD (V) | model Pout (dBm) | transistors (dBm) | difference (dB) |
 |---|---|---|---|---|---|---|---|
-| typ | tt | 27 | 0.9 | 1.2 | 12.87 | 12.94 | +0.07 |
-| slow_hot | ss | 85 | 0.85 | 1.14 | 11.63 | 11.71 | +0.08 |
-| slow_cold | ss | -40 | 0.85 | 1.14 | 12.31 | 12.39 | +0.09 |
+| typ | tt | 27 | 0.9 | 1.2 | 12.86 | 12.93 | +0.08 |
+| slow_hot | ss | 85 | 0.85 | 1.14 | 11.62 | 11.70 | +0.08 |
+| slow_cold | ss | -40 | 0.85 | 1.14 | 12.30 | 12.38 | +0.08 |
 | fast_hot | ff | 85 | 0.95 | 1.26 | 13.20 | 13.26 | +0.06 |
 | ff_cold | ff | -40 | 0.95 | 1.26 | 13.72 | 13.80 | +0.08 |
-| ff_hot_low | ff | 85 | 0.85 | 1.14 | 12.08 | 12.18 | +0.09 |
-| ss_hot_typcap | ss | 85 | 0.85 | 1.14 | 11.87 | 11.94 | +0.06 |
-| ff_hot_wcscap | ff | 85 | 0.95 | 1.26 | 12.90 | 12.97 | +0.08 |
-| ss_hot_bcscap | ss | 85 | 0.85 | 1.14 | 11.91 | 11.96 | +0.05 |
-| tt_cold | tt | -40 | 0.9 | 1.2 | 13.16 | 13.23 | +0.07 |
-| tt_hot | tt | 85 | 0.9 | 1.2 | 12.56 | 12.63 | +0.07 |
+| ff_hot_low | ff | 85 | 0.85 | 1.14 | 12.08 | 12.17 | +0.10 |
+| ss_hot_typcap | ss | 85 | 0.85 | 1.14 | 11.87 | 11.93 | +0.06 |
+| ff_hot_wcscap | ff | 85 | 0.95 | 1.26 | 12.89 | 12.96 | +0.08 |
+| ss_hot_bcscap | ss | 85 | 0.85 | 1.14 | 11.90 | 11.95 | +0.05 |
+| tt_cold | tt | -40 | 0.9 | 1.2 | 13.15 | 13.22 | +0.07 |
+| tt_hot | tt | 85 | 0.9 | 1.2 | 12.55 | 12.62 | +0.07 |
 
-The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit b1de215. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN.
+The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit ea34fb6. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN.
 
 ![output envelope at wake-up and stop, model and extracted core](figures/envelope.png)
 
 ## Power-down current
 
-Power-down is EN low with CLK and the carrier running. The sign-off row gives 0.24 uA from both supplies at fast_hot (at most 2 uA). The table splits it by supply, from make pex (commit b1de215) and make corners (commit adb8378).
+Power-down is EN low with CLK and the carrier running. The sign-off row gives 0.2368 uA from both supplies at fast_hot (at most 2 uA). The table splits it by supply, from make pex (commit ea34fb6) and make corners (commit ea34fb6).
 
 | corner | from | both supplies (uA) | VDDPA (uA) | VDDD (uA) |
 |---|---|---|---|---|
-| fast_hot | extracted core | 0.24 | 0.01831 | 0.2217 |
-| ff_hot_low | extracted core | 0.2241 | 0.01757 | 0.2065 |
-| fast_hot | schematic | 0.1728 | 0.01831 | 0.1545 |
-| ff_hot_low | schematic | 0.1641 | 0.01757 | 0.1465 |
+| fast_hot | extracted core | 0.2368 | 0.01831 | 0.2185 |
+| ff_hot_low | extracted core | 0.2212 | 0.01757 | 0.2037 |
+| fast_hot | schematic | 0.2364 | 0.01831 | 0.2181 |
+| ff_hot_low | schematic | 0.2212 | 0.01757 | 0.2037 |
 
 ## Stress
 
 The switch's peaks are held to two sets of limits. The specification bounds the drain at 3.6 V, at every corner and in every transient. The kit's sg13_hv model card gives VDS_MAX, VGD_MAX, VGS_MAX and VGB_MAX of 3.0, 3.0, 3.0 and 3.0 V, and VDB_MAX and VSB_MAX of 1.6 and 1.6 V (libs.tech/ngspice/models/sg13g2_moshv_parm.lib of the kit, read by make datasheet). The switch's source and bulk are both on the core's VSS, so its gate-to-source peak is also its gate-to-bulk peak and its drain peak is also its drain-to-bulk peak. A margin is the limit less the peak, and a negative one means the peak is above the limit.
 
-The runs of make pex (commit b1de215) and make corners (commit adb8378) cover the pa, wake and reset benches at the corners and crossings, the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only.
+The runs of make pex (commit ea34fb6) and make corners (commit ea34fb6) cover the pa, wake and reset benches at the corners and crossings, the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only.
 
 | peak | worst | where | from | card limit | margin to card | specification | margin to specification |
 |---|---|---|---|---|---|---|---|
 | peak drain voltage over EN rising, steady state and EN falling (signoff run) | 2.62 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.38 V | 3.6 V | +0.98 V |
 | peak drain voltage with RST_N asserted in the middle of a burst (signoff run) | 2.615 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.38 V | 3.6 V | +0.98 V |
-| drain to source, every run of make pex | 4.202 V | vswr fast_hot load_phase=315 | extracted core | VDS_MAX 3.0 V | -1.20 V | 3.6 V | -0.60 V |
-| drain to gate, every run of make pex | 3.687 V | vswr fast_hot load_phase=315 | extracted core | VGD_MAX 3.0 V | -0.69 V |  |  |
-| gate to source and bulk, every run of make pex | 1.604 V | wake slow_cold | extracted core | VGS_MAX 3.0 V | +1.40 V |  |  |
-| drain to bulk, every run of make pex | 4.202 V | vswr fast_hot load_phase=315 | extracted core | VDB_MAX 1.6 V | -2.60 V |  |  |
+| drain to source, every run of make pex | 4.215 V | vswr fast_hot load_phase=315 | extracted core | VDS_MAX 3.0 V | -1.21 V | 3.6 V | -0.61 V |
+| drain to gate, every run of make pex | 3.698 V | vswr fast_hot load_phase=315 | extracted core | VGD_MAX 3.0 V | -0.70 V |  |  |
+| gate to source and bulk, every run of make pex | 1.603 V | wake slow_cold | extracted core | VGS_MAX 3.0 V | +1.40 V |  |  |
+| drain to bulk, every run of make pex | 4.215 V | vswr fast_hot load_phase=315 | extracted core | VDB_MAX 1.6 V | -2.61 V |  |  |
 | drain to source, every run of make corners | 2.809 V | pa ff_hot_wcscap | schematic | VDS_MAX 3.0 V | +0.19 V | 3.6 V | +0.79 V |
 | drain to gate, every run of make corners | 2.295 V | pa ff_hot_wcscap | schematic | VGD_MAX 3.0 V | +0.71 V |  |  |
-| gate to source and bulk, every run of make corners | 1.63 V | wake slow_cold | schematic | VGS_MAX 3.0 V | +1.37 V |  |  |
+| gate to source and bulk, every run of make corners | 1.629 V | wake slow_cold | schematic | VGS_MAX 3.0 V | +1.37 V |  |  |
 | drain to bulk, every run of make corners | 2.809 V | pa ff_hot_wcscap | schematic | VDB_MAX 1.6 V | -1.21 V |  |  |
 
-With the antenna at VSWR 3:1 (a lumped load that reflects a third of the wave at eight phases, 45 degrees apart, benches/vswr.sp), fast_hot, extracted core (make pex, commit b1de215), the burst runs from EN's rise to its fall and the stop from EN's fall to the end of the run, at one stop phase for each load phase. The range is over the eight load phases.
+With the antenna at VSWR 3:1 (a lumped load that reflects a third of the wave at eight phases, 45 degrees apart, benches/vswr.sp), fast_hot, extracted core (make pex, commit ea34fb6), the burst runs from EN's rise to its fall and the stop from EN's fall to the end of the run, at one stop phase for each load phase. The range is over the eight load phases.
 
 | peak | worst | where | range | card limit | margin to card | specification | margin to specification |
 |---|---|---|---|---|---|---|---|
-| drain to source, steady burst | 3.163 V | vswr fast_hot load_phase=270 | 2.174 to 3.163 V | VDS_MAX 3.0 V | -0.16 V | 3.6 V | +0.44 V |
-| drain to source, stop after EN falls | 4.202 V | vswr fast_hot load_phase=315 | 2.329 to 4.202 V | VDS_MAX 3.0 V | -1.20 V | 3.6 V | -0.60 V |
-| drain to gate, burst and stop | 3.687 V | vswr fast_hot load_phase=315 | 1.666 to 3.687 V | VGD_MAX 3.0 V | -0.69 V |  |  |
-| gate to source, burst and stop | 1.445 V | vswr fast_hot load_phase=315 | 1.371 to 1.445 V | VGS_MAX 3.0 V | +1.55 V |  |  |
+| drain to source, steady burst | 3.158 V | vswr fast_hot load_phase=270 | 2.179 to 3.158 V | VDS_MAX 3.0 V | -0.16 V | 3.6 V | +0.44 V |
+| drain to source, stop after EN falls | 4.215 V | vswr fast_hot load_phase=315 | 2.331 to 4.215 V | VDS_MAX 3.0 V | -1.21 V | 3.6 V | -0.61 V |
+| drain to gate, burst and stop | 3.698 V | vswr fast_hot load_phase=315 | 1.662 to 3.698 V | VGD_MAX 3.0 V | -0.70 V |  |  |
+| gate to source, burst and stop | 1.443 V | vswr fast_hot load_phase=315 | 1.369 to 1.443 V | VGS_MAX 3.0 V | +1.56 V |  |  |
 
-Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, which the runs above miss at 4.202 V. Its VDS_MAX of the card is exceeded wherever its margin above is negative, and the switch then holds only the specification's limit. The drain-to-bulk junction is the drain's own voltage, so every burst exceeds the card's VDB_MAX of 1.6 V. The card's junction limit is not what the junction breaks down at: the design review quotes the SG13G2 Process Specification (HV NMOS) with a drain breakdown of at least 5.3 V, 1.10 V above the highest drain peak here, 4.202 V. That document's text was not read here. The gate's oxide sees the drain-to-gate voltage while the drain is high and the gate-to-source voltage while the switch is on. Both are held to the card's 3.0 V, with the margins above. The same process specification gives a gate-to-source rating of 3.3 V only for gate lengths of 0.6 um and more, and the switch has L = 0.45 um, so that rating does not cover it, and the card's limits are the ones held.
+Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, which the runs above miss at 4.215 V. Its VDS_MAX of the card is exceeded wherever its margin above is negative, and the switch then holds only the specification's limit. The drain-to-bulk junction is the drain's own voltage, so every burst exceeds the card's VDB_MAX of 1.6 V. The card's junction limit is not what the junction breaks down at: the design review quotes the SG13G2 Process Specification (HV NMOS) with a drain breakdown of at least 5.3 V, 1.08 V above the highest drain peak here, 4.215 V. That document's text was not read here. The gate's oxide sees the drain-to-gate voltage while the drain is high and the gate-to-source voltage while the switch is on. Both are held to the card's 3.0 V, with the margins above. The same process specification gives a gate-to-source rating of 3.3 V only for gate lengths of 0.6 um and more, and the switch has L = 0.45 um, so that rating does not cover it, and the card's limits are the ones held.
 
 ## Changes from the published design
 
@@ -166,7 +167,7 @@ The technique is the class-E stage with a sub-threshold gate pre-bias from a res
 |  | published, 0.35 um | Goolark |
 |---|---|---|
 | drain supply | 2.5 V | VDDPA 0.85 to 0.95 V |
-| output power | 20 dBm (100 mW) as the target | at least 10 dBm, 11.7 dBm at slow_hot |
+| output power | 20 dBm (100 mW) as the target | at least 10 dBm, 11.69 dBm at slow_hot |
 | class-E load | 36.06 ohm | about 15 ohm |
 | shunt capacitance | 0.9 pF | 2.16 pF nominal, about 1.05 pF of it switch drain |
 | switch | one device | sg13_hv, 3 mm in 20 instances, L = 0.45 um |
@@ -175,7 +176,7 @@ The technique is the class-E stage with a sub-threshold gate pre-bias from a res
 | matching | L-match, 3.97 nH and 2.2 pF, 50 to 36 ohm | L-match, 2 nH and 0.5 pF, with a 2 nH and 3.9 pF trap at 1.8 GHz |
 | gate bias | divider of 4 kohm and 2 kohm | rppd divider (121 ohm and about 51 kohm) on a replica of the switch |
 | gate low level | set by the drive coupling | clamped to the park voltage VB |
-| drain efficiency | 64.5 % basic, 67.1 % modified | 58.75 % at typ, 53.72 % at slow_hot |
+| drain efficiency | 64.5 % basic, 67.1 % modified | 58.71 % at typ, 53.65 % at slow_hot |
 
 The supply is the first change. The ideal class-E drain peaks at 3.56 VDD, which is 8.9 V at 2.5 V and 3.38 V at 0.95 V, so VDDPA is kept under 1 V to stay within the sg13_hv ratings and the 3.6 V limit. The recorded peaks are lower still (see Stress), because the 68 nH feed is far from a choke and the network was tuned with it in place. At typ the steady drain peak is 2.44 V, 2.72 times VDDPA (make pex, pa bench).
 
@@ -183,7 +184,7 @@ The load follows from P = 0.577 VDD^2/R (section 2.1, equation 1). At 0.85 V a l
 
 The class-E shunt capacitance is 1/(5.447 w R) (equation 7), 2.16 pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 0.70 pF. The shunt MIM (1.07 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune.
 
-The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at -36.02 dBc at typ (at most -25 dBc).
+The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at -36.03 dBc at typ (at most -25 dBc).
 
 The divider is resized for the sg13_hv threshold. The published divider (4 kohm and 2 kohm) is a plain voltage division. The threshold of this switch at 1 uA/um moves from 0.56 to 0.78 V over the corners and crossings (make pex, wake bench), more than the park window allows, so here the divider hangs from a diode-connected replica of the switch. A sink pulls a fixed share of the replica current through the top resistor, so VB tracks the switch threshold over process and temperature. On the extracted core it parks the gate 35.3 to 65.1 mV below the switch threshold at the first drive edge, inside the 20 to 80 mV that the design aims at.
 
@@ -197,11 +198,11 @@ signoff/pending lists the rows not met yet and the parts not built yet. It reads
 |---|---|
 | goolark_cas | the 1.5 V mode (stacked switch, its top level and benches cas_pa, cas_wake, cas_reset and cas_pdown) is not built yet, so signoff/goolark_cas.toml does not exist and none of its locked rows is run |
 | goolark_cas_core | the 1.5 V mode's drawn core pa_core_cas and its configuration are not built yet |
-| zero_voltage_turnon | the drain still stands at about 1 V (typ) to 1.4 V (fast_hot) when the gate rises, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
+| zero_voltage_turnon | the drain still stands at 1.115 V (typ) to 1.499 V (ff, -40 C) when the gate rises, extracted core, make pex on b1de215, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
 | vswr_stop | a stop into a VSWR 3:1 antenna rings the drain above the kit card's 3.0 V and the specification's 3.6 V: 4.202 V (drain to gate 3.687 V) at fast_hot, load phase 315 degrees, the bench's stop phase, extracted core (make pex on b1de215), and 3.554 V at load phase 0, stop phase 5, with the switch half on (design review, finding 22); the steady burst reaches 3.163 V (load phase 270); the stop is not reshaped yet and only one stop phase a load phase has been run |
 | source_metal_density | the switch's interior Metal1 source lines carry 0.396 mA average against the kit's 0.36 mA rating in continuous transmit into VSWR 3:1 at fast_hot, margin 0.91 (design review, finding 23) |
 | boost_ground_drop | the boost copies' ground drop (about 1.8 ohm) is not carried in the runs; with it the park margin at fast_hot with the earliest drive edge falls to 17.6 mV on the schematic core, against the 20 mV floor (design review, finding 24) |
-| vddd_power | VDDD takes about 21 mW at typ since the bias redraw, against about 15 mW before, PAE 35.6 % extracted against 40 % before; not accounted for by block yet (design review, finding 25) |
+| vddd_power | PAE at typ is 35.6 % on the extracted core (make pex on b1de215, 55.3 mW from both supplies) against 40.8 % before the bias redraw, and power-down is 0.240 uA at fast_hot (signoff run of 1ad9227) against 0.171 uA; VDDD's power is not accounted for by block yet (design review, finding 25) |
 | clamp_extraction | the clamp is extracted as M=40 of w=10u against one ng=40 instance in the schematic, so its gate resistance falls from about 35 to 0.9 ohm (design review, finding 26) |
 | drain_sum_farthest | the drain sum and RWD are taken at 38 mOhm, while the truly farthest instance is 45 to 48 mOhm at 85 C (design review, finding 26) |
 | integrator_datasheet | the LEF's pin uses (VDDD, VDRV, VSS), supply current by state, input capacitance, reset rule and on- and off-chip split are not in the datasheet yet (design review, finding 28); its stress table holds the card's limits read from the kit, but the process specification's drain breakdown and gate rating are quoted from the design review, its text not read here (finding 27) |

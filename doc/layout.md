@@ -108,7 +108,7 @@ The drawn drain carries 703 fF of wiring (472 fF to VSS, 208 fF to G, 22 fF to V
 
 ## Figures on the drawn core
 
-The runs of this section are of commit e1fc54a. Its cells and layout are those of b1de215 (`git diff e1fc54a b1de215 -- cells layout` is empty), so the core's figures below still hold; the sequencer's RTL and the wake and reset benches changed after it, and the current figures of the whole PA are in `doc/runs/corners_pex.md` (make pex on b1de215) and `doc/runs/signoff.md`. The figures named with commits c307b42 and a5008bb are of earlier circuits, given as the before-figures of the bias redraw.
+The runs of this section are of commit e1fc54a. Its cells and layout are those of ea34fb6 (`git diff e1fc54a ea34fb6 -- cells layout` is empty), so the core's figures below still hold; the sequencer's RTL and the benches changed after it, and the current figures of the whole PA are in `doc/runs/corners_pex.md` (make pex on ea34fb6) and `doc/runs/signoff.md`. The figures named with commits c307b42 and a5008bb are of earlier circuits, given as the before-figures of the bias redraw.
 
 Extracted core with the wire loads, the drawing and the bias schematic of commit e1fc54a, `signoff sim signoff/goolark.toml BENCH --corner C --samples 0` (the core bench through `signoff/goolark_core.toml`). Every run found its operating point by dynamic gmin stepping.
 

@@ -1,23 +1,23 @@
 # Model fit at every corner and crossing
 
-Written by scripts/make_model.tcl (make model) on commit b1de215. Each corner is one ngspice run of the whole PA (pa_core extracted by Magic, capacitance only, the rest as schematic) with VDDPA held at the corner's own value for the wake-up, then stepped by +50, -50 and -100 mV, and EN falling after the last level. The power law and the envelope are fitted on the three stepped levels, the wake-up and the stop; the model (model/pa_model.sv in Icarus) is then compared with the transistors at the corner's own VDDPA, which the fit did not use. Every Pout is the average of the last five carrier periods of its level.
+Written by scripts/make_model.tcl (make model) on commit ea34fb6. Each corner is one ngspice run of the whole PA (pa_core extracted by Magic, capacitance only, the rest as schematic) with VDDPA held at the corner's own value for the wake-up, then stepped by +50, -50 and -100 mV, and EN falling after the last level. The power law and the envelope are fitted on the three stepped levels, the wake-up and the stop; the model (model/pa_model.sv in Icarus) is then compared with the transistors at the corner's own VDDPA, which the fit did not use. Every Pout is the average of the last five carrier periods of its level.
 
 | corner | process | temp (C) | VDDPA (V) | K_POUT | N_POUT | DE_REF (%) | N_DE | T_RISE (ns) | TAU_RISE (ns) | T_FADE (ns) | TAU_FADE (ns) | model Pout (dBm) | transistors (dBm) | error (dB) | model wake (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | tt | 27 | 0.9 | 0.6273 | 1.9258 | 58.895 | -0.067176 | -2.0216 | 5.3062 | 15.11 | 4.0762 | 12.8686 | 12.9417 | 0.0731 | 29.6 |
-| slow_hot | ss | 85 | 0.85 | 0.53108 | 1.9103 | 53.81 | -0.13608 | -1.2923 | 5.5217 | 18.254 | 1.2302 | 11.6320 | 11.7137 | 0.0817 | 30.8 |
-| slow_cold | ss | -40 | 0.85 | 0.62143 | 1.9195 | 57.756 | -0.097422 | -1.293 | 5.677 | 13.008 | 1.446 | 12.3058 | 12.3910 | 0.0852 | 31.2 |
-| fast_hot | ff | 85 | 0.95 | 0.60608 | 1.8826 | 58.374 | -0.045011 | -2.1963 | 4.8906 | 15.449 | 3.3369 | 13.2049 | 13.2604 | 0.0555 | 28.5 |
-| ff_cold | ff | -40 | 0.95 | 0.68415 | 1.9197 | 62.027 | -0.06797 | -2.281 | 5.1577 | 13.011 | 1.2056 | 13.7227 | 13.8009 | 0.0782 | 29.0 |
-| ff_hot_low | ff | 85 | 0.85 | 0.58503 | 1.8738 | 57.821 | -0.067734 | -2.0394 | 4.9659 | 15.822 | 4.0651 | 12.0820 | 12.1769 | 0.0949 | 28.9 |
-| ss_hot_typcap | ss | 85 | 0.85 | 0.56213 | 1.9409 | 56.119 | -0.1152 | -1.3462 | 5.6164 | 16.096 | 3.8225 | 11.8743 | 11.9353 | 0.0610 | 31.0 |
-| ff_hot_wcscap | ff | 85 | 0.95 | 0.56562 | 1.9313 | 55.372 | -0.040044 | -2.282 | 5.0763 | 16.55 | 3.8243 | 12.8993 | 12.9744 | 0.0751 | 28.9 |
-| ss_hot_bcscap | ss | 85 | 0.85 | 0.5656 | 1.9419 | 57.752 | -0.11123 | -1.2787 | 5.4773 | 16.128 | 2.5951 | 11.9077 | 11.9566 | 0.0489 | 30.8 |
-| tt_cold | tt | -40 | 0.9 | 0.67176 | 1.9549 | 60.721 | -0.084307 | -1.9453 | 5.3771 | 13.308 | 4.0683 | 13.1623 | 13.2300 | 0.0677 | 29.9 |
-| tt_hot | tt | 85 | 0.9 | 0.58371 | 1.9001 | 56.964 | -0.058703 | -1.9321 | 5.1355 | 17.281 | 2.9317 | 12.5620 | 12.6339 | 0.0719 | 29.3 |
+| typ | tt | 27 | 0.9 | 0.62581 | 1.9253 | 58.834 | -0.067314 | -2.0278 | 5.3348 | 15.113 | 4.0816 | 12.8571 | 12.9327 | 0.0756 | 29.7 |
+| slow_hot | ss | 85 | 0.85 | 0.52989 | 1.9098 | 53.777 | -0.13668 | -1.2702 | 5.4977 | 18.256 | 1.2251 | 11.6234 | 11.7016 | 0.0782 | 30.8 |
+| slow_cold | ss | -40 | 0.85 | 0.62028 | 1.9206 | 57.715 | -0.097831 | -1.2755 | 5.6583 | 13.014 | 1.4559 | 12.2987 | 12.3776 | 0.0789 | 31.2 |
+| fast_hot | ff | 85 | 0.95 | 0.6062 | 1.8875 | 58.292 | -0.04833 | -2.2195 | 4.9667 | 15.536 | 3.2104 | 13.2035 | 13.2635 | 0.0600 | 28.7 |
+| ff_cold | ff | -40 | 0.95 | 0.68384 | 1.9195 | 61.932 | -0.06997 | -2.306 | 5.1943 | 13.011 | 1.1892 | 13.7195 | 13.8004 | 0.0809 | 29.1 |
+| ff_hot_low | ff | 85 | 0.85 | 0.58448 | 1.8754 | 57.74 | -0.067339 | -2.06 | 5.0027 | 15.828 | 4.0692 | 12.0768 | 12.1744 | 0.0976 | 28.9 |
+| ss_hot_typcap | ss | 85 | 0.85 | 0.56138 | 1.9394 | 56.093 | -0.11551 | -1.3321 | 5.6061 | 16.11 | 3.8058 | 11.8689 | 11.9278 | 0.0589 | 31.0 |
+| ff_hot_wcscap | ff | 85 | 0.95 | 0.56421 | 1.9325 | 55.289 | -0.041986 | -2.2863 | 5.1081 | 16.554 | 3.824 | 12.8873 | 12.9643 | 0.0770 | 28.9 |
+| ss_hot_bcscap | ss | 85 | 0.85 | 0.56525 | 1.9403 | 57.728 | -0.11188 | -1.2714 | 5.48 | 16.136 | 2.5912 | 11.9048 | 11.9527 | 0.0479 | 30.8 |
+| tt_cold | tt | -40 | 0.9 | 0.67023 | 1.9525 | 60.635 | -0.086461 | -1.9204 | 5.4135 | 13.316 | 4.0613 | 13.1506 | 13.2224 | 0.0718 | 30.0 |
+| tt_hot | tt | 85 | 0.9 | 0.58229 | 1.9008 | 56.895 | -0.059681 | -1.9368 | 5.1601 | 17.286 | 2.9329 | 12.5505 | 12.6233 | 0.0728 | 29.4 |
 
-Temperature terms of the typical fit (from tt at -40, 27 and 85 C, a line through zero at 27 C): TC_POUT_PER_C = -0.001118, TC_DE_PER_C = -0.0005066.
-The typical model with these terms at tt_cold (-40 C, 0.9 V) gives 13.182 dBm against 13.230 dBm on the transistors, 0.048 dB apart.
-The typical model with these terms at tt_hot (85 C, 0.9 V) gives 12.578 dBm against 12.634 dBm on the transistors, 0.056 dB apart.
+Temperature terms of the typical fit (from tt at -40, 27 and 85 C, a line through zero at 27 C): TC_POUT_PER_C = -0.001119, TC_DE_PER_C = -0.0005045.
+The typical model with these terms at tt_cold (-40 C, 0.9 V) gives 13.171 dBm against 13.222 dBm on the transistors, 0.051 dB apart.
+The typical model with these terms at tt_hot (85 C, 0.9 V) gives 12.566 dBm against 12.623 dBm on the transistors, 0.058 dB apart.
 
 The tables beside this record (model_params.csv, model_points.csv, model_curves.csv, model_envelope.csv) are generated by the same run.
