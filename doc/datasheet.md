@@ -89,7 +89,7 @@ The figures are from the last recorded sign-off run (`signoff run` on commit ea3
 
 ## Steady burst
 
-The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit ea34fb6 and gave 12.93 dBm at 58.7 % drain efficiency, a drain peak of 2.44 V and a drain-to-gate peak of 1.82 V. The drain stands at 1.09 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
+The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit 9afd353 and gave 12.93 dBm at 58.7 % drain efficiency, a drain peak of 2.44 V and a drain-to-gate peak of 1.82 V. The drain stands at 1.09 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
 
 ![drain and gate at typ, extracted core](figures/burst_waveforms.png)
 
@@ -198,13 +198,12 @@ signoff/pending lists the rows not met yet and the parts not built yet. It reads
 |---|---|
 | goolark_cas | the 1.5 V mode (stacked switch, its top level and benches cas_pa, cas_wake, cas_reset and cas_pdown) is not built yet, so signoff/goolark_cas.toml does not exist and none of its locked rows is run |
 | goolark_cas_core | the 1.5 V mode's drawn core pa_core_cas and its configuration are not built yet |
-| zero_voltage_turnon | the drain still stands at 1.115 V (typ) to 1.499 V (ff, -40 C) when the gate rises, extracted core, make pex on b1de215, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
-| vswr_stop | a stop into a VSWR 3:1 antenna rings the drain above the kit card's 3.0 V and the specification's 3.6 V: 4.202 V (drain to gate 3.687 V) at fast_hot, load phase 315 degrees, the bench's stop phase, extracted core (make pex on b1de215), and 3.554 V at load phase 0, stop phase 5, with the switch half on (design review, finding 22); the steady burst reaches 3.163 V (load phase 270); the stop is not reshaped yet and only one stop phase a load phase has been run |
+| zero_voltage_turnon | the drain still stands at 1.095 V (typ) to 1.480 V (ff, -40 C) when the gate rises, extracted core, make pex on ea34fb6, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
+| vswr_stop | a stop into a VSWR 3:1 antenna rings the drain above the kit card's 3.0 V and the specification's 3.6 V: 4.215 V (drain to gate 3.698 V) at fast_hot, load phase 315 degrees, the bench's stop phase, extracted core (make pex on ea34fb6), and 3.554 V at load phase 0, stop phase 5, with the switch half on (design review, finding 22); the steady burst reaches 3.158 V (load phase 270); the stop is not reshaped yet and only one stop phase a load phase has been run |
 | source_metal_density | the switch's interior Metal1 source lines carry 0.396 mA average against the kit's 0.36 mA rating in continuous transmit into VSWR 3:1 at fast_hot, margin 0.91 (design review, finding 23) |
 | boost_ground_drop | the boost copies' ground drop (about 1.8 ohm) is not carried in the runs; with it the park margin at fast_hot with the earliest drive edge falls to 17.6 mV on the schematic core, against the 20 mV floor (design review, finding 24) |
-| vddd_power | PAE at typ is 35.6 % on the extracted core (make pex on b1de215, 55.3 mW from both supplies) against 40.8 % before the bias redraw, and power-down is 0.240 uA at fast_hot (signoff run of 1ad9227) against 0.171 uA; VDDD's power is not accounted for by block yet (design review, finding 25) |
+| vddd_power | PAE at typ is 35.5 % on the extracted core (make pex on ea34fb6, 55.2 mW from both supplies) against 40.8 % before the bias redraw, and power-down is 0.237 uA at fast_hot (signoff run of ea34fb6) against 0.171 uA; VDDD's power is not accounted for by block yet (design review, finding 25) |
 | clamp_extraction | the clamp is extracted as M=40 of w=10u against one ng=40 instance in the schematic, so its gate resistance falls from about 35 to 0.9 ohm (design review, finding 26) |
 | drain_sum_farthest | the drain sum and RWD are taken at 38 mOhm, while the truly farthest instance is 45 to 48 mOhm at 85 C (design review, finding 26) |
 | integrator_datasheet | the LEF's pin uses (VDDD, VDRV, VSS), supply current by state, input capacitance, reset rule and on- and off-chip split are not in the datasheet yet (design review, finding 28); its stress table holds the card's limits read from the kit, but the process specification's drain breakdown and gate rating are quoted from the design review, its text not read here (finding 27) |
-| ci_time | .ci/run took 3332 s (55.5 minutes) on a clean clone of commit 1ad9227, against 30 minutes on 8 cores; the five planted faults run one after another for 1400 s after 1864 s of rows, and the tank-inductor fault runs the model bench at four corners in turn (doc/cpu_times.md) |
 
