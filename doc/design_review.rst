@@ -25,7 +25,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - slow_hot, 0.85 V: 94 mA needed, a bare AC-coupled gate gives 0.45 V of overdrive and 45 to 68 mA
      - high
      - Clamp from VB to the gate, its gate on the drain, so the gate's low level is VB. Switch widened to 3 mm as 20 repeated instances
-     - ``vd_on_max_v`` at every corner and crossing in the pa bench: 0.030 V (ff, -40 C) to 0.150 V (slow_hot) (make pex). Switch current at each locked corner with the gate at that corner's on-level (``switch_iv``, make pex): 67.1 mA at 0.1 V and 118.7 mA at 0.2 V at slow_hot, 1.49 ohm. Pout and drain efficiency at slow_hot: 11.69 dBm and 53.7 % (make pex). Shown. The block bench of the bias gave 132 mA at Vds 0.2 V at slow_hot against the 140 mA budget line, which is not met, but the rows it protects are
+     - ``vd_on_max_v`` at every corner and crossing in the pa bench: 0.030 V (ff, -40 C) to 0.150 V (slow_hot) (make pex). Switch current at each locked corner with the gate at that corner's on-level (``switch_iv``, make pex): 67.1 mA at 0.1 V and 118.7 mA at 0.2 V at slow_hot, 1.49 ohm. Pout and drain efficiency at slow_hot: 11.69 dBm and 53.7 % (make pex). Shown. The block bench of the bias gave 132 mA at Vds 0.2 V at slow_hot, and ``switch_iv`` of make pex gives 118.7 mA (the schematic switch at the extracted run's gate on-level, without the drawn paths), against the 140 mA budget line: the budget is missed, while the rows it protects are met. Open, on the pending list (``switch_current_budget``); the datasheet's switch on-current table gives every locked corner
    * - 2. Drain-to-gate voltage above the gate rating
      - fast_hot: the gate's low level near 0 V gives VDG of 3.47 V steady and 3.57 V in transients
      - high

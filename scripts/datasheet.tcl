@@ -466,9 +466,16 @@ proc datasheet::compose {data run out} {
     set layout [file join $root doc figures pa_core_layout.png]
     if {![file exists $layout]} { fail "no doc/figures/pa_core_layout.png (written by make layout)" }
     set layout_commit [string trim [exec git -C $root log -1 --format=%h -- doc/figures/pa_core_layout.png]]
+    # the picture holds while nothing it is drawn from has changed after it
+    set drawn_commit [string trim [exec git -C $root log -1 --format=%h -- layout scripts/layout.tcl scripts/layout_png.py]]
+    if {[catch {exec git -C $root merge-base --is-ancestor $drawn_commit $layout_commit}]} {
+        set picture_age "The layout changed after it (last in commit $drawn_commit), so the picture is older than the drawing."
+    } else {
+        set picture_age "The layout and its picture script last changed in commit $drawn_commit[expr {$drawn_commit eq $layout_commit ? ", the same commit" : ", before it"}], so the picture is of the layout as drawn now."
+    }
     lassign [core_size [file join $root build lef pa_core.lef]] core_width core_height
-    lappend text [format "The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). It measures %.1f um by %.1f um (%.3f mm²). The rest of the PA is simulated as schematic. The drawn drain and ground paths of the switch are carried as wire loads at the core's pins in every run, because the extraction sees no wire resistance (doc/layout.md). The picture below is the drawn layout, from make picture, as committed on commit %s." \
-        $core_width $core_height [expr {$core_width*$core_height/1e6}] $layout_commit] ""
+    lappend text [format "The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). It measures %.1f um by %.1f um (%.3f mm²). The rest of the PA is simulated as schematic. The drawn drain and ground paths of the switch are carried as wire loads at the core's pins in every run, because the extraction sees no wire resistance (doc/layout.md). The picture below is the drawn layout, from make picture, as committed on commit %s. %s" \
+        $core_width $core_height [expr {$core_width*$core_height/1e6}] $layout_commit $picture_age] ""
     lappend text "!\[pa_core layout, make layout\]([relative $layout $out])" ""
 
     # pins
@@ -540,6 +547,33 @@ proc datasheet::compose {data run out} {
         [dict get $run_figures vdg_peak_v] [dict get $run_figures vd_turnon_v] \
         [expr {[dict get $run_figures vd_turnon_v] > 0.1 ? ", so turn-on is not at zero voltage" : ""}]] ""
     lappend text "!\[drain and gate at typ, extracted core\]([relative [file join $figures burst_waveforms.png] $out])" ""
+
+    # switch on-current against the budget line of the design review, finding 1
+    lappend text "## Switch on-current" ""
+    set budget_ma 140
+    set iv {}
+    set slow_hot_ma ""
+    foreach entry [dict get $extracted runs] {
+        if {[dict get $entry bench] ne "switch_iv"} continue
+        if {[dict get $entry failed]} { fail "[relative [dict get $extracted path]]: the switch_iv run at [dict get $entry corner] failed" }
+        set figures_of [dict get $entry figures]
+        lappend iv [list [dict get $entry corner] [string map {vg_on= ""} [dict get $entry settings]] \
+            [format %.1f [dict get $figures_of id_100mv_ma]] [format %.1f [dict get $figures_of id_200mv_ma]] [format %.2f [dict get $figures_of ron_ohm]]]
+        if {[dict get $entry corner] eq "slow_hot"} { set slow_hot_ma [dict get $figures_of id_200mv_ma] }
+    }
+    if {$slow_hot_ma eq ""} { fail "[relative [dict get $extracted path]] has no switch_iv run at slow_hot" }
+    # the drawn paths that the bench leaves out, from the top level, at 85 C
+    set top [read_file [file join $root cells goolark.sp] "the top level"]
+    set paths 0.0
+    foreach name {RWD RWS} {
+        if {![regexp -line "^$name\\s+\\S+\\s+\\S+\\s+(\\S+)\\s+tc1=(\\S+)" $top -> ohm tc1]} { fail "cells/goolark.sp has no $name with its tc1" }
+        set paths [expr {$paths + $ohm*(1.0 + $tc1*(85.0 - 27.0))}]
+    }
+    set on_max [worst_run [dict get $extracted runs] vd_on_max_v max pa {} 1]
+    if {![dict get $on_max count]} { fail "[relative [dict get $extracted path]] has no pa run that prints vd_on_max_v" }
+    set verdict [expr {$slow_hot_ma >= $budget_ma ? "It is met." : "It is missed at [format %.1f $slow_hot_ma] mA, [format %.2f [expr {$slow_hot_ma/94.0}]] times the peak (switch_current_budget in signoff/pending)."}]
+    lappend text "The switch's drain current at 0.1 V and 0.2 V, with its gate held at the on-level that the pa bench on the extracted core reached at the same corner (benches/switch_iv.sp, make pex, commit [dict get $extracted commit]). The switch in this bench is its schematic, 20 instances of the kit's sg13_hv, without the drawn drain and ground paths (RWD and RWS of cells/goolark.sp, [format %.3f $paths] ohm together at 85 C), which would take about [format %.0f [expr {$paths*$budget_ma}]] mV of the 0.2 V at $budget_ma mA. At slow_hot the class-E peak is about 94 mA (2.86 times the DC current into 15 ohm), and the design review's budget line asks for $budget_ma mA at 0.2 V there, 1.5 times the peak. $verdict In the pa bench the drain at the end of the on-phase is at most [number [dict get $on_max value]] V ([dict get $on_max where])." ""
+    lappend text [table {corner "gate on-level (V)" "Id at 0.1 V (mA)" "Id at 0.2 V (mA)" "Vds/Id at 0.1 V (ohm)"} $iv] ""
 
     # model
     lappend text "## Supply and temperature (model)" ""
