@@ -8,7 +8,7 @@ A tapered sg13_lv inverter driver drives one sg13_hv switch (3 mm wide, L = 0.45
 
 When EN is asserted, the sequencer turns on the bias and the driver rail at once and releases the carrier on the next rising CLK edge. When EN is deasserted (or RST_N is asserted), the bias and the rail turn off at once and the carrier gate closes two clock edges later, so the drive fades out with the rail and the drain does not ring up. The PA never restarts before that stop has run (see Enable, clock and reset).
 
-The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). It measures 560.5 um by 298.1 um (0.167 mm²). The rest of the PA is simulated as schematic. The drawn drain and ground paths of the switch are carried as wire loads at the core's pins in every run, because the extraction sees no wire resistance (doc/layout.md). The picture below is the drawn layout, from make picture, as committed on commit fa28b09.
+The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). It measures 560.5 um by 298.1 um (0.167 mm²). The rest of the PA is simulated as schematic. The drawn drain and ground paths of the switch are carried as wire loads at the core's pins in every run, because the extraction sees no wire resistance (doc/layout.md). The picture below is the drawn layout, from make picture, as committed on commit fa28b09. The layout and its picture script last changed in commit fa28b09, the same commit, so the picture is of the layout as drawn now.
 
 ![pa_core layout, make layout](figures/pa_core_layout.png)
 
@@ -89,9 +89,20 @@ The figures are from the last recorded sign-off run (`signoff run` on commit ea3
 
 ## Steady burst
 
-The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit 9afd353 and gave 12.93 dBm at 58.7 % drain efficiency, a drain peak of 2.44 V and a drain-to-gate peak of 1.82 V. The drain stands at 1.09 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
+The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit 6169bd9 and gave 12.93 dBm at 58.7 % drain efficiency, a drain peak of 2.44 V and a drain-to-gate peak of 1.82 V. The drain stands at 1.09 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
 
 ![drain and gate at typ, extracted core](figures/burst_waveforms.png)
+
+## Switch on-current
+
+The switch's drain current at 0.1 V and 0.2 V, with its gate held at the on-level that the pa bench on the extracted core reached at the same corner (benches/switch_iv.sp, make pex, commit ea34fb6). The switch in this bench is its schematic, 20 instances of the kit's sg13_hv, without the drawn drain and ground paths (RWD and RWS of cells/goolark.sp, 0.117 ohm together at 85 C), which would take about 16 mV of the 0.2 V at 140 mA. At slow_hot the class-E peak is about 94 mA (2.86 times the DC current into 15 ohm), and the design review's budget line asks for 140 mA at 0.2 V there, 1.5 times the peak. It is missed at 118.7 mA, 1.26 times the peak (switch_current_budget in signoff/pending). In the pa bench the drain at the end of the on-phase is at most 0.1496 V (pa slow_hot).
+
+| corner | gate on-level (V) | Id at 0.1 V (mA) | Id at 0.2 V (mA) | Vds/Id at 0.1 V (ohm) |
+|---|---|---|---|---|
+| typ | 1.529 | 95.1 | 168.9 | 1.05 |
+| slow_hot | 1.512 | 67.1 | 118.7 | 1.49 |
+| slow_cold | 1.586 | 116.3 | 199.5 | 0.86 |
+| fast_hot | 1.443 | 79.5 | 142.8 | 1.26 |
 
 ## Supply and temperature (model)
 
@@ -206,4 +217,5 @@ signoff/pending lists the rows not met yet and the parts not built yet. It reads
 | clamp_extraction | the clamp is extracted as M=40 of w=10u against one ng=40 instance in the schematic, so its gate resistance falls from about 35 to 0.9 ohm (design review, finding 26) |
 | drain_sum_farthest | the drain sum and RWD are taken at 38 mOhm, while the truly farthest instance is 45 to 48 mOhm at 85 C (design review, finding 26) |
 | integrator_datasheet | the LEF's pin uses (VDDD, VDRV, VSS), supply current by state, input capacitance, reset rule and on- and off-chip split are not in the datasheet yet (design review, finding 28); its stress table holds the card's limits read from the kit, but the process specification's drain breakdown and gate rating are quoted from the design review, its text not read here (finding 27) |
+| switch_current_budget | the switch carries 118.7 mA at Vds 0.2 V at slow_hot with its gate at the on-level of the extracted pa run (switch_iv, make pex on ea34fb6, schematic switch without the drawn paths), against the design review's budget line of 140 mA (1.5 times the 94 mA class-E peak); the rows it protects are met (Pout 11.69 dBm, drain at most 0.150 V at the end of the on-phase), but the budget is not |
 
