@@ -14,19 +14,8 @@ VCLK clksrc 0 pulse(0 {vddd} 1n 250p 250p {tclk/2-250p} {tclk})
 RCLK clksrc clk 50
 XPA rfin en clk rst_n rfout vddpa vddd 0 goolark
 
-* antenna at VSWR 3:1: R in series with L or C, so that the port sees
-* |gamma| = 0.5 at load_phase degrees at 900 MHz (0: 150 ohm, 180: 16.7 ohm).
-* A C of 1 F stands for a short and an L of 1 fH for none.
 .param load_phase=0
-.param rad={load_phase*3.14159265358979/180}
-.param gamma_re={0.5*cos(rad)} gamma_im={0.5*sin(rad)}
-.param den={(1-gamma_re)*(1-gamma_re)+gamma_im*gamma_im}
-.param r_ant={50*(1-gamma_re*gamma_re-gamma_im*gamma_im)/den}
-.param x_ant={100*gamma_im/den} w0={2*3.14159265358979*900e6}
-.param l_ant={x_ant > 0 ? x_ant/w0 : 1e-15} c_ant={x_ant < 0 ? -1/(w0*x_ant) : 1}
-LANT rfout ant1 {l_ant}
-CANT ant1 ant2 {c_ant}
-RANT ant2 0 {r_ant}
+.include antenna.inc
 
 * EN as in the wake bench: up 1 ns after clock edge 2, down 1 ns after
 * clock edge 6 plus the stop phase in eighths of a carrier period
