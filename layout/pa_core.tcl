@@ -6,11 +6,13 @@ proc core::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc core::pin {name layer x1 y1 x2 y2} {
+proc core::pin {name layer x1 y1 x2 y2 {class inout} {use signal}} {
     core::rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     select area label
     port make
+    port class $class
+    port use $use
     select clear
 }
 
@@ -78,12 +80,13 @@ core::rect m4 30.0 125.0 33.0 137.9
 core::rect via3 30.3 136.2 32.7 137.6
 
 # ports
-core::pin D m7 0 0 2.0 125.5
-core::pin VSS m7 30.0 0 95.0 2.0
-core::pin G m6 $driver_x 0 [expr {$driver_x + 10.0}] 2.0
-core::pin VB m3 0 135.9 1.0 137.9
-core::pin DRVIN m2 [expr {$right - 2.0}] 75.0 $right 77.0
-core::pin VDRV m3 [expr {$right - 2.0}] 81.94 $right 87.38
+# G and VB are probe pins: nothing outside the core connects them
+core::pin D m7 0 0 2.0 125.5 inout analog
+core::pin VSS m7 30.0 0 95.0 2.0 inout ground
+core::pin G m6 $driver_x 0 [expr {$driver_x + 10.0}] 2.0 output analog
+core::pin VB m3 0 135.9 1.0 137.9 output analog
+core::pin DRVIN m2 [expr {$right - 2.0}] 75.0 $right 77.0 input signal
+core::pin VDRV m3 [expr {$right - 2.0}] 81.94 $right 87.38 inout power
 set core_top [expr {215.0 + 83.1}]
-core::pin VDDD m4 4.0 [expr {$core_top - 3.0}] 7.0 $core_top
-core::pin BIAS_EN m4 9.0 [expr {$core_top - 3.0}] 11.0 $core_top
+core::pin VDDD m4 4.0 [expr {$core_top - 3.0}] 7.0 $core_top inout power
+core::pin BIAS_EN m4 9.0 [expr {$core_top - 3.0}] 11.0 $core_top input signal

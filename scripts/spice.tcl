@@ -9,6 +9,12 @@ namespace eval spice {
     if {$netlist ni {schematic extracted}} { error "GOOLARK_NETLIST must be schematic or extracted, not $netlist" }
 }
 
+# What a figure came from, for the lines that print it
+proc spice::origin {} {
+    variable netlist
+    return [expr {$netlist eq "extracted" ? "extracted core" : "schematic"}]
+}
+
 # The corner that signoff gives a command bench, from its environment
 proc spice::signoff_corner {} {
     foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {

@@ -28,7 +28,7 @@ if {$problem ne ""} {
 
 set figures [spice::run [file join $spice::root benches pa.sp] typ [dict create vdd $vddpa] -$vddpa]
 
-puts [format "typ, VDDPA %.3g V, [expr {$spice::netlist eq {extracted} ? {extracted core} : {schematic}}]" $vddpa]
+puts [format "typ, VDDPA %.3g V, [spice::origin]" $vddpa]
 foreach {name label unit} {
     pout_dbm  Pout                  dBm
     de_pct    "drain efficiency"    %

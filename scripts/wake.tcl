@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] spice.tcl]
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "typ"}]
 set figures [spice::run [file join $spice::root benches wake.sp] $corner]
 
-puts "$corner, schematic"
+puts "$corner, [spice::origin]"
 foreach {name label unit} {
     wake_ns    "wake-up"                 ns
     vd_peak_v  "peak drain voltage"      V

@@ -18,5 +18,5 @@ test gap-unsettled {a PA still moving at the end gives no return time} {
     dict exists [case gap_unsettled] gap_return_ns
 } 0
 test gap-no-return {EN that never comes back stops the measurement} {
-    list [catch {case gap_no_return} message] [string match "*ngspice*" $message]
+    list [catch {case gap_no_return} message] [string match "*measure  t_gap_back  when(WHEN) : out of interval*" $message]
 } {1 1}

@@ -11,7 +11,7 @@ test model-known {level powers, efficiencies, supplies and envelopes of known si
     }
 } ok
 test model-no-clock {a missing clock stops the measurement} {
-    list [catch {case model_no_clock} message] [string match "*ngspice*" $message]
+    list [catch {case model_no_clock} message] [string match "*no such vector as 'v(clk)'*" $message]
 } {1 1}
 
 proc law_points {scale exponent supplies} {

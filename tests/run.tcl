@@ -53,7 +53,7 @@ test pa-peak-higher-first {worst drain and gate peaks, higher spike first} {
     check [case pa_peak_b] {vd_peak_v 3.3 0.005  vgs_peak_v 0.7 0.005}
 } ok
 test pa-missing-gate {a missing gate net stops the measurement} {
-    list [catch {case pa_missing} message] [string match "*ngspice*" $message]
+    list [catch {case pa_missing} message] [string match "*RHS \"v(xpa.d) - v(xpa.g)\" invalid*" $message]
 } {1 1}
 
 # wake-up
@@ -70,7 +70,7 @@ test wake-already-on {a carrier already on at EN gives no wake-up time} {
     dict exists [case wake_already_on] wake_ns
 } 0
 test wake-no-enable {EN that never rises stops the measurement} {
-    list [catch {case wake_no_en} message] [string match "*ngspice*" $message]
+    list [catch {case wake_no_en} message] [string match "*measure  t_en_rise  when(WHEN) : out of interval*" $message]
 } {1 1}
 
 # park margin at the first drive edge
@@ -78,7 +78,7 @@ test park-known {threshold and VB read at DRV_EN's rise} {
     check [case park_known] {vb_drive_v 0.55 0.002  vth_switch_v 0.6 0.002  park_margin_mv 50 1}
 } ok
 test park-no-drive {DRV_EN that never rises stops the measurement} {
-    list [catch {case park_no_drive} message] [string match "*ngspice*" $message]
+    list [catch {case park_no_drive} message] [string match "*measure  t_drive  when(WHEN) : out of interval*" $message]
 } {1 1}
 
 # burst before a reset
@@ -86,12 +86,12 @@ test reset-burst {burst power read before RST_N falls, not after} {
     check [case reset_burst] {pout_dbm 10.0 0.02  vd_peak_v 1.0 0.001  vdg_peak_v 0.5 0.001  vgs_peak_v 0.5 0.001}
 } ok
 test reset-no-fall {RST_N that never falls stops the measurement} {
-    list [catch {case reset_no_reset} message] [string match "*ngspice*" $message]
+    list [catch {case reset_no_reset} message] [string match "*measure  t_rst_fall  when(WHEN) : out of interval*" $message]
 } {1 1}
 
 # drain stress alone
 test stress-no-gate {a missing gate net stops the stress measurement} {
-    list [catch {case stress_no_gate} message] [string match "*ngspice*" $message]
+    list [catch {case stress_no_gate} message] [string match "*RHS \"v(xpa.d) - v(xpa.g)\" invalid*" $message]
 } {1 1}
 
 # burst and stop into a mismatched antenna
@@ -105,7 +105,7 @@ test vswr-burst-higher {drain peaks of the burst and the stop kept apart, burst 
     check [case vswr_burst] {vd_burst_v 3.1 0.005  vd_stop_v 2.8 0.005  vd_peak_v 3.1 0.005}
 } ok
 test vswr-no-stop {EN that never falls stops the measurement} {
-    list [catch {case vswr_no_stop} message] [string match "*ngspice*" $message]
+    list [catch {case vswr_no_stop} message] [string match "*measure  t_vswr_off  when(WHEN) : out of interval*" $message]
 } {1 1}
 
 # operating point from the ngspice log
@@ -144,7 +144,7 @@ test pdown-known {supply currents of known sources} {
     check [case pdown_known] {idd_off_ua 1.3 0.005  idd_off_vddpa_ua 0.4 0.001  idd_off_vddd_ua 0.9 0.005}
 } ok
 test pdown-missing-supply {a missing VDDD source stops the measurement} {
-    list [catch {case pdown_missing} message] [string match "*ngspice*" $message]
+    list [catch {case pdown_missing} message] [string match "*RHS \"-i(vdd)\" invalid*" $message]
 } {1 1}
 
 # the model, sequencer and datasheet scripts' own tests

@@ -8,6 +8,7 @@ VD d 0 1
 VG g 0 0.5
 RD d 0 1k
 RG g 0 1k
+VSC vssc 0 0
 .ends standin
 
 XPA rfout standin
