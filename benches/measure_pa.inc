@@ -14,16 +14,30 @@ meas tran p_pa avg p_pa_t from=$&tone_from to=$&tone_stop
 meas tran p_dd avg p_dd_t from=$&tone_from to=$&tone_stop
 meas tran p_in avg p_in_t from=$&tone_from to=$&tone_stop
 
-* first and second harmonic at the port
+* The bias and the driver rail settle for some 70 ns after EN. A window that
+* starts before they have would read VDDD's power several mW high.
+let tone_half = tone_from + 10*tone_period
+meas tran p_dd_early avg p_dd_t from=$&tone_from to=$&tone_half
+meas tran p_dd_late avg p_dd_t from=$&tone_half to=$&tone_stop
+let pdd_drift_pct = 100*(p_dd_late - p_dd_early)/p_dd
+if abs(pdd_drift_pct) > 2
+  echo "Error: pa: VDDD's power moves by $&pdd_drift_pct % across the measured window, so it is not settled"
+end
+
+* first three harmonics at the port
 let phase_t = 2*pi*time/tone_period
 let c1_t = v(rfout)*cos(phase_t)
 let s1_t = v(rfout)*sin(phase_t)
 let c2_t = v(rfout)*cos(2*phase_t)
 let s2_t = v(rfout)*sin(2*phase_t)
+let c3_t = v(rfout)*cos(3*phase_t)
+let s3_t = v(rfout)*sin(3*phase_t)
 meas tran c1 avg c1_t from=$&tone_from to=$&tone_stop
 meas tran s1 avg s1_t from=$&tone_from to=$&tone_stop
 meas tran c2 avg c2_t from=$&tone_from to=$&tone_stop
 meas tran s2 avg s2_t from=$&tone_from to=$&tone_stop
+meas tran c3 avg c3_t from=$&tone_from to=$&tone_stop
+meas tran s3 avg s3_t from=$&tone_from to=$&tone_stop
 
 * drain stress
 let vdg_t = v(xpa.d) - v(xpa.g)
@@ -66,5 +80,8 @@ let de_pct = 100*p_out/p_pa
 let pae_pct = 100*(p_out - p_in)/(p_pa + p_dd)
 let pdc_mw = 1e3*(p_pa + p_dd)
 let hd2_dbc = 10*log10((c2*c2 + s2*s2)/(c1*c1 + s1*s1))
-print pout_dbm de_pct pae_pct pdc_mw hd2_dbc vd_peak_v vdg_peak_v vgs_peak_v vd_turnon_v vd_on_max_v g_high
+let hd3_dbc = 10*log10((c3*c3 + s3*s3)/(c1*c1 + s1*s1))
+let ppa_mw = 1e3*p_pa
+let pdd_mw = 1e3*p_dd
+print pout_dbm de_pct pae_pct pdc_mw ppa_mw pdd_mw pdd_drift_pct hd2_dbc hd3_dbc vd_peak_v vdg_peak_v vgs_peak_v vd_turnon_v vd_on_max_v g_high
 .endc

@@ -13,7 +13,7 @@ RRST rstsrc rst_n 50
 .control
 set num_threads=1
 save v(rfout) v(rfin) v(vddpa) v(vddd) i(vpa) i(vdd) i(vrf) v(xpa.d) v(xpa.g)
-tran 10p 105n 0 10p
+tran 10p 140n 0 10p
 .endc
 .include measure_pa.inc
 .end

@@ -6,8 +6,9 @@
 VPA vddpa 0 {vdd}
 VDD vddd 0 {vddd}
 
-* carrier 80 ps 10-90 %, clock 200 ps
-VRF rfsrc 0 pulse(0 {vddd} 0 100p 100p {per/2-100p} {per})
+* carrier 80 ps 10-90 % (rf_edge is the whole ramp), clock 200 ps
+.param rf_edge=100p
+VRF rfsrc 0 pulse(0 {vddd} 0 {rf_edge} {rf_edge} {per/2-rf_edge} {per})
 RRF rfsrc rfin 50
 VCLK clksrc 0 pulse(0 {vddd} 1n 250p 250p {tclk/2-250p} {tclk})
 RCLK clksrc clk 50

@@ -46,6 +46,16 @@ if {$extracted} {
     lappend runs [list wake typ sequencer=routed] [list reset typ sequencer=routed]
 }
 
+# what the ports draw for the datasheet, and slower carrier edges at slow_hot
+if {$extracted} {
+    foreach corner $locked {
+        lappend runs [list ports $corner]
+    }
+    foreach edge {200p 300p} {
+        lappend runs [list pa slow_hot rf_edge=$edge]
+    }
+}
+
 # a small pool of tclsh workers, one ngspice each
 set results [dict create]
 set pending $runs

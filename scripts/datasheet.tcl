@@ -9,10 +9,6 @@ namespace eval datasheet {
     variable points_header {corner process temp_c vddpa_v pout_dbm de_pct fitted model_pout_dbm}
     variable curves_header {corner temp_c vddpa_v pout_dbm de_pct}
     variable envelope_header {corner event time_ns transistor_pout_dbm model_pout_dbm}
-
-    # sg13_hv gate rating of the kit's process specification (section 2.4, HV-NMOS)
-    variable gate_rating_v 3.3
-    variable gate_rating_min_l_um 0.6
 }
 
 proc datasheet::fail {message} {
@@ -414,6 +410,78 @@ proc datasheet::load {records} {
     return $data
 }
 
+# Pins of the drawn core from its LEF, each with its direction, use, layer,
+# the edge it lies on and its span along that edge
+proc datasheet::lef_pins {path} {
+    set text [read_file $path "the core's LEF (make layout)"]
+    lassign [core_size $path] width height
+    set pins {}
+    foreach {match name body} [regexp -all -inline {PIN (\S+)\n(.*?)\n\s*END \1\M} $text] {
+        set fields [dict create]
+        foreach key {DIRECTION USE LAYER} {
+            if {![regexp "\\m$key (\\S+) ;" $body -> value]} { fail "[relative $path]: pin $name has no $key" }
+            dict set fields $key $value
+        }
+        if {![regexp {RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)} $body -> x1 y1 x2 y2]} {
+            fail "[relative $path]: pin $name has no RECT"
+        }
+        # a pin in a corner is given on the edge it runs along
+        set edges {}
+        if {$x1 == 0} { lappend edges [list [expr {$y2 - $y1}] [format "left, y %.1f to %.1f um" $y1 $y2]] }
+        if {$x2 == $width} { lappend edges [list [expr {$y2 - $y1}] [format "right, y %.1f to %.1f um" $y1 $y2]] }
+        if {$y1 == 0} { lappend edges [list [expr {$x2 - $x1}] [format "bottom, x %.1f to %.1f um" $x1 $x2]] }
+        if {$y2 == $height} { lappend edges [list [expr {$x2 - $x1}] [format "top, x %.1f to %.1f um" $x1 $x2]] }
+        if {![llength $edges]} { fail "[relative $path]: pin $name is not on the core's edge" }
+        set edge [lindex [lsort -real -decreasing -index 0 $edges] 0 1]
+        lappend pins [list $name [string tolower [dict get $fields DIRECTION]] [string tolower [dict get $fields USE]] \
+            [dict get $fields LAYER] $edge]
+    }
+    if {![llength $pins]} { fail "[relative $path] holds no PIN" }
+    return $pins
+}
+
+# Area of the MIMs of one cell file outside the drawn core, in um² of plate,
+# from each cap_cmim's w, l and m
+proc datasheet::mim_area {path subckt} {
+    set area 0.0
+    set inside 0
+    foreach line [split [read_file $path "cell $subckt"] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$subckt\\M" $line]} { set inside 1 }
+        if {[regexp -nocase {^\.ends} $line]} { set inside 0 }
+        if {$inside && [regexp -nocase {\mcap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u(?:\s+m=([0-9]+))?} $line -> w l m]} {
+            set area [expr {$area + $w*$l*($m eq "" ? 1 : $m)}]
+        }
+    }
+    if {$area == 0} { fail "[relative $path]: no cap_cmim in $subckt" }
+    return $area
+}
+
+# The HV NMOS ratings of the kit's process specification (section 2.4), from
+# Ghostscript's text of the PDF in the kit's documents
+proc datasheet::process_ratings {} {
+    set pdf [file join $::env(PDK_ROOT) ihp-sg13g2 libs.doc doc SG13G2_os_process_spec.pdf]
+    if {![file readable $pdf]} { fail "no $pdf: the HV NMOS ratings are read from it" }
+    if {[auto_execok gs] eq ""} { fail "Ghostscript (gs) is not installed: it reads the process specification's text" }
+    if {[catch {exec gs -q -dNOPAUSE -dBATCH -sDEVICE=txtwrite -sOutputFile=- $pdf 2>/dev/null} text]} {
+        fail "gs could not read $pdf: [lindex [split $text \n] 0]"
+    }
+    if {![regexp {Rev\. ([0-9.]+)} $text -> revision]} { fail "$pdf: no revision found" }
+    set start [string first "2.4  HV-NMOS" $text]
+    set end [string first "2.5  HV-PMOS" $text]
+    if {$start < 0 || $end < $start} { fail "$pdf: no section 2.4 HV-NMOS found" }
+    set section [string range $text $start $end]
+    # non-ASCII signs matched as any, since gs's text may reach us in another encoding
+    if {![regexp {V\s+\S+\s+([0-9],[0-9])V \(Maximum\) @ 27\S*C for L \S+ ([0-9],[0-9]) \S*m} $section -> vgs lmin]} {
+        fail "$pdf: section 2.4 gives no gate rating"
+    }
+    if {![regexp {BVDSSNHV045\s+V\s+([0-9][.,][0-9])\s+([0-9.]+)} $section -> bv_min bv_typ]} {
+        fail "$pdf: section 2.4 gives no BVDSSNHV045"
+    }
+    if {![regexp {BVNPWhv\s+V\s+([0-9.]+)} $section -> junction]} { fail "$pdf: section 2.4 gives no BVNPWhv" }
+    return [dict create revision $revision vgs [string map {, .} $vgs] lmin [string map {, .} $lmin] \
+        bv_min [string map {, .} $bv_min] bv_typ $bv_typ junction $junction]
+}
+
 # The sg13_hv voltage limits of the kit's model card, as ngspice reads it
 proc datasheet::card_limits {} {
     set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moshv_parm.lib]
@@ -438,8 +506,6 @@ proc datasheet::margin_text {limit value} {
 proc datasheet::compose {data run out} {
     variable root
     variable locked
-    variable gate_rating_v
-    variable gate_rating_min_l_um
     set records [dict get $data records]
     set values [dict get $data values goolark]
     set core_values [dict get $data values goolark_core]
@@ -490,6 +556,27 @@ proc datasheet::compose {data run out} {
         {VDDD supply "1.14 to 1.26 V" "driver, bias and sequencer"}
         {VSS ground "" ""}
     }] ""
+
+    # the drawn core's pins, from its LEF
+    set lef [file join $root build lef pa_core.lef]
+    lappend text "The drawn core's own pins are these, from its LEF abstract (build/lef/pa_core.lef, written by make layout). Every pin lies on the core's edge. G and VB are probe pins: nothing outside the core connects them, and they are kept in the abstract so that the switch's gate and the park voltage can be probed. DRVIN comes from the predriver and VDRV from the driver rail's header, both outside the core." ""
+    lappend text [table {pin direction use layer edge} [lef_pins $lef]] ""
+
+    # on chip and off chip
+    set tank_um2 [mim_area [file join $root cells pa_switch.sp] pa_tank]
+    set rail_um2 [mim_area [file join $root cells pa_driver.sp] pa_drvsup]
+    set match_um2 [mim_area [file join $root cells pa_match.sp] pa_match]
+    lappend text "## On chip and off chip" ""
+    lappend text "The PA is on chip except its four coils. Only the core is drawn so far. The other on-chip parts are schematics, and their areas below are the MIM plates alone, without spacing or wiring." ""
+    lappend text [table {part where area drawn} [list \
+        [list "core: last driver stage with Cc, bias, switch with shunt MIM and clamp" "on chip" [format "%.3f mm² (%.1f um by %.1f um)" [expr {$core_width*$core_height/1e6}] $core_width $core_height] yes] \
+        [list "sequencer, sg13g2 standard cells" "on chip" "140 um by 140 um die of the stock flow (flow/pa_seq)" "by the stock flow"] \
+        [list "driver rail header with its 86 pF MIM, predriver" "on chip" [format "%.3f mm² of MIM" [expr {$rail_um2/1e6}]] no] \
+        [list "series branch C1 (84 pF)" "on chip" [format "%.3f mm² of MIM" [expr {$tank_um2/1e6}]] no] \
+        [list "L-match Cm and trap Ct" "on chip" [format "%.4f mm² of MIM" [expr {$match_um2/1e6}]] no] \
+        [list "feed coil 68 nH with 0.3 ohm, series coil L2 4.5 nH, match coil Lm 2 nH, trap coil Lt 2 nH" "off chip, the integrator's" "" no] \
+    ]] ""
+    lappend text "Every coil is simulated as a lumped inductor with a Q of 10 at 900 MHz (a parallel loss resistor) and the feed coil with 0.3 ohm of DC resistance in series. The integrator must place coils at least that good, in the package or on the board, and the output power and efficiency above hold only with them." ""
 
     # enable, clock and reset
     lappend text "## Enable, clock and reset" ""
@@ -590,8 +677,8 @@ proc datasheet::compose {data run out} {
     lappend text "The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit [dict get $data envelope commit]. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN." ""
     lappend text "!\[output envelope at wake-up and stop, model and extracted core\]([relative [file join $figures envelope.png] $out])" ""
 
-    # power-down
-    lappend text "## Power-down current" ""
+    # supply current by state
+    lappend text "## Supply current" ""
     set idd [row_of $lookup idd_off]
     set pdown {}
     foreach record [list $extracted $schematic] label {"extracted core" schematic} {
@@ -604,6 +691,50 @@ proc datasheet::compose {data run out} {
     }
     lappend text "Power-down is EN low with CLK and the carrier running. The sign-off row gives [figure_text $idd] from both supplies at [dict get $idd where] ([dict get $idd limit]). The table splits it by supply, from make pex (commit [dict get $extracted commit]) and make corners (commit [dict get $schematic commit])." ""
     lappend text [table {corner from "both supplies (uA)" "VDDPA (uA)" "VDDD (uA)"} $pdown] ""
+    set states {}
+    set inputs {}
+    foreach corner $locked {
+        set found 0
+        foreach entry [dict get $extracted runs] {
+            if {[dict get $entry bench] ne "ports" || [dict get $entry corner] ne $corner || [dict get $entry settings] ne ""} continue
+            if {[dict get $entry failed]} { fail "[relative [dict get $extracted path]]: the ports run at $corner failed" }
+            set f [dict get $entry figures]
+            lappend states [list $corner [format %.1f [dict get $f wake_window_ns]] \
+                [format %.2f [dict get $f ipa_wake_ma]] [format %.2f [dict get $f idd_wake_ma]] \
+                [format %.2f [dict get $f ipa_burst_ma]] [format %.2f [dict get $f idd_burst_ma]]]
+            lappend inputs [list $corner {*}[lmap name {c_rfin_on_pf c_rfin_off_pf c_clk_on_pf c_clk_off_pf c_en_pf c_rst_n_pf} {
+                format %.1f [expr {1e3*[dict get $f $name]}]
+            }]]
+            set found 1
+        }
+        if {!$found} { fail "[relative [dict get $extracted path]] has no ports run at $corner" }
+    }
+    lappend text "The wake window runs from EN's rise to DRV_EN's rise, while the bias and the driver rail come up and the carrier is still held. The burst is the last 20 carrier periods of a run of 140 ns. Each figure is a supply's average current over that window, from the ports bench on the extracted core (benches/ports.sp, make pex, commit [dict get $extracted commit]). VDDPA carries almost nothing in the wake window, because the switch is off and the feed coil carries no current yet." ""
+    lappend text [table {corner "wake window (ns)" "VDDPA, wake (mA)" "VDDD, wake (mA)" "VDDPA, burst (mA)" "VDDD, burst (mA)"} $states] ""
+    lappend text "Drain efficiency is Pout over the power from VDDPA. PAE is Pout less the carrier power that the 50 ohm source delivers into RFIN, over the power from both supplies, VDDPA and VDDD (benches/measure_pa.inc). VDDD feeds the driver, the bias and the sequencer, so PAE counts them all." ""
+
+    # inputs
+    set hd3 [worst_run [dict get $extracted runs] hd3_dbc max pa typ]
+    lappend text "## Inputs" ""
+    lappend text "Each input's load is given as the charge it draws over one rising edge from 0 to VDDD, divided by VDDD, from the same ports runs. RFIN and CLK are measured in power-down (before EN) and in the burst. RFIN feeds the predriver's first inverter on the driver rail, and EN, CLK and RST_N feed the sequencer's standard cells." ""
+    lappend text [table {corner "RFIN, burst (fF)" "RFIN, power-down (fF)" "CLK, burst (fF)" "CLK, power-down (fF)" "EN (fF)" "RST_N (fF)"} $inputs] ""
+    set edges {}
+    foreach entry [dict get $extracted runs] {
+        if {[dict get $entry bench] ne "pa" || [dict get $entry corner] ne "slow_hot" || [dict get $entry failed]} continue
+        set settings [dict get $entry settings]
+        if {$settings eq ""} { set settings "rf_edge=100p" }
+        if {![regexp {^rf_edge=([0-9.]+)p$} $settings -> ramp]} continue
+        lappend edges [list $ramp [format %.0f [expr {0.8*$ramp}]] [format %.2f [dict get $entry figures pout_dbm]] \
+            [format %.1f [dict get $entry figures de_pct]] [format %.1f [dict get $entry figures pae_pct]]]
+    }
+    if {[llength $edges] < 2} { fail "[relative [dict get $extracted path]] has no pa runs at slow_hot with slower carrier edges" }
+    lappend text "RFIN must be a square carrier from 0 to VDDD with a duty cycle near 50 %. The benches drive it through 50 ohm with linear ramps of 100 ps (80 ps from 10 to 90 %). Slower ramps at slow_hot, the corner with the least margin, give the figures below (pa bench, make pex, extracted core)." ""
+    lappend text [table {"ramp (ps)" "10 to 90 % (ps)" "Pout (dBm)" "drain efficiency (%)" "PAE (%)"} [lsort -real -index 0 $edges]] ""
+    if {[dict get $hd3 count]} {
+        lappend text "The third harmonic at the antenna port is [format %.1f [dict get $hd3 value]] dBc at typ (pa bench, make pex). The specification bounds only the second." ""
+    } else {
+        fail "[relative [dict get $extracted path]] has no pa run at typ that prints hd3_dbc"
+    }
 
     # stress
     lappend text "## Stress" ""
@@ -663,7 +794,15 @@ proc datasheet::compose {data run out} {
     } else {
         lappend text "The record of make pex holds no VSWR run." ""
     }
-    lappend text "Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, [expr {$drain_max <= 3.6 ? "which every run above meets" : "which the runs above miss at [number $drain_max] V"}]. Its VDS_MAX of the card is exceeded wherever its margin above is negative, and the switch then holds only the specification's limit. The drain-to-bulk junction is the drain's own voltage, so every burst exceeds the card's VDB_MAX of [dict get $card VDB_MAX] V. The card's junction limit is not what the junction breaks down at: the design review quotes the SG13G2 Process Specification (HV NMOS) with a drain breakdown of at least 5.3 V, [format %.2f [expr {5.3 - $drain_max}]] V above the highest drain peak here, [number $drain_max] V. That document's text was not read here. The gate's oxide sees the drain-to-gate voltage while the drain is high and the gate-to-source voltage while the switch is on. Both are held to the card's [dict get $card VGD_MAX] V, with the margins above. The same process specification gives a gate-to-source rating of $gate_rating_v V only for gate lengths of $gate_rating_min_l_um um and more, and the switch has L = [format %g $switch_l_um] um, so that rating does not cover it, and the card's limits are the ones held." ""
+    set ratings [process_ratings]
+    set process_name "SG13G2 Process Specification, Rev. [dict get $ratings revision], section 2.4 (HV-NMOS), read by make datasheet from the kit's libs.doc/doc/SG13G2_os_process_spec.pdf"
+    lappend text "Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, [expr {$drain_max <= 3.6 ? "which every run above meets" : "which the runs above miss at [number $drain_max] V"}]. The card's VDS_MAX of [dict get $card VDS_MAX] V is the model's safe-operating bound. Where a drain margin to it is negative, the switch holds only the specification's limit, and the process specification's breakdown below is what that limit stands on." ""
+    lappend text [table {rating value "what it covers" held} [list \
+        [list "drain-source breakdown BVDSSNHV045" "at least [dict get $ratings bv_min] V, [dict get $ratings bv_typ] V typical" "W x L = 10 x 0.45 um, VGS = VBS = 0, at 100 pA/um" [format "by every drain peak, %.2f V above the highest, %s V" [expr {[dict get $ratings bv_min] - $drain_max}] [number $drain_max]]] \
+        [list "drain junction to p-well breakdown BVNPWhv" "[dict get $ratings junction] V" "the drain-to-bulk junction" "by every drain peak"] \
+        [list "gate-source rating" "at most [dict get $ratings vgs] V at 27 C" "L of [dict get $ratings lmin] um and more" [format "not applicable: the switch has L = %g um" $switch_l_um]] \
+    ]] ""
+    lappend text "The ratings above are from the $process_name. The drain-to-bulk junction sees the drain's own voltage, so every burst exceeds the card's VDB_MAX of [dict get $card VDB_MAX] V, which is a model bound far below the junction's breakdown of [dict get $ratings junction] V. The gate's oxide sees the drain-to-gate voltage while the drain is high and the gate-to-source voltage while the switch is on. The process specification's gate rating covers only gates of [dict get $ratings lmin] um and longer, so both are held to the card's [dict get $card VGD_MAX] V, with the margins above." ""
 
     # published design
     set ideal_mw [expr {0.577*0.85*0.85/15.0*1e3}]

@@ -29,14 +29,17 @@ proc check {figures expected} {
 }
 
 # steady burst
-test pa-known {power, efficiency, PAE, HD2 and drain figures of known signals} {
+test pa-known {power, efficiency, PAE, harmonics and drain figures of known signals} {
     check [case pa_known] {
-        pout_dbm 10.0432 0.01  de_pct 56.111 0.05  pae_pct 38.304 0.05
-        pdc_mw 24.0 0.01  hd2_dbc -20.0 0.05
+        pout_dbm 10.0539 0.01  de_pct 56.25 0.05  pae_pct 38.41 0.05
+        pdc_mw 24.0 0.01  ppa_mw 18.0 0.01  pdd_mw 6.0 0.01  hd2_dbc -20.0 0.05  hd3_dbc -26.02 0.05
         vd_peak_v 2.0 0.005  vdg_peak_v 1.5 0.005  vgs_peak_v 0.5 0.005
         vd_turnon_v 1.0 0.02  vd_on_max_v 1.0 0.02  g_high 0.5 0.005
     }
 } ok
+test pa-unsettled {a supply power that moves across the window stops the measurement} {
+    list [catch {case pa_unsettled} message] [string match "*VDDD's power moves by * across the measured window*" $message]
+} {1 1}
 test pa-turnon {drain at the gate's rising and falling edges kept apart} {
     check [case pa_turnon] {vd_turnon_v 2.0 0.01  vd_on_max_v 0.0 0.01}
 } ok

@@ -117,6 +117,17 @@ EN high turns on the bias and the driver rail at once, and the carrier is releas
 
 `make typ` runs the whole PA at typical, 900 MHz, from a 50 ohm source with real edges, and prints Pout, drain efficiency, PAE and the peak drain voltage (`make typ VDDPA=0.85` sets the drain supply, and a value that is no voltage or lies outside 0.85 to 0.95 V stops it with one line, unless `ALLOW_OUTSIDE=1` is given). `make wake` steps EN and reports the wake-up time (`CORNER=slow_cold` picks a corner). `make corners` runs the corners, the crossings, the stop- and reset-phase sweeps and ten mismatch samples of the park margin at typ and fast_hot on the schematic, and writes `doc/runs/corners.md`; `make pex` draws and extracts the core and runs the same on the extracted core, with the VSWR 3:1 sweep, the EN gap runs, the routed sequencer and the switch current at each locked corner, into `doc/runs/corners_pex.md`. Both records say how ngspice found each run's operating point. `make layout` and `make extract` draw and extract the core alone, `make picture` draws its picture, and `make record` writes the last `signoff run` of each configuration into `doc/runs/signoff.md`, with its figures in `doc/runs/signoff_goolark.csv` and `doc/runs/signoff_goolark_core.csv`. `make model`, `make seq_bench` and `make seq_flow` run the model fit, the sequencer's testbench and its flow (see above). `make datasheet` comes last: it writes `doc/datasheet.md` and its plots from those records and one waveform run at typical. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
+Each target simulates the drawn core as follows. The rest of the PA is always its schematic.
+
+| target | pa_core simulated as | writes |
+|---|---|---|
+| `make typ`, `make wake` | its schematic, or its extraction with `GOOLARK_NETLIST=extracted` after `make extract`; the first line printed names which | nothing |
+| `make corners` | its schematic | `doc/runs/corners.md` |
+| `make pex` | its extraction | `doc/runs/corners_pex.md` |
+| `make model` | its extraction | `doc/runs/model*` |
+| `make datasheet` | its extraction, in its one waveform run | `doc/datasheet.md`, `doc/figures` |
+| `make test` | its extraction (`signoff run`) | `build/test` |
+
 The test command is:
 
 ```
