@@ -2,7 +2,7 @@
 
 ## What failed
 
-The pa bench gave 21.8 mW from VDDD and a PAE of 35.5 % at typ on the extracted core (commit 34316d8), and the design review took the rise from about 15 mW as power that the bias redraw had added. A copy of the pa bench run to 170 ns, with each supply's power averaged over 15 ns windows (a deck made for this note and not committed), showed VDDD still moving through the measured window:
+The pa bench gave 21.8 mW from VDDD and a PAE of 35.5 % at typ on the extracted core (circuits of commit b18e687), and the design review took the rise from about 15 mW as power that the bias redraw had added. A copy of the pa bench run to 170 ns, with each supply's power averaged over 15 ns windows (a deck made for this note and not committed), showed VDDD still moving through the measured window:
 
 | window (ns) | typ (mW) | slow_hot (mW) | slow_cold (mW) |
 |---|---|---|---|
