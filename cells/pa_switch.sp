@@ -29,7 +29,7 @@ XM20 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 
 * shunt MIM, 1.07 pF in two units: with the switch's 1.05 pF and the drawn
 * drain's 0.69 pF, tuned in the transient on the extracted core
-XCSH D VSS cap_cmim w=18.6u l=18.6u m=2
+XCSH D VSS cap_cmim w=15.3u l=15.3u m=2
 
 * gate clamp to VB while the drain is high
 XCLAMP G D VB VSS sg13_hv_nmos w=400u l=0.45u ng=40              ; keeps the low level 40 to 90 mV under VB while D is high

@@ -39,14 +39,16 @@ box values 0 0 0 0
 # Rows alternate between gate contacts on top and at the bottom, so that two
 # rows share each gate bus and each VSS bar. The ring is pushed away from the
 # gate ends because on the side without gate contacts the generator leaves
-# pSD within 0.4 um of the thick-oxide gate (pSD.j1). Sources stay on Metal1
-# and reach the ring by stubs, so the drain owns Metal2 to Metal5 over the
-# device.
+# pSD within 0.4 um of the thick-oxide gate (pSD.j1). Each source line has
+# Via1 and a Metal2 strap along its finger, and the straps run out into a
+# Metal2 comb on the VSS bar, because a Metal1 line alone is above its
+# electromigration rating in continuous transmit (design review, finding 23).
+# Metal3 to Metal5 over the device stay the drain's.
 set hv {w 10 l 0.45 m 1 guard 1 conn_gates 1 diff_gate_space 0.35}
-set up_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 15 topc 1 botc 0 viasrc 0 viadrn 90}]]
-set down_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 15 topc 0 botc 1 viasrc 0 viadrn 90}]]
+set up_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 15 topc 1 botc 0 viasrc 90 viadrn 90}]]
+set down_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 15 topc 0 botc 1 viasrc 90 viadrn 90}]]
 set clamp_cell [pa_switch::device sg13_hv_nmos [concat $hv {nf 40 topc 1 botc 0 viasrc 97 viadrn 97}]]
-set mim_side 18.6
+set mim_side 15.3
 set mim_cell [pa_switch::device cap_cmim [list w $mim_side l $mim_side nx 1 ny 2]]
 load pa_switch
 
@@ -103,6 +105,11 @@ set switch_top 125.5
 set drain_low -4.6
 set drain_high 4.4
 
+# source straps, widened over the generator's 0.2 um Metal2, and the comb's
+# edge 0.275 um clear of the drain Metal2's end
+set strap_width 0.5
+set comb_edge 4.85
+
 # Devices
 foreach {yc direction} $rows {
     set cell [expr {$direction eq "up" ? $up_cell : $down_cell}]
@@ -132,6 +139,27 @@ foreach {yc direction} $rows {
         set y2 [expr {$yc + $sign * 6.8}]
         pa_switch::rect m2 [expr {$x - 6.225}] [expr {min($y1, $y2)}] [expr {$x + 6.225}] [expr {max($y1, $y2)}]
     }
+}
+
+# Source straps on Metal2 into a comb on the VSS bar below or above each row
+set bar_edges {}
+foreach y1 $bars { lappend bar_edges $y1 [expr {$y1 + $bar}] }
+foreach {yc direction} $rows {
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    set y1 [expr {$yc - $sign * $comb_edge}]
+    set y2 [expr {$yc + $sign * ($drain_high - 0.015)}]
+    for {set i 0} {$i < $columns} {incr i} {
+        set x [expr {$first_x + $i * $pitch}]
+        for {set k 0} {$k < 8} {incr k} {
+            set s [expr {$x - 5.395 + 1.66 * $k}]
+            pa_switch::rect m2 [expr {$s - $strap_width / 2}] [expr {min($y1, $y2)}] [expr {$s + $strap_width / 2}] [expr {max($y1, $y2)}]
+        }
+    }
+    set edge [lindex $bar_edges 0]
+    foreach candidate $bar_edges {
+        if {abs($candidate - $y1) < abs($edge - $y1)} { set edge $candidate }
+    }
+    pa_switch::rect m2 $left_edge [expr {min($y1, $edge)}] $right_edge [expr {max($y1, $edge)}]
 }
 
 # Drain bands, Metal3 to Metal5 over each row

@@ -115,13 +115,116 @@ foreach line [split $text \n] {
 }
 puts "split [dict size $heads] rppd bodies' capacitances ($split_count capacitors) onto their heads"
 
-# Switch instances
+# Switch and clamp instances
 # The kit's sg13_hv model adds its gate resistance rgo once per instance, so
-# the merged switch (one device of M=300) would lose most of it. Its fingers
-# are regrouped from their positions in the .ext file into the schematic's
-# instances (w and ng each), with the areas and perimeters summed per group.
+# a merged device (the switch as one device of M=300, the clamp as M=40)
+# would lose most of it. Their fingers are regrouped from their positions in
+# the .ext file into the schematic's instances (w and ng each), with the
+# areas and perimeters summed per group.
+set schematic_text [read_text [file join $root cells pa_switch.sp]]
+proc node {port} {
+    global spice_name
+    set root_name [canonical $port]
+    if {![dict exists $spice_name $root_name]} { error "the extracted core has no net $port" }
+    return [dict get $spice_name $root_name]
+}
+
+# one finger per .ext line on the given gate, with both ends on the given
+# nets: position, length, width, the first net's area and perimeter, the second's
+proc fingers_on {gate_node first second} {
+    global ext spice_name
+    set fingers {}
+    foreach line [regexp -all -inline -line {^device msubckt sg13_hv_nmos .*$} $ext] {
+        if {![regexp {^device msubckt sg13_hv_nmos (-?\d+) (-?\d+) \S+ \S+ l=(\d+) w=(\d+) "([^"]+)" "([^"]+)" \S+ \S+ (.*)$} \
+                $line -> x y l w bulk gate terminals]} {
+            error "pa_core_flat.ext: unexpected MOS device line: $line"
+        }
+        if {[dict get $spice_name [canonical $gate]] ne $gate_node} continue
+        set areas [dict create $first {0 0} $second {0 0}]
+        set ok 1
+        foreach {name length shape} [regexp -all -inline {"[^"]+"|\S+} $terminals] {
+            set net [dict get $spice_name [canonical [string trim $name \"]]]
+            if {![dict exists $areas $net]} { set ok 0; break }
+            lassign [split $shape ,] area perimeter
+            lassign [dict get $areas $net] sum_area sum_perimeter
+            dict set areas $net [list [expr {$sum_area + $area}] [expr {$sum_perimeter + $perimeter}]]
+        }
+        if {!$ok} continue
+        lappend fingers [list $x $y $l $w {*}[dict get $areas $first] {*}[dict get $areas $second]]
+    }
+    return $fingers
+}
+
+# Fingers of one instance are 0.83 um apart, instances at least 1.8 um. The
+# groups, in order of position, become instances named prefix1, prefix2 and
+# on, and Magic's merged line for them (either end may be its drain) gives
+# way to them.
+proc regroup {text what prefix drain gate source bulk w l ng count} {
+    set scale 200.0
+    set reach [expr {1.2 * $scale}]
+    set groups {}
+    foreach finger [lsort -real -index 0 [lsort -real -index 1 [fingers_on $gate $drain $source]]] {
+        lassign $finger x y
+        set placed 0
+        for {set g 0} {$g < [llength $groups]} {incr g} {
+            foreach other [lindex $groups $g] {
+                if {abs($x - [lindex $other 0]) <= $reach && abs($y - [lindex $other 1]) <= $reach} {
+                    lset groups $g [concat [lindex $groups $g] [list $finger]]
+                    set placed 1
+                    break
+                }
+            }
+            if {$placed} break
+        }
+        if {!$placed} { lappend groups [list $finger] }
+    }
+    if {[llength $groups] != $count} {
+        error "$what fingers fall into [llength $groups] groups, the schematic has $count instances"
+    }
+    set instance_lines {}
+    set k 0
+    foreach group [lsort -real -index {0 0} [lsort -real -index {0 1} $groups]] {
+        if {[llength $group] != $ng} {
+            error "a $what instance near [lrange [lindex $group 0] 0 1] has [llength $group] fingers, not $ng"
+        }
+        set sums {0 0 0 0 0}
+        foreach finger $group {
+            lassign $finger - - finger_l finger_w ad pd as ps
+            if {abs($finger_l / $scale - $l) > 1e-6} { error "$what finger of l [expr {$finger_l / $scale}] um" }
+            set sums [lmap sum $sums value [list $finger_w $ad $pd $as $ps] {expr {$sum + $value}}]
+        }
+        lassign $sums total_w ad pd as ps
+        if {abs($total_w / $scale - $w) > 1e-6} { error "$what instance of w [expr {$total_w / $scale}] um, not $w" }
+        set um2 [expr {1e-12 / ($scale * $scale)}]
+        set um [expr {1e-6 / $scale}]
+        lappend instance_lines [format "%s%d %s %s %s %s sg13_hv_nmos ad=%.4gp pd=%.4gu as=%.4gp ps=%.4gu w=%gu l=%gu ng=%d pre_layout=0" \
+            $prefix [incr k] $drain $gate $source $bulk \
+            [expr {$ad * $um2 * 1e12}] [expr {$pd * $um * 1e6}] [expr {$as * $um2 * 1e12}] [expr {$ps * $um * 1e6}] \
+            $w $l $ng]
+    }
+
+    set merged_pattern "^X\\S+ (?:$drain $gate $source|$source $gate $drain) $bulk sg13_hv_nmos .* l=${l}u M=(\\d+) pre_layout=0\$"
+    set lines {}
+    set replaced 0
+    foreach line [split $text \n] {
+        if {[regexp $merged_pattern $line -> merged]} {
+            if {$merged != $count * $ng} {
+                error "Magic's merged $what has M=$merged, not [expr {$count * $ng}]: $line"
+            }
+            lappend lines {*}$instance_lines
+            incr replaced
+            continue
+        }
+        lappend lines $line
+    }
+    if {$replaced != 1} { error "found $replaced merged $what lines in Magic's netlist, not one" }
+    puts "$what extracted as [expr {$count == 1 ? "one instance" : "$count instances"}] of $ng fingers"
+    return [join $lines \n]
+}
+
+# switch: every instance alike
 set schematic_switch {}
-foreach line [split [read_text [file join $root cells pa_switch.sp]] \n] {
+foreach line [split $schematic_text \n] {
     if {[regexp {^(X\S+)\s+D\s+G\s+VSS\s+VSS\s+sg13_hv_nmos\s+w=(\S+)u\s+l=(\S+)u\s+ng=(\d+)} $line -> name w l ng]} {
         lappend schematic_switch [list $name $w $l $ng]
     }
@@ -133,98 +236,15 @@ foreach instance $schematic_switch {
         error "cells/pa_switch.sp: switch instances differ in size: $instance"
     }
 }
-set switch_nodes {}
-foreach port {D G VSS} {
-    set root_name [canonical $port]
-    if {![dict exists $spice_name $root_name]} { error "the extracted core has no net $port" }
-    lappend switch_nodes [dict get $spice_name $root_name]
-}
-lassign $switch_nodes drain_node gate_node source_node
+set text [regroup $text switch XSW [node D] [node G] [node VSS] [node VSS] \
+    $switch_w $switch_l $switch_ng [llength $schematic_switch]]
 
-# one finger per .ext line: position, drain area and perimeter, source ones
-set fingers {}
-foreach line [regexp -all -inline -line {^device msubckt sg13_hv_nmos .*$} $ext] {
-    if {![regexp {^device msubckt sg13_hv_nmos (-?\d+) (-?\d+) \S+ \S+ l=(\d+) w=(\d+) "([^"]+)" "([^"]+)" \S+ \S+ (.*)$} \
-            $line -> x y l w bulk gate terminals]} {
-        error "pa_core_flat.ext: unexpected MOS device line: $line"
-    }
-    if {[dict get $spice_name [canonical $gate]] ne $gate_node} continue
-    set areas [dict create $drain_node {0 0} $source_node {0 0}]
-    set ok 1
-    foreach {name length shape} [regexp -all -inline {"[^"]+"|\S+} $terminals] {
-        set net [dict get $spice_name [canonical [string trim $name \"]]]
-        if {![dict exists $areas $net]} { set ok 0; break }
-        lassign [split $shape ,] area perimeter
-        lassign [dict get $areas $net] sum_area sum_perimeter
-        dict set areas $net [list [expr {$sum_area + $area}] [expr {$sum_perimeter + $perimeter}]]
-    }
-    if {!$ok} continue
-    lappend fingers [list $x $y $l $w {*}[dict get $areas $drain_node] {*}[dict get $areas $source_node]]
+# clamp: one instance, drain on G, gate on D, source on VB
+if {![regexp -line {^XCLAMP\s+G\s+D\s+VB\s+VSS\s+sg13_hv_nmos\s+w=(\S+)u\s+l=(\S+)u\s+ng=(\d+)} $schematic_text -> clamp_w clamp_l clamp_ng]} {
+    error "cells/pa_switch.sp: no clamp instance found"
 }
-
-# fingers of one instance are 0.83 um apart, instances at least 1.8 um
-set scale 200.0
-set reach [expr {1.2 * $scale}]
-set groups {}
-foreach finger [lsort -real -index 0 [lsort -real -index 1 $fingers]] {
-    lassign $finger x y
-    set placed 0
-    for {set g 0} {$g < [llength $groups]} {incr g} {
-        foreach other [lindex $groups $g] {
-            if {abs($x - [lindex $other 0]) <= $reach && abs($y - [lindex $other 1]) <= $reach} {
-                lset groups $g [concat [lindex $groups $g] [list $finger]]
-                set placed 1
-                break
-            }
-        }
-        if {$placed} break
-    }
-    if {!$placed} { lappend groups [list $finger] }
-}
-if {[llength $groups] != [llength $schematic_switch]} {
-    error "switch fingers fall into [llength $groups] groups, the schematic has [llength $schematic_switch] instances"
-}
-set switch_lines {}
-set k 0
-foreach group [lsort -real -index {0 0} [lsort -real -index {0 1} $groups]] {
-    if {[llength $group] != $switch_ng} {
-        error "a switch instance near [lrange [lindex $group 0] 0 1] has [llength $group] fingers, not $switch_ng"
-    }
-    set sums {0 0 0 0 0}
-    foreach finger $group {
-        lassign $finger - - l w ad pd as ps
-        if {abs($l / $scale - $switch_l) > 1e-6} { error "switch finger of l [expr {$l / $scale}] um" }
-        set sums [lmap sum $sums value [list $w $ad $pd $as $ps] {expr {$sum + $value}}]
-    }
-    lassign $sums w ad pd as ps
-    if {abs($w / $scale - $switch_w) > 1e-6} { error "switch instance of w [expr {$w / $scale}] um, not $switch_w" }
-    set um2 [expr {1e-12 / ($scale * $scale)}]
-    set um [expr {1e-6 / $scale}]
-    lappend switch_lines [format "XSW%d %s %s %s %s sg13_hv_nmos ad=%.4gp pd=%.4gu as=%.4gp ps=%.4gu w=%gu l=%gu ng=%d pre_layout=0" \
-        [incr k] $drain_node $gate_node $source_node $source_node \
-        [expr {$ad * $um2 * 1e12}] [expr {$pd * $um * 1e6}] [expr {$as * $um2 * 1e12}] [expr {$ps * $um * 1e6}] \
-        $switch_w $switch_l $switch_ng]
-}
-
-# Magic's merged switch line gives way to the instances
-# Magic may name either end of the merged device its drain
-set merged_pattern "^X\\S+ (?:$drain_node $gate_node $source_node|$source_node $gate_node $drain_node) $source_node sg13_hv_nmos .* l=${switch_l}u M=(\\d+) pre_layout=0\$"
-set lines {}
-set replaced 0
-foreach line [split $text \n] {
-    if {[regexp $merged_pattern $line -> count]} {
-        if {$count != [llength $schematic_switch] * $switch_ng} {
-            error "Magic's merged switch has M=$count, not [expr {[llength $schematic_switch] * $switch_ng}]: $line"
-        }
-        lappend lines {*}$switch_lines
-        incr replaced
-        continue
-    }
-    lappend lines $line
-}
-if {$replaced != 1} { error "found $replaced merged switch lines in Magic's netlist, not one" }
-set text [join $lines \n]
-puts "switch extracted as [llength $switch_lines] instances of $switch_ng fingers"
+set text [regroup $text clamp XCLAMP [node G] [node D] [node VB] [node VSS] \
+    $clamp_w $clamp_l $clamp_ng 1]
 
 # schematic port order around Magic's own
 if {![regexp -line {^\.subckt\s+pa_core_flat\s+(.*)$} $text -> magic_ports]} {
