@@ -81,25 +81,27 @@ set switch_top 125.5
 # with all 20 instances drawing alike: a stretch of bus counts with the share
 # of the current that passes it, the farthest instance's own vias with 1/20.
 # The contacts and Metal1 of the drains belong to the generator's device.
+# The drain's thick metals are solved as two sheets on a 0.25 um grid joined
+# by the 480 TopVia2 cuts as drawn, because the D plate has no cuts over the
+# shunt MIM and feeds rows 3 and 4 round it.
 #
-#   drain, D pin (TopMetal2, left edge) to row 1, column 4      38.1 mOhm
-#     TopVia2 from the strip to the D plate, 480 cuts             5.5
-#     TopMetal1 and TopMetal2 across the 25 um strip              2.1
-#     TopMetal1 stripe, 28.6 um tall, to the far column         10.5
+#   drain, D pin (TopMetal2, left edge) to row 3, column 4      44.0 mOhm
+#     TopMetal2 strip, TopVia2 and TopMetal1 plate and stripe   24.0
 #     far instance: TopVia1 160, Via4 and Via3 532 each,
 #       Via2 168, Via1 176                                      20.0
-#   ground, VSS pin (TopMetal2, bottom edge) to row 5, column 4 77.2 mOhm
+#   ground, VSS pin (TopMetal2, bottom edge) to row 5, column 4 60.8 mOhm
 #     TopMetal2 fingers, 65 then 55 um wide, to the top bar     15.2
 #     TopVia2 onto the top bar, 80 cuts, 0.4 of the current     13.2
 #     top bar under one column: TopVia1 144, Via4 to Via1 420
 #       each, 0.1 of the current                                26.3
-#     far instance: eight Metal1 sources and their stubs        22.5
+#     far instance: eight sources, Metal1 and Metal2 strap in
+#       parallel, and the Metal2 comb into the bar               6.1
 #   gate, Cc's edge to the far gate of the top or middle bus     79.0 mOhm
 #     TopMetal1, 21 um of bridge tooth and 6.5 um of spine       13.8
 #     TopVia1 into the spine                                      4.1
 #     bus, Metal2 to Metal4 in parallel, 8 um, to column 1      60.1
 #     far instance's Metal2 feed                                  0.9
-# At 27 C the same sums are 31.6 (drain), 64.1 (ground) and 65.5 mOhm (gate).
+# At 27 C the same sums are 36.5 (drain), 50.5 (ground) and 65.5 mOhm (gate).
 
 # drain Metal2 from the generator, 90 % of each finger
 set drain_low -4.6
