@@ -26,6 +26,12 @@ XWOUT rfout 0 cparasitic c=100f
 XWVDRV vdrv 0 cparasitic c=50f
 XWIN drvin 0 cparasitic c=20f
 
+* The switch's drain current is the pin current less what the shunt MIM and
+* the drawn drain take (1.746 pF in the extraction, to VSS, G and VB). It
+* still holds the switch's own junction and overlap currents, which do not
+* pass its source lines, so it overstates their RMS.
+BSW switch_probe 0 V = i(vid) - 1.746e-12*ddt(v(d))
+
 VPA vddpa 0 {vdd}
 VDD vddd 0 {vddd}
 
@@ -42,7 +48,7 @@ RDE desrc drv_en 50
 
 .control
 set num_threads=1
-save i(vid) i(vis)
+save i(vid) i(vis) v(switch_probe)
 tran 10p 110n 0 10p
 .endc
 .include measure_density.inc
