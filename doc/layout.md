@@ -21,7 +21,7 @@ We drew the core around the switch's current loop. The switch sits in the bottom
 
 Each reference copy (`pa_bias_ref`) is 110.9 um by 28.4 um. Its lower row holds `XTREF`, `XTAIL`, then `XREP` and `XSINK` as one row of 90 fingers, and `XRTOP` at the right end. `XREP` and `XSINK` share gate and source, so their drains simply alternate along the row (the left end drain is `XSINK`'s, the right end drain `XREP`'s), and each device sees the same gradients. The upper row holds `XOFF`, `XRREF` and the mirror, with `XRBOT` lying on its side above the replica. A slot of the rows adds the copy's header (40 fingers) and its rails above it.
 
-The switch rows alternate their gate contacts, so that two rows share each gate bus and each VSS bar. The sources stay on Metal1 and reach the guard ring and its bar by short stubs, which leaves Metal2 to Metal5 over each device to the drain. Every drain finger has vias up its whole length into a Metal3 to Metal5 band, and the band's TopVia1 field feeds a TopMetal1 stripe. The stripes run across the gate bus between two rows and join a TopMetal1 plate over the shunt MIM, which a 25 um TopMetal2 strip on the core's left edge feeds through 480 TopVia2 cuts. That strip is the D pin. The three VSS bars run Metal1 to TopMetal1 between the rows and sit under three TopMetal2 fingers that end on the core's bottom edge, which is the VSS pin. The MIM's bottom plate is tied to the VSS bars on Metal5, so the shunt capacitor closes its loop within 25 um of the switch.
+The switch rows alternate their gate contacts, so that two rows share each gate bus and each VSS bar. Every source line has Via1 and a 0.5 um Metal2 strap along its finger, and the straps run out past the drain Metal2's ends into a Metal2 comb on the VSS bar, so that the source current no longer runs along a 0.3 um Metal1 line alone (design review, finding 23). The Metal1 lines still reach the guard ring by short stubs. Metal3 to Metal5 over each device belong to the drain. Every drain finger has vias up its whole length into a Metal3 to Metal5 band, and the band's TopVia1 field feeds a TopMetal1 stripe. The stripes run across the gate bus between two rows and join a TopMetal1 plate over the shunt MIM, which a 25 um TopMetal2 strip on the core's left edge feeds through 480 TopVia2 cuts. That strip is the D pin. The three VSS bars run Metal1 to TopMetal1 between the rows and sit under three TopMetal2 fingers that end on the core's bottom edge, which is the VSS pin. The MIM's bottom plate is tied to the VSS bars on Metal5, so the shunt capacitor closes its loop within 25 um of the switch.
 
 No metal plate is wider than 30 um in both directions, because Magic draws no slits (Slt.c). That is why the VSS plate is three fingers with 5 um between them, and why the TopMetal1 bridge from the gate spine to Cc is three teeth, one at each gate bus.
 
@@ -48,17 +48,19 @@ Every pin is on the core's edge.
 
 ## Resistance of the current paths
 
-The extraction is capacitance only, so we worked the three paths out from the drawn widths and lengths at the kit's maximum sheet and via resistance (SG13G2 Process Specification, sections 2.13 and 2.14), raised to 85 C with each metal's TC1 (the vias have no TC1 in the specification, and we used the Metal2 to Metal5 figure of 3500 ppm/K). The figure is the drop at the farthest instance over the whole switch current, with all 20 instances drawing alike. A stretch of bus counts with the share of the current that passes it, and the farthest instance's own vias count with 1/20. The terms are listed in `layout/pa_switch.tcl`.
+The extraction is capacitance only, so we worked the three paths out from the drawing at the kit's maximum sheet and via resistance (SG13G2 Process Specification, sections 2.13 and 2.14), raised to 85 C with each metal's TC1 (the vias have no TC1 in the specification, and we used the Metal2 to Metal5 figure of 3500 ppm/K). The figure is the drop at the farthest instance over the whole switch current, with all 20 instances drawing alike. A stretch of bus counts with the share of the current that passes it, and the farthest instance's own vias count with 1/20. The terms are listed in `layout/pa_switch.tcl`.
+
+The drain's thick metals were solved as a grid rather than summed by hand. The D plate has no TopVia2 cuts over the shunt MIM (y 32.5 to 77.5), so the stripe over rows 3 and 4 is fed round the MIM through the TopMetal1 plate, from the cuts below and above it. We modelled the TopMetal2 strip and the TopMetal1 plate and stripes as two sheets on a 0.25 um grid, joined by the 480 TopVia2 cuts at their drawn positions, with the D pin's edge as the reference and each instance drawing 1/20 of the current through its own TopVia1 field. The farthest instance is then row 3, column 4 (24.0 mOhm in the thick metals, against 21.9 mOhm for the far instance of row 1 and 12.4 mOhm for row 5), and its via stack down to the fingers adds 20.0 mOhm.
 
 | path | 85 C | 27 C | budget |
 |---|---|---|---|
-| drain, D pin to the farthest instance | 38.1 mOhm | 31.6 mOhm | 100 mOhm |
-| ground, VSS pin to the farthest instance | 77.2 mOhm | 64.1 mOhm | 100 mOhm |
+| drain, D pin to the farthest instance (row 3, column 4) | 44.0 mOhm | 36.5 mOhm | 100 mOhm |
+| ground, VSS pin to the farthest instance (row 5, column 4) | 60.8 mOhm | 50.5 mOhm | 100 mOhm |
 | gate, Cc's edge to the farthest gate | 79.0 mOhm | 65.5 mOhm | 500 mOhm |
 
-The ground path is the larger because the VSS bars go down through four via levels under each column, at the kit's maximum of 20 ohm a via, and the sources run along their Metal1 fingers. The bias redraw left the switch's loop as it was. Only the gate's TopMetal1 bridge grew, from 2 um to 21 um, because the driver moved 19 um to the right to make room for the wider XMAIN.
+The earlier hand sum of the drain (38.1 mOhm) let the current reach every stripe straight from the strip and so missed the detour round the MIM. The ground path fell from 77.2 mOhm because the far instance's sources now reach the bar on Metal2 (6.1 mOhm for that term, against 22.5 mOhm on Metal1 alone). We kept the bar's Via1 level in the ground sum, though most of the source current now enters the bar on Metal2, so the figure is on the high side. The rest of the ground path is as before: the VSS bars go down through four via levels under each column, at the kit's maximum of 20 ohm a via.
 
-`cells/goolark.sp` and `benches/core.sp` carry the drain and ground sums as plain resistors at the core's pins (the kit has no metal resistor): `RWD` of 32 mOhm and `RWS` of 65 mOhm at 27 C, with tc1 of 3.6e-3 and 3.5e-3 per kelvin. We chose the 27 C values with the temperature coefficient over the hot value everywhere, because the hot value at a cold corner would damp the drain's ringing and flatter its peak, the row that is worst when cold. The gate path lies inside the core and is not carried. It is a few percent of the 1.9 ohm that the kit's model puts in the 20 gates.
+`cells/goolark.sp` and `benches/core.sp` carry the drain and ground sums as plain resistors at the core's pins (the kit has no metal resistor): `RWD` of 36.5 mOhm and `RWS` of 51 mOhm at 27 C, each with tc1 of 3.5e-3 per kelvin, which gives 43.9 and 61.4 mOhm at 85 C. We chose the 27 C values with the temperature coefficient over the hot value everywhere, because the hot value at a cold corner would damp the drain's ringing and flatter its peak, the row that is worst when cold. The gate path lies inside the core and is not carried. It is a few percent of the 1.9 ohm that the kit's model puts in the 20 gates.
 
 ## Bias ground and supply
 
@@ -78,37 +80,77 @@ These are estimates from the geometry, and no run sees them, since the extractio
 
 ## Current density
 
-The highest currents are at fast_hot. The pa bench there (`signoff sim signoff/goolark.toml pa --corner fast_hot --samples 0`, extracted core with the wire loads, commit c307b42, with 0 V sources added at the two resistors in a copy of the deck) gave these pin currents over the last 20 carrier periods:
+The worst continuous case is transmit at 0.95 V, fast, 85 C (the fast_hot corner) into the VSWR 3:1 antenna, since a burst's length is not bounded. `benches/density.sp` runs the whole PA in a continuous burst into the antenna of `benches/antenna.inc`, with the enables driven in place of the sequencer and a 0 V source at each of the core's D and VSS pins, and prints the average, RMS and peak of the pin currents over the last 20 carrier periods (88 to 110 ns). It also prints the switch's drain current, which is the D pin current less what the shunt MIM and the drawn drain take (1.746 pF in the extraction). That figure still holds the switch's own junction and overlap currents, so it overstates what passes the source lines.
 
-| pin | average | peak | RMS |
-|---|---|---|---|
-| D (into the core) | 38.4 mA | 86.0 mA | 53.7 mA |
-| VSS (out of the core, driver and bias included) | 49.0 mA | 114 mA | 64.4 mA |
+`GOOLARK_NETLIST=extracted tclsh scripts/bench.tcl density fast_hot load_phase=P`, extracted core with the wire loads, commit 50c0c58, load phase P in steps of 45 degrees. Every run found its operating point by dynamic gmin stepping.
 
-The limits are the kit's for 11 years at 105 C (SG13G2 Process Specification, section 2.15), and we held both the average and the peak against them.
+| load phase | D average | D RMS | D peak | switch average | switch RMS | VSS average | VSS RMS | VSS peak |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 59.17 mA | 80.02 mA | 132.9 mA | 59.06 mA | 81.30 mA | 70.44 mA | 91.97 mA | 150.2 mA |
+| 45 | 42.53 mA | 53.91 mA | 90.7 mA | 42.28 mA | 56.75 mA | 55.49 mA | 69.51 mA | 146.2 mA |
+| 90 | 29.23 mA | 34.92 mA | 57.2 mA | 28.94 mA | 37.63 mA | 42.61 mA | 52.15 mA | 132.5 mA |
+| 135 | 21.11 mA | 28.92 mA | 45.1 mA | 20.82 mA | 28.13 mA | 33.14 mA | 42.71 mA | 111.1 mA |
+| 180 | 21.52 mA | 37.53 mA | 63.4 mA | 21.38 mA | 32.84 mA | 32.17 mA | 46.89 mA | 96.1 mA |
+| 225 | 30.40 mA | 54.09 mA | 88.7 mA | 30.43 mA | 48.35 mA | 40.34 mA | 62.23 mA | 123.0 mA |
+| 270 | 47.11 mA | 75.27 mA | 121.1 mA | 47.06 mA | 70.46 mA | 56.72 mA | 83.64 mA | 149.5 mA |
+| 315 | 61.76 mA | 89.38 mA | 145.5 mA | 61.61 mA | 87.20 mA | 71.66 mA | 98.76 mA | 157.3 mA |
 
-| conductor | capacity | average, margin | peak, margin |
-|---|---|---|---|
-| D strip, TopMetal2, 25 um | 400 mA | 38.4 mA, 10.4 | 86 mA, 4.7 |
-| D stripe, TopMetal1, 28.6 um, 0.4 of the current | 429 mA | 15.4 mA, 28 | 34 mA, 12 |
-| TopVia2, strip to plate, 480 cuts | 4.8 A | 38.4 mA, 125 | 86 mA, 56 |
-| one instance's drain, Via1 to Via4, 168 cuts a level | 67 mA | 1.9 mA, 35 | 4.3 mA, 16 |
-| VSS fingers, TopMetal2, 55 um | 880 mA | 49 mA, 18 | 114 mA, 7.7 |
-| TopVia2 onto the top bar, 80 cuts, 0.4 of the current | 800 mA | 19.6 mA, 41 | 46 mA, 17 |
-| one column of a bar, Via1 to Via4, 420 cuts a level | 168 mA | 4.9 mA, 34 | 11.4 mA, 15 |
-| one instance's source stubs, eight Metal1 lines of 0.26 um (0.36 mA each) | 2.9 mA | 1.9 mA, 1.5 | 4.3 mA, 0.67 |
+Load phase 315 is the worst for every figure, and there the switch's RMS (87.20 mA) lies below the D pin's. The table below therefore takes the drain's conductors, the instances' included, at 61.76 mA average and 89.38 mA RMS, shared alike by the 20 instances (3.09 and 4.47 mA each), and the ground's at 71.66 and 98.76 mA.
 
-The Metal1 source stubs are the only tight item: their average current is within the limit with a margin of 1.5, and their peak is above it. The limit is an electromigration rating for the average current, and the switch conducts only in bursts, so we keep the stubs as drawn. A redraw that puts Metal2 on the sources would double their capacity at the cost of some 100 fF more on the drain.
+The ratings are the kit's for 11 years at 105 C (SG13G2 Process Specification, section 2.15): Metal1 0.36 mA up to 0.36 um wide, Metal2 2 mA/um above 0.3 um and 0.6 mA below, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 and 10 mA a TopVia2 cut. The process specification and the layout rules of the kit give no RMS or self-heating rule, so we held the RMS current against the same rating. That is stricter than any self-heating limit, which allows more RMS than average current.
+
+| conductor | share | rating | average, margin | RMS, margin |
+|---|---|---|---|---|
+| D strip, TopMetal2, 25 um | all | 400 mA | 61.8 mA, 6.4 | 89.4 mA, 4.4 |
+| TopVia2, strip to plate, 480 cuts (most loaded cut, from the grid solution) | 0.37 % | 10 mA | 0.23 mA, 43 | 0.33 mA, 30 |
+| D stripe, TopMetal1, 28.6 um, rows 3 and 4 | 0.4 | 429 mA | 24.7 mA, 17 | 35.8 mA, 11 |
+| one instance's TopVia1, 160 cuts | 1/20 | 224 mA | 3.1 mA, 72 | 4.5 mA, 50 |
+| one instance's drain vias, Via2 168 cuts (the fewest of Via1 to Via4) | 1/20 | 67.2 mA | 3.1 mA, 21 | 4.5 mA, 15 |
+| drain Metal1 line (Metal2 0.6 mA), along the finger | 1/20 × 2/15 × 5 % | 0.36 mA | 0.02 mA, 17 | 0.03 mA, 12 |
+| source strap, Metal2, 0.5 um, the whole line's current | 1/20 × 2/15 | 1 mA | 0.41 mA, 2.4 | 0.60 mA, 1.6 |
+| source line, Metal1, 0.3 um, at most 0.31 of the line's current | 1/20 × 2/15 × 0.31 | 0.36 mA | 0.13 mA, 2.8 | 0.18 mA, 1.9 |
+| source Via1, 22 cuts a line | 1/20 × 2/15 | 8.8 mA | 0.41 mA, 21 | 0.60 mA, 14 |
+| source contacts, 29 a line | 1/20 × 2/15 | 8.7 mA | 0.41 mA, 21 | 0.60 mA, 14 |
+| Metal2 comb, 1.66 um a source line | 1/20 × 2/15 | 3.32 mA | 0.41 mA, 8.0 | 0.60 mA, 5.5 |
+| one column of a bar, Via1 to Via4, 420 cuts a level | 0.1 of VSS | 168 mA | 7.2 mA, 23 | 9.9 mA, 17 |
+| one column of a bar, TopVia1, 144 cuts | 0.1 of VSS | 201.6 mA | 7.2 mA, 28 | 9.9 mA, 20 |
+| TopVia2 onto the top bar, 80 cuts | 0.4 of VSS | 800 mA | 28.7 mA, 27 | 39.5 mA, 20 |
+| VSS fingers, TopMetal2, 55 um | all of VSS | 880 mA | 71.7 mA, 12 | 98.8 mA, 8.9 |
+
+Seven of the eight source lines of an instance serve two fingers, so each carries 2/15 of its instance. On Metal1 alone that would be 0.41 mA against 0.36 mA at phase 315 (margin 0.87). The Metal2 strap is now taken as carrying the whole line's current, which is the safe bound. Along the strapped run the Metal1 line and the strap share the current by their conductance per length (1.9 against 4.0 S·um at the maximum sheet resistance, 85 C), so Metal1 carries at most 0.31 of it. Its stub to the ring is about three times the resistance of the strap's path into the comb, so Metal1 carries no more at the ring end. The drain lines carry their current across, not along, because Via1 and Via2 both run over 90 % of each finger: only the contacts beyond the Via1 row's ends (at most 4.6 % of the line's current at each end) feed along the Metal1 line, and on Metal2 the Via1 row reaches only 0.18 um past the Via2 row at each end, so we took 5 % of the line's current for both.
+
+The straps cost capacitance on the drain (see Extraction), which we took out of the shunt MIM.
 
 ## Extraction
 
-`make extract` extracts the core with Magic, capacitance only, into `build/pex/`. Parallel fingers of a device are merged into one device with a multiplier, which keeps the runs fast, except the switch. The kit's sg13_hv model adds its gate resistance once per instance, so `scripts/pex.tcl` regroups the switch's 300 fingers by their positions in Magic's `.ext` file into the schematic's 20 instances of 15 fingers, with their areas and perimeters summed (`doc/failures/switch-merged-extraction.md`).
+`make extract` extracts the core with Magic, capacitance only, into `build/pex/`. Parallel fingers of a device are merged into one device with a multiplier, which keeps the runs fast, except the switch and the clamp. The kit's sg13_hv model adds its gate resistance once per instance, so `scripts/pex.tcl` regroups the switch's 300 fingers by their positions in Magic's `.ext` file into the schematic's 20 instances of 15 fingers, and the clamp's 40 fingers into its one instance of `w=400u ng=40`, with their areas and perimeters summed (`doc/failures/switch-merged-extraction.md`, `doc/failures/clamp-merged-extraction.md`). Merged, the clamp had about 0.9 ohm of gate resistance in place of about 35 ohm.
 
-The drawn drain carries 703 fF of wiring (472 fF to VSS, 208 fF to G, 22 fF to VB). That is 195 fF more than the first drawing, mostly the TopMetal1 stripes over the VSS bars and the gate buses, and 13 fF of it come from the two TopMetal2 ground fingers that run on over the D stripe to XMAIN. The shunt MIM was cut from two 20 um units to two 18.6 um units (1.07 pF) to keep the class-E shunt where it was tuned, and the last 13 fF were left to it.
+The drawn drain carries 1039 fF of wiring (826 fF to VSS, 190 fF to G, 22 fF to VB). The source straps added 336 fF of it, almost all as Metal2 beside Metal2: each strap runs 9 um along two drain lines 0.48 um away, and even the generator's own 0.2 um source Metal2 without the widening added 270 fF. The straps also shield part of the drain from the gate (G fell by 18 fF). Before the straps the drain had 703 fF (472 fF to VSS, 208 fF to G, 22 fF to VB), mostly the TopMetal1 stripes over the VSS bars and the gate buses.
+
+The shunt MIM takes the difference, so that the drain node keeps its capacitance. It was cut from two 18.6 um units (1044 fF by the kit's model) to two 15.3 um units (707 fF), and the drain's wiring and MIM together are 1746 fF, against 1746 fF before. The MIM stays above the plan's 0.6 pF of trimmable shunt.
 
 ## Figures on the drawn core
 
-The runs of this section are of commit e1fc54a. Its cells and layout are those of ea34fb6 (`git diff e1fc54a ea34fb6 -- cells layout` is empty), so the core's figures below still hold; the sequencer's RTL and the benches changed after it, and the current figures of the whole PA are in `doc/runs/corners_pex.md` (make pex on ea34fb6) and `doc/runs/signoff.md`. The figures named with commits c307b42 and a5008bb are of earlier circuits, given as the before-figures of the bias redraw.
+### With the source straps and the clamp as drawn
+
+Extracted core with the wire loads, `GOOLARK_NETLIST=extracted tclsh scripts/bench.tcl BENCH CORNER`, on commit 1aa1cd9 (its cells, layout, extraction and the pa and core benches are those of 50c0c58). Every run found its operating point by dynamic gmin stepping. The column "clamp merged" is the same layout with Magic's merged clamp line (`w=10u M=40`) put back by hand into `build/pex/pa_core.spice`, to separate the two changes. The before-figures are the recorded runs on ea34fb6 (`doc/runs/signoff.md` and `make pex`).
+
+| pa bench | typ | typ, clamp merged | typ on ea34fb6 | slow_hot | slow_hot, clamp merged | slow_hot on ea34fb6 |
+|---|---|---|---|---|---|---|
+| Pout | 12.882 dBm | 12.938 dBm | 12.93 dBm | 11.659 dBm | 11.710 dBm | 11.69 dBm |
+| drain efficiency | 57.54 % | 58.80 % | 58.71 % | 52.64 % | 53.74 % | 53.65 % |
+| PAE | 34.91 % | 35.57 % | | 29.63 % | 30.14 % | |
+| peak drain voltage | 2.439 V | 2.447 V | | 2.330 V | 2.337 V | |
+| drain at the gate's rising mid-swing (`vd_turnon_v`) | 1.121 V | 1.090 V | 1.095 V | 0.793 V | 0.766 V | |
+| drain at the end of the on-phase (`vd_on_max_v`) | 0.070 V | 0.070 V | | 0.148 V | 0.148 V | |
+
+With the clamp merged as before, the straps and the smaller MIM leave the tune where it was (within 0.02 dB and 0.1 point). The clamp as drawn costs 0.05 dB and 1.1 to 1.3 points of drain efficiency, and raises the drain at turn-on by about 30 mV. That is what the clamp's 35 ohm of gate resistance (its gate is the drain) does in the schematic as well; the merged extraction had hidden it. The core bench at slow_hot gives `core_pout` 11.674 dBm with 52.93 % drain efficiency (11.714 dBm and 54.02 % on e1fc54a).
+
+`signoff run signoff/goolark_core.toml --only drc,lvs,pex,lef` on commit c01c16b (the same layout) passed DRC, LVS, extraction and LEF.
+
+### Before the source straps
+
+The runs of this section are of commit e1fc54a, whose cells and layout are those of ea34fb6 (`git diff e1fc54a ea34fb6 -- cells layout` is empty), with the switch's sources on Metal1 alone and the clamp merged in the extraction. They are kept as the figures that the records of ea34fb6 (`doc/runs/corners_pex.md`, `doc/runs/signoff.md`) were made with. The figures named with commits c307b42 and a5008bb are of earlier circuits, given as the before-figures of the bias redraw.
 
 Extracted core with the wire loads, the drawing and the bias schematic of commit e1fc54a, `signoff sim signoff/goolark.toml BENCH --corner C --samples 0` (the core bench through `signoff/goolark_core.toml`). Every run found its operating point by dynamic gmin stepping.
 
