@@ -17,7 +17,7 @@ XMATCH tk rfout 0 pa_match
 
 * wiring as in the top level: the core's drawn drain and ground paths
 * (plain resistors, the kit has none in metal), then the wiring outside
-RWD d dpin 0.0365 tc1=3.5e-3
+RWD d dpin 0.0365 tc1=3.6e-3
 RWS vssc 0 0.051 tc1=3.5e-3
 XWD dpin 0 cparasitic c=150f
 XWTK tk 0 cparasitic c=50f

@@ -13,7 +13,7 @@ XPRE rfin drv_en drvin vdrv 0 pa_predrv
 XCORE vddd vdrv bias_en drvin d g vb vssc pa_core
 VID dpin_core d 0
 VIS vssc vss_core 0
-RWD dpin_core dpin 0.0365 tc1=3.5e-3
+RWD dpin_core dpin 0.0365 tc1=3.6e-3
 RWS vss_core 0 0.051 tc1=3.5e-3
 XCHOKE vddpa dpin ind_q10 l=68n rdc=0.3
 XTANK dpin tk pa_tank

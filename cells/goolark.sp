@@ -15,7 +15,7 @@ XCORE VDDD VDRV BIAS_EN DRVIN D G VB VSSC pa_core
 * maximum sheet and via resistance at 27 C (layout/pa_switch.tcl) with their
 * temperature coefficient, so that a cold corner does not see the hot value,
 * which would damp the drain's ringing and flatter its peak.
-RWD D DPIN 0.0365 tc1=3.5e-3
+RWD D DPIN 0.0365 tc1=3.6e-3
 RWS VSSC VSS 0.051 tc1=3.5e-3
 
 * feed choke 68 nH with 0.3 ohm of DC resistance

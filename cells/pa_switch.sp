@@ -27,8 +27,9 @@ XM18 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 XM19 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 XM20 D G VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15
 
-* shunt MIM, 1.07 pF in two units: with the switch's 1.05 pF and the drawn
-* drain's 0.69 pF, tuned in the transient on the extracted core
+* shunt MIM, 0.71 pF in two units: with the switch's 1.05 pF and the drawn
+* drain's 1.04 pF, tuned in the transient on the extracted core. The drawn
+* drain grew by 0.34 pF with the Metal2 source straps, and the MIM gave it up.
 XCSH D VSS cap_cmim w=15.3u l=15.3u m=2
 
 * gate clamp to VB while the drain is high

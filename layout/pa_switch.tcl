@@ -82,11 +82,12 @@ set switch_top 125.5
 # of the current that passes it, the farthest instance's own vias with 1/20.
 # The contacts and Metal1 of the drains belong to the generator's device.
 # The drain's thick metals are solved as two sheets on a 0.25 um grid joined
-# by the 480 TopVia2 cuts as drawn, because the D plate has no cuts over the
+# by the 480 TopVia2 cuts as drawn (scripts/drain_sum.py), because the D plate has no cuts over the
 # shunt MIM and feeds rows 3 and 4 round it.
 #
-#   drain, D pin (TopMetal2, left edge) to row 3, column 4      44.0 mOhm
-#     TopMetal2 strip, TopVia2 and TopMetal1 plate and stripe   24.0
+#   drain, D pin (TopMetal2, left edge) to row 3, column 4      44.1 mOhm
+#     TopMetal2 strip, TopVia2 and TopMetal1 plate and stripe   24.1
+#       (scripts/drain_sum.py)
 #     far instance: TopVia1 160, Via4 and Via3 532 each,
 #       Via2 168, Via1 176                                      20.0
 #   ground, VSS pin (TopMetal2, bottom edge) to row 5, column 4 60.8 mOhm

@@ -50,17 +50,17 @@ Every pin is on the core's edge.
 
 The extraction is capacitance only, so we worked the three paths out from the drawing at the kit's maximum sheet and via resistance (SG13G2 Process Specification, sections 2.13 and 2.14), raised to 85 C with each metal's TC1 (the vias have no TC1 in the specification, and we used the Metal2 to Metal5 figure of 3500 ppm/K). The figure is the drop at the farthest instance over the whole switch current, with all 20 instances drawing alike. A stretch of bus counts with the share of the current that passes it, and the farthest instance's own vias count with 1/20. The terms are listed in `layout/pa_switch.tcl`.
 
-The drain's thick metals were solved as a grid rather than summed by hand. The D plate has no TopVia2 cuts over the shunt MIM (y 32.5 to 77.5), so the stripe over rows 3 and 4 is fed round the MIM through the TopMetal1 plate, from the cuts below and above it. We modelled the TopMetal2 strip and the TopMetal1 plate and stripes as two sheets on a 0.25 um grid, joined by the 480 TopVia2 cuts at their drawn positions, with the D pin's edge as the reference and each instance drawing 1/20 of the current through its own TopVia1 field. The farthest instance is then row 3, column 4 (24.0 mOhm in the thick metals, against 21.9 mOhm for the far instance of row 1 and 12.4 mOhm for row 5), and its via stack down to the fingers adds 20.0 mOhm.
+The drain's thick metals were solved as a grid rather than summed by hand. The D plate has no TopVia2 cuts over the shunt MIM (y 32.5 to 77.5), so the stripe over rows 3 and 4 is fed round the MIM through the TopMetal1 plate, from the cuts below and above it. We modelled the TopMetal2 strip and the TopMetal1 plate and stripes as two sheets on a 0.25 um grid, joined by the 480 TopVia2 cuts at their drawn positions, with the D pin's edge as the reference and each instance drawing 1/20 of the current through its own TopVia1 field. `$PYTHON_EXE scripts/drain_sum.py build/gds/pa_core.gds` does this on the drawn GDS (add `cold` for 27 C). The farthest instance is then row 3, column 4 (24.1 mOhm in the thick metals, against 22.0 mOhm for the far instance of row 1 and 12.4 mOhm for row 5), and its via stack down to the fingers adds 20.0 mOhm.
 
 | path | 85 C | 27 C | budget |
 |---|---|---|---|
-| drain, D pin to the farthest instance (row 3, column 4) | 44.0 mOhm | 36.5 mOhm | 100 mOhm |
+| drain, D pin to the farthest instance (row 3, column 4) | 44.1 mOhm | 36.5 mOhm | 100 mOhm |
 | ground, VSS pin to the farthest instance (row 5, column 4) | 60.8 mOhm | 50.5 mOhm | 100 mOhm |
 | gate, Cc's edge to the farthest gate | 79.0 mOhm | 65.5 mOhm | 500 mOhm |
 
 The earlier hand sum of the drain (38.1 mOhm) let the current reach every stripe straight from the strip and so missed the detour round the MIM. The ground path fell from 77.2 mOhm because the far instance's sources now reach the bar on Metal2 (6.1 mOhm for that term, against 22.5 mOhm on Metal1 alone). We kept the bar's Via1 level in the ground sum, though most of the source current now enters the bar on Metal2, so the figure is on the high side. The rest of the ground path is as before: the VSS bars go down through four via levels under each column, at the kit's maximum of 20 ohm a via.
 
-`cells/goolark.sp` and `benches/core.sp` carry the drain and ground sums as plain resistors at the core's pins (the kit has no metal resistor): `RWD` of 36.5 mOhm and `RWS` of 51 mOhm at 27 C, each with tc1 of 3.5e-3 per kelvin, which gives 43.9 and 61.4 mOhm at 85 C. We chose the 27 C values with the temperature coefficient over the hot value everywhere, because the hot value at a cold corner would damp the drain's ringing and flatter its peak, the row that is worst when cold. The gate path lies inside the core and is not carried. It is a few percent of the 1.9 ohm that the kit's model puts in the 20 gates.
+`cells/goolark.sp` and `benches/core.sp` carry the drain and ground sums as plain resistors at the core's pins (the kit has no metal resistor): `RWD` of 36.5 mOhm and `RWS` of 51 mOhm at 27 C, with tc1 of 3.6e-3 and 3.5e-3 per kelvin, which gives 44.1 and 61.4 mOhm at 85 C. The runs in this document were made with tc1 of 3.5e-3 on `RWD` (43.9 mOhm at 85 C). We chose the 27 C values with the temperature coefficient over the hot value everywhere, because the hot value at a cold corner would damp the drain's ringing and flatter its peak, the row that is worst when cold. The gate path lies inside the core and is not carried. It is a few percent of the 1.9 ohm that the kit's model puts in the 20 gates.
 
 ## Bias ground and supply
 
