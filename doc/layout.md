@@ -146,7 +146,7 @@ Extracted core with the wire loads, `GOOLARK_NETLIST=extracted tclsh scripts/ben
 
 With the clamp merged as before, the straps and the smaller MIM leave the tune where it was (within 0.02 dB and 0.1 point). The clamp as drawn costs 0.05 dB and 1.1 to 1.3 points of drain efficiency, and raises the drain at turn-on by about 30 mV. That is what the clamp's 35 ohm of gate resistance (its gate is the drain) does in the schematic as well; the merged extraction had hidden it. The core bench at slow_hot gives `core_pout` 11.674 dBm with 52.93 % drain efficiency (11.714 dBm and 54.02 % on e1fc54a).
 
-`signoff run signoff/goolark_core.toml --only drc,lvs,pex,lef` on commit c01c16b (the same layout) passed DRC, LVS, extraction and LEF.
+`signoff run signoff/goolark_core.toml --only drc,lvs,pex,lef` on commit 3648549 passed DRC, LVS, extraction and LEF (a partial run: the core row, lock and faults were not run).
 
 ### Before the source straps
 
