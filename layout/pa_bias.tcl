@@ -441,9 +441,9 @@ proc bias::draw_bias {} {
 
     # XRW on its side between the inverter and the NAND
     set xrw [expr {$xi + 46.5}]
-    set rw_left [expr {$xrw - 40.24}]
-    set rw_right [expr {$xrw + 40.24}]
-    bias::place rppd {w 0.5 l 80 nx 1 m 1 bar 0 guard 0} $xrw $yp 90
+    set rw_left [expr {$xrw - 20.24}]
+    set rw_right [expr {$xrw + 20.24}]
+    bias::place rppd {w 0.5 l 40 nx 1 m 1 bar 0 guard 0} $xrw $yp 90
     foreach x [list $rw_left $rw_right] {
         bias::rect m2 [expr {$x - 0.3}] 52.8 [expr {$x + 0.3}] 53.2
         bias::rect m3 [expr {$x - 0.3}] 52.7 [expr {$x + 0.3}] 59.3
@@ -451,7 +451,7 @@ proc bias::draw_bias {} {
     }
 
     # NAND of en_buf and wake_rc
-    set xa [expr {$rw_right + 5.26}]
+    set xa [expr {$xrw + 45.5}]
     set xb [expr {$xa + 6.0}]
     foreach x [list $xa $xb] {
         bias::place sg13_hv_pmos [concat {w 8 nf 1} $hv] $x $yp
