@@ -358,6 +358,37 @@ proc bias::draw_bias {} {
     bias::via via5 98.4 [expr {$vddd_main - 3.1}] 109.6 [expr {$vddd_main + 2.7}]
     bias::via via5 98.4 [expr {$vddd_b - 5.6}] 109.6 [expr {$vddd_b + 2.7}]
 
+    # Boost ground on TopMetal2
+    # In the wake window the nine boost copies return about 11 mA, and the
+    # row rails alone lift the farthest copy's tail some 20 mV above XMAIN's,
+    # which lifts VB at the first drive edge. A TopMetal2 spine over the
+    # switch's outer VSS finger, where XMAIN's rail is tied, carries a 16 um
+    # strip along each row, and each copy drops to its rail by a via stack
+    # over XTREF and XTAIL, whose sources carry the copy's current.
+    set spine_left 76.6
+    set spine_right 95.0
+    set strip 16.0
+    bias::rect m7 $spine_left 125.0 $spine_right [expr {$row_b_y + 4.2 + $strip / 2}]
+    foreach {y x1 x2} [list $row_a_y $spine_left [expr {$right_end - 7.0}] \
+                           $row_b_y 1.0 [expr {$right_end - 7.0}]] {
+        set yc [expr {$y + 2.1}]
+        bias::rect m7 $x1 [expr {$yc - $strip / 2}] $x2 [expr {$yc + $strip / 2}]
+    }
+    foreach {x0 y} [list $row_a_x $row_a_y [expr {$row_a_x + $slot}] $row_a_y \
+                       [expr {$row_a_x + 2 * $slot}] $row_a_y [expr {$row_a_x + 3 * $slot}] $row_a_y \
+                       0.0 $row_b_y $slot $row_b_y [expr {2 * $slot}] $row_b_y \
+                       [expr {3 * $slot}] $row_b_y [expr {4 * $slot}] $row_b_y] {
+        set x1 [expr {$x0 + 4.0}]
+        set x2 [expr {$x0 + 20.0}]
+        bias::rect m4 $x1 [expr {$y + 0.2}] $x2 [expr {$y + 4.0}]
+        bias::via via3 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 3.7}]
+        bias::via via4 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 3.7}]
+        bias::rect m5 $x1 [expr {$y + 0.2}] $x2 [expr {$y + 12.0}]
+        bias::rect m6 $x1 [expr {$y + 0.2}] $x2 [expr {$y + 12.0}]
+        bias::via via5 [expr {$x1 + 0.3}] [expr {$y + 0.5}] [expr {$x2 - 0.3}] [expr {$y + 11.7}]
+        bias::via via6 [expr {$x1 + 0.5}] [expr {$y + 0.7}] [expr {$x2 - 0.5}] [expr {$y + 11.5}]
+    }
+
     # Wake logic over the second row
     # P devices sit at yp on VDDD below, N devices at yn under the VSS rail
     # on top. Between them three Metal3 lanes carry en_b and wake_rc (58.9),

@@ -226,6 +226,42 @@ if {$replaced != 1} { error "found $replaced merged switch lines in Magic's netl
 set text [join $lines \n]
 puts "switch extracted as [llength $switch_lines] instances of $switch_ng fingers"
 
+# Boost copies' ground
+# The extraction has no wire resistance, and in the wake window the nine
+# boost copies return their current through the drawn TopMetal2 ground to
+# XMAIN's reference, which lifts VB. Each copy's current leaves through its
+# two lv NMOS on the boost ON net (tail and reference tail, 18 devices), so
+# their VSS terminals move to a node of their own, tied to VSS by the drawn
+# sum at the kit's maximum sheet and via resistance (doc/layout.md, section
+# Bias ground and supply): 0.16 ohm at 27 C, 0.19 ohm at 85 C.
+set boost_ground {0.16 3.5e-3}
+set on_count [dict create]
+foreach line [split $text \n] {
+    if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_nmos } $line -> d g s] && $source_node in [list $d $s]} {
+        dict incr on_count $g
+    }
+}
+set boost_on [dict keys [dict filter $on_count value 18]]
+if {[llength $boost_on] != 1} { error "no single net drives 18 lv NMOS to VSS (the boost copies' ON): $on_count" }
+set lines {}
+set moved 0
+foreach line [split $text \n] {
+    if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+ sg13_lv_nmos .*)$} $line -> name d g s rest] && $g eq $boost_on} {
+        if {$d eq $source_node} { set d vss_boost }
+        if {$s eq $source_node} { set s vss_boost }
+        set line "$name $d $g $s $rest"
+        incr moved
+    }
+    if {[regexp {^\.ends} $line] && $moved > 0 && ![info exists boost_tied]} {
+        lappend lines [format "RBOOSTGND vss_boost %s %g tc1=%g" $source_node {*}$boost_ground]
+        set boost_tied 1
+    }
+    lappend lines $line
+}
+if {![info exists boost_tied]} { error "the boost copies' ground was not tied" }
+set text [join $lines \n]
+puts "boost copies' ground: $moved devices on vss_boost, [lindex $boost_ground 0] ohm to $source_node"
+
 # schematic port order around Magic's own
 if {![regexp -line {^\.subckt\s+pa_core_flat\s+(.*)$} $text -> magic_ports]} {
     error "$raw has no .subckt pa_core_flat"
