@@ -13,7 +13,7 @@ XINP en_b en_buf VDDD VDDD sg13_hv_pmos w=40u l=0.45u ng=4      ; en_b high in p
 XINN en_b en_buf VSS VSS sg13_hv_nmos w=320u l=0.45u ng=32      ; pulls the 4 mm of header gates low in about 1 ns at ss
 
 * wake window
-XRW en_b wake_rc VSS rppd w=0.5u l=40u                           ; 21 kohm, window 24 to 45 ns over corners
+XRW en_b wake_rc VSS rppd w=0.5u l=40u                           ; 21 kohm, window closes 25 to 48 ns after BIAS_EN
 XCW wake_rc VSS cap_cmim w=16u l=16u                             ; 0.38 pF
 XNDP1 wake_n en_buf VDDD VDDD sg13_hv_pmos w=8u l=0.45u         ; NAND of BIAS_EN and wake_rc
 XNDP2 wake_n wake_rc VDDD VDDD sg13_hv_pmos w=8u l=0.45u

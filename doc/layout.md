@@ -62,19 +62,43 @@ The ground path is the larger because the VSS bars go down through four via leve
 
 ## Bias ground and supply
 
-XMAIN makes VB against its own VSS rail, so that rail is the reference of the park voltage and must sit at the switch's ground. The switch's two outer VSS fingers run on up in TopMetal2 to XMAIN's rail, where via stacks of 52 TopVia2 and 105 TopVia1 cuts drop onto a Metal5 ground plate and the rail. The same plate reaches the VSS rails of both boost rows. VDDD comes in at the top edge on Metal4 and Metal5 and goes down to XMAIN and the first row on a 12 um TopMetal1 strap and Metal5, instead of round both rows through the 0.5 um channel straps (`doc/failures/bias-ground-return.md`).
+XMAIN makes VB against its own VSS rail, so that rail is the reference of the park voltage and must sit at the switch's ground. The switch's two outer VSS fingers run on up in TopMetal2 to XMAIN's rail, where via stacks of 52 TopVia2 and 105 TopVia1 cuts drop onto a Metal5 ground plate and the rail. VDDD comes in at the top edge on Metal4 and Metal5 and goes down to XMAIN and the first row on a 12 um TopMetal1 strap and Metal5, instead of round both rows through the 0.5 um channel straps (`doc/failures/bias-ground-return.md`).
+
+In the wake window the nine boost copies set VB together with XMAIN and return about 11 mA, so their ground must also sit at XMAIN's. Through the rows' rails and the Metal5 plate alone the farthest copy sat 20 to 25 mV high, and VB at the first drive edge rose almost as much (design review, finding 24). A TopMetal2 spine (x 76.6 to 95) therefore runs on up from the right-hand outer VSS finger, over XMAIN's tie, to the second row, and a 16 um TopMetal2 strip lies along each row's VSS rail. Each copy drops from its strip onto its rail through a via stack over `XTREF` and `XTAIL`, whose sources carry the copy's current: 35 TopVia2, 234 TopVia1, 224 Via4 and 225 Via3 cuts on a 16 um by 12 um pad. The Metal5 plate stays in parallel and is not counted.
 
 The VB capacitor's bottom plates are tied to the first row's VSS rail and to the right-edge VSS strap. They stay off the bus along the bottom edge, which carries the driver's return current.
 
-At the kit's maximum sheet and via resistance and 85 C (as for the switch's paths above), the drawn paths give:
+At the kit's maximum sheet and via resistance (as in its technology LEF: TopMetal2 14.5 mOhm/sq, Metal2 to Metal5 103 mOhm/sq, 20 ohm a Via1 to Via4 cut, 4.0 ohm a TopVia1 and 2.2 ohm a TopVia2 cut) and 85 C (3500 ppm/K), with 1.2 mA a copy, the drawn paths give:
 
 | path | current | resistance | drop |
 |---|---|---|---|
 | XMAIN's ground, XTAIL to the VSS pin | 1.2 mA | 0.62 ohm (0.39 of it along XMAIN's own rail) | 0.7 mV |
 | XMAIN's VDDD, VDDD pin to its rail | 1.2 mA | 3.0 ohm | 3.6 mV |
-| ground of the farthest boost copy in the wake window, ten copies on | 12 mA | | 20 mV (first row), 25 mV (second row) |
+| farthest boost copy's ground to XMAIN's tie, wake window | 10.8 mA | 0.19 ohm | 2.1 mV (second row), 1.8 mV (first row) |
 
-These are estimates from the geometry, and no run sees them, since the extraction is capacitance only.
+For the farthest copy (second row, right end) the 2.1 mV are the copy's via stack (0.31 ohm at 1.2 mA, 0.37 mV), the second row's strip from the spine (27.9 um at 4.8 mA, then 110.9 um each at 3.6, 2.4 and 1.2 mA, 1.02 mV), and the spine (51 um at the second row's 6.0 mA, then 39 um at 10.8 mA down to the tie, 0.69 mV). The same sums for the first row give 1.8 mV.
+
+The extraction is capacitance only, so `scripts/pex.tcl` carries the boost ground as a resistor. It moves the sources of the boost copies' two tails (the 18 lv NMOS on the boost ON net) onto a node of their own and ties it to VSS with 0.16 ohm at 27 C and tc1 3.5e-3, which is 0.19 ohm at 85 C, the farthest copy's drop over the nine copies' current. The nearer copies see a little more than they should, which errs towards a smaller park margin. A pin of its own for the rows' ground, tied at the top level through the resistor, would not pass LVS as drawn, because every copy's guard rings sit on its VSS rail and Magic joins every substrate tie into the switch's VSS (`doc/failures/bias-boost-ground-drop.md`). The schematic carries no drop. The drops of XMAIN's own ground and supply are not carried either, because they are common to the bias and the switch's reference.
+
+The wake window closes 25 to 48 ns after BIAS_EN over the corners, after the latest first drive edge and before the pa bench's averaging window at typ (`doc/failures/bias-wake-window-power.md`).
+
+On the extracted core with the boost ground carried (commit 5e4d1fc, `GOOLARK_NETLIST=extracted tclsh scripts/bench.tcl BENCH CORNER [name=value]`), every run found its operating point by dynamic gmin stepping:
+
+| bench | corner | figure |
+|---|---|---|
+| wake, `en_delay=5n` | fast_hot | park margin 33.4 mV, wake-up 25.6 ns |
+| wake, `en_delay=5n`, seeds 1 to 4 | fast_hot | park margin 34.1, 34.9, 34.3 and 35.0 mV |
+| wake, `en_delay=5n` | typ | park margin 49.2 mV |
+| wake | slow_hot | park margin 63.7 mV, wake-up 32.2 ns |
+| wake, `en_delay=5n` | slow_hot | park margin 66.7 mV, wake-up 27.8 ns |
+| wake | slow_cold | park margin 60.3 mV, wake-up 32.2 ns |
+| pdown | fast_hot | 0.237 uA (VDDPA 0.018 uA, VDDD 0.218 uA) |
+| pa | typ | Pout 12.93 dBm, drain efficiency 58.9 %, PAE 39.98 %, 49.10 mW from both supplies |
+| power | typ | VDDD 15.74 mW: driver 14.40 (predriver 4.30, last stage 10.10), bias 1.34, sequencer 0.004 mW |
+
+On the schematic (`tclsh scripts/bench.tcl pa typ`, the cells of commit 4429382) the pa bench gives a PAE of 40.28 % at typ with 49.12 mW from both supplies. The extracted core's PAE stays 0.02 points short of 40 %, because its last driver stage takes 1.25 mW more than the schematic's.
+
+The schematic's power bench at fast_hot with `burst=0` (commit 4429382) splits the power-down current: VDDPA 0.018 uA, sequencer 0.134 uA, driver header and rail 0.039 uA, bias 0.045 uA (0.032 uA of it leaking through the boost header `XRAILB`, 0.004 uA through `XRAIL`).
 
 ## Current density
 
