@@ -38,4 +38,4 @@ Other lengths tried, in the same core-alone deck, with the window taken from the
 
 With 40 um, the power bench gives 14.59 mW from VDDD at typ on the schematic (boost copies 0.06 mW), and the pa bench at typ on the extracted core gives a PAE of 39.98 % with 49.10 mW from both supplies (see `doc/layout.md`, section Bias ground and supply, for the commit). On the extracted core the last driver stage takes 10.10 mW against 8.85 mW on the schematic, and the bias 1.34 mW, within its 2 mW share.
 
-The power-down current did not come from the bias. At fast_hot the bias takes 0.045 uA of the 0.237 uA, and the sequencer 0.134 uA (power bench with `burst=0`).
+The rise of the power-down current from 0.171 to 0.237 uA at fast_hot did not come from the bias. The power bench with `burst=0` (schematic, fast_hot) gives the bias 0.045 uA both at commit 4429382 and on the cells of commit e1fc54a, from before the sequencer's latch, while the sequencer went from 0.069 to 0.134 uA. The driver's header and rail take 0.039 uA and VDDPA 0.018 uA in both.
