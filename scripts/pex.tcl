@@ -255,6 +255,7 @@ set text [regroup $text clamp XCLAMP [node G] [node D] [node VB] [node VSS] \
 # sum at the kit's maximum sheet and via resistance (doc/layout.md, section
 # Bias ground and supply): 0.16 ohm at 27 C, 0.19 ohm at 85 C.
 set boost_ground {0.16 3.5e-3}
+set source_node [node VSS]
 set on_count [dict create]
 foreach line [split $text \n] {
     if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_nmos } $line -> d g s] && $source_node in [list $d $s]} {
