@@ -8,8 +8,8 @@ Goolark core: the drawn core in its class-E network, steady burst
 
 * rail and predriver ahead of the core, feed, branch and match behind it
 .subckt core_fixture rfin rfout vddpa vddd bias_en drv_en
-XSUP vddd bias_en vdrv 0 pa_drvsup
-XPRE rfin drv_en drvin vdrv 0 pa_predrv
+XSUP vddd bias_en drv_en vdrv vpre 0 pa_drvsup
+XPRE rfin drv_en drvin vpre 0 pa_predrv
 XCORE vddd vdrv bias_en drvin d g vb vssc pa_core
 XCHOKE vddpa dpin ind_q10 l=68n rdc=0.3
 XTANK dpin tk pa_tank

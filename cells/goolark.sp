@@ -6,8 +6,8 @@
 
 .subckt goolark RFIN EN CLK RST_N RFOUT VDDPA VDDD VSS
 XSEQ CLK EN RST_N BIAS_EN DRV_EN VDDD VSS pa_seq
-XSUP VDDD BIAS_EN VDRV VSS pa_drvsup
-XPRE RFIN DRV_EN DRVIN VDRV VSS pa_predrv
+XSUP VDDD BIAS_EN DRV_EN VDRV VPRE VSS pa_drvsup
+XPRE RFIN DRV_EN DRVIN VPRE VSS pa_predrv
 XCORE VDDD VDRV BIAS_EN DRVIN D G VB VSSC pa_core
 
 * drawn drain and ground paths of the core, pin to farthest switch instance

@@ -1,12 +1,25 @@
 * Goolark PA carrier driver
 
-* switched driver rail
-.subckt pa_drvsup VDDD BIAS_EN VDRV VSS
-XMPG HG BIAS_EN VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1       ; weak on purpose, header turns off over about 10 ns
+* switched driver rails
+.subckt pa_drvsup VDDD BIAS_EN DRV_EN VDRV VPRE VSS
+XMPG HG BIAS_EN VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=2
 XMNG HG BIAS_EN VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6        ; VDRV up well before the first edge at 16 ns
 XMPH VDRV HG VDDD VDDD sg13_hv_pmos w=4400u l=0.45u ng=440     ; 46 mV drop at ss 85 C, 41 nA off at ff 85 C
-XMND VDRV HG VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10         ; pulls VDRV to ground once the chain stalls
-XCD VDRV VSS cap_cmim w=240u l=240u                            ; 86 pF, ripple 56 mV pp typ, 72 mV at ff
+XMND VDRV HG VSS VSS sg13_hv_nmos w=4u l=0.45u                     ; with the last stage's load, sets the fade of VDRV
+XCD VDRV VSS cap_cmim w=240u l=240u m=2                        ; 172 pF, sets the fade of the drive with the last stage's load
+
+* predriver rail, on while BIAS_EN or DRV_EN is high
+XNRP1 nr_mid BIAS_EN VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2
+XNRP2 nr DRV_EN nr_mid VDDD sg13_hv_pmos w=16u l=0.45u ng=2
+XNRN1 nr BIAS_EN VSS VSS sg13_hv_nmos w=4u l=0.45u
+XNRN2 nr DRV_EN VSS VSS sg13_hv_nmos w=4u l=0.45u
+XB1P nr_b nr VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2
+XB1N nr_b nr VSS VSS sg13_hv_nmos w=8u l=0.45u
+XB2P HP nr_b VDDD VDDD sg13_hv_pmos w=80u l=0.45u ng=8
+XB2N HP nr_b VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+XMPP VPRE HP VDDD VDDD sg13_hv_pmos w=1200u l=0.45u ng=120
+XMNP VPRE HP VSS VSS sg13_hv_nmos w=10u l=0.45u
+XCP VPRE VSS cap_cmim w=116u l=116u                            ; 20 pF
 .ends pa_drvsup
 
 * gated predriver
@@ -15,16 +28,16 @@ XCD VDRV VSS cap_cmim w=240u l=240u                            ; 86 pF, ripple 5
 * now stalls with DRV low and the switch off. Without the inverter it
 * stalled with DRV high, held the switch on while the choke charged, and
 * the drain rang to 3.45 V when it let go.
-.subckt pa_predrv RFIN DRV_EN OUT VDRV VSS
-XMP0 RFB RFIN VDRV VDRV sg13_lv_pmos w=16u l=0.13u ng=2         ; 23 um load on RFIN, drives the 32 um NAND input
+.subckt pa_predrv RFIN DRV_EN OUT VPRE VSS
+XMP0 RFB RFIN VPRE VPRE sg13_lv_pmos w=16u l=0.13u ng=2         ; 23 um load on RFIN, drives the 32 um NAND input
 XMN0 RFB RFIN VSS VSS sg13_lv_nmos w=7u l=0.13u ng=1            ; P/N 2.3 for 50 % duty
-XMPA N1 RFB VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2         ; NAND pull-up, P/N ratio for 50 % duty
-XMPB N1 DRV_EN VDRV VDRV sg13_lv_pmos w=20u l=0.13u ng=2       ; as XMPA
+XMPA N1 RFB VPRE VPRE sg13_lv_pmos w=20u l=0.13u ng=2         ; NAND pull-up, P/N ratio for 50 % duty
+XMPB N1 DRV_EN VPRE VPRE sg13_lv_pmos w=20u l=0.13u ng=2       ; as XMPA
 XMNA N1 RFB NS VSS sg13_lv_nmos w=12u l=0.13u ng=2             ; series pair
 XMNB NS DRV_EN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2          ; as XMNA
-XMP1 N2 N1 VDRV VDRV sg13_lv_pmos w=72u l=0.13u ng=6           ; taper 3 from the NAND
+XMP1 N2 N1 VPRE VPRE sg13_lv_pmos w=72u l=0.13u ng=6           ; taper 3 from the NAND
 XMN1 N2 N1 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=6             ; P/N 2.2 for 50 % duty
-XMP2 OUT N2 VDRV VDRV sg13_lv_pmos w=300u l=0.13u ng=22        ; taper 4, sets the DRV fall edge
+XMP2 OUT N2 VPRE VPRE sg13_lv_pmos w=300u l=0.13u ng=22        ; taper 4, sets the DRV fall edge
 XMN2 OUT N2 VSS VSS sg13_lv_nmos w=110u l=0.13u ng=22          ; sets the DRV rise edge
 .ends pa_predrv
 
