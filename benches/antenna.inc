@@ -1,8 +1,10 @@
-* antenna at VSWR 3:1: R in series with L or C, so that the port sees
-* |gamma| = 0.5 at load_phase degrees at 900 MHz (0: 150 ohm, 180: 16.7 ohm).
+* antenna at a VSWR of vswr: R in series with L or C, so that the port
+* sees |gamma| = (vswr-1)/(vswr+1) at load_phase degrees at 900 MHz (VSWR 3:1
+* at 0: 150 ohm, at 180: 16.7 ohm; VSWR 1: 50 ohm at any phase).
 * A C of 1 F stands for a short and an L of 1 fH for none.
 .param rad={load_phase*3.14159265358979/180}
-.param gamma_re={0.5*cos(rad)} gamma_im={0.5*sin(rad)}
+.param gamma_abs={(vswr-1)/(vswr+1)}
+.param gamma_re={gamma_abs*cos(rad)} gamma_im={gamma_abs*sin(rad)}
 .param den={(1-gamma_re)*(1-gamma_re)+gamma_im*gamma_im}
 .param r_ant={50*(1-gamma_re*gamma_re-gamma_im*gamma_im)/den}
 .param x_ant={100*gamma_im/den} w0={2*3.14159265358979*900e6}

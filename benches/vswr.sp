@@ -14,7 +14,7 @@ VCLK clksrc 0 pulse(0 {vddd} 1n 250p 250p {tclk/2-250p} {tclk})
 RCLK clksrc clk 50
 XPA rfin en clk rst_n rfout vddpa vddd 0 goolark
 
-.param load_phase=0
+.param vswr=3 load_phase=0
 .include antenna.inc
 
 * EN as in the wake bench: up 1 ns after clock edge 2, down 1 ns after
@@ -26,9 +26,33 @@ REN ensrc en 50
 VRST rstsrc 0 pwl(0 0 {t_rst} 0 {t_rst+250p} {vddd})
 RRST rstsrc rst_n 50
 
+* threshold copy of the switch, as in the wake bench
+XVT1 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT2 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT3 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT4 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT5 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT6 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT7 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT8 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT9 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT10 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT11 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT12 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT13 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT14 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT15 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT16 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT17 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT18 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT19 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+XVT20 vtd vtg 0 0 sg13_hv_nmos w=150u l=0.45u ng=15
+VVTD vtd 0 {vdd}
+VVTG vtg 0 pwl(0 0.3 180n 1.0)
+
 .control
 set num_threads=1
-save v(en) v(xpa.d) v(xpa.g) v(xpa.vssc)
+save v(en) v(xpa.d) v(xpa.g) v(xpa.vssc) v(vtg) i(vvtd)
 tran 10p 180n 0 10p
 .endc
 .include measure_stress.inc

@@ -97,12 +97,18 @@ test stress-no-gate {a missing gate net stops the stress measurement} {
 # burst and stop into a mismatched antenna
 test vswr-stop-higher {drain peaks of the burst and the stop kept apart, stop higher} {
     check [case vswr_stop] {
-        vd_burst_v 2.8 0.005  vd_stop_v 3.1 0.005
+        vd_burst_v 2.8 0.005  vdg_burst_v 2.4 0.005  vd_stop_v 3.1 0.005
         vd_peak_v 3.1 0.005  vdg_peak_v 2.7 0.005  vgs_peak_v 1.4 0.005
+        vth_switch_v 0.6 0.002  vd_conduct_v 0.9 0.005
     }
 } ok
 test vswr-burst-higher {drain peaks of the burst and the stop kept apart, burst higher} {
     check [case vswr_burst] {vd_burst_v 3.1 0.005  vd_stop_v 2.8 0.005  vd_peak_v 3.1 0.005}
+} ok
+test vswr-conduct {drain peak while the gate is above the threshold, higher peak with the gate low} {
+    check [case vswr_conduct] {
+        vd_conduct_v 3.1 0.005  vd_stop_v 3.3 0.005  vd_burst_v 2.5 0.005  vdg_burst_v 2.2 0.005
+    }
 } ok
 test vswr-no-stop {EN that never falls stops the measurement} {
     list [catch {case vswr_no_stop} message] [string match "*ngspice*" $message]

@@ -13,6 +13,9 @@ XPA standin
 VEN ensrc 0 pwl(0 0 10n 0 10.25n 1.26)
 REN ensrc en 50
 RENL en 0 1meg
+VVTD vtd 0 0.9
+GVT vtd 0 vtg 0 5m
+VVTG vtg 0 pwl(0 0 90n 1.2)
 
 .control
 set num_threads=1
