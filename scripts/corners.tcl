@@ -29,10 +29,12 @@ foreach corner {typ fast_hot} {
     }
 }
 
-# antenna at VSWR 3:1, eight reflection phases, stop included
+# antenna at VSWR 3:1, eight load phases by four stop phases
 if {$extracted} {
     for {set phase 0} {$phase < 360} {incr phase 45} {
-        lappend runs [list vswr fast_hot load_phase=$phase]
+        foreach stop {0 2 4 6} {
+            lappend runs [list vswr fast_hot load_phase=$phase stop_phase=$stop]
+        }
     }
 }
 
@@ -47,9 +49,6 @@ if {$extracted} {
 }
 
 # a small pool of tclsh workers, one ngspice each
-set results [dict create]
-set pending $runs
-set running [dict create]
 proc start {run} {
     global running
     set script bench.tcl
@@ -61,19 +60,57 @@ proc start {run} {
     set channel [open "|[list [info nameofexecutable] [file join $spice::root scripts $script] {*}$arguments] 2>@1"]
     dict set running $channel $run
 }
-while {[llength $pending] || [dict size $running]} {
-    while {[dict size $running] < $jobs && [llength $pending]} {
-        start [lindex $pending 0]
-        set pending [lrange $pending 1 end]
+proc run_all {pending} {
+    global jobs running results
+    set running [dict create]
+    while {[llength $pending] || [dict size $running]} {
+        while {[dict size $running] < $jobs && [llength $pending]} {
+            start [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+        }
+        set channel [lindex [dict keys $running] 0]
+        set run [dict get $running $channel]
+        set output [read $channel]
+        set failed [catch {close $channel} message]
+        dict unset running $channel
+        # a failed run's first line is bench.tcl's error, which names the cause
+        set first [lindex [split [string trim $output] \n] 0]
+        dict set results $run [expr {$failed ? "FAILED: [expr {$first ne {} ? $first : [string trim $message]}]" : [string trim $output]}]
     }
-    set channel [lindex [dict keys $running] 0]
-    set run [dict get $running $channel]
-    set output [read $channel]
-    set failed [catch {close $channel} message]
-    dict unset running $channel
-    # a failed run's first line is bench.tcl's error, which names the cause
-    set first [lindex [split [string trim $output] \n] 0]
-    dict set results $run [expr {$failed ? "FAILED: [expr {$first ne {} ? $first : [string trim $message]}]" : [string trim $output]}]
+}
+set results [dict create]
+run_all $runs
+
+# The two load phases whose highest drain peak over the four stop phases is
+# highest get every stop phase at fast_hot and ff, -40 C, and the worst of
+# them the reset-phase sweep. A failed run counts as the worst.
+if {$extracted} {
+    set peaks [dict create]
+    foreach run $runs {
+        if {[lindex $run 0] ne "vswr"} continue
+        set phase [lindex [split [lindex $run 2] =] 1]
+        set text [dict get $results $run]
+        set peak [expr {[regexp -line {^vd_peak_v = (\S+)$} $text -> value] ? $value : "Inf"}]
+        if {![dict exists $peaks $phase] || $peak > [dict get $peaks $phase]} { dict set peaks $phase $peak }
+    }
+    set order [lsort -real -decreasing -stride 2 -index 1 $peaks]
+    set worst [list [lindex $order 0] [lindex $order 2]]
+    set more {}
+    foreach corner {fast_hot ff_cold} {
+        foreach phase $worst {
+            for {set stop 0} {$stop < 8} {incr stop} {
+                set run [list vswr $corner load_phase=$phase stop_phase=$stop]
+                if {$run ni $runs} { lappend more $run }
+            }
+        }
+    }
+    foreach corner {fast_hot ff_cold} {
+        for {set phase 0} {$phase < 8} {incr phase} {
+            lappend more [list reset $corner vswr=3 load_phase=[lindex $worst 0] reset_phase=$phase]
+        }
+    }
+    run_all $more
+    lappend runs {*}$more
 }
 
 # switch current at each locked corner, with the gate at the on-level of
