@@ -1,33 +1,36 @@
 * Goolark PA carrier driver
 
 * switched driver rails
+* VDRV feeds only the last stage and goes off with BIAS_EN. Its header turns
+* off at once and the last stage's own load then drains the 172 pF, so the
+* gate swing fades over about 20 ns while the predriver, on VPRE, still runs
+* at full swing. A faster fade rings the choke's current into the drain
+* (design review, finding 22). VPRE stays up until DRV_EN falls, and comes up
+* with BIAS_EN ahead of VDRV, so the last stage's input is never left low.
 .subckt pa_drvsup VDDD BIAS_EN DRV_EN VDRV VPRE VSS
-XMPG HG BIAS_EN VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=2
-XMNG HG BIAS_EN VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6        ; VDRV up well before the first edge at 16 ns
-XMPH VDRV HG VDDD VDDD sg13_hv_pmos w=4400u l=0.45u ng=440     ; 46 mV drop at ss 85 C, 41 nA off at ff 85 C
-XMND VDRV HG VSS VSS sg13_hv_nmos w=4u l=0.45u                     ; with the last stage's load, sets the fade of VDRV
-XCD VDRV VSS cap_cmim w=240u l=240u m=2                        ; 172 pF, sets the fade of the drive with the last stage's load
+XMPG HG BIAS_EN VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=2       ; header off within 2 ns of BIAS_EN
+XMNG HG BIAS_EN VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6         ; VDRV up well before the first edge at 16 ns
+XMPH VDRV HG VDDD VDDD sg13_hv_pmos w=4400u l=0.45u ng=440      ; 46 mV drop at ss 85 C, 41 nA off at ff 85 C
+XMND VDRV HG VSS VSS sg13_hv_nmos w=4u l=0.45u                  ; weak, holds VDRV at ground in power-down only
+XCD VDRV VSS cap_cmim w=240u l=240u m=2                         ; 172 pF, sets the fade with the last stage's load
 
 * predriver rail, on while BIAS_EN or DRV_EN is high
 XNRP1 nr_mid BIAS_EN VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2
 XNRP2 nr DRV_EN nr_mid VDDD sg13_hv_pmos w=16u l=0.45u ng=2
-XNRN1 nr BIAS_EN VSS VSS sg13_hv_nmos w=4u l=0.45u
+XNRN1 nr BIAS_EN VSS VSS sg13_hv_nmos w=4u l=0.45u              ; small, BIAS_EN's edge sets the park margin
 XNRN2 nr DRV_EN VSS VSS sg13_hv_nmos w=4u l=0.45u
 XB1P nr_b nr VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2
 XB1N nr_b nr VSS VSS sg13_hv_nmos w=8u l=0.45u
 XB2P HP nr_b VDDD VDDD sg13_hv_pmos w=80u l=0.45u ng=8
 XB2N HP nr_b VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
-XMPP VPRE HP VDDD VDDD sg13_hv_pmos w=1200u l=0.45u ng=120
+XMPP VPRE HP VDDD VDDD sg13_hv_pmos w=1200u l=0.45u ng=120      ; about 3 mA for the predriver
 XMNP VPRE HP VSS VSS sg13_hv_nmos w=10u l=0.45u
-XCP VPRE VSS cap_cmim w=116u l=116u                            ; 20 pF
+XCP VPRE VSS cap_cmim w=116u l=116u                             ; 20 pF for the predriver's edges
 .ends pa_drvsup
 
 * gated predriver
-* The carrier is inverted once before the NAND. As VDRV fades, the stage
-* that sees the full-swing RFIN stalls with its output low, so the chain
-* now stalls with DRV low and the switch off. Without the inverter it
-* stalled with DRV high, held the switch on while the choke charged, and
-* the drain rang to 3.45 V when it let go.
+* The carrier is inverted once before the NAND, so that with DRV_EN low the
+* chain rests with DRV low and the switch off.
 .subckt pa_predrv RFIN DRV_EN OUT VPRE VSS
 XMP0 RFB RFIN VPRE VPRE sg13_lv_pmos w=16u l=0.13u ng=2         ; 23 um load on RFIN, drives the 32 um NAND input
 XMN0 RFB RFIN VSS VSS sg13_lv_nmos w=7u l=0.13u ng=1            ; P/N 2.3 for 50 % duty
