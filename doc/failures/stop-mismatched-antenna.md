@@ -20,7 +20,7 @@ Holding the gate fully on does not help, because the choke then sees VDDPA and i
 
 ## Fix
 
-The predriver now has its own rail, VPRE, from a header in `pa_drvsup` that is on while BIAS_EN or DRV_EN is high. On EN low the header of VDRV turns off at once, and only the last stage still runs from VDRV. Its input keeps its full swing from the predriver, so the stage never stalls, and its output, and with it the gate's swing, fades with VDRV. VDRV's MIM is twice as large (172 pF) and its pull-down is a weak one for power-down only, so the last stage's own load drains it and the choke's current falls from 60 mA to zero over about 20 ns. DRV_EN still falls on the second clock edge after EN and stops the carrier. VPRE comes up with BIAS_EN, ahead of VDRV, so the last stage's input is high and DRV low before the rail of the last stage rises.
+The predriver now has its own rail, VPRE, from a header in `pa_drvsup` that is on while BIAS_EN or DRV_EN is high. On EN low the header of VDRV turns off at once, and only the last stage still runs from VDRV. Its input keeps its full swing from the predriver, so the stage never stalls, and its output, and with it the gate's swing, fades with VDRV. VDRV's MIM is twice as large (172 pF) and its pull-down is a weak one for power-down only, so the last stage's own load drains it. At fast_hot the choke's current then falls from 60 mA to zero over about 20 ns. DRV_EN still falls on the second clock edge after EN and stops the carrier. VPRE comes up with BIAS_EN, ahead of VDRV, so the last stage's input is high and DRV low before the rail of the last stage rises.
 
 Attempts, same bench, corner and core (the middle two were steps between commits 34316d8 and ed06090, the last is ed06090):
 
@@ -52,9 +52,11 @@ The "before" column is make pex on commit ea34fb6, except the two stop figures o
 
 ## Still open: the stop at ff, -40 C
 
-At ff, -40 C, 0.95 V (ff_cold) the same stop still rings. Load phase 315, stop phase 0 gives a stop peak of 3.717 V, 3.560 V of it with the gate above the switch's threshold of 0.634 V, and a drain-to-gate peak of 3.105 V. Load phase 270 gives 3.323 V at the stop, 1.809 V while conducting, and 3.304 V in the burst (vswr bench, extracted core, commit 5076b51). VDRV falls smoothly there too, but the last stage stops switching near 0.6 V, where its PMOS, whose gate the predriver can pull only to ground, is at its threshold in the cold. Its output pulses then shrink to nothing within two periods while the choke still carries 45 mA. The gate's swing above VB is about 0.78 VDRV, so at that VDRV the switch still conducts fully, and the fade of VDRV alone cannot end the choke's current before the last stage stalls at every corner.
+At ff, -40 C, 0.95 V (ff_cold) the same stop still rings. Load phase 315, stop phase 0 gives a stop peak of 3.717 V, 3.560 V of it with the gate above the switch's threshold of 0.634 V, and a drain-to-gate peak of 3.105 V. Load phase 270 gives 3.323 V at the stop, 1.809 V while conducting, and 3.304 V in the burst (vswr bench, extracted core, commit 5076b51). The driver of commit 34316d8 gave 4.004 V at load phase 315 there, all of it with the gate above threshold. VDRV falls smoothly there too, but the last stage stops switching near 0.6 V, where its PMOS, whose gate the predriver can pull only to ground, is at its threshold in the cold. Its output pulses then shrink to nothing within two periods while the choke still carries 45 mA. The gate's swing above VB is about 0.78 VDRV, so at that VDRV the switch still conducts fully, and the fade of VDRV alone cannot end the choke's current before the last stage stalls at every corner.
 
-What would close it is the gate's low level falling with the swing. If VB fell by about 0.5 V over the first 15 ns of the stop (about 1.7 mA out of its 50.7 pF, against the 10 um pull-down that now takes it down by about 0.1 V in 20 ns), the gate would be near threshold when the last stage stalls at any corner. That is a change in the bias block, not made here. A larger VDRV capacitor spreads the stall over more periods, but 172 pF is already twice the first rail's.
+A faster fall of VB does not help by itself. With VB's power-down pull-down widened from 10 to 40 um (a trial on the extracted netlist only, not in the bias block), load phase 315 at ff_cold rose to 4.242 V, all of it with the gate above threshold. VB starts to fall only about 9 ns after EN (not traced further), and it then steepened the collapse at the stall instead of leading it. At fast_hot the same trial left the stop at 2.883 V.
+
+What is left is a fade that ends the switch's conduction before the last stage stalls at every corner. Two ways remain untried. One is to narrow the drive's pulses in the predriver at full swing, so that the last stage never runs at a low rail. The other is a gate low level that falls from the moment EN falls, steadily, by about 0.5 V over 15 to 20 ns, which needs a change in the bias block and its enable timing. A larger VDRV capacitor would spread the stall over more periods, but 172 pF is already twice the first rail's.
 
 ## Still open: the steady burst at load phases 225 and 270
 
