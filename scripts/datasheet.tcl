@@ -571,7 +571,7 @@ proc datasheet::compose {data run out} {
     lappend text [table {part where area drawn} [list \
         [list "core: last driver stage with Cc, bias, switch with shunt MIM and clamp" "on chip" [format "%.3f mm² (%.1f um by %.1f um)" [expr {$core_width*$core_height/1e6}] $core_width $core_height] yes] \
         [list "sequencer, sg13g2 standard cells" "on chip" "140 um by 140 um die of the stock flow (flow/pa_seq)" "by the stock flow"] \
-        [list "driver rail header with its 86 pF MIM, predriver" "on chip" [format "%.3f mm² of MIM" [expr {$rail_um2/1e6}]] no] \
+        [list "driver rail headers with their MIMs (172 pF on VDRV, 20 pF on VPRE), predriver" "on chip" [format "%.3f mm² of MIM" [expr {$rail_um2/1e6}]] no] \
         [list "series branch C1 (84 pF)" "on chip" [format "%.3f mm² of MIM" [expr {$tank_um2/1e6}]] no] \
         [list "L-match Cm and trap Ct" "on chip" [format "%.4f mm² of MIM" [expr {$match_um2/1e6}]] no] \
         [list "feed coil 68 nH with 0.3 ohm, series coil L2 4.5 nH, match coil Lm 2 nH, trap coil Lt 2 nH" "off chip, the integrator's" "" no] \
@@ -716,7 +716,7 @@ proc datasheet::compose {data run out} {
     # inputs
     set hd3 [worst_run [dict get $extracted runs] hd3_dbc max pa typ]
     lappend text "## Inputs" ""
-    lappend text "Each input's load is given as the charge it draws over one rising edge from 0 to VDDD, divided by VDDD, from the same ports runs. RFIN and CLK are measured in power-down (before EN) and in the burst. RFIN feeds the predriver's first inverter on the driver rail, and EN, CLK and RST_N feed the sequencer's standard cells." ""
+    lappend text "Each input's load is given as the charge it draws over one rising edge from 0 to VDDD, divided by VDDD, from the same ports runs. RFIN and CLK are measured in power-down (before EN) and in the burst. RFIN feeds the predriver's first inverter on its own rail (VPRE), and EN, CLK and RST_N feed the sequencer's standard cells." ""
     lappend text [table {corner "RFIN, burst (fF)" "RFIN, power-down (fF)" "CLK, burst (fF)" "CLK, power-down (fF)" "EN (fF)" "RST_N (fF)"} $inputs] ""
     set edges {}
     foreach entry [dict get $extracted runs] {
@@ -832,7 +832,7 @@ proc datasheet::compose {data run out} {
     lappend text [format "The supply is the first change. The ideal class-E drain peaks at 3.56 VDD, which is 8.9 V at 2.5 V and 3.38 V at 0.95 V, so VDDPA is kept under 1 V to stay within the sg13_hv ratings and the 3.6 V limit. The recorded peaks are lower still (see Stress), because the 68 nH feed is far from a choke and the network was tuned with it in place. At typ the steady drain peak is %.2f V, %.2f times VDDPA (make pex, pa bench)." \
         [dict get $steady value] [expr {[dict get $steady value]/0.9}]] ""
     lappend text [format "The load follows from P = 0.577 VDD^2/R (section 2.1, equation 1). At 0.85 V a load of 15 ohm gives %.1f mW (%.1f dBm) ideal, which leaves room for the switch and coil losses above the 10 dBm asked. The published design, aiming at 100 mW from 2.5 V, needed 36.06 ohm." $ideal_mw [expr {10*log10($ideal_mw)}]] ""
-    lappend text [format "The class-E shunt capacitance is 1/(5.447 w R) (equation 7), %.2f pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 0.70 pF. The shunt MIM (1.07 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune." $shunt_pf] ""
+    lappend text [format "The class-E shunt capacitance is 1/(5.447 w R) (equation 7), %.2f pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 1.04 pF, most of it the Metal2 straps that carry the sources' current beside the drain lines (doc/layout.md). The shunt MIM (0.71 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune." $shunt_pf] ""
     lappend text "The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at [figure_text $hd2] at typ ([dict get $hd2 limit])." ""
     lappend text [format "The divider is resized for the sg13_hv threshold. The published divider (4 kohm and 2 kohm) is a plain voltage division. The threshold of this switch at 1 uA/um moves from %.2f to %.2f V over the corners and crossings (make pex, wake bench), more than the park window allows, so here the divider hangs from a diode-connected replica of the switch. A sink pulls a fixed share of the replica current through the top resistor, so VB tracks the switch threshold over process and temperature. On the extracted core it parks the gate %.1f to %.1f mV below the switch threshold at the first drive edge, %s the 20 to 80 mV that the design aims at." \
         [dict get $threshold least] [dict get $threshold greatest] [dict get $park least] [dict get $park greatest] \

@@ -73,7 +73,7 @@ The review findings and the runs that cover them are in `doc/design_review.rst`,
 |---|---|---|
 | `goolark` | `cells/goolark.sp` | top level, feed choke, the drawn drain and ground paths at the core's pins, estimated wire loads outside the core |
 | `pa_seq` | `rtl/pa_seq.sv` | EN sequencer with its clock gate, mapped to sg13g2 cells by `scripts/synth_seq.tcl` |
-| `pa_drvsup`, `pa_predrv`, `pa_drvout` | `cells/pa_driver.sp` | driver rail header, predriver, last stage with Cc |
+| `pa_drvsup`, `pa_predrv`, `pa_drvout` | `cells/pa_driver.sp` | rail headers (VDRV for the last stage, VPRE for the predriver), predriver, last stage with Cc |
 | `pa_bias`, `pa_bias_ref` | `cells/pa_bias.sp` | replica bias with wake boost, enable buffer, power-down pull-downs, VB decoupling, Rg; the reference copy placed ten times |
 | `pa_switch`, `pa_tank` | `cells/pa_switch.sp` | 3 mm switch as 20 instances, shunt MIM and clamp; series branch C1 and L2 |
 | `pa_match` | `cells/pa_match.sp` | L-match and 1.8 GHz trap |
