@@ -52,11 +52,11 @@ The "before" column is make pex on commit ea34fb6, except the two stop figures o
 
 ## Still open: the stop at ff, -40 C
 
-At ff, -40 C, 0.95 V (ff_cold) the same stop still rings. Load phase 315, stop phase 0 gives a stop peak of 3.717 V, 3.560 V of it with the gate above the switch's threshold of 0.634 V, and a drain-to-gate peak of 3.105 V. Load phase 270 gives 3.323 V at the stop, 1.809 V while conducting, and 3.304 V in the burst (vswr bench, extracted core, commit 5076b51). The driver of commit 34316d8 gave 4.004 V at load phase 315 there, all of it with the gate above threshold. VDRV falls smoothly there too, but the last stage stops switching near 0.6 V, where its PMOS, whose gate the predriver can pull only to ground, is at its threshold in the cold. Its output pulses then shrink to nothing within two periods while the choke still carries 45 mA. The gate's swing above VB is about 0.78 VDRV, so at that VDRV the switch still conducts fully, and the fade of VDRV alone cannot end the choke's current before the last stage stalls at every corner.
+At ff, -40 C, 0.95 V (ff_cold) the same stop still rings. Load phase 315, stop phase 0 gives a stop peak of 3.717 V, 3.560 V of it with the gate above the switch's threshold of 0.634 V, and a drain-to-gate peak of 3.105 V. Load phase 270 gives 3.323 V at the stop, 1.809 V while conducting, and 3.304 V in the burst (vswr bench, extracted core, commit 5076b51). The driver of commit 34316d8 gave 4.004 V at load phase 315 there, all of it with the gate above threshold. RST_N in the burst into the same antenna (reset bench, reset phase 2, so DRV_EN falls 21.7 ns after RST_N) rings to 3.851 V at ff_cold, above the specification's 3.6 V (4.077 V with the driver of commit 34316d8), and 2.882 V at fast_hot. Into 50 ohm the same reset gives 2.530 V at ff_cold (2.656 V in make pex on ea34fb6). VDRV falls smoothly there too, but the last stage stops switching near 0.6 V, where its PMOS, whose gate the predriver can pull only to ground, is at its threshold in the cold. Its output pulses then shrink to nothing within two periods while the choke still carries 45 mA. The gate's swing above VB is about 0.78 VDRV, so at that VDRV the switch still conducts fully, and the fade of VDRV alone cannot end the choke's current before the last stage stalls at every corner.
 
 A faster fall of VB does not help by itself. With VB's power-down pull-down widened from 10 to 40 um (a trial on the extracted netlist only, not in the bias block), load phase 315 at ff_cold rose to 4.242 V, all of it with the gate above threshold. VB starts to fall only about 9 ns after EN (not traced further), and it then steepened the collapse at the stall instead of leading it. At fast_hot the same trial left the stop at 2.883 V.
 
-What is left is a fade that ends the switch's conduction before the last stage stalls at every corner. Two ways remain untried. One is to narrow the drive's pulses in the predriver at full swing, so that the last stage never runs at a low rail. The other is a gate low level that falls from the moment EN falls, steadily, by about 0.5 V over 15 to 20 ns, which needs a change in the bias block and its enable timing. A larger VDRV capacitor would spread the stall over more periods, but 172 pF is already twice the first rail's.
+What is left is a fade that ends the switch's conduction before the last stage stalls at every corner. Two ways remain untried. One is to narrow the drive's pulses in the predriver at full swing, so that the last stage never runs at a low rail. The other is a gate low level that falls from the moment EN falls, steadily, by about 0.5 V over 15 to 20 ns, which needs a change in the bias block and its enable timing. A larger VDRV capacitor spreads the stall over more periods, but the fade then outlasts the earliest fall of DRV_EN. With 344 pF (four 240 um units) load phase 315 at ff_cold gave 3.083 V at the stop and 1.637 V while conducting, but the reset bench with the antenna at load phase 315 (RST_N 0.85 ns before a clock edge, so DRV_EN falls 21.7 ns after it) rang to 5.250 V at ff_cold and 2.854 V at fast_hot, because DRV_EN cut the drive while the gate still swung. A fade longer than about 20 ns needs the sequencer to count more edges after RST_N before DRV_EN falls.
 
 ## Still open: the steady burst at load phases 225 and 270
 
