@@ -8,8 +8,8 @@ Goolark density: the core's pin currents in a continuous burst into an antenna a
 
 * the whole PA as in the top level, with the enables driven in place of the
 * sequencer and a 0 V source at each of the core's D and VSS pins
-XSUP vddd bias_en vdrv 0 pa_drvsup
-XPRE rfin drv_en drvin vdrv 0 pa_predrv
+XSUP vddd bias_en drv_en vdrv vpre 0 pa_drvsup
+XPRE rfin drv_en drvin vpre 0 pa_predrv
 XCORE vddd vdrv bias_en drvin d g vb vssc pa_core
 VID dpin_core d 0
 VIS vssc vss_core 0

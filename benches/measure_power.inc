@@ -13,12 +13,12 @@ let i_vddd_t = -i(vdd)
 meas tran i_vddpa avg i_vddpa_t from=$&power_from to=$&power_stop
 meas tran i_vddd avg i_vddd_t from=$&power_from to=$&power_stop
 
-* blocks on VDDD: sequencer, driver header with its rail, core (the bias)
+* blocks on VDDD: sequencer, driver headers with their rails, core (the bias)
 meas tran i_seq avg i(viseq) from=$&power_from to=$&power_stop
 meas tran i_drv avg i(visup) from=$&power_from to=$&power_stop
 meas tran i_bias avg i(vicore) from=$&power_from to=$&power_stop
 
-* driver rail: predriver and last stage
+* driver rails: predriver on VPRE, last stage on VDRV
 meas tran i_predrv avg i(vipre) from=$&power_from to=$&power_stop
 meas tran i_drvout avg i(viout) from=$&power_from to=$&power_stop
 

@@ -32,14 +32,14 @@ RL rfout 0 50
 VISEQ vddd vddd_seq 0
 VISUP vddd vddd_sup 0
 VICORE vddd vddd_core 0
-VIPRE vdrv vdrv_pre 0
+VIPRE vpre vpre_pre 0
 VIOUT vdrv vdrv_core 0
 XSEQ clk en rst_n bias_en drv_en vddd_seq 0 pa_seq
-XSUP vddd_sup bias_en vdrv 0 pa_drvsup
-XPRE rfin drv_en drvin vdrv_pre 0 pa_predrv
+XSUP vddd_sup bias_en drv_en vdrv vpre 0 pa_drvsup
+XPRE rfin drv_en drvin vpre_pre 0 pa_predrv
 XCORE vddd_core vdrv_core bias_en drvin d g vb vssc pa_core
-RWD d dpin 0.032 tc1=3.6e-3
-RWS vssc 0 0.065 tc1=3.5e-3
+RWD d dpin 0.0365 tc1=3.6e-3
+RWS vssc 0 0.051 tc1=3.5e-3
 XCHOKE vddpa dpin ind_q10 l=68n rdc=0.3
 XTANK dpin tk pa_tank
 XMATCH tk rfout 0 pa_match
@@ -58,7 +58,7 @@ if inner = 1
   save @n.xcore.xbias.xrail.nsg13_hv_pmos[ids] @n.xcore.xbias.xrailb.nsg13_hv_pmos[ids]
 end
 if burst = 1
-  tran 10p 105n 0 10p
+  tran 10p 140n 0 10p
 else
   tran 10p 133.3333n 0 10p
 end

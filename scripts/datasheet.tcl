@@ -482,6 +482,23 @@ proc datasheet::process_ratings {} {
         bv_min [string map {, .} $bv_min] bv_typ $bv_typ junction $junction]
 }
 
+# VDDD's power by block in the burst at typ and the power-down current by
+# block at fast_hot, from the power bench on the schematic core, whose bias
+# headers can be probed by name
+proc datasheet::power_runs {} {
+    variable root
+    set saved $spice::netlist
+    set spice::netlist schematic
+    set bench [file join $root benches power.sp]
+    set failed [catch {
+        set burst [spice::run $bench typ {} -datasheet]
+        set off [spice::run $bench fast_hot {burst 0} -datasheet]
+    } message]
+    set spice::netlist $saved
+    if {$failed} { fail "power bench: $message" }
+    return [dict create burst $burst off $off commit [plot::commit $root]]
+}
+
 # The sg13_hv voltage limits of the kit's model card, as ngspice reads it
 proc datasheet::card_limits {} {
     set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moshv_parm.lib]
@@ -711,6 +728,38 @@ proc datasheet::compose {data run out} {
     }
     lappend text "The wake window runs from EN's rise to DRV_EN's rise, while the bias and the driver rail come up and the carrier is still held. The burst is the last 20 carrier periods of a run of 140 ns. Each figure is a supply's average current over that window, from the ports bench on the extracted core (benches/ports.sp, make pex, commit [dict get $extracted commit]). VDDPA carries almost nothing in the wake window, because the switch is off and the feed coil carries no current yet." ""
     lappend text [table {corner "wake window (ns)" "VDDPA, wake (mA)" "VDDD, wake (mA)" "VDDPA, burst (mA)" "VDDD, burst (mA)"} $states] ""
+    set power [dict get $data power]
+    set burst [dict get $power burst]
+    set off [dict get $power off]
+    foreach name {p_vddpa_mw p_vddd_mw p_seq_mw p_drv_mw p_predrv_mw p_drvout_mw p_bias_mw p_bias_main_mw} {
+        if {![dict exists $burst $name]} { fail "the power bench at typ printed no $name" }
+    }
+    foreach name {off_ua off_vddpa_ua off_vddd_ua off_seq_ua off_drv_ua off_bias_ua off_bias_main_ua off_bias_boost_ua} {
+        if {![dict exists $off $name]} { fail "the power bench at fast_hot printed no $name" }
+    }
+    set rail_headers [expr {[dict get $burst p_drv_mw] - [dict get $burst p_predrv_mw] - [dict get $burst p_drvout_mw]}]
+    lappend text "VDDD's power in the burst at typ, by block, is below. It comes from the power bench (benches/power.sp), which puts a 0 V probe in each block's supply, with the core as schematic, because only there can the bias's headers be probed by name. This ngspice run was made by make datasheet on commit [dict get $power commit]." ""
+    lappend text [table {block "power at typ (mW)"} [list \
+        [list "predriver, on VPRE" [format %.2f [dict get $burst p_predrv_mw]]] \
+        [list "last driver stage, on VDRV (drives Cc and the switch's gate)" [format %.2f [dict get $burst p_drvout_mw]]] \
+        [list "rail headers and their control" [format %.2f $rail_headers]] \
+        [list "bias, main replica copy" [format %.2f [dict get $burst p_bias_main_mw]]] \
+        [list "bias, the rest: nine boost copies (wake window only), enable buffers and wake logic" [format %.2f [expr {[dict get $burst p_bias_mw] - [dict get $burst p_bias_main_mw]}]]] \
+        [list "sequencer" [format %.3f [dict get $burst p_seq_mw]]] \
+        [list "VDDD in all" [format %.2f [dict get $burst p_vddd_mw]]] \
+        [list "VDDPA, for comparison" [format %.2f [dict get $burst p_vddpa_mw]]] \
+    ]] ""
+    lappend text "The power-down current at fast_hot by block, from the same bench and commit:" ""
+    set bias_rest [expr {[dict get $off off_bias_ua] - [dict get $off off_bias_main_ua] - [dict get $off off_bias_boost_ua]}]
+    lappend text [table {block "current at fast_hot (uA)"} [list \
+        [list "VDDPA (switch, clamp, shunt and network leakage)" [number [dict get $off off_vddpa_ua]]] \
+        [list "VDDD, sequencer" [number [dict get $off off_seq_ua]]] \
+        [list "VDDD, driver rail headers and the driver behind them" [number [dict get $off off_drv_ua]]] \
+        [list "VDDD, bias main copy header" [number [dict get $off off_bias_main_ua]]] \
+        [list "VDDD, bias boost copies' header" [number [dict get $off off_bias_boost_ua]]] \
+        [list "VDDD, rest of the bias" [number $bias_rest]] \
+        [list "both supplies" [number [dict get $off off_ua]]] \
+    ]] ""
     lappend text "Drain efficiency is Pout over the power from VDDPA. PAE is Pout less the carrier power that the 50 ohm source delivers into RFIN, over the power from both supplies, VDDPA and VDDD (benches/measure_pa.inc). VDDD feeds the driver, the bias and the sequencer, so PAE counts them all." ""
 
     # inputs
@@ -873,6 +922,7 @@ proc datasheet::main {arguments} {
     file mkdir $work $figures
     set run [expr {$reuse ? [plot::waveform_reuse $root] : [plot::waveform_run $root]}]
     plot::waveforms $run [file join $figures burst_waveforms.png] $work
+    dict set data power [power_runs]
 
     set curves [dict get $data curves]
     set points [dict get $data points]
