@@ -12,8 +12,9 @@ RRST rstsrc rst_n 50
 .control
 set num_threads=1
 save i(vpa) i(vdd)
-* 10 ps step: within 0.2 % of a 5 ps run at fast_hot (doc/cpu_times.md)
-tran 10p 133.3333n 0 10p
+* 10 ps step: within 0.2 % of a 5 ps run at fast_hot (doc/cpu_times.md). The run
+* is 193 ns so that its window starts after the predriver's rail has discharged.
+tran 10p 193.3333n 0 10p
 .endc
 .include measure_pdown.inc
 .end

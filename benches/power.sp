@@ -7,7 +7,7 @@ Goolark power: supply current of each block, steady burst or power-down
 .options method=gear reltol=1e-3
 
 * burst=1: EN as in the pa bench, figures over the last 20 carrier periods.
-* burst=0: EN low as in the pdown bench, figures over the last 83.33 ns.
+* burst=0: EN low as in the pdown bench, figures over the last 83.33 ns of 193 ns.
 * inner=1 splits the bias by its headers, which only the schematic core has.
 .param burst=1 inner=1
 .csparam burst={burst}
@@ -60,7 +60,7 @@ end
 if burst = 1
   tran 10p 140n 0 10p
 else
-  tran 10p 133.3333n 0 10p
+  tran 10p 193.3333n 0 10p
 end
 .endc
 .include measure_power.inc

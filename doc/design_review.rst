@@ -131,6 +131,41 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - medium
      - Floorplan of 560.5 um by 298.1 um (0.167 mm², aspect 1.88), the main replica XMAIN 41 um above the switch's top row, centre to centre, with the switch's finger width, length and orientation, the nine boost copies in two rows across the core, every pin on the edge (``doc/layout.md``)
      - Park margin over ten fixed-seed mismatch samples: 49.9 to 51.6 mV at typ and 35.0 to 37.0 mV at fast_hot (make pex). signoff's lef check of the core (signoff run). Shown
+   * - 22. A stop into a mismatched antenna rings the drain with the switch conducting
+     - fast_hot, VSWR 3:1, load phase 0, stop phase 5: 3.554 V, gate at 0.666 V against a threshold of 0.564 V; 4.215 V at load phase 315
+     - high
+     - The predriver runs on its own rail (VPRE), held until DRV_EN falls, and VDRV's header turns off at once, so the last stage's output fades with VDRV (172 pF) over about 20 ns without stalling (``doc/failures/stop-mismatched-antenna.md``). The vswr bench prints the drain's peak while the gate is above the switch's threshold (``vd_conduct_v``) and the burst's drain-to-gate peak; the sweep of make pex runs 8 load phases by 4 stop phases at fast_hot, every stop phase at the two worst load phases at fast_hot and ff, -40 C, and the reset-phase sweep into the worst
+     - VSWR_PLACEHOLDER
+   * - 23. The switch's Metal1 source lines exceed their electromigration rating
+     - continuous transmit into VSWR 3:1 at fast_hot: 0.396 mA a source line against 0.36 mA (margin 0.91)
+     - medium
+     - Via1 and a 0.5 um Metal2 strap on every source line into a Metal2 comb on the VSS bars; the shunt MIM cut from two 18.6 um to two 15.3 um units for the 336 fF the straps add (``doc/failures/switch-source-electromigration.md``)
+     - Density bench (``benches/density.sp``, extracted core, fast_hot, 8 load phases, commit 50c0c58): D pin at most 61.8 mA average and 89.4 mA RMS (load phase 315). Every conductor of the loop holds its 11-year rating with a margin of at least 1.6, the strap alone 2.4 on average and 1.6 on RMS (``doc/layout.md``). The kit gives no RMS or self-heating rule, so RMS is held against the average rating, which is stricter. Shown
+   * - 24. The boost copies' ground drop pushes the park margin out of its window
+     - fast_hot, EN 5 ns after CLK, schematic core: 17.61 mV with 1.8 ohm in the boost copies' ground
+     - high
+     - A TopMetal2 spine and a 16 um strip along each row from the switch's outer VSS finger, where XMAIN is tied, to every boost copy: 0.19 ohm at 85 C, 2.1 mV at the farthest copy in the wake window. ``scripts/pex.tcl`` carries it as a resistor on the boost copies' tails in every extracted run (``doc/failures/bias-boost-ground-drop.md``). The schematic runs (make corners) do not carry it
+     - PARK_PLACEHOLDER
+   * - 25. The bias redraw raised VDDD's power by about 6 mW
+     - make typ, schematic: VDDD 21.4 mW and PAE 35.3 %
+     - medium
+     - The wake window closed 48 ns after BIAS_EN (68 ns at slow_cold) because the wake NAND's PMOS was left narrow, so the boost copies ran into the burst. XRW is 40 um, and the window closes 25 to 48 ns after BIAS_EN (``doc/failures/bias-wake-window-power.md``). The pa bench also measured before VDDD had settled; it now runs to 140 ns and stops with an error if VDDD's power moves by more than 2 % across its window (``doc/failures/pa-window-unsettled.md``, test ``pa-unsettled``). The datasheet gives VDDD's power and the power-down current by block
+     - POWER_PLACEHOLDER
+   * - 26. The extraction and the drain sum are not yet as drawn
+     - the clamp extracted as M=40 of w=10u (gate resistance 0.9 ohm against 35); the farthest drain instance at 45 to 48 mOhm, not 38
+     - medium
+     - ``scripts/pex.tcl`` regroups the clamp into its one instance of 40 fingers, as it does the switch (``doc/failures/clamp-merged-extraction.md``). ``scripts/drain_sum.py`` solves the drain's thick metals on a 0.25 um grid with the TopVia2 cuts as drawn: the farthest instance is row 3, column 4, 44.1 mOhm at 85 C; RWD is 36.5 mOhm at 27 C and RWS 51 mOhm
+     - make extract prints "clamp extracted as one instance of 40 fingers". With the clamp as drawn, drain efficiency is about 1.1 points lower at typ and slow_hot on the same layout (12.882 dBm and 57.54 % at typ, 11.659 dBm and 52.64 % at slow_hot, pa bench, commit 1aa1cd9), because the clamp's gate resistance is now the schematic's. Shown
+   * - 27. The kit's drain-junction limit is exceeded in every burst and not stated
+     - the card's VDB and VSB maxima of 1.6 V against a drain of 2.4 to 2.8 V; the process specification's ratings quoted, not read
+     - medium
+     - make datasheet reads the card's limits from the kit and the HV NMOS ratings from the SG13G2 Process Specification (Rev. 1.2, section 2.4) in the kit's documents, with Ghostscript's text output, and states which limit each peak is held to and why
+     - The datasheet's stress section: drain-source breakdown at least 5.3 V, junction breakdown 12 V, gate rating 3.3 V only for L of 0.6 um and more; every drain, drain-to-gate, gate-to-source and drain-to-bulk peak with its margin over the corners, crossings, sweeps and the VSWR runs (make pex). Shown
+   * - 28. The records, the datasheet and the LEF are not what an integrator can use
+     - the gap bench saved no core ground; the LEF gave VDDD, VDRV and VSS no use; no supply current by state, input capacitance or on- and off-chip split
+     - medium
+     - ``tests/saves.test`` names any vector a measure reads that its bench does not save. The LEF's pins carry their direction and use (VDDD and VDRV power, VSS ground, G and VB kept as probe pins). The ports bench (``benches/ports.sp``) gives each input's charge and each supply's current in the wake window and the burst. ``make typ`` and ``make wake`` name their netlist, and the README says which netlist each target runs. The missing-input tests match the error they expect; one of them (``reset-no-fall``) had passed on an unrelated error, an unsaved ground node, and its case now has that node
+     - The datasheet: the core's pin map from its LEF, the on- and off-chip split with areas, supply current by state, inputs and the RFIN edge, H3 at typ, the PAE definition, the reset and power-up rule. make pex runs ports at every locked corner and the pa bench at slow_hot with 200 and 300 ps carrier ramps. Shown
 
 Minor findings
 --------------

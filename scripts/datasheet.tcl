@@ -819,17 +819,31 @@ proc datasheet::compose {data run out} {
             }
         }
     }
+    # VSWR 3:1: the vswr runs and the reset runs into the antenna, by corner
     set vswr {}
-    foreach figure {vd_burst_v vd_stop_v vdg_peak_v vgs_peak_v} what {"drain to source, steady burst" "drain to source, stop after EN falls" "drain to gate, burst and stop" "gate to source, burst and stop"} \
-            limit {VDS_MAX VDS_MAX VGD_MAX VGS_MAX} {
-        set worst [worst_run [dict get $extracted runs] $figure max vswr {} 0]
-        if {![dict get $worst count]} continue
-        set value [dict get $worst value]
-        set spec [string match "drain to source*" $what]
-        if {$spec} { set drain_max [expr {max($drain_max, $value)}] }
-        lappend vswr [list $what "[number $value] V" [dict get $worst where] "[number [dict get $worst least]] to [number $value] V" \
-            "$limit [dict get $card $limit] V" [margin_text [dict get $card $limit] $value] \
-            [expr {$spec ? "3.6 V" : ""}] [expr {$spec ? [margin_text 3.6 $value] : ""}]]
+    set antenna_runs {}
+    foreach entry [dict get $extracted runs] {
+        if {[dict get $entry bench] eq "vswr" || ([dict get $entry bench] eq "reset" && [string match "*vswr=3*" [dict get $entry settings]])} {
+            lappend antenna_runs $entry
+        }
+    }
+    foreach corner {fast_hot ff_cold} {
+        foreach figure {vd_burst_v vdg_burst_v vd_stop_v vd_conduct_v vdg_peak_v vgs_peak_v vd_peak_v} \
+                what {"drain to source, steady burst" "drain to gate, steady burst" "drain to source, stop after EN falls" "drain to source while the gate is above the switch's threshold" "drain to gate, burst and stop" "gate to source, burst and stop" "drain to source, RST_N mid-burst"} \
+                limit {VDS_MAX VGD_MAX VDS_MAX VDS_MAX VGD_MAX VGS_MAX VDS_MAX} {
+            set benches [expr {$figure eq "vd_peak_v" ? "reset" : "vswr"}]
+            set worst [worst_run $antenna_runs $figure max $benches $corner 0]
+            if {![dict get $worst count]} continue
+            set value [dict get $worst value]
+            set spec [string match "drain to source*" $what]
+            if {$spec} { set drain_max [expr {max($drain_max, $value)}] }
+            lappend vswr [list $corner $what "[number $value] V" [dict get $worst where] "[number [dict get $worst least]] to [number $value] V" [dict get $worst count] \
+                "$limit [dict get $card $limit] V" [margin_text [dict get $card $limit] $value] \
+                [expr {$spec ? "3.6 V" : ""}] [expr {$spec ? [margin_text 3.6 $value] : ""}]]
+            foreach where [dict get $worst failed] {
+                if {[list $where "make pex"] ni $failed} { lappend failed [list $where "make pex"] }
+            }
+        }
     }
     lappend text "The switch's peaks are held to two sets of limits. The specification bounds the drain at 3.6 V, at every corner and in every transient. The kit's [dict get $card model] model card gives VDS_MAX, VGD_MAX, VGS_MAX and VGB_MAX of [dict get $card VDS_MAX], [dict get $card VGD_MAX], [dict get $card VGS_MAX] and [dict get $card VGB_MAX] V, and VDB_MAX and VSB_MAX of [dict get $card VDB_MAX] and [dict get $card VSB_MAX] V ([dict get $card file], read by make datasheet). The switch's source and bulk are both on the core's VSS, so its gate-to-source peak is also its gate-to-bulk peak and its drain peak is also its drain-to-bulk peak. A margin is the limit less the peak, and a negative one means the peak is above the limit." ""
     lappend text "The runs of make pex (commit [dict get $extracted commit]) and make corners (commit [dict get $schematic commit]) cover the pa, wake and reset benches at the corners and crossings, the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only." ""
@@ -838,8 +852,8 @@ proc datasheet::compose {data run out} {
         lappend text "These runs failed and are left out of the maxima above: [join [lmap entry $failed { join $entry { in } }] {, }]." ""
     }
     if {[llength $vswr]} {
-        lappend text "With the antenna at VSWR 3:1 (a lumped load that reflects a third of the wave at eight phases, 45 degrees apart, benches/vswr.sp), fast_hot, extracted core (make pex, commit [dict get $extracted commit]), the burst runs from EN's rise to its fall and the stop from EN's fall to the end of the run, at one stop phase for each load phase. The range is over the eight load phases." ""
-        lappend text [table {peak worst where range "card limit" "margin to card" specification "margin to specification"} $vswr] ""
+        lappend text "With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 0.5 at eight phases, 45 degrees apart, benches/antenna.inc), extracted core, make pex on commit [dict get $extracted commit]. The vswr bench runs a burst from EN's rise to its fall, then the stop. At fast_hot every load phase is run with EN falling at four phases of the carrier (0, 2, 4 and 6 eighths of a period), and the two load phases with the highest drain peak are run with all eight, there and at ff, -40 C, 0.95 V (ff_cold). The reset bench drives the same antenna at the worst load phase with RST_N at eight phases. A row's range is over its runs. While the gate is above the switch's threshold (1 uA/um on a copy of the switch, as in the wake bench) the switch conducts, and the drain must then stay at most the card's 3.0 V." ""
+        lappend text [table {corner peak worst where range runs "card limit" "margin to card" specification "margin to specification"} $vswr] ""
     } else {
         lappend text "The record of make pex holds no VSWR run." ""
     }

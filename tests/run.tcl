@@ -152,6 +152,9 @@ test op-no-start {a completed search that never started stops the run} {
 test pdown-known {supply currents of known sources} {
     check [case pdown_known] {idd_off_ua 1.3 0.005  idd_off_vddpa_ua 0.4 0.001  idd_off_vddd_ua 0.9 0.005}
 } ok
+test pdown-unsettled {a VDDD current that falls across the window stops the measurement} {
+    list [catch {case pdown_unsettled} message] [string match "*VDDD's current falls by * across the measured window*" $message]
+} {1 1}
 test pdown-missing-supply {a missing VDDD source stops the measurement} {
     list [catch {case pdown_missing} message] [string match "*RHS \"-i(vdd)\" invalid*" $message]
 } {1 1}
