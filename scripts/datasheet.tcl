@@ -487,14 +487,15 @@ proc datasheet::process_ratings {} {
 # headers can be probed by name
 proc datasheet::power_runs {} {
     variable root
-    set saved $spice::netlist
-    set spice::netlist schematic
+    uplevel #0 [list source [file join $root scripts spice.tcl]]
+    set saved $::spice::netlist
+    set ::spice::netlist schematic
     set bench [file join $root benches power.sp]
     set failed [catch {
-        set burst [spice::run $bench typ {} -datasheet]
-        set off [spice::run $bench fast_hot {burst 0} -datasheet]
+        set burst [::spice::run $bench typ {} -datasheet]
+        set off [::spice::run $bench fast_hot {burst 0} -datasheet]
     } message]
-    set spice::netlist $saved
+    set ::spice::netlist $saved
     if {$failed} { fail "power bench: $message" }
     return [dict create burst $burst off $off commit [plot::commit $root]]
 }
@@ -697,17 +698,7 @@ proc datasheet::compose {data run out} {
     # supply current by state
     lappend text "## Supply current" ""
     set idd [row_of $lookup idd_off]
-    set pdown {}
-    foreach record [list $extracted $schematic] label {"extracted core" schematic} {
-        foreach entry [dict get $record runs] {
-            if {[dict get $entry bench] ne "pdown" || [dict get $entry failed]} continue
-            set figures_of [dict get $entry figures]
-            lappend pdown [list [dict get $entry corner] $label [number [dict get $figures_of idd_off_ua]] \
-                [number [dict get $figures_of idd_off_vddpa_ua]] [number [dict get $figures_of idd_off_vddd_ua]]]
-        }
-    }
-    lappend text "Power-down is EN low with CLK and the carrier running. The sign-off row gives [figure_text $idd] from both supplies at [dict get $idd where] ([dict get $idd limit]). The table splits it by supply, from make pex (commit [dict get $extracted commit]) and make corners (commit [dict get $schematic commit])." ""
-    lappend text [table {corner from "both supplies (uA)" "VDDPA (uA)" "VDDD (uA)"} $pdown] ""
+    lappend text "Power-down is EN low with CLK and the carrier running. The sign-off row gives [figure_text $idd] from both supplies at [dict get $idd where] ([dict get $idd limit]). It is split by supply and block further below. After every burst, VDDD draws a further 0.5 pC or so over about 70 ns from the clock edge that ends the stop, while the predriver's rail discharges (doc/failures/pdown-predriver-rail.md)." ""
     set states {}
     set inputs {}
     foreach corner $locked {
