@@ -22,10 +22,10 @@ foreach corner {fast_hot ff_cold} {
     }
 }
 
-# park margin under mismatch, fixed seeds
+# park margin under mismatch, fixed seeds, with the earliest drive edge
 foreach corner {typ fast_hot} {
     for {set seed 1} {$seed <= 10} {incr seed} {
-        lappend runs [list wake $corner seed=$seed]
+        lappend runs [list wake $corner seed=$seed en_delay=5n]
     }
 }
 

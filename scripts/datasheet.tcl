@@ -845,6 +845,14 @@ proc datasheet::compose {data run out} {
     if {[llength $vswr]} {
         lappend text "With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 0.5 at eight phases, 45 degrees apart, benches/antenna.inc), extracted core, make pex on commit [dict get $extracted commit]. The vswr bench runs a burst from EN's rise to its fall, then the stop. At fast_hot every load phase is run with EN falling at four phases of the carrier (0, 2, 4 and 6 eighths of a period), and the two load phases with the highest drain peak are run with all eight, there and at ff, -40 C, 0.95 V (ff_cold). The reset bench drives the same antenna at the worst load phase with RST_N at eight phases. A row's range is over its runs. While the gate is above the switch's threshold (1 uA/um on a copy of the switch, as in the wake bench) the switch conducts, and the drain must then stay at most the card's 3.0 V." ""
         lappend text [table {corner peak worst where range runs "card limit" "margin to card" specification "margin to specification"} $vswr] ""
+        if {[dict exists $data stop]} {
+            set stop [dict get $data stop]
+            set stop_figures [dict get $stop figures]
+            lappend text [format "The stop with the highest drain peak of these runs, %s %s, is shown below from EN's fall: the drain, the switch's gate and the feed choke's current (the current in its DC resistance), from the vswr bench rerun by make datasheet on commit %s, extracted core. It printed a drain peak after EN falls of %s V, a drain peak while the gate was above the switch's threshold (%s V there) of %s V over the whole run, and %s V in the burst before the stop." \
+                [dict get $stop corner] [join [dict get $stop settings] " "] [dict get $stop commit] \
+                [number [dict get $stop_figures vd_stop_v]] [number [dict get $stop_figures vth_switch_v]] [number [dict get $stop_figures vd_conduct_v]] [number [dict get $stop_figures vd_burst_v]]] ""
+            lappend text "!\[the stop into VSWR 3:1: drain, gate and choke current\]([relative [file join $figures stop_vswr.png] $out])" ""
+        }
     } else {
         lappend text "The record of make pex holds no VSWR run." ""
     }
@@ -927,6 +935,12 @@ proc datasheet::main {arguments} {
     file mkdir $work $figures
     set run [expr {$reuse ? [plot::waveform_reuse $root] : [plot::waveform_run $root]}]
     plot::waveforms $run [file join $figures burst_waveforms.png] $work
+    set worst_stop [worst_run [dict get $data extracted runs] vd_stop_v max vswr {} 0]
+    if {![dict get $worst_stop count]} { fail "the record of make pex has no vswr run that prints vd_stop_v" }
+    set stop_case [lassign [dict get $worst_stop where] - stop_corner]
+    set stop [expr {$reuse ? [plot::stop_reuse $root $stop_corner $stop_case] : [plot::stop_run $root $stop_corner $stop_case]}]
+    plot::stop $stop [file join $figures stop_vswr.png] $work
+    dict set data stop $stop
     dict set data power [power_runs]
 
     set curves [dict get $data curves]

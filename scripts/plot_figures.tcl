@@ -77,6 +77,111 @@ proc plot::waveform_reuse {root} {
     return [dict create data [file join $run waveforms.txt] commit $commit figures $figures]
 }
 
+# The stop into the VSWR 3:1 antenna at one corner, load phase and stop phase
+# (the worst stop of make pex), with the drain, the gate and the choke's
+# current written out. The choke's current is that of its DC resistance,
+# (v(xpa.xchoke.mid) - v(xpa.dpin))/rdc, with rdc read from cells/goolark.sp.
+proc plot::stop_run {root corner settings} {
+    set ::env(GOOLARK_NETLIST) extracted
+    source [file join $root scripts spice.tcl]
+    set stream [open [file join $root cells goolark.sp]]
+    set top [read $stream]
+    close $stream
+    if {![regexp -line {^XCHOKE\s+\S+\s+DPIN\s+ind_q10\s+l=\S+\s+rdc=(\S+)\s*$} $top -> rdc]} {
+        error "datasheet: cells/goolark.sp has no XCHOKE line with its rdc for the stop plot"
+    }
+    set rdc [string map {m e-3 u e-6} $rdc]
+    set overrides [dict create]
+    foreach setting $settings {
+        if {![regexp {^(\w+)=(\S+)$} $setting -> name value]} { error "datasheet: stop run setting '$setting' is not name=value" }
+        dict set overrides $name $value
+    }
+
+    set bench [file join $root benches vswr.sp]
+    set stream [open $bench]
+    set lines [split [string trimright [read $stream]] \n]
+    close $stream
+    set deck {}
+    set saved 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
+            set line ".include [file normalize [file join [file dirname $bench] $path]]"
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        if {[regexp {^save } $line]} {
+            append line " v(xpa.xchoke.mid) v(xpa.dpin)"
+            incr saved
+        }
+        lappend deck $line
+    }
+    if {$saved != 1} { error "datasheet: benches/vswr.sp has $saved save lines, not one" }
+    lappend deck ".control" "let i_choke_ma = 1e3*(v(xpa.xchoke.mid) - v(xpa.dpin))/$rdc" \
+        "set wr_singlescale" "wrdata stop.txt v(en) v(xpa.d) v(xpa.g) i_choke_ma" ".endc" ".end"
+
+    set folder [file join $root build datasheet]
+    file mkdir $folder
+    set copy [file join $folder vswr_stop.sp]
+    set stream [open $copy w]
+    puts $stream [join $deck \n]
+    close $stream
+
+    set figures [spice::run $copy $corner $overrides]
+    set data [file join $root build run vswr_stop-$corner-pex stop.txt]
+    if {![file exists $data]} { error "datasheet: the stop run wrote no $data" }
+    set commit [commit $root]
+    set stream [open [file join [file dirname $data] case.txt] w]
+    puts $stream [list $commit $corner $settings]
+    close $stream
+    return [dict create data $data commit $commit figures $figures corner $corner settings $settings]
+}
+
+# A finished stop run kept from an earlier make datasheet
+proc plot::stop_reuse {root corner settings} {
+    set run [file join $root build run vswr_stop-$corner-pex]
+    foreach file {stop.txt case.txt run.log} {
+        if {![file exists [file join $run $file]]} {
+            error "datasheet: no earlier stop run to reuse ([file join build run vswr_stop-$corner-pex $file] missing)"
+        }
+    }
+    set stream [open [file join $run case.txt]]
+    lassign [string trim [read $stream]] commit kept_corner kept_settings
+    close $stream
+    if {$kept_corner ne $corner || $kept_settings ne $settings} {
+        error "datasheet: the kept stop run is of $kept_corner $kept_settings, not of the worst stop $corner $settings"
+    }
+    set stream [open [file join $run run.log]]
+    set log [read $stream]
+    close $stream
+    source [file join $root scripts spice.tcl]
+    set figures [spice::figures $log [file join $run run.log] 0]
+    return [dict create data [file join $run stop.txt] commit $commit figures $figures corner $corner settings $settings]
+}
+
+# The stop's drain, gate and choke current from EN's fall
+proc plot::stop {run png folder} {
+    set figures [dict get $run figures]
+    if {![dict exists $figures t_vswr_off]} { error "datasheet: the stop run printed no t_vswr_off" }
+    set off_ns [expr {[dict get $figures t_vswr_off]*1e9}]
+    set title [format "stop into VSWR 3:1, %s %s, extracted core, commit %s (drain peak after EN falls %.2f V)" \
+        [dict get $run corner] [join [dict get $run settings] " "] [dict get $run commit] [dict get $figures vd_stop_v]]
+    set script [terminal $png]
+    append script "
+set title '$title' font 'DejaVu Sans,9'
+set xlabel 'time from EN falling (ns)'
+set ylabel 'voltage (V)'
+set y2label 'choke current (mA)'
+set ytics nomirror
+set y2tics
+set xrange \[-10:50\]
+set key below horizontal
+plot '[dict get $run data]' using (\$1*1e9-$off_ns):3 with lines lw 2 title 'v(xpa.d), drain', \\
+     '' using (\$1*1e9-$off_ns):4 with lines lw 2 title 'v(xpa.g), gate', \\
+     '' using (\$1*1e9-$off_ns):2 with lines lw 1 title 'v(en)', \\
+     '' using (\$1*1e9-$off_ns):5 axes x1y2 with lines lw 2 title 'choke current (right)'
+"
+    gnuplot $script $folder stop
+}
+
 proc plot::gnuplot {script folder name} {
     set path [file join $folder $name.gp]
     set stream [open $path w]
