@@ -16,6 +16,36 @@ proc plot::commit {root} {
 # The pa bench with a wrdata line for the drain and gate, run through the
 # project's own runner on the extracted core. The copy of the deck has its
 # includes made absolute, so that it can sit under build/.
+# A bench copied into build/datasheet as NAME.sp, its includes made absolute,
+# with SAVES added to its one save line and the TAIL lines before its .end
+proc plot::deck_copy {root bench name saves tail} {
+    set path [file join $root benches $bench.sp]
+    set stream [open $path]
+    set lines [split [string trimright [read $stream]] \n]
+    close $stream
+    set deck {}
+    set saved 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> include]} {
+            set line ".include [file normalize [file join [file dirname $path] $include]]"
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        if {[regexp {^save } $line]} {
+            if {$saves ne ""} { append line " $saves" }
+            incr saved
+        }
+        lappend deck $line
+    }
+    if {$saves ne "" && $saved != 1} { error "datasheet: benches/$bench.sp has $saved save lines, not one" }
+    set folder [file join $root build datasheet]
+    file mkdir $folder
+    set copy [file join $folder $name.sp]
+    set stream [open $copy w]
+    puts $stream [join [concat $deck $tail [list .end]] \n]
+    close $stream
+    return $copy
+}
+
 proc plot::waveform_run {root} {
     if {![file exists [file join $root build pex pa_core.spice]]} {
         error "datasheet: no build/pex/pa_core.spice for the waveform run: run make seq extract first"
@@ -26,26 +56,7 @@ proc plot::waveform_run {root} {
     set ::env(GOOLARK_NETLIST) extracted
     source [file join $root scripts spice.tcl]
 
-    set bench [file join $root benches pa.sp]
-    set stream [open $bench]
-    set lines [split [string trimright [read $stream]] \n]
-    close $stream
-    set deck {}
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
-            set line ".include [file normalize [file join [file dirname $bench] $path]]"
-        }
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
-        lappend deck $line
-    }
-    lappend deck ".control" "set wr_singlescale" "wrdata waveforms.txt v(xpa.d) v(xpa.g)" ".endc" ".end"
-
-    set folder [file join $root build datasheet]
-    file mkdir $folder
-    set copy [file join $folder pa_waveform.sp]
-    set stream [open $copy w]
-    puts $stream [join $deck \n]
-    close $stream
+    set copy [deck_copy $root pa pa_waveform {} [list ".control" "set wr_singlescale" "wrdata waveforms.txt v(xpa.d) v(xpa.g)" ".endc"]]
 
     set commit [commit $root]
     set figures [spice::run $copy typ]
@@ -97,33 +108,9 @@ proc plot::stop_run {root corner settings} {
         dict set overrides $name $value
     }
 
-    set bench [file join $root benches vswr.sp]
-    set stream [open $bench]
-    set lines [split [string trimright [read $stream]] \n]
-    close $stream
-    set deck {}
-    set saved 0
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
-            set line ".include [file normalize [file join [file dirname $bench] $path]]"
-        }
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
-        if {[regexp {^save } $line]} {
-            append line " v(xpa.xchoke.mid) v(xpa.dpin)"
-            incr saved
-        }
-        lappend deck $line
-    }
-    if {$saved != 1} { error "datasheet: benches/vswr.sp has $saved save lines, not one" }
-    lappend deck ".control" "let i_choke_ma = 1e3*(v(xpa.xchoke.mid) - v(xpa.dpin))/$rdc" \
-        "set wr_singlescale" "wrdata stop.txt v(en) v(xpa.d) v(xpa.g) i_choke_ma" ".endc" ".end"
-
-    set folder [file join $root build datasheet]
-    file mkdir $folder
-    set copy [file join $folder vswr_stop.sp]
-    set stream [open $copy w]
-    puts $stream [join $deck \n]
-    close $stream
+    set copy [deck_copy $root vswr vswr_stop "v(xpa.xchoke.mid) v(xpa.dpin)" \
+        [list ".control" "let i_choke_ma = 1e3*(v(xpa.xchoke.mid) - v(xpa.dpin))/$rdc" \
+            "set wr_singlescale" "wrdata stop.txt v(en) v(xpa.d) v(xpa.g) i_choke_ma" ".endc"]]
 
     set figures [spice::run $copy $corner $overrides]
     set data [file join $root build run vswr_stop-$corner-pex stop.txt]

@@ -69,3 +69,7 @@ The last setting costs 0.01 dB of Pout, 0.04 points of DE and 0.4 mV of drain pe
 The fault in the tank inductor is judged on a row of its own at typ, ``model_pout_typ``, so that it reruns one model run and not the four corners of ``model_pout`` in turn; ``model_pout`` still holds the model's figure at every corner.
 
 The whole `.ci/run` of commit ea34fb6 on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 654 s (10.9 minutes): the sequencer netlist, layout, extraction and 97 measurement tests first, then `goolark.toml` with 466 s for its 19 rows and 144 s for its five planted faults, beside `goolark_core.toml` (drc 60 s, lvs 34 s, pex 28 s, lef 6 s, the core bench at four corners 114 s, its fault 39 s). Against the run of commit 1ad9227 (55.5 minutes), the rows take half the CPU time, and the fault tail, which the tank fault's four model runs in turn had made 1400 s, is 144 s.
+
+## With the stop, the driver's two rails and the settled windows
+
+The pa bench now runs to 140 ns and the pdown bench to 193 ns, so that each measures after VDDD has settled (`doc/failures/pa-window-unsettled.md`, `doc/failures/pdown-predriver-rail.md`), and the extracted core carries the source straps, the clamp as one instance of 40 fingers and the boost copies' ground resistor. The whole `.ci/run` of commit c949905 on a clean clone with an empty HOME, on the 8-core machine, took 1536 s (25.6 minutes), against 654 s for ea34fb6. For its first few minutes `make seq extract seq_flow seq_routed` of another clone ran beside it on one or two cores. The 104 measurement tests passed, `goolark.toml` took 1203 s for its 19 rows and 270 s for its five planted faults, and `goolark_core.toml` drc 142 s, lvs 56 s, pex 44 s, lef 12 s, the core bench 236 s and its fault 94 s, side by side. With both configurations side by side, one run's wall time (first to last file of its folder under `build/signoff/goolark/spec`) was 238 to 283 s for the model bench, 253 to 368 s for the pa bench, 270 to 297 s for reset, 293 to 410 s for wake and 273 s for pdown. The run stays inside the project's 30 minutes with 4.4 minutes to spare; the 1.5 V mode's configurations will need shorter benches before they are added.
