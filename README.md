@@ -84,7 +84,7 @@ The review findings and the runs that cover them are in `doc/design_review.rst`,
 
 `model/pa_model.sv` is a real-number SystemVerilog model of the PA. Its settled output power is the ideal class-E power 0.577 VDDPA^2/R into R = 15 ohm, scaled by K_POUT (VDDPA/V_REF)^(N_POUT - 2) and by a linear temperature term, and its drain efficiency is a power law of VDDPA of its own. It instantiates `rtl/pa_seq.sv`, so BIAS_EN and DRV_EN follow the sequencer's RTL, and the output amplitude rises as 1 - exp(-(t - T_RISE)/TAU_RISE) after DRV_EN is set and fades as exp(-(t - T_FADE)/TAU_FADE) after BIAS_EN falls.
 
-The parameters come from one transient of the whole PA (extracted core) at each corner, in which VDDPA is held at the corner's own value through the wake-up and then stepped by +50, -50 and -100 mV (`benches/model.sp`). The power laws are fitted on the three stepped levels and the rise on the wake-up; the model then runs in Icarus with the same clock, EN timing and supply, and its Pout is compared with the transistors at the corner's own VDDPA, the level that the fit did not use. The command bench `model` does this at every locked corner in `signoff run` and prints `pout_error_db` and the model's own `pout_dbm`. `make model` does the same at every corner and crossing, adds EN falling to fit the fade, derives the temperature terms of the typical fit from tt at -40, 27 and 85 C, and writes `doc/runs/model.md` with its tables (generated, committed with their generator). The model's default parameters are that typical fit.
+The parameters come from one transient of the whole PA (extracted core) at each corner, in which VDDPA is held at the corner's own value through the wake-up and then stepped by +50, -50 and -100 mV (`benches/model.sp`). The power laws are fitted on the three stepped levels and the rise on the wake-up; the model then runs in Icarus with the same clock, EN timing and supply, and its Pout is compared with the transistors at the corner's own VDDPA, the level that the fit did not use. The command bench `model` does this at every locked corner in `signoff run` and prints `pout_error_db` and the model's own `pout_dbm`. `make model` does the same at every corner and crossing, adds EN falling to fit the fade, derives the temperature terms of the typical fit from tt at -40, 27 and 85 C, and writes `doc/runs/model.md` with its tables (generated, committed with their generator). The model's default parameters are that typical fit, which `make model` writes into `model/pa_model_typical.svh` (generated, committed with its generator).
 
 ## Sequencer
 
