@@ -29,12 +29,14 @@ foreach corner {typ fast_hot} {
     }
 }
 
-# antenna at VSWR 3:1, eight load phases by four stop phases
+# antenna at VSWR 3:1, eight load phases by four stop phases at fast_hot, and
+# eight load phases at ff, -40 C, whose worst load phases are not fast_hot's
 if {$extracted} {
     for {set phase 0} {$phase < 360} {incr phase 45} {
         foreach stop {0 2 4 6} {
             lappend runs [list vswr fast_hot load_phase=$phase stop_phase=$stop]
         }
+        lappend runs [list vswr ff_cold load_phase=$phase stop_phase=0]
     }
 }
 
@@ -91,30 +93,28 @@ proc run_all {pending} {
 set results [dict create]
 run_all $runs
 
-# The two load phases whose highest drain peak over the four stop phases is
-# highest get every stop phase at fast_hot and ff, -40 C, and the worst of
-# them the reset-phase sweep. A failed run counts as the worst.
+# At each of fast_hot and ff, -40 C, the two load phases whose highest drain
+# peak is highest get every stop phase, and the worst of them the reset-phase
+# sweep. A failed run counts as the worst.
 if {$extracted} {
-    set peaks [dict create]
-    foreach run $runs {
-        if {[lindex $run 0] ne "vswr"} continue
-        set phase [lindex [split [lindex $run 2] =] 1]
-        set text [dict get $results $run]
-        set peak [expr {[regexp -line {^vd_peak_v = (\S+)$} $text -> value] ? $value : "Inf"}]
-        if {![dict exists $peaks $phase] || $peak > [dict get $peaks $phase]} { dict set peaks $phase $peak }
-    }
-    set order [lsort -real -decreasing -stride 2 -index 1 $peaks]
-    set worst [list [lindex $order 0] [lindex $order 2]]
     set more {}
     foreach corner {fast_hot ff_cold} {
+        set peaks [dict create]
+        foreach run $runs {
+            if {[lindex $run 0] ne "vswr" || [lindex $run 1] ne $corner} continue
+            set phase [lindex [split [lindex $run 2] =] 1]
+            set text [dict get $results $run]
+            set peak [expr {[regexp -line {^vd_peak_v = (\S+)$} $text -> value] ? $value : "Inf"}]
+            if {![dict exists $peaks $phase] || $peak > [dict get $peaks $phase]} { dict set peaks $phase $peak }
+        }
+        set order [lsort -real -decreasing -stride 2 -index 1 $peaks]
+        set worst [list [lindex $order 0] [lindex $order 2]]
         foreach phase $worst {
             for {set stop 0} {$stop < 8} {incr stop} {
                 set run [list vswr $corner load_phase=$phase stop_phase=$stop]
                 if {$run ni $runs} { lappend more $run }
             }
         }
-    }
-    foreach corner {fast_hot ff_cold} {
         for {set phase 0} {$phase < 8} {incr phase} {
             lappend more [list reset $corner vswr=3 load_phase=[lindex $worst 0] reset_phase=$phase]
         }
