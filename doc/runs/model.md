@@ -1,23 +1,23 @@
 # Model fit at every corner and crossing
 
-Written by scripts/make_model.tcl (make model) on commit ea34fb6. Each corner is one ngspice run of the whole PA (pa_core extracted by Magic, capacitance only, the rest as schematic) with VDDPA held at the corner's own value for the wake-up, then stepped by +50, -50 and -100 mV, and EN falling after the last level. The power law and the envelope are fitted on the three stepped levels, the wake-up and the stop; the model (model/pa_model.sv in Icarus) is then compared with the transistors at the corner's own VDDPA, which the fit did not use. Every Pout is the average of the last five carrier periods of its level.
+Written by scripts/make_model.tcl (make model) on commit 4388f25. Each corner is one ngspice run of the whole PA (pa_core extracted by Magic, capacitance only, the rest as schematic) with VDDPA held at the corner's own value for the wake-up, then stepped by +50, -50 and -100 mV, and EN falling after the last level. The power law and the envelope are fitted on the three stepped levels, the wake-up and the stop; the model (model/pa_model.sv in Icarus) is then compared with the transistors at the corner's own VDDPA, which the fit did not use. Every Pout is the average of the last five carrier periods of its level.
 
 | corner | process | temp (C) | VDDPA (V) | K_POUT | N_POUT | DE_REF (%) | N_DE | T_RISE (ns) | TAU_RISE (ns) | T_FADE (ns) | TAU_FADE (ns) | model Pout (dBm) | transistors (dBm) | error (dB) | model wake (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | tt | 27 | 0.9 | 0.62581 | 1.9253 | 58.834 | -0.067314 | -2.0278 | 5.3348 | 15.113 | 4.0816 | 12.8571 | 12.9327 | 0.0756 | 29.7 |
-| slow_hot | ss | 85 | 0.85 | 0.52989 | 1.9098 | 53.777 | -0.13668 | -1.2702 | 5.4977 | 18.256 | 1.2251 | 11.6234 | 11.7016 | 0.0782 | 30.8 |
-| slow_cold | ss | -40 | 0.85 | 0.62028 | 1.9206 | 57.715 | -0.097831 | -1.2755 | 5.6583 | 13.014 | 1.4559 | 12.2987 | 12.3776 | 0.0789 | 31.2 |
-| fast_hot | ff | 85 | 0.95 | 0.6062 | 1.8875 | 58.292 | -0.04833 | -2.2195 | 4.9667 | 15.536 | 3.2104 | 13.2035 | 13.2635 | 0.0600 | 28.7 |
-| ff_cold | ff | -40 | 0.95 | 0.68384 | 1.9195 | 61.932 | -0.06997 | -2.306 | 5.1943 | 13.011 | 1.1892 | 13.7195 | 13.8004 | 0.0809 | 29.1 |
-| ff_hot_low | ff | 85 | 0.85 | 0.58448 | 1.8754 | 57.74 | -0.067339 | -2.06 | 5.0027 | 15.828 | 4.0692 | 12.0768 | 12.1744 | 0.0976 | 28.9 |
-| ss_hot_typcap | ss | 85 | 0.85 | 0.56138 | 1.9394 | 56.093 | -0.11551 | -1.3321 | 5.6061 | 16.11 | 3.8058 | 11.8689 | 11.9278 | 0.0589 | 31.0 |
-| ff_hot_wcscap | ff | 85 | 0.95 | 0.56421 | 1.9325 | 55.289 | -0.041986 | -2.2863 | 5.1081 | 16.554 | 3.824 | 12.8873 | 12.9643 | 0.0770 | 28.9 |
-| ss_hot_bcscap | ss | 85 | 0.85 | 0.56525 | 1.9403 | 57.728 | -0.11188 | -1.2714 | 5.48 | 16.136 | 2.5912 | 11.9048 | 11.9527 | 0.0479 | 30.8 |
-| tt_cold | tt | -40 | 0.9 | 0.67023 | 1.9525 | 60.635 | -0.086461 | -1.9204 | 5.4135 | 13.316 | 4.0613 | 13.1506 | 13.2224 | 0.0718 | 30.0 |
-| tt_hot | tt | 85 | 0.9 | 0.58229 | 1.9008 | 56.895 | -0.059681 | -1.9368 | 5.1601 | 17.286 | 2.9329 | 12.5505 | 12.6233 | 0.0728 | 29.4 |
+| typ | tt | 27 | 0.9 | 0.61721 | 1.907 | 57.537 | -0.092473 | -1.5224 | 5.2136 | 10.778 | 10.945 | 12.7981 | 12.8852 | 0.0871 | 29.9 |
+| slow_hot | ss | 85 | 0.85 | 0.51916 | 1.9154 | 52.934 | -0.10404 | -1.2774 | 5.4741 | 9.7678 | 11.759 | 11.5358 | 11.5993 | 0.0635 | 30.7 |
+| slow_cold | ss | -40 | 0.85 | 0.60486 | 1.959 | 56.574 | -0.14162 | -1.3025 | 5.6575 | 10.097 | 8.4872 | 12.1897 | 12.2600 | 0.0703 | 31.1 |
+| fast_hot | ff | 85 | 0.95 | 0.60149 | 1.8655 | 57.182 | -0.037003 | -2.0262 | 4.8036 | 10.05 | 12.319 | 13.1736 | 13.2095 | 0.0359 | 28.5 |
+| ff_cold | ff | -40 | 0.95 | 0.68205 | 1.9039 | 60.706 | -0.054048 | -2.1933 | 5.1297 | 11.24 | 8.6997 | 13.7098 | 13.7673 | 0.0575 | 29.1 |
+| ff_hot_low | ff | 85 | 0.85 | 0.57884 | 1.8647 | 56.549 | -0.076337 | -1.9238 | 4.9324 | 9.2595 | 12.822 | 12.0362 | 12.0741 | 0.0379 | 28.9 |
+| ss_hot_typcap | ss | 85 | 0.85 | 0.54444 | 1.8988 | 55.215 | -0.10882 | -1.3617 | 5.6142 | 8.6677 | 11.067 | 11.7357 | 11.8217 | 0.0860 | 31.0 |
+| ff_hot_wcscap | ff | 85 | 0.95 | 0.55974 | 1.9288 | 53.603 | -0.078897 | -2.2094 | 5.1657 | 12.723 | 14.603 | 12.8502 | 12.9197 | 0.0695 | 29.1 |
+| ss_hot_bcscap | ss | 85 | 0.85 | 0.54583 | 1.8945 | 56.805 | -0.12387 | -1.3158 | 5.5084 | 7.7455 | 10.26 | 11.7520 | 11.8404 | 0.0884 | 30.8 |
+| tt_cold | tt | -40 | 0.9 | 0.66071 | 1.9202 | 59.354 | -0.10065 | -1.523 | 5.3457 | 11.09 | 9.0564 | 13.0880 | 13.1935 | 0.1055 | 30.2 |
+| tt_hot | tt | 85 | 0.9 | 0.57509 | 1.8924 | 55.63 | -0.087037 | -1.5168 | 5.0607 | 10.27 | 12.973 | 12.4973 | 12.5648 | 0.0675 | 29.6 |
 
-Temperature terms of the typical fit (from tt at -40, 27 and 85 C, a line through zero at 27 C): TC_POUT_PER_C = -0.001119, TC_DE_PER_C = -0.0005045.
-The typical model with these terms at tt_cold (-40 C, 0.9 V) gives 13.171 dBm against 13.222 dBm on the transistors, 0.051 dB apart.
-The typical model with these terms at tt_hot (85 C, 0.9 V) gives 12.566 dBm against 12.623 dBm on the transistors, 0.058 dB apart.
+Temperature terms of the typical fit (from tt at -40, 27 and 85 C, a line through zero at 27 C): TC_POUT_PER_C = -0.001105, TC_DE_PER_C = -0.0005141.
+The typical model with these terms at tt_cold (-40 C, 0.9 V) gives 13.108 dBm against 13.194 dBm on the transistors, 0.085 dB apart.
+The typical model with these terms at tt_hot (85 C, 0.9 V) gives 12.510 dBm against 12.565 dBm on the transistors, 0.054 dB apart.
 
 The tables beside this record (model_params.csv, model_points.csv, model_curves.csv, model_envelope.csv) are generated by the same run.
