@@ -43,7 +43,8 @@ RBE besrc bias_en 50
 VDE desrc 0 pwl(0 0 19n 0 19.25n {vddd})
 RDE desrc drv_en 50
 
-.param load_phase=0
+* antenna at VSWR 3:1, as in the vswr bench
+.param vswr=3 load_phase=0
 .include antenna.inc
 
 .control
