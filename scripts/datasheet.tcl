@@ -222,6 +222,43 @@ proc datasheet::read_corners {path target} {
     return [dict create commit $commit$dirty runs $runs path $path]
 }
 
+# The antenna runs of a record, by corner: which load phases were run at which
+# stop phases, and where the reset bench drove the antenna
+proc datasheet::antenna_coverage {runs} {
+    set stops [dict create]
+    set resets [dict create]
+    foreach run $runs {
+        set settings [dict create {*}[string map {= " "} [dict get $run settings]]]
+        if {![dict exists $settings load_phase]} { fail "an antenna run names no load phase: [dict get $run settings]" }
+        set key [list [dict get $run corner] [dict get $settings load_phase]]
+        if {[dict get $run bench] eq "vswr"} {
+            dict lappend stops $key [expr {[dict exists $settings stop_phase] ? [dict get $settings stop_phase] : "?"}]
+        } else {
+            dict lappend resets [dict get $run corner] [dict get $settings load_phase]
+        }
+    }
+    set text {}
+    foreach corner [lsort -unique [lmap key [dict keys $stops] { lindex $key 0 }]] {
+        set groups [dict create]
+        foreach key [lsort -dictionary [dict keys $stops]] {
+            lassign $key where phase
+            if {$where ne $corner} continue
+            dict lappend groups [join [lsort -integer -unique [dict get $stops $key]] ", "] $phase
+        }
+        set parts [lmap {phases loads} $groups {
+            set loads [lsort -integer $loads]
+            format "load phase%s %s at stop phase%s %s" [expr {[llength $loads] > 1 ? "s" : ""}] [join $loads ", "] \
+                [expr {[llength [split $phases ,]] > 1 ? "s" : ""}] $phases
+        }]
+        set line "at $corner [join $parts {, }]"
+        if {[dict exists $resets $corner]} {
+            append line ", and the reset bench at load phase [join [lsort -integer -unique [dict get $resets $corner]] {, }]"
+        }
+        lappend text $line
+    }
+    return $text
+}
+
 # Worst of one figure over the runs of a corner record that match
 proc datasheet::worst_run {runs figure sense {benches {}} {corners {}} {plain 1}} {
     set entries {}
@@ -843,7 +880,7 @@ proc datasheet::compose {data run out} {
         lappend text "These runs failed and are left out of the maxima above: [join [lmap entry $failed { join $entry { in } }] {, }]." ""
     }
     if {[llength $vswr]} {
-        lappend text "With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 0.5 at eight phases, 45 degrees apart, benches/antenna.inc), extracted core, make pex on commit [dict get $extracted commit]. The vswr bench runs a burst from EN's rise to its fall, then the stop. At fast_hot every load phase is run with EN falling at four phases of the carrier (0, 2, 4 and 6 eighths of a period), and at ff, -40 C, 0.95 V (ff_cold) every load phase with EN falling at phase 0. At each of the two corners the two load phases with the highest drain peak are then run with all eight stop phases, and the reset bench drives the antenna at that corner's worst load phase with RST_N at eight phases. A row's range is over its runs. While the gate is above the switch's threshold (1 uA/um on a copy of the switch, as in the wake bench) the switch conducts, and the drain must then stay at most the card's 3.0 V." ""
+        lappend text "With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 0.5 at eight phases, 45 degrees apart, benches/antenna.inc), extracted core, make pex on commit [dict get $extracted commit]. The vswr bench runs a burst from EN's rise to its fall, then the stop. EN falls at a stop phase of 0 to 7 eighths of a carrier period, and the reset bench drives the same antenna with RST_N at eight phases. make pex takes the load phases with the highest drain peaks for the full stop and reset sweeps; the runs that this record holds are [join [antenna_coverage $antenna_runs] {; }]. A row's range is over its runs. While the gate is above the switch's threshold (1 uA/um on a copy of the switch, as in the wake bench) the switch conducts, and the drain must then stay at most the card's 3.0 V." ""
         lappend text [table {corner peak worst where range runs "card limit" "margin to card" specification "margin to specification"} $vswr] ""
         if {[dict exists $data stop]} {
             set stop [dict get $data stop]
