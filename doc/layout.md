@@ -106,42 +106,42 @@ The schematic's power bench at fast_hot with `burst=0` (commit 4429382) splits t
 
 The worst continuous case is transmit at 0.95 V, fast, 85 C (the fast_hot corner) into the VSWR 3:1 antenna, since a burst's length is not bounded. `benches/density.sp` runs the whole PA in a continuous burst into the antenna of `benches/antenna.inc`, with the enables driven in place of the sequencer and a 0 V source at each of the core's D and VSS pins, and prints the average, RMS and peak of the pin currents over the last 20 carrier periods (88 to 110 ns). It also prints the switch's drain current, which is the D pin current less what the shunt MIM and the drawn drain take (1.746 pF in the extraction). That figure still holds the switch's own junction and overlap currents, so it overstates what passes the source lines.
 
-`GOOLARK_NETLIST=extracted tclsh scripts/bench.tcl density fast_hot load_phase=P`, extracted core with the wire loads, commit 50c0c58, load phase P in steps of 45 degrees. Every run found its operating point by dynamic gmin stepping.
+`GOOLARK_NETLIST=extracted tclsh scripts/bench.tcl density fast_hot load_phase=P`, extracted core with the wire loads, commit 552a1bf (the cells and layout of 89f0c49), load phase P in steps of 45 degrees. Every run found its operating point by dynamic gmin stepping. The same bench on commit 50c0c58, before those changes, gave 61.76 mA average and 89.38 mA RMS at the D pin at load phase 315, and the same margins within one in the last figure. The bench had stopped on an undefined parameter since the antenna's include took the VSWR as a parameter; commit 552a1bf sets it.
 
 | load phase | D average | D RMS | D peak | switch average | switch RMS | VSS average | VSS RMS | VSS peak |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 59.17 mA | 80.02 mA | 132.9 mA | 59.06 mA | 81.30 mA | 70.44 mA | 91.97 mA | 150.2 mA |
-| 45 | 42.53 mA | 53.91 mA | 90.7 mA | 42.28 mA | 56.75 mA | 55.49 mA | 69.51 mA | 146.2 mA |
-| 90 | 29.23 mA | 34.92 mA | 57.2 mA | 28.94 mA | 37.63 mA | 42.61 mA | 52.15 mA | 132.5 mA |
-| 135 | 21.11 mA | 28.92 mA | 45.1 mA | 20.82 mA | 28.13 mA | 33.14 mA | 42.71 mA | 111.1 mA |
-| 180 | 21.52 mA | 37.53 mA | 63.4 mA | 21.38 mA | 32.84 mA | 32.17 mA | 46.89 mA | 96.1 mA |
-| 225 | 30.40 mA | 54.09 mA | 88.7 mA | 30.43 mA | 48.35 mA | 40.34 mA | 62.23 mA | 123.0 mA |
-| 270 | 47.11 mA | 75.27 mA | 121.1 mA | 47.06 mA | 70.46 mA | 56.72 mA | 83.64 mA | 149.5 mA |
-| 315 | 61.76 mA | 89.38 mA | 145.5 mA | 61.61 mA | 87.20 mA | 71.66 mA | 98.76 mA | 157.3 mA |
+| 0 | 59.58 mA | 80.50 mA | 133.8 mA | 59.50 mA | 81.98 mA | 70.97 mA | 92.53 mA | 155.3 mA |
+| 45 | 42.80 mA | 54.23 mA | 91.3 mA | 42.60 mA | 57.16 mA | 55.91 mA | 70.18 mA | 152.4 mA |
+| 90 | 29.41 mA | 35.12 mA | 57.5 mA | 29.24 mA | 38.17 mA | 42.90 mA | 52.81 mA | 138.2 mA |
+| 135 | 21.25 mA | 29.06 mA | 45.1 mA | 21.03 mA | 28.38 mA | 33.38 mA | 43.23 mA | 115.9 mA |
+| 180 | 21.66 mA | 37.65 mA | 63.5 mA | 21.50 mA | 32.95 mA | 32.41 mA | 47.17 mA | 97.3 mA |
+| 225 | 30.48 mA | 54.14 mA | 88.7 mA | 30.49 mA | 48.37 mA | 40.53 mA | 62.29 mA | 120.7 mA |
+| 270 | 47.24 mA | 75.38 mA | 121.3 mA | 47.21 mA | 70.54 mA | 56.95 mA | 83.69 mA | 148.2 mA |
+| 315 | 62.18 mA | 89.84 mA | 146.3 mA | 62.06 mA | 87.63 mA | 72.17 mA | 99.16 mA | 156.9 mA |
 
-Load phase 315 is the worst for every figure, and there the switch's RMS (87.20 mA) lies below the D pin's. The table below therefore takes the drain's conductors, the instances' included, at 61.76 mA average and 89.38 mA RMS, shared alike by the 20 instances (3.09 and 4.47 mA each), and the ground's at 71.66 and 98.76 mA.
+Load phase 315 is the worst for every figure, and there the switch's RMS (87.63 mA) lies below the D pin's. The table below therefore takes the drain's conductors, the instances' included, at 62.18 mA average and 89.84 mA RMS, shared alike by the 20 instances (3.11 and 4.49 mA each), and the ground's at 72.17 and 99.16 mA.
 
 The ratings are the kit's for 11 years at 105 C (SG13G2 Process Specification, section 2.15): Metal1 0.36 mA up to 0.36 um wide, Metal2 2 mA/um above 0.3 um and 0.6 mA below, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 and 10 mA a TopVia2 cut. The process specification and the layout rules of the kit give no RMS or self-heating rule, so we held the RMS current against the same rating. That is stricter than any self-heating limit, which allows more RMS than average current.
 
 | conductor | share | rating | average, margin | RMS, margin |
 |---|---|---|---|---|
-| D strip, TopMetal2, 25 um | all | 400 mA | 61.8 mA, 6.4 | 89.4 mA, 4.4 |
+| D strip, TopMetal2, 25 um | all | 400 mA | 62.2 mA, 6.4 | 89.8 mA, 4.4 |
 | TopVia2, strip to plate, 480 cuts (most loaded cut, from the grid solution) | 0.37 % | 10 mA | 0.23 mA, 43 | 0.33 mA, 30 |
-| D stripe, TopMetal1, 28.6 um, rows 3 and 4 | 0.4 | 429 mA | 24.7 mA, 17 | 35.8 mA, 11 |
-| one instance's TopVia1, 160 cuts | 1/20 | 224 mA | 3.1 mA, 72 | 4.5 mA, 50 |
-| one instance's drain vias, Via2 168 cuts (the fewest of Via1 to Via4) | 1/20 | 67.2 mA | 3.1 mA, 21 | 4.5 mA, 15 |
+| D stripe, TopMetal1, 28.6 um, rows 3 and 4 | 0.4 | 429 mA | 24.9 mA, 17 | 35.9 mA, 11 |
+| one instance's TopVia1, 160 cuts | 1/20 | 224 mA | 3.1 mA, 72 | 4.5 mA, 49 |
+| one instance's drain vias, Via2 168 cuts (the fewest of Via1 to Via4) | 1/20 | 67.2 mA | 3.1 mA, 21 | 4.5 mA, 14 |
 | drain Metal1 line (Metal2 0.6 mA), along the finger | 1/20 × 2/15 × 5 % | 0.36 mA | 0.02 mA, 17 | 0.03 mA, 12 |
 | source strap, Metal2, 0.5 um, the whole line's current | 1/20 × 2/15 | 1 mA | 0.41 mA, 2.4 | 0.60 mA, 1.6 |
-| source line, Metal1, 0.3 um, at most 0.31 of the line's current | 1/20 × 2/15 × 0.31 | 0.36 mA | 0.13 mA, 2.8 | 0.18 mA, 1.9 |
+| source line, Metal1, 0.3 um, at most 0.31 of the line's current | 1/20 × 2/15 × 0.31 | 0.36 mA | 0.13 mA, 2.8 | 0.19 mA, 1.9 |
 | source Via1, 22 cuts a line | 1/20 × 2/15 | 8.8 mA | 0.41 mA, 21 | 0.60 mA, 14 |
-| source contacts, 29 a line | 1/20 × 2/15 | 8.7 mA | 0.41 mA, 21 | 0.60 mA, 14 |
+| source contacts, 29 a line | 1/20 × 2/15 | 8.7 mA | 0.41 mA, 20 | 0.60 mA, 14 |
 | Metal2 comb, 1.66 um a source line | 1/20 × 2/15 | 3.32 mA | 0.41 mA, 8.0 | 0.60 mA, 5.5 |
-| one column of a bar, Via1 to Via4, 420 cuts a level | 0.1 of VSS | 168 mA | 7.2 mA, 23 | 9.9 mA, 17 |
-| one column of a bar, TopVia1, 144 cuts | 0.1 of VSS | 201.6 mA | 7.2 mA, 28 | 9.9 mA, 20 |
-| TopVia2 onto the top bar, 80 cuts | 0.4 of VSS | 800 mA | 28.7 mA, 27 | 39.5 mA, 20 |
-| VSS fingers, TopMetal2, 55 um | all of VSS | 880 mA | 71.7 mA, 12 | 98.8 mA, 8.9 |
+| one column of a bar, Via1 to Via4, 420 cuts a level | 0.1 of VSS | 168 mA | 7.2 mA, 23 | 9.9 mA, 16 |
+| one column of a bar, TopVia1, 144 cuts | 0.1 of VSS | 201.6 mA | 7.2 mA, 27 | 9.9 mA, 20 |
+| TopVia2 onto the top bar, 80 cuts | 0.4 of VSS | 800 mA | 28.9 mA, 27 | 39.7 mA, 20 |
+| VSS fingers, TopMetal2, 55 um | all of VSS | 880 mA | 72.2 mA, 12 | 99.2 mA, 8.8 |
 
-Seven of the eight source lines of an instance serve two fingers, so each carries 2/15 of its instance. On Metal1 alone that would be 0.41 mA against 0.36 mA at phase 315 (margin 0.87). The Metal2 strap is now taken as carrying the whole line's current, which is the safe bound. Along the strapped run the Metal1 line and the strap share the current by their conductance per length (1.9 against 4.0 S·um at the maximum sheet resistance, 85 C), so Metal1 carries at most 0.31 of it. Its stub to the ring is about three times the resistance of the strap's path into the comb, so Metal1 carries no more at the ring end. The drain lines carry their current across, not along, because Via1 and Via2 both run over 90 % of each finger: only the contacts beyond the Via1 row's ends (at most 4.6 % of the line's current at each end) feed along the Metal1 line, and on Metal2 the Via1 row reaches only 0.18 um past the Via2 row at each end, so we took 5 % of the line's current for both.
+Seven of the eight source lines of an instance serve two fingers, so each carries 2/15 of its instance. On Metal1 alone that would be 0.41 mA against 0.36 mA at phase 315 (margin 0.86). The Metal2 strap is now taken as carrying the whole line's current, which is the safe bound. Along the strapped run the Metal1 line and the strap share the current by their conductance per length (1.9 against 4.0 S·um at the maximum sheet resistance, 85 C), so Metal1 carries at most 0.31 of it. Its stub to the ring is about three times the resistance of the strap's path into the comb, so Metal1 carries no more at the ring end. The drain lines carry their current across, not along, because Via1 and Via2 both run over 90 % of each finger: only the contacts beyond the Via1 row's ends (at most 4.6 % of the line's current at each end) feed along the Metal1 line, and on Metal2 the Via1 row reaches only 0.18 um past the Via2 row at each end, so we took 5 % of the line's current for both.
 
 The straps cost capacitance on the drain (see Extraction), which we took out of the shunt MIM.
 
