@@ -882,6 +882,7 @@ proc datasheet::compose {data run out} {
     if {[llength $vswr]} {
         lappend text "With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 0.5 at eight phases, 45 degrees apart, benches/antenna.inc), extracted core, make pex on commit [dict get $extracted commit]. The vswr bench runs a burst from EN's rise to its fall, then the stop. EN falls at a stop phase of 0 to 7 eighths of a carrier period, and the reset bench drives the same antenna with RST_N at eight phases. make pex takes the load phases with the highest drain peaks for the full stop and reset sweeps; the runs that this record holds are [join [antenna_coverage $antenna_runs] {; }]. A row's range is over its runs. While the gate is above the switch's threshold (1 uA/um on a copy of the switch, as in the wake bench) the switch conducts, and the drain must then stay at most the card's 3.0 V." ""
         lappend text [table {corner peak worst where range runs "card limit" "margin to card" specification "margin to specification"} $vswr] ""
+        lappend text "The table holds only the runs of this record. Cases run outside it, and every peak still above a limit, are in the section Open items, which is the project's list of open items (signoff/pending)." ""
         if {[dict exists $data stop]} {
             set stop [dict get $data stop]
             set stop_figures [dict get $stop figures]
