@@ -73,3 +73,7 @@ The whole `.ci/run` of commit ea34fb6 on a clean clone with an empty HOME, on th
 ## With the stop, the driver's two rails and the settled windows
 
 The pa bench now runs to 140 ns and the pdown bench to 193 ns, so that each measures after VDDD has settled (`doc/failures/pa-window-unsettled.md`, `doc/failures/pdown-predriver-rail.md`), and the extracted core carries the source straps, the clamp as one instance of 40 fingers and the boost copies' ground resistor. The whole `.ci/run` of commit c949905 on a clean clone with an empty HOME, on the 8-core machine, took 1536 s (25.6 minutes), against 654 s for ea34fb6. For its first few minutes `make seq extract seq_flow seq_routed` of another clone ran beside it on one or two cores. The 104 measurement tests passed, `goolark.toml` took 1203 s for its 19 rows and 270 s for its five planted faults, and `goolark_core.toml` drc 142 s, lvs 56 s, pex 44 s, lef 12 s, the core bench 236 s and its fault 94 s, side by side. With both configurations side by side, one run's wall time (first to last file of its folder under `build/signoff/goolark/spec`) was 238 to 283 s for the model bench, 253 to 368 s for the pa bench, 270 to 297 s for reset, 293 to 410 s for wake and 273 s for pdown. The run stays inside the project's 30 minutes with 4.4 minutes to spare; the 1.5 V mode's configurations will need shorter benches before they are added.
+
+## The records of the redrawn core's repairs
+
+Wall times of the records, each in a clean clone of its commit on the 8-core machine, with other records running beside it: `make pex` of commit 084c56d took 4851 s (80.9 minutes, `JOBS=8`, 169 runs, with `make model` at `JOBS=3` and lowest priority beside it); `make model` of 4388f25 took 22 minutes (`JOBS=5`, 11 runs, beside make pex and make corners). A `make pex` of fa8198c, which adds the load-phase sweep at ff, -40 C (about 185 runs), was stopped after 60 minutes with 78 runs done, beside make corners and the density bench: on the full machine it needs about 95 minutes, so the record of 084c56d stands and the ff, -40 C cases it lacks were run one by one (design review, finding 22).

@@ -8,7 +8,7 @@ A tapered sg13_lv inverter driver drives one sg13_hv switch (3 mm wide, L = 0.45
 
 When EN is asserted, the sequencer turns on the bias and the driver rail at once and releases the carrier on the next rising CLK edge. When EN is deasserted (or RST_N is asserted), the bias and the rail turn off at once and the carrier gate closes two clock edges later, so the drive fades out with the rail and the drain does not ring up. The PA never restarts before that stop has run (see Enable, clock and reset).
 
-The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). It measures 560.5 um by 298.1 um (0.167 mm²). The rest of the PA is simulated as schematic. The drawn drain and ground paths of the switch are carried as wire loads at the core's pins in every run, because the extraction sees no wire resistance (doc/layout.md). The picture below is the drawn layout, from make picture, as committed on commit fa28b09. The layout and its picture script last changed in commit fa28b09, the same commit, so the picture is of the layout as drawn now.
+The drawn core (last driver stage, bias and switch) is the part that is laid out in Magic from the kit's device generators and extracted (capacitance only). It measures 560.5 um by 298.1 um (0.167 mm²). The rest of the PA is simulated as schematic. The drawn drain and ground paths of the switch are carried as wire loads at the core's pins in every run, because the extraction sees no wire resistance (doc/layout.md). The picture below is the drawn layout, from make picture, as committed on commit 309a5e8. The layout and its picture script last changed in commit 309a5e8, the same commit, so the picture is of the layout as drawn now.
 
 ![pa_core layout, make layout](figures/pa_core_layout.png)
 
@@ -24,6 +24,34 @@ The drawn core (last driver stage, bias and switch) is the part that is laid out
 | VDDPA | supply | 0.85 to 0.95 V | drain supply through the feed coil |
 | VDDD | supply | 1.14 to 1.26 V | driver, bias and sequencer |
 | VSS | ground |  |  |
+
+The drawn core's own pins are these, from its LEF abstract (build/lef/pa_core.lef, written by make layout). Every pin lies on the core's edge. G and VB are probe pins: nothing outside the core connects them, and they are kept in the abstract so that the switch's gate and the park voltage can be probed. DRVIN comes from the predriver and VDRV from the driver rail's header, both outside the core.
+
+| pin | direction | use | layer | edge |
+|---|---|---|---|---|
+| D | inout | analog | TopMetal2 | left, y 0.0 to 125.5 um |
+| VSS | inout | ground | TopMetal2 | bottom, x 30.0 to 95.0 um |
+| G | output | analog | TopMetal1 | bottom, x 116.0 to 126.0 um |
+| VB | output | analog | Metal3 | left, y 135.9 to 137.9 um |
+| DRVIN | input | signal | Metal2 | right, y 75.0 to 77.0 um |
+| VDRV | inout | power | Metal3 | right, y 81.9 to 87.4 um |
+| VDDD | inout | power | Metal4 | top, x 4.0 to 7.0 um |
+| BIAS_EN | input | signal | Metal4 | top, x 9.0 to 11.0 um |
+
+## On chip and off chip
+
+The PA is on chip except its four coils. Only the core is drawn so far. The other on-chip parts are schematics, and their areas below are the MIM plates alone, without spacing or wiring.
+
+| part | where | area | drawn |
+|---|---|---|---|
+| core: last driver stage with Cc, bias, switch with shunt MIM and clamp | on chip | 0.167 mm² (560.5 um by 298.1 um) | yes |
+| sequencer, sg13g2 standard cells | on chip | 140 um by 140 um die of the stock flow (flow/pa_seq) | by the stock flow |
+| driver rail headers with their MIMs (172 pF on VDRV, 20 pF on VPRE), predriver | on chip | 0.129 mm² of MIM | no |
+| series branch C1 (84 pF) | on chip | 0.056 mm² of MIM | no |
+| L-match Cm and trap Ct | on chip | 0.0029 mm² of MIM | no |
+| feed coil 68 nH with 0.3 ohm, series coil L2 4.5 nH, match coil Lm 2 nH, trap coil Lt 2 nH | off chip, the integrator's |  | no |
+
+Every coil is simulated as a lumped inductor with a Q of 10 at 900 MHz (a parallel loss resistor) and the feed coil with 0.3 ohm of DC resistance in series. The integrator must place coils at least that good, in the package or on the board, and the output power and efficiency above hold only with them.
 
 ## Enable, clock and reset
 
@@ -61,115 +89,189 @@ The specification's rows are judged at the locked corners below. The corner runs
 
 ## Electrical characteristics
 
-The figures are from the last recorded sign-off run (`signoff run` on commit ea34fb6), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit ea34fb6, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
+The figures are from the last recorded sign-off run (`signoff run` on commit c949905), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit 084c56d, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
 
 | row | limit | worst | where | range | from | schematic | status |
 |---|---|---|---|---|---|---|---|
-| output power into the 50 ohm antenna port | at least 10 dBm | 12.93 dBm | typ |  | extracted core | 12.96 at typ | met |
-| output power into 50 ohm at every corner, VDDPA 0.85 to 0.95 V | at least 10 dBm | 11.69 dBm | slow_hot | 11.69 to 13.26 | extracted core | 11.8 at slow_hot | met |
-| output power over ten fixed-seed mismatch samples | at least 10 dBm | 12.9 dBm | typ sample 1 | 12.9 to 12.95 | extracted core | not run | met |
-| output power at slow, 0.85 V, 85 C, extracted | at least 10 dBm | 11.69 dBm | slow_hot |  | extracted core | 11.8 at slow_hot | met |
-| drain efficiency at slow, 0.85 V, 85 C, extracted | at least 35 % | 53.65 % | slow_hot |  | extracted core | 52.06 at slow_hot | met |
-| peak drain voltage over EN rising, steady state and EN falling | at most 3.6 V | 2.62 V | slow_cold | 2.326 to 2.62 | extracted core | 2.709 at slow_cold | met |
+| output power into the 50 ohm antenna port | at least 10 dBm | 12.85 dBm | typ |  | extracted core | 12.96 at typ | met |
+| output power into 50 ohm at every corner, VDDPA 0.85 to 0.95 V | at least 10 dBm | 11.59 dBm | slow_hot | 11.59 to 13.21 | extracted core | 11.8 at slow_hot | met |
+| output power over ten fixed-seed mismatch samples | at least 10 dBm | 12.81 dBm | typ sample 8 | 12.81 to 12.88 | extracted core | not run | met |
+| output power at slow, 0.85 V, 85 C, extracted | at least 10 dBm | 11.59 dBm | slow_hot |  | extracted core | 11.8 at slow_hot | met |
+| drain efficiency at slow, 0.85 V, 85 C, extracted | at least 35 % | 52.86 % | slow_hot |  | extracted core | 51.09 at slow_hot | met |
+| peak drain voltage over EN rising, steady state and EN falling | at most 3.6 V | 2.457 V | slow_cold | 2.329 to 2.457 | extracted core | 2.723 at slow_cold | met |
 | EN to Pout within 1 dB of its settled value, sequencer included | at most 60 ns | 32.22 ns | slow_hot | 30 to 32.22 | extracted core | 32.22 at slow_hot | met |
-| power-down current, VDDPA and VDDD together | at most 2 uA | 0.2368 uA | fast_hot |  | extracted core | 0.2364 at fast_hot | met |
-| second harmonic at the antenna port, extracted | at most -25 dBc | -36.03 dBc | typ |  | extracted core | -35.07 at typ | met |
-| DC power from VDDPA and VDDD together | at most 80 mW | 55.25 mW | typ |  | extracted core | 56.04 at typ | met |
-| drain efficiency at typical, extracted | at least 50 % | 58.71 % | typ |  | extracted core | 57.2 at typ | met (stretch) |
-| real-number model against the transistors on Pout, same corner | at most 0.5 dB | 0.0796 dB | slow_cold | 0.0595 to 0.0796 | model | not run | met |
+| power-down current, VDDPA and VDDD together | at most 2 uA | 0.2429 uA | fast_hot |  | extracted core | 0.2418 at fast_hot | met |
+| second harmonic at the antenna port, extracted | at most -25 dBc | -36.46 dBc | typ |  | extracted core | -34.49 at typ | met |
+| DC power from VDDPA and VDDD together | at most 80 mW | 49.26 mW | typ |  | extracted core | 49.56 at typ | met |
+| drain efficiency at typical, extracted | at least 50 % | 57.55 % | typ |  | extracted core | 56.48 at typ | met (stretch) |
+| real-number model against the transistors on Pout, same corner | at most 0.5 dB | 0.0869 dB | typ | 0.0357 to 0.0869 | model | not run | met |
 | self-checking bench and reset test, any unknown output counted | at most 0 | 0 | typ |  | RTL in Icarus | not run | met |
 | worst setup slack of the routed sequencer, slow and fast | at least 0 ns | 0.808 ns | typ |  | routed sequencer | not run | met |
 | worst hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.1294 ns | typ |  | routed sequencer | not run | met |
 | violations left after detailed routing | at most 0 | 0 | typ |  | routed sequencer | not run | met |
-| peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 V | 2.615 V | slow_cold | 2.326 to 2.615 | extracted core | not run | met |
-| output power of the burst that RST_N interrupts | at least 10 dBm | 11.69 dBm | slow_hot | 11.69 to 13.24 | extracted core | not run | met |
-| the model's own output power at the corner, fitted from that corner's transistor run | at least 10 dBm | 11.62 dBm | slow_hot | 11.62 to 13.2 | model | not run | met |
-| the model's own output power at the typical corner, fitted from that corner's transistor run | at least 10 dBm | 12.86 dBm | typ |  | model | not run | met |
-| output power of the extracted core in its class-E network into 50 ohm, at every corner | at least 10 dBm | 11.7 dBm | slow_hot | 11.7 to 13.25 | extracted core |  | met |
+| peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 V | 2.456 V | slow_cold | 2.329 to 2.456 | extracted core | not run | met |
+| output power of the burst that RST_N interrupts | at least 10 dBm | 11.59 dBm | slow_hot | 11.59 to 13.21 | extracted core | not run | met |
+| the model's own output power at the corner, fitted from that corner's transistor run | at least 10 dBm | 11.54 dBm | slow_hot | 11.54 to 13.17 | model | not run | met |
+| the model's own output power at the typical corner, fitted from that corner's transistor run | at least 10 dBm | 12.8 dBm | typ |  | model | not run | met |
+| output power of the extracted core in its class-E network into 50 ohm, at every corner | at least 10 dBm | 11.6 dBm | slow_hot | 11.6 to 13.21 | extracted core |  | met |
 
 ## Steady burst
 
-The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit 6169bd9 and gave 12.93 dBm at 58.7 % drain efficiency, a drain peak of 2.44 V and a drain-to-gate peak of 1.82 V. The drain stands at 1.09 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
+The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit abb6054 and gave 12.85 dBm at 57.5 % drain efficiency, a drain peak of 2.42 V and a drain-to-gate peak of 1.80 V. The drain stands at 1.12 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
 
 ![drain and gate at typ, extracted core](figures/burst_waveforms.png)
 
 ## Switch on-current
 
-The switch's drain current at 0.1 V and 0.2 V, with its gate held at the on-level that the pa bench on the extracted core reached at the same corner (benches/switch_iv.sp, make pex, commit ea34fb6). The switch in this bench is its schematic, 20 instances of the kit's sg13_hv, without the drawn drain and ground paths (RWD and RWS of cells/goolark.sp, 0.117 ohm together at 85 C), which would take about 16 mV of the 0.2 V at 140 mA. At slow_hot the class-E peak is about 94 mA (2.86 times the DC current into 15 ohm), and the design review's budget line asks for 140 mA at 0.2 V there, 1.5 times the peak. It is missed at 118.7 mA, 1.26 times the peak (switch_current_budget in signoff/pending). In the pa bench the drain at the end of the on-phase is at most 0.1496 V (pa slow_hot).
+The switch's drain current at 0.1 V and 0.2 V, with its gate held at the on-level that the pa bench on the extracted core reached at the same corner (benches/switch_iv.sp, make pex, commit 084c56d). The switch in this bench is its schematic, 20 instances of the kit's sg13_hv, without the drawn drain and ground paths (RWD and RWS of cells/goolark.sp, 0.105 ohm together at 85 C), which would take about 15 mV of the 0.2 V at 140 mA. At slow_hot the class-E peak is about 94 mA (2.86 times the DC current into 15 ohm), and the design review's budget line asks for 140 mA at 0.2 V there, 1.5 times the peak. It is missed at 120.9 mA, 1.29 times the peak (switch_current_budget in signoff/pending). In the pa bench the drain at the end of the on-phase is at most 0.1543 V (pa slow_hot).
 
 | corner | gate on-level (V) | Id at 0.1 V (mA) | Id at 0.2 V (mA) | Vds/Id at 0.1 V (ohm) |
 |---|---|---|---|---|
-| typ | 1.529 | 95.1 | 168.9 | 1.05 |
-| slow_hot | 1.512 | 67.1 | 118.7 | 1.49 |
-| slow_cold | 1.586 | 116.3 | 199.5 | 0.86 |
-| fast_hot | 1.443 | 79.5 | 142.8 | 1.26 |
+| typ | 1.533 | 95.5 | 169.7 | 1.05 |
+| slow_hot | 1.525 | 68.2 | 120.9 | 1.47 |
+| slow_cold | 1.603 | 118.7 | 204.3 | 0.84 |
+| fast_hot | 1.446 | 79.8 | 143.4 | 1.25 |
 
 ## Supply and temperature (model)
 
-The real-number model of make model (commit ea34fb6) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is doc/runs/model.md.
+The real-number model of make model (commit 4388f25) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is doc/runs/model.md.
 
 ![Pout and drain efficiency against VDDPA, model and extracted core](figures/supply_sweep.png)
 
-At each corner and crossing the model's Pout is compared with the transistors' (extracted core). The largest difference is 0.10 dB, at ff_hot_low, and the specification asks for at most 0.5 dB.
+At each corner and crossing the model's Pout is compared with the transistors' (extracted core). The largest difference is 0.11 dB, at tt_cold, and the specification asks for at most 0.5 dB.
 
 | corner | process | temperature (C) | VDDPA (V) | VDDD (V) | model Pout (dBm) | transistors (dBm) | difference (dB) |
 |---|---|---|---|---|---|---|---|
-| typ | tt | 27 | 0.9 | 1.2 | 12.86 | 12.93 | +0.08 |
-| slow_hot | ss | 85 | 0.85 | 1.14 | 11.62 | 11.70 | +0.08 |
-| slow_cold | ss | -40 | 0.85 | 1.14 | 12.30 | 12.38 | +0.08 |
-| fast_hot | ff | 85 | 0.95 | 1.26 | 13.20 | 13.26 | +0.06 |
-| ff_cold | ff | -40 | 0.95 | 1.26 | 13.72 | 13.80 | +0.08 |
-| ff_hot_low | ff | 85 | 0.85 | 1.14 | 12.08 | 12.17 | +0.10 |
-| ss_hot_typcap | ss | 85 | 0.85 | 1.14 | 11.87 | 11.93 | +0.06 |
-| ff_hot_wcscap | ff | 85 | 0.95 | 1.26 | 12.89 | 12.96 | +0.08 |
-| ss_hot_bcscap | ss | 85 | 0.85 | 1.14 | 11.90 | 11.95 | +0.05 |
-| tt_cold | tt | -40 | 0.9 | 1.2 | 13.15 | 13.22 | +0.07 |
-| tt_hot | tt | 85 | 0.9 | 1.2 | 12.55 | 12.62 | +0.07 |
+| typ | tt | 27 | 0.9 | 1.2 | 12.80 | 12.89 | +0.09 |
+| slow_hot | ss | 85 | 0.85 | 1.14 | 11.54 | 11.60 | +0.06 |
+| slow_cold | ss | -40 | 0.85 | 1.14 | 12.19 | 12.26 | +0.07 |
+| fast_hot | ff | 85 | 0.95 | 1.26 | 13.17 | 13.21 | +0.04 |
+| ff_cold | ff | -40 | 0.95 | 1.26 | 13.71 | 13.77 | +0.06 |
+| ff_hot_low | ff | 85 | 0.85 | 1.14 | 12.04 | 12.07 | +0.04 |
+| ss_hot_typcap | ss | 85 | 0.85 | 1.14 | 11.74 | 11.82 | +0.09 |
+| ff_hot_wcscap | ff | 85 | 0.95 | 1.26 | 12.85 | 12.92 | +0.07 |
+| ss_hot_bcscap | ss | 85 | 0.85 | 1.14 | 11.75 | 11.84 | +0.09 |
+| tt_cold | tt | -40 | 0.9 | 1.2 | 13.09 | 13.19 | +0.11 |
+| tt_hot | tt | 85 | 0.9 | 1.2 | 12.50 | 12.56 | +0.07 |
 
-The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit ea34fb6. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN.
+The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit 4388f25. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN.
 
 ![output envelope at wake-up and stop, model and extracted core](figures/envelope.png)
 
-## Power-down current
+## Supply current
 
-Power-down is EN low with CLK and the carrier running. The sign-off row gives 0.2368 uA from both supplies at fast_hot (at most 2 uA). The table splits it by supply, from make pex (commit ea34fb6) and make corners (commit ea34fb6).
+Power-down is EN low with CLK and the carrier running. The sign-off row gives 0.2429 uA from both supplies at fast_hot (at most 2 uA). It is split by supply and block further below. After every burst, VDDD draws a further 0.5 pC or so over about 70 ns from the clock edge that ends the stop, while the predriver's rail discharges (doc/failures/pdown-predriver-rail.md).
 
-| corner | from | both supplies (uA) | VDDPA (uA) | VDDD (uA) |
+The wake window runs from EN's rise to DRV_EN's rise, while the bias and the driver rail come up and the carrier is still held. The burst is the last 20 carrier periods of a run of 140 ns. Each figure is a supply's average current over that window, from the ports bench on the extracted core (benches/ports.sp, make pex, commit 084c56d). VDDPA carries almost nothing in the wake window, because the switch is off and the feed coil carries no current yet.
+
+| corner | wake window (ns) | VDDPA, wake (mA) | VDDD, wake (mA) | VDDPA, burst (mA) | VDDD, burst (mA) |
+|---|---|---|---|---|---|
+| typ | 20.4 | -0.02 | 22.15 | 37.18 | 13.17 |
+| slow_hot | 20.5 | -0.02 | 19.39 | 32.08 | 11.60 |
+| slow_cold | 20.5 | -0.02 | 19.84 | 34.81 | 12.02 |
+| fast_hot | 20.2 | 0.00 | 23.98 | 38.52 | 14.81 |
+
+VDDD's power in the burst at typ, by block, is below. It comes from the power bench (benches/power.sp), which puts a 0 V probe in each block's supply, with the core as schematic, because only there can the bias's headers be probed by name. This ngspice run was made by make datasheet on commit abb6054.
+
+| block | power at typ (mW) |
+|---|---|
+| predriver, on VPRE | 4.33 |
+| last driver stage, on VDRV (drives Cc and the switch's gate) | 8.84 |
+| rail headers and their control | 0.02 |
+| bias, main replica copy | 1.34 |
+| bias, the rest: nine boost copies (wake window only), enable buffers and wake logic | 0.00 |
+| sequencer | 0.004 |
+| VDDD in all | 14.54 |
+| VDDPA, for comparison | 35.02 |
+
+The power-down current at fast_hot by block, from the same bench and commit:
+
+| block | current at fast_hot (uA) |
+|---|---|
+| VDDPA (switch, clamp, shunt and network leakage) | 0.0183 |
+| VDDD, sequencer | 0.1337 |
+| VDDD, driver rail headers and the driver behind them | 0.0486 |
+| VDDD, bias main copy header | 0.00355 |
+| VDDD, bias boost copies' header | 0.03195 |
+| VDDD, rest of the bias | 0.009121 |
+| both supplies | 0.2453 |
+
+Drain efficiency is Pout over the power from VDDPA. PAE is Pout less the carrier power that the 50 ohm source delivers into RFIN, over the power from both supplies, VDDPA and VDDD (benches/measure_pa.inc). VDDD feeds the driver, the bias and the sequencer, so PAE counts them all.
+
+## Inputs
+
+Each input's load is given as the charge it draws over one rising edge from 0 to VDDD, divided by VDDD, from the same ports runs. RFIN and CLK are measured in power-down (before EN) and in the burst. RFIN feeds the predriver's first inverter on its own rail (VPRE), and EN, CLK and RST_N feed the sequencer's standard cells.
+
+| corner | RFIN, burst (fF) | RFIN, power-down (fF) | CLK, burst (fF) | CLK, power-down (fF) | EN (fF) | RST_N (fF) |
+|---|---|---|---|---|---|---|
+| typ | 42.8 | 27.2 | 2.7 | 2.6 | 5.8 | 5.5 |
+| slow_hot | 40.4 | 26.1 | 2.6 | 2.4 | 5.5 | 5.2 |
+| slow_cold | 40.4 | 25.7 | 2.5 | 2.4 | 5.5 | 5.3 |
+| fast_hot | 45.2 | 45.2 | 2.9 | 2.7 | 6.1 | 5.8 |
+
+RFIN must be a square carrier from 0 to VDDD with a duty cycle near 50 %. The benches drive it through 50 ohm with linear ramps of 100 ps (80 ps from 10 to 90 %). Slower ramps at slow_hot, the corner with the least margin, give the figures below (pa bench, make pex, extracted core).
+
+| ramp (ps) | 10 to 90 % (ps) | Pout (dBm) | drain efficiency (%) | PAE (%) |
 |---|---|---|---|---|
-| fast_hot | extracted core | 0.2368 | 0.01831 | 0.2185 |
-| ff_hot_low | extracted core | 0.2212 | 0.01757 | 0.2037 |
-| fast_hot | schematic | 0.2364 | 0.01831 | 0.2181 |
-| ff_hot_low | schematic | 0.2212 | 0.01757 | 0.2037 |
+| 100 | 80 | 11.59 | 52.9 | 35.6 |
+| 200 | 160 | 11.55 | 52.9 | 35.5 |
+| 300 | 240 | 11.50 | 52.9 | 35.4 |
+
+The third harmonic at the antenna port is -32.3 dBc at typ (pa bench, make pex). The specification bounds only the second.
 
 ## Stress
 
 The switch's peaks are held to two sets of limits. The specification bounds the drain at 3.6 V, at every corner and in every transient. The kit's sg13_hv model card gives VDS_MAX, VGD_MAX, VGS_MAX and VGB_MAX of 3.0, 3.0, 3.0 and 3.0 V, and VDB_MAX and VSB_MAX of 1.6 and 1.6 V (libs.tech/ngspice/models/sg13g2_moshv_parm.lib of the kit, read by make datasheet). The switch's source and bulk are both on the core's VSS, so its gate-to-source peak is also its gate-to-bulk peak and its drain peak is also its drain-to-bulk peak. A margin is the limit less the peak, and a negative one means the peak is above the limit.
 
-The runs of make pex (commit ea34fb6) and make corners (commit ea34fb6) cover the pa, wake and reset benches at the corners and crossings, the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only.
+The runs of make pex (commit 084c56d) and make corners (commit 084c56d) cover the pa, wake and reset benches at the corners and crossings, the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only.
 
 | peak | worst | where | from | card limit | margin to card | specification | margin to specification |
 |---|---|---|---|---|---|---|---|
-| peak drain voltage over EN rising, steady state and EN falling (signoff run) | 2.62 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.38 V | 3.6 V | +0.98 V |
-| peak drain voltage with RST_N asserted in the middle of a burst (signoff run) | 2.615 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.38 V | 3.6 V | +0.98 V |
-| drain to source, every run of make pex | 4.215 V | vswr fast_hot load_phase=315 | extracted core | VDS_MAX 3.0 V | -1.21 V | 3.6 V | -0.61 V |
-| drain to gate, every run of make pex | 3.698 V | vswr fast_hot load_phase=315 | extracted core | VGD_MAX 3.0 V | -0.70 V |  |  |
-| gate to source and bulk, every run of make pex | 1.603 V | wake slow_cold | extracted core | VGS_MAX 3.0 V | +1.40 V |  |  |
-| drain to bulk, every run of make pex | 4.215 V | vswr fast_hot load_phase=315 | extracted core | VDB_MAX 1.6 V | -2.61 V |  |  |
-| drain to source, every run of make corners | 2.809 V | pa ff_hot_wcscap | schematic | VDS_MAX 3.0 V | +0.19 V | 3.6 V | +0.79 V |
-| drain to gate, every run of make corners | 2.295 V | pa ff_hot_wcscap | schematic | VGD_MAX 3.0 V | +0.71 V |  |  |
-| gate to source and bulk, every run of make corners | 1.629 V | wake slow_cold | schematic | VGS_MAX 3.0 V | +1.37 V |  |  |
-| drain to bulk, every run of make corners | 2.809 V | pa ff_hot_wcscap | schematic | VDB_MAX 1.6 V | -1.21 V |  |  |
+| peak drain voltage over EN rising, steady state and EN falling (signoff run) | 2.457 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.54 V | 3.6 V | +1.14 V |
+| peak drain voltage with RST_N asserted in the middle of a burst (signoff run) | 2.456 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.54 V | 3.6 V | +1.14 V |
+| drain to source, every run of make pex | 3.292 V | vswr ff_cold load_phase=270 stop_phase=5 | extracted core | VDS_MAX 3.0 V | -0.29 V | 3.6 V | +0.31 V |
+| drain to gate, every run of make pex | 2.677 V | vswr ff_cold load_phase=270 stop_phase=5 | extracted core | VGD_MAX 3.0 V | +0.32 V |  |  |
+| gate to source and bulk, every run of make pex | 1.62 V | wake slow_cold | extracted core | VGS_MAX 3.0 V | +1.38 V |  |  |
+| drain to bulk, every run of make pex | 3.292 V | vswr ff_cold load_phase=270 stop_phase=5 | extracted core | VDB_MAX 1.6 V | -1.69 V |  |  |
+| drain to source, every run of make corners | 2.94 V | wake ff_hot_wcscap en_delay=5n | schematic | VDS_MAX 3.0 V | +0.06 V | 3.6 V | +0.66 V |
+| drain to gate, every run of make corners | 2.42 V | wake ff_hot_wcscap en_delay=5n | schematic | VGD_MAX 3.0 V | +0.58 V |  |  |
+| gate to source and bulk, every run of make corners | 1.642 V | wake slow_cold | schematic | VGS_MAX 3.0 V | +1.36 V |  |  |
+| drain to bulk, every run of make corners | 2.94 V | wake ff_hot_wcscap en_delay=5n | schematic | VDB_MAX 1.6 V | -1.34 V |  |  |
 
-With the antenna at VSWR 3:1 (a lumped load that reflects a third of the wave at eight phases, 45 degrees apart, benches/vswr.sp), fast_hot, extracted core (make pex, commit ea34fb6), the burst runs from EN's rise to its fall and the stop from EN's fall to the end of the run, at one stop phase for each load phase. The range is over the eight load phases.
+With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 0.5 at eight phases, 45 degrees apart, benches/antenna.inc), extracted core, make pex on commit 084c56d. The vswr bench runs a burst from EN's rise to its fall, then the stop. EN falls at a stop phase of 0 to 7 eighths of a carrier period, and the reset bench drives the same antenna with RST_N at eight phases. make pex takes the load phases with the highest drain peaks for the full stop and reset sweeps; the runs that this record holds are at fast_hot load phases 0, 45, 90, 135, 180, 315 at stop phases 0, 2, 4, 6, load phases 225, 270 at stop phases 0, 1, 2, 3, 4, 5, 6, 7, and the reset bench at load phase 270; at ff_cold load phases 225, 270 at stop phases 0, 1, 2, 3, 4, 5, 6, 7, and the reset bench at load phase 270. A row's range is over its runs. While the gate is above the switch's threshold (1 uA/um on a copy of the switch, as in the wake bench) the switch conducts, and the drain must then stay at most the card's 3.0 V.
 
-| peak | worst | where | range | card limit | margin to card | specification | margin to specification |
-|---|---|---|---|---|---|---|---|
-| drain to source, steady burst | 3.158 V | vswr fast_hot load_phase=270 | 2.179 to 3.158 V | VDS_MAX 3.0 V | -0.16 V | 3.6 V | +0.44 V |
-| drain to source, stop after EN falls | 4.215 V | vswr fast_hot load_phase=315 | 2.331 to 4.215 V | VDS_MAX 3.0 V | -1.21 V | 3.6 V | -0.61 V |
-| drain to gate, burst and stop | 3.698 V | vswr fast_hot load_phase=315 | 1.662 to 3.698 V | VGD_MAX 3.0 V | -0.70 V |  |  |
-| gate to source, burst and stop | 1.443 V | vswr fast_hot load_phase=315 | 1.369 to 1.443 V | VGS_MAX 3.0 V | +1.56 V |  |  |
+| corner | peak | worst | where | range | runs | card limit | margin to card | specification | margin to specification |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_hot | drain to source, steady burst | 3.105 V | vswr fast_hot load_phase=270 stop_phase=0 | 2.171 to 3.105 V | 40 | VDS_MAX 3.0 V | -0.10 V | 3.6 V | +0.50 V |
+| fast_hot | drain to gate, steady burst | 2.56 V | vswr fast_hot load_phase=270 stop_phase=0 | 1.655 to 2.56 V | 40 | VGD_MAX 3.0 V | +0.44 V |  |  |
+| fast_hot | drain to source, stop after EN falls | 3.125 V | vswr fast_hot load_phase=270 stop_phase=2 | 2.314 to 3.125 V | 40 | VDS_MAX 3.0 V | -0.12 V | 3.6 V | +0.48 V |
+| fast_hot | drain to source while the gate is above the switch's threshold | 2.478 V | vswr fast_hot load_phase=90 stop_phase=0 | 1.083 to 2.478 V | 40 | VDS_MAX 3.0 V | +0.52 V | 3.6 V | +1.12 V |
+| fast_hot | drain to gate, burst and stop | 2.578 V | vswr fast_hot load_phase=270 stop_phase=4 | 1.655 to 2.578 V | 40 | VGD_MAX 3.0 V | +0.42 V |  |  |
+| fast_hot | gate to source, burst and stop | 1.455 V | vswr fast_hot load_phase=270 stop_phase=0 | 1.378 to 1.455 V | 40 | VGS_MAX 3.0 V | +1.54 V |  |  |
+| fast_hot | drain to source, RST_N mid-burst | 3.126 V | reset fast_hot vswr=3 load_phase=270 reset_phase=4 | 3.123 to 3.126 V | 8 | VDS_MAX 3.0 V | -0.13 V | 3.6 V | +0.47 V |
+| ff_cold | drain to source, steady burst | 3.272 V | vswr ff_cold load_phase=270 stop_phase=0 | 3.071 to 3.272 V | 16 | VDS_MAX 3.0 V | -0.27 V | 3.6 V | +0.33 V |
+| ff_cold | drain to gate, steady burst | 2.659 V | vswr ff_cold load_phase=270 stop_phase=0 | 2.467 to 2.659 V | 16 | VGD_MAX 3.0 V | +0.34 V |  |  |
+| ff_cold | drain to source, stop after EN falls | 3.292 V | vswr ff_cold load_phase=270 stop_phase=5 | 3.074 to 3.292 V | 16 | VDS_MAX 3.0 V | -0.29 V | 3.6 V | +0.31 V |
+| ff_cold | drain to source while the gate is above the switch's threshold | 2.011 V | vswr ff_cold load_phase=270 stop_phase=5 | 1.306 to 2.011 V | 16 | VDS_MAX 3.0 V | +0.99 V | 3.6 V | +1.59 V |
+| ff_cold | drain to gate, burst and stop | 2.677 V | vswr ff_cold load_phase=270 stop_phase=5 | 2.467 to 2.677 V | 16 | VGD_MAX 3.0 V | +0.32 V |  |  |
+| ff_cold | gate to source, burst and stop | 1.52 V | vswr ff_cold load_phase=270 stop_phase=0 | 1.518 to 1.52 V | 16 | VGS_MAX 3.0 V | +1.48 V |  |  |
+| ff_cold | drain to source, RST_N mid-burst | 3.291 V | reset ff_cold vswr=3 load_phase=270 reset_phase=3 | 3.289 to 3.291 V | 8 | VDS_MAX 3.0 V | -0.29 V | 3.6 V | +0.31 V |
 
-Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, which the runs above miss at 4.215 V. Its VDS_MAX of the card is exceeded wherever its margin above is negative, and the switch then holds only the specification's limit. The drain-to-bulk junction is the drain's own voltage, so every burst exceeds the card's VDB_MAX of 1.6 V. The card's junction limit is not what the junction breaks down at: the design review quotes the SG13G2 Process Specification (HV NMOS) with a drain breakdown of at least 5.3 V, 1.08 V above the highest drain peak here, 4.215 V. That document's text was not read here. The gate's oxide sees the drain-to-gate voltage while the drain is high and the gate-to-source voltage while the switch is on. Both are held to the card's 3.0 V, with the margins above. The same process specification gives a gate-to-source rating of 3.3 V only for gate lengths of 0.6 um and more, and the switch has L = 0.45 um, so that rating does not cover it, and the card's limits are the ones held.
+The table holds only the runs of this record. Cases run outside it, and every peak still above a limit, are in the section Open items, which is the project's list of open items (signoff/pending).
+
+The stop with the highest drain peak of these runs, ff_cold load_phase=270 stop_phase=5, is shown below from EN's fall: the drain, the switch's gate and the feed choke's current (the current in its DC resistance), from the vswr bench rerun by make datasheet on commit abb6054, extracted core. It printed a drain peak after EN falls of 3.292 V, a drain peak while the gate was above the switch's threshold (0.6338 V there) of 2.011 V over the whole run, and 3.272 V in the burst before the stop.
+
+![the stop into VSWR 3:1: drain, gate and choke current](figures/stop_vswr.png)
+
+Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, which every run above meets. The card's VDS_MAX of 3.0 V is the model's safe-operating bound. Where a drain margin to it is negative, the switch holds only the specification's limit, and the process specification's breakdown below is what that limit stands on.
+
+| rating | value | what it covers | held |
+|---|---|---|---|
+| drain-source breakdown BVDSSNHV045 | at least 5.3 V, 6.1 V typical | W x L = 10 x 0.45 um, VGS = VBS = 0, at 100 pA/um | by every drain peak, 2.01 V above the highest, 3.292 V |
+| drain junction to p-well breakdown BVNPWhv | 12 V | the drain-to-bulk junction | by every drain peak |
+| gate-source rating | at most 3.3 V at 27 C | L of 0.6 um and more | not applicable: the switch has L = 0.45 um |
+
+The ratings above are from the SG13G2 Process Specification, Rev. 1.2, section 2.4 (HV-NMOS), read by make datasheet from the kit's libs.doc/doc/SG13G2_os_process_spec.pdf. The drain-to-bulk junction sees the drain's own voltage, so every burst exceeds the card's VDB_MAX of 1.6 V, which is a model bound far below the junction's breakdown of 12 V. The gate's oxide sees the drain-to-gate voltage while the drain is high and the gate-to-source voltage while the switch is on. The process specification's gate rating covers only gates of 0.6 um and longer, so both are held to the card's 3.0 V, with the margins above.
 
 ## Changes from the published design
 
@@ -178,7 +280,7 @@ The technique is the class-E stage with a sub-threshold gate pre-bias from a res
 |  | published, 0.35 um | Goolark |
 |---|---|---|
 | drain supply | 2.5 V | VDDPA 0.85 to 0.95 V |
-| output power | 20 dBm (100 mW) as the target | at least 10 dBm, 11.69 dBm at slow_hot |
+| output power | 20 dBm (100 mW) as the target | at least 10 dBm, 11.59 dBm at slow_hot |
 | class-E load | 36.06 ohm | about 15 ohm |
 | shunt capacitance | 0.9 pF | 2.16 pF nominal, about 1.05 pF of it switch drain |
 | switch | one device | sg13_hv, 3 mm in 20 instances, L = 0.45 um |
@@ -187,17 +289,17 @@ The technique is the class-E stage with a sub-threshold gate pre-bias from a res
 | matching | L-match, 3.97 nH and 2.2 pF, 50 to 36 ohm | L-match, 2 nH and 0.5 pF, with a 2 nH and 3.9 pF trap at 1.8 GHz |
 | gate bias | divider of 4 kohm and 2 kohm | rppd divider (121 ohm and about 51 kohm) on a replica of the switch |
 | gate low level | set by the drive coupling | clamped to the park voltage VB |
-| drain efficiency | 64.5 % basic, 67.1 % modified | 58.71 % at typ, 53.65 % at slow_hot |
+| drain efficiency | 64.5 % basic, 67.1 % modified | 57.55 % at typ, 52.86 % at slow_hot |
 
-The supply is the first change. The ideal class-E drain peaks at 3.56 VDD, which is 8.9 V at 2.5 V and 3.38 V at 0.95 V, so VDDPA is kept under 1 V to stay within the sg13_hv ratings and the 3.6 V limit. The recorded peaks are lower still (see Stress), because the 68 nH feed is far from a choke and the network was tuned with it in place. At typ the steady drain peak is 2.44 V, 2.72 times VDDPA (make pex, pa bench).
+The supply is the first change. The ideal class-E drain peaks at 3.56 VDD, which is 8.9 V at 2.5 V and 3.38 V at 0.95 V, so VDDPA is kept under 1 V to stay within the sg13_hv ratings and the 3.6 V limit. The recorded peaks are lower still (see Stress), because the 68 nH feed is far from a choke and the network was tuned with it in place. At typ the steady drain peak is 2.42 V, 2.69 times VDDPA (make pex, pa bench).
 
 The load follows from P = 0.577 VDD^2/R (section 2.1, equation 1). At 0.85 V a load of 15 ohm gives 27.8 mW (14.4 dBm) ideal, which leaves room for the switch and coil losses above the 10 dBm asked. The published design, aiming at 100 mW from 2.5 V, needed 36.06 ohm.
 
-The class-E shunt capacitance is 1/(5.447 w R) (equation 7), 2.16 pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 0.70 pF. The shunt MIM (1.07 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune.
+The class-E shunt capacitance is 1/(5.447 w R) (equation 7), 2.16 pF at 15 ohm against 0.9 pF at 36 ohm. It must absorb the switch's drain capacitance, and that bounds the switch width. The 3 mm switch brings about 1.05 pF at 1.5 V, half of the budget, and the drawn drain wiring about 1.04 pF, most of it the Metal2 straps that carry the sources' current beside the drain lines (doc/layout.md). The shunt MIM (0.71 pF) is what was left when the network was tuned in the transient on the extracted core. A switch much wider would need the whole budget and leave nothing to tune.
 
-The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at -36.03 dBc at typ (at most -25 dBc).
+The L-match is redesigned for the 50 to 15 ohm step. Its shunt arm is mostly the second-harmonic trap (2 nH with 3.9 pF, series resonant at 1.8 GHz), which looks like 5.2 pF at 900 MHz, so Cm is only 0.5 pF. The trap holds the second harmonic at -36.46 dBc at typ (at most -25 dBc).
 
-The divider is resized for the sg13_hv threshold. The published divider (4 kohm and 2 kohm) is a plain voltage division. The threshold of this switch at 1 uA/um moves from 0.56 to 0.78 V over the corners and crossings (make pex, wake bench), more than the park window allows, so here the divider hangs from a diode-connected replica of the switch. A sink pulls a fixed share of the replica current through the top resistor, so VB tracks the switch threshold over process and temperature. On the extracted core it parks the gate 35.3 to 65.1 mV below the switch threshold at the first drive edge, inside the 20 to 80 mV that the design aims at.
+The divider is resized for the sg13_hv threshold. The published divider (4 kohm and 2 kohm) is a plain voltage division. The threshold of this switch at 1 uA/um moves from 0.56 to 0.78 V over the corners and crossings (make pex, wake bench), more than the park window allows, so here the divider hangs from a diode-connected replica of the switch. A sink pulls a fixed share of the replica current through the top resistor, so VB tracks the switch threshold over process and temperature. On the extracted core it parks the gate 32.9 to 63.8 mV below the switch threshold at the first drive edge, inside the 20 to 80 mV that the design aims at.
 
 The clamp is new. With a bare coupled gate the 1.2 V drive swings about the park voltage, so the high level gives only about 0.45 V of overdrive for the class-E peak current at slow_hot, and the low level near 0 V puts about 3.5 V across the drain and gate at fast_hot (design review, findings 1 and 2). The clamp (an sg13_hv NMOS from VB to the gate, its gate on the drain) conducts while the drain is high and holds the gate's low level at VB. The whole coupled swing then lands above the park voltage.
 
@@ -209,13 +311,8 @@ signoff/pending lists the rows not met yet and the parts not built yet. It reads
 |---|---|
 | goolark_cas | the 1.5 V mode (stacked switch, its top level and benches cas_pa, cas_wake, cas_reset and cas_pdown) is not built yet, so signoff/goolark_cas.toml does not exist and none of its locked rows is run |
 | goolark_cas_core | the 1.5 V mode's drawn core pa_core_cas and its configuration are not built yet |
-| zero_voltage_turnon | the drain still stands at 1.095 V (typ) to 1.480 V (ff, -40 C) when the gate rises, extracted core, make pex on ea34fb6, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
-| vswr_stop | a stop into a VSWR 3:1 antenna rings the drain above the kit card's 3.0 V and the specification's 3.6 V: 4.215 V (drain to gate 3.698 V) at fast_hot, load phase 315 degrees, the bench's stop phase, extracted core (make pex on ea34fb6), and 3.554 V at load phase 0, stop phase 5, with the switch half on (design review, finding 22); the steady burst reaches 3.158 V (load phase 270); the stop is not reshaped yet and only one stop phase a load phase has been run |
-| source_metal_density | the switch's interior Metal1 source lines carry 0.396 mA average against the kit's 0.36 mA rating in continuous transmit into VSWR 3:1 at fast_hot, margin 0.91 (design review, finding 23) |
-| boost_ground_drop | the boost copies' ground drop (about 1.8 ohm) is not carried in the runs; with it the park margin at fast_hot with the earliest drive edge falls to 17.6 mV on the schematic core, against the 20 mV floor (design review, finding 24) |
-| vddd_power | PAE at typ is 35.5 % on the extracted core (make pex on ea34fb6, 55.2 mW from both supplies) against 40.8 % before the bias redraw, and power-down is 0.237 uA at fast_hot (signoff run of ea34fb6) against 0.171 uA; VDDD's power is not accounted for by block yet (design review, finding 25) |
-| clamp_extraction | the clamp is extracted as M=40 of w=10u against one ng=40 instance in the schematic, so its gate resistance falls from about 35 to 0.9 ohm (design review, finding 26) |
-| drain_sum_farthest | the drain sum and RWD are taken at 38 mOhm, while the truly farthest instance is 45 to 48 mOhm at 85 C (design review, finding 26) |
-| integrator_datasheet | the LEF's pin uses (VDDD, VDRV, VSS), supply current by state, input capacitance, reset rule and on- and off-chip split are not in the datasheet yet (design review, finding 28); its stress table holds the card's limits read from the kit, but the process specification's drain breakdown and gate rating are quoted from the design review, its text not read here (finding 27) |
-| switch_current_budget | the switch carries 118.7 mA at Vds 0.2 V at slow_hot with its gate at the on-level of the extracted pa run (switch_iv, make pex on ea34fb6, schematic switch without the drawn paths), against the design review's budget line of 140 mA (1.5 times the 94 mA class-E peak); the rows it protects are met (Pout 11.69 dBm, drain at most 0.150 V at the end of the on-phase), but the budget is not |
+| zero_voltage_turnon | the drain still stands at 1.122 V (typ) to 1.498 V (ff, -40 C) when the gate rises, extracted core, make pex on 084c56d, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
+| vswr_stop | into a VSWR 3:1 antenna at ff, -40 C, 0.95 V, load phase 315, the stop rings the drain to 3.720 V (stop phase 2), all of it with the gate above the switch threshold, with 3.085 V drain to gate, and RST_N into it to 3.718 V (vswr and reset benches run one by one, extracted core, commits 6415f5c and 552a1bf, since make pex on 084c56d took ff, -40 C at fast_hot's worst load phases); the steady burst peaks at 3.105 V at fast_hot and 3.272 V at ff, -40 C (load phase 270, make pex on 084c56d), against the specification's 3.6 V and the kit card's 3.0 V (design review, finding 22); fast_hot's stop is met (at most 3.126 V, 2.48 V while conducting); three attempts on the stop and one on the match are in doc/failures/stop-mismatched-antenna.md |
+| vddd_power | PAE at typ is 39.06 % on the extracted core against the 40 % aim, with 49.26 mW from both supplies of which VDDD 15.80 mW (pa bench, make pex on 084c56d; signoff run of c949905, 49.263 mW), after the wake window was shortened; power-down is 0.243 uA at fast_hot (signoff run of c949905) against 0.171 uA before the bias redraw, the rise in the sequencer's latch and placed cells (design review, finding 25); three attempts (the wake window, and as trials a narrower predriver output and a narrower last-stage PMOS, 39.34 % and 39.30 %) are in doc/failures/bias-wake-window-power.md |
+| switch_current_budget | the switch carries 120.9 mA at Vds 0.2 V at slow_hot with its gate at the on-level of the extracted pa run (switch_iv, make pex on 084c56d, schematic switch without the drawn paths), against the design review's budget line of 140 mA (1.5 times the 94 mA class-E peak); the rows it protects are met (Pout 11.59 dBm, drain at most 0.154 V at the end of the on-phase), but the budget is not |
 

@@ -39,3 +39,15 @@ Other lengths tried, in the same core-alone deck, with the window taken from the
 With 40 um, the power bench gives 14.59 mW from VDDD at typ on the schematic (boost copies 0.06 mW), and the pa bench at typ on the extracted core gives a PAE of 39.98 % with 49.10 mW from both supplies (see `doc/layout.md`, section Bias ground and supply, for the commit). On the extracted core the last driver stage takes 10.10 mW against 8.85 mW on the schematic, and the bias 1.34 mW, within its 2 mW share.
 
 The rise of the power-down current from 0.171 to 0.237 uA at fast_hot did not come from the bias. The power bench with `burst=0` (schematic, fast_hot) gives the bias 0.045 uA both at commit 4429382 and on the cells of commit e1fc54a, from before the sequencer's latch, while the sequencer went from 0.069 to 0.134 uA. The driver's header and rail take 0.039 uA and VDDPA 0.018 uA in both.
+
+## Toward the 40 % aim
+
+With the driver's two rails of the stop fix (design review, finding 22) and the pa bench's settled window, PAE at typ on the extracted core is 39.06 %, with 49.26 mW from both supplies, VDDD 15.80 mW of it (make pex on 084c56d; the signoff run of c949905 gives the same 49.263 mW). The power bench splits VDDD by block in the datasheet. Three attempts were made on it; the first is the wake window above. The other two were trials on copies of the extracted netlist of commit 552a1bf (the predriver is schematic, the last stage extracted), `GOOLARK_NETLIST=extracted tclsh scripts/bench.tcl pa CORNER`, and are not in the design:
+
+| change | typ: Pout, DE, PAE, VDDD | slow_hot: Pout, DE, PAE |
+|---|---|---|
+| none (make pex on 084c56d) | 12.85 dBm, 57.55 %, 39.06 %, 15.80 mW | 11.59 dBm, 52.86 %, 35.57 % |
+| predriver's output inverter 0.7 times as wide (XMP2 210 um, XMN2 77 um) | 12.86 dBm, 57.45 %, 39.34 %, 15.47 mW | 11.59 dBm, 52.72 %, 35.76 % |
+| last stage's PMOS 700 um instead of 900 um (extracted line edited) | 12.78 dBm, 57.61 %, 39.30 %, 15.31 mW | 11.52 dBm, 52.93 %, 35.80 % |
+
+Each saves 0.3 to 0.5 mW of VDDD, and 40 % needs about 1.1 mW at the same Pout. The rest of VDDD is the switch's gate charge through Cc, which sets Pout, and the predriver's drive of the last stage's input. Both trials would also need the stop, the park margin and the wake-up rerun at every corner before they could land, so neither was kept. The aim stays open as `vddd_power` in `signoff/pending`, with its best figure, 39.06 % as built.
