@@ -70,7 +70,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - about 225 CPU-minutes of simulation, 28 minutes on 8 cores before the flow
      - medium
      - CPU budgets for each run, the model fitted from one run a corner, circuit faults aimed at the pdown bench
-     - CPU times in ``doc/cpu_times.md``. With the extracted core one pdown run takes five times its schematic time (216 CPU-seconds at fast_hot), and the whole ``.ci/run`` of commit d74df82 on a clean clone took 22.0 minutes on 8 cores. With the switch extracted as its 20 instances it took 44 minutes on the landing of the redrawn core and 55.5 minutes in a later run. With a 10 ps maximum step, ``reltol=1e-3`` (47 % of the CPU time, Pout within 0.01 dB) and the tank fault judged at typ alone, the whole ``.ci/run`` of ea34fb6 on a clean clone took 654 s (10.9 minutes) on 8 cores. Once the pa and pdown benches measured settled windows (140 ns and 193 ns), the run of c949905 took 1536 s (25.6 minutes). Shown
+     - CPU times in ``doc/cpu_times.md``. With the extracted core one pdown run takes five times its schematic time (216 CPU-seconds at fast_hot), and the whole ``.ci/run`` of commit d74df82 on a clean clone took 22.0 minutes on 8 cores. With the switch extracted as its 20 instances it took 44 minutes on the landing of the redrawn core and 55.5 minutes in a later run. With a 10 ps maximum step, ``reltol=1e-3`` (47 % of the CPU time, Pout within 0.01 dB) and the tank fault judged at typ alone, the whole ``.ci/run`` of ea34fb6 on a clean clone took 654 s (10.9 minutes) on 8 cores. Once the pa and pdown benches measured settled windows (140 ns and 193 ns), the run of c949905 took 1536 s (25.6 minutes) and that of 089da6e, with nothing else running, 969 s (16.2 minutes). Shown
    * - 11. No zero-voltage switching
      - typical steady burst, schematic of the first cut: the gate rises through mid-swing with the drain at 1.38 V, about 1.5 VDDPA, so the shunt capacitance is discharged through the switch every cycle
      - medium

@@ -30,7 +30,7 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 The extracted column is the recorded `signoff run` of both configurations in the CI run of commit c949905 on a clean clone (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only, the switch as its 20 instances and the clamp as its one), the drawn drain and ground paths as resistors at the core's pins and the boost copies' ground as one in the core, the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists. The crossings, sweeps, mismatch samples of the park margin, VSWR, EN gap and routed-sequencer runs are `make pex` on 084c56d (`doc/runs/corners_pex.md`, extracted core), the model's records are `make model` on 4388f25 (`doc/runs/model.md`), and the schematic record is `make corners` on 084c56d (`doc/runs/corners.md`), each in a clean clone of its commit. Those four commits and the later ones hold the cells, layout and RTL of commit 89f0c49 and the benches that the records run; they changed the scripts that make the records, the records, the documents and the density bench, which no record runs (its antenna's VSWR). A figure is the worst over the locked corners unless a corner is named.
 
-The whole `.ci/run` of c949905 took 1536 s (25.6 minutes) on the 8-core machine, against the project's 30 minutes (`doc/cpu_times.md`).
+The whole `.ci/run` of commit 089da6e, which holds these records, took 969 s (16.2 minutes) on the 8-core machine with nothing else running, against the project's 30 minutes (`doc/cpu_times.md`).
 
 | figure | limit | extracted core | where |
 |---|---|---|---|
@@ -134,7 +134,7 @@ The test command is:
 make test
 ```
 
-It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`: the whole PA with the extracted core, the model, the sequencer's testbench and its flow; `goolark_core.toml`: the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet. On the 8-core machine with nothing else running, the whole `.ci/run` of commit c949905 on a clean clone took 1536 s (25.6 minutes), installing its packages and then running `make test` (`doc/cpu_times.md`).
+It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`: the whole PA with the extracted core, the model, the sequencer's testbench and its flow; `goolark_core.toml`: the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet. On the 8-core machine with nothing else running, the whole `.ci/run` of commit 089da6e on a clean clone took 969 s (16.2 minutes), installing its packages and then running `make test` (`doc/cpu_times.md`).
 
 ## Tools
 

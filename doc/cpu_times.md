@@ -77,3 +77,5 @@ The pa bench now runs to 140 ns and the pdown bench to 193 ns, so that each meas
 ## The records of the redrawn core's repairs
 
 Wall times of the records, each in a clean clone of its commit on the 8-core machine, with other records running beside it: `make pex` of commit 084c56d took 4851 s (80.9 minutes, `JOBS=8`, 169 runs, with `make model` at `JOBS=3` and lowest priority beside it); `make model` of 4388f25 took 22 minutes (`JOBS=5`, 11 runs, beside make pex and make corners). A `make pex` of fa8198c, which adds the load-phase sweep at ff, -40 C (about 185 runs), was stopped after 60 minutes with 78 runs done, beside make corners and the density bench: on the full machine it needs about 95 minutes, so the record of 084c56d stands and the ff, -40 C cases it lacks were run one by one (design review, finding 22).
+
+The whole `.ci/run` of commit 089da6e on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 969 s (16.2 minutes): 104 measurement tests passed, `goolark.toml` took 725 s for its 19 rows and 198 s for its five planted faults, and `goolark_core.toml` drc 74 s, lvs 37 s, pex 30 s, lef 7 s, the core bench 118 s and its fault 42 s, side by side. The cells, layout and benches that CI runs are those of c949905, whose run took 1536 s; that run shared the machine with another clone's build for its first minutes, and the rest of the difference was not traced. Its figures match the record of c949905 (`doc/runs/signoff_goolark.csv`) except the reset bench's rows, which moved by at most 0.05 mV and 0.0001 dB.
