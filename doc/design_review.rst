@@ -140,7 +140,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - continuous transmit into VSWR 3:1 at fast_hot: 0.396 mA a source line against 0.36 mA (margin 0.91)
      - medium
      - Via1 and a 0.5 um Metal2 strap on every source line into a Metal2 comb on the VSS bars; the shunt MIM cut from two 18.6 um to two 15.3 um units for the 336 fF the straps add (``doc/failures/switch-source-electromigration.md``)
-     - Density bench (``benches/density.sp``, extracted core, fast_hot, 8 load phases, commit 50c0c58): D pin at most 61.8 mA average and 89.4 mA RMS (load phase 315). Every conductor of the loop holds its 11-year rating with a margin of at least 1.6, the strap alone 2.4 on average and 1.6 on RMS (``doc/layout.md``). The kit gives no RMS or self-heating rule, so RMS is held against the average rating, which is stricter. Shown
+     - Density bench (``benches/density.sp``, extracted core, fast_hot, 8 load phases, commit 552a1bf, the cells and layout of 89f0c49): D pin at most 62.2 mA average and 89.8 mA RMS (load phase 315; 61.8 and 89.4 mA on commit 50c0c58). Every conductor of the loop holds its 11-year rating with a margin of at least 1.6, the strap alone 2.4 on average and 1.6 on RMS (``doc/layout.md``). The kit gives no RMS or self-heating rule, so RMS is held against the average rating, which is stricter. Shown
    * - 24. The boost copies' ground drop pushes the park margin out of its window
      - fast_hot, EN 5 ns after CLK, schematic core: 17.61 mV with 1.8 ohm in the boost copies' ground
      - high

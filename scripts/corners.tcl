@@ -30,7 +30,7 @@ foreach corner {typ fast_hot} {
 }
 
 # antenna at VSWR 3:1, eight load phases by four stop phases at fast_hot, and
-# eight load phases at ff, -40 C, whose worst load phases are not fast_hot's
+# eight load phases at ff, -40 C, whose worst load phases need not be fast_hot's
 if {$extracted} {
     for {set phase 0} {$phase < 360} {incr phase 45} {
         foreach stop {0 2 4 6} {

@@ -232,7 +232,8 @@ proc datasheet::antenna_coverage {runs} {
         if {![dict exists $settings load_phase]} { fail "an antenna run names no load phase: [dict get $run settings]" }
         set key [list [dict get $run corner] [dict get $settings load_phase]]
         if {[dict get $run bench] eq "vswr"} {
-            dict lappend stops $key [expr {[dict exists $settings stop_phase] ? [dict get $settings stop_phase] : "?"}]
+            if {![dict exists $settings stop_phase]} { fail "a vswr run names no stop phase: [dict get $run settings]" }
+            dict lappend stops $key [dict get $settings stop_phase]
         } else {
             dict lappend resets [dict get $run corner] [dict get $settings load_phase]
         }
