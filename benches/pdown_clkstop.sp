@@ -17,9 +17,13 @@ XPA rfin en clk rst_n rfout vddpa vddd 0 goolark
 RL rfout 0 50
 
 * EN rises 1 ns after edge 2 and falls 1 ns after edge 8, the last, so the
-* sequencer never sees a stop edge. The run ends 250 ns after EN falls and
-* the power-down window is its last 83.3 ns.
+* sequencer never sees a stop edge. The run ends settle after EN falls and
+* the power-down window is its last 83.3 ns. At the slow corners the
+* predriver rail's hold runs longer and its discharge ends later, so make pex
+* gives them a longer settle.
+.param settle=250n
 .param t_off={1n+8*tclk+1n}
+.csparam t_stop={t_off+settle}
 VEN ensrc 0 pwl(0 0 {t_en} 0 {t_en+250p} {vddd} {t_off} {vddd} {t_off+250p} 0)
 REN ensrc en 50
 VRST rstsrc 0 pwl(0 0 {t_rst} 0 {t_rst+250p} {vddd})
@@ -27,9 +31,10 @@ RRST rstsrc rst_n 50
 
 .control
 set num_threads=1
-save i(vpa) i(vdd) v(xpa.d) v(xpa.g) v(xpa.vssc)
-tran 10p 418.6667n 0 10p
+save i(vpa) i(vdd) v(xpa.d) v(xpa.g) v(xpa.vssc) v(en) v(xpa.vpre)
+tran 10p $&t_stop 0 10p
 .endc
 .include measure_stress.inc
 .include measure_pdown.inc
+.include measure_clkstop.inc
 .end

@@ -5,20 +5,40 @@
 * off at once and the last stage's own load then drains the 172 pF, so the
 * gate swing fades over about 20 ns while the predriver, on VPRE, still runs
 * at full swing. A faster fade rings the choke's current into the drain
-* (design review, finding 22). VPRE stays up until DRV_EN falls, and comes up
-* with BIAS_EN ahead of VDRV, so the last stage's input is never left low.
+* (design review, finding 22). VPRE stays up until DRV_EN falls, or until its
+* hold runs out if CLK has stopped, and comes up with BIAS_EN ahead of VDRV,
+* so the last stage's input is never left low while VDRV drives.
 .subckt pa_drvsup VDDD BIAS_EN DRV_EN VDRV VPRE VSS
 XMPG HG BIAS_EN VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=2       ; header off within 2 ns of BIAS_EN
 XMNG HG BIAS_EN VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6         ; VDRV up well before the first edge at 16 ns
 XMPH VDRV HG VDDD VDDD sg13_hv_pmos w=4400u l=0.45u ng=440      ; 46 mV drop at ss 85 C, 41 nA off at ff 85 C
-XMND VDRV HG VSS VSS sg13_hv_nmos w=4u l=0.45u                  ; weak, holds VDRV at ground in power-down only
+XMND VDRV HG VSS VSS sg13_hv_nmos w=4u l=0.45u                  ; weak, so that the last stage's load sets the fade
+XMNE VDRV HP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8            ; empties VDRV once VPRE is off, within 60 ns at ss -40 C
 XCD VDRV VSS cap_cmim w=240u l=240u m=2                         ; 172 pF, sets the fade with the last stage's load
 
-* predriver rail, on while BIAS_EN or DRV_EN is high
+* predriver rail hold
+* DRV_EN falls only on a CLK edge, so with CLK stopped it would hold VPRE and
+* the running predriver on for good. hold is charged while BIAS_EN is high
+* and discharges through XRH after it falls, which ends VPRE's DRV_EN term
+* 59 to 94 ns later. The second CLK edge, at most 42 ns after BIAS_EN, comes
+* first whenever CLK runs, and by then the drive has faded at every corner.
+* hold is low at power-up, so a DRV_EN that powers up high leaves VPRE off.
+XHC hold HG VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2           ; hold up within 5 ns of BIAS_EN
+XHN hold_r HG VSS VSS sg13_hv_nmos w=2u l=0.45u                 ; no current in XRH while BIAS_EN is high
+XRH hold hold_r VSS rppd w=0.5u l=130u                          ; 68 kohm
+XCH hold VSS cap_cmim w=30u l=30u                               ; 1.34 pF
+XHK hold HP VSS VSS sg13_hv_nmos w=2u l=0.45u                   ; clears hold once VPRE is off, so the trip is clean and the lv pair stops leaking
+
+* predriver rail, on while BIAS_EN is high, or while DRV_EN and hold both are
+* The hold input is an lv pair, so that its trip stays near mid-rail at every
+* corner. An hv pair, whose two thresholds nearly fill VDDD at ss, -40 C,
+* tripped 38 ns later there.
 XNRP1 nr_mid BIAS_EN VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2
 XNRP2 nr DRV_EN nr_mid VDDD sg13_hv_pmos w=16u l=0.45u ng=2
+XNRP3 nr hold nr_mid VDDD sg13_lv_pmos w=4u l=0.13u
 XNRN1 nr BIAS_EN VSS VSS sg13_hv_nmos w=4u l=0.45u              ; small, BIAS_EN's edge sets the park margin
-XNRN2 nr DRV_EN VSS VSS sg13_hv_nmos w=4u l=0.45u
+XNRN2 nr DRV_EN nr_ns VSS sg13_hv_nmos w=4u l=0.45u
+XNRN3 nr_ns hold VSS VSS sg13_lv_nmos w=2u l=0.13u
 XB1P nr_b nr VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2
 XB1N nr_b nr VSS VSS sg13_hv_nmos w=8u l=0.45u
 XB2P HP nr_b VDDD VDDD sg13_hv_pmos w=80u l=0.45u ng=8

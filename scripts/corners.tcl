@@ -15,6 +15,13 @@ foreach corner [concat $locked $crossings] {
     lappend runs [list pa $corner] [list wake $corner] [list wake $corner en_delay=5n]
 }
 lappend runs [list pdown fast_hot] [list pdown ff_hot_low]
+
+# EN falling with CLK stopped before the stop, at the sign-off setting at
+# fast_hot, with a longer settle where the predriver rail's hold runs longer
+lappend runs [list pdown_clkstop fast_hot]
+foreach corner {typ slow_hot slow_cold ff_cold} {
+    lappend runs [list pdown_clkstop $corner settle=350n]
+}
 foreach corner {fast_hot ff_cold} {
     for {set phase 0} {$phase < 8} {incr phase} {
         lappend runs [list wake $corner stop_phase=$phase]

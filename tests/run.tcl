@@ -159,6 +159,17 @@ test pdown-missing-supply {a missing VDDD source stops the measurement} {
     list [catch {case pdown_missing} message] [string match "*RHS \"-i(vdd)\" invalid*" $message]
 } {1 1}
 
+# predriver rail after EN falls with CLK stopped
+test clkstop-known {the rail's last fall after EN, dips in the burst ignored} {
+    check [case clkstop_known] {pre_off_ns 60.0 0.2}
+} ok
+test clkstop-early {a rail that falls before EN stops the measurement} {
+    list [catch {case clkstop_early} message] [string match "*the predriver rail fell -40 ns after EN*" $message]
+} {1 1}
+test clkstop-no-fall {a rail that never falls stops the measurement} {
+    list [catch {case clkstop_no_fall} message] [string match "*measure  t_pre_fall  when(WHEN) : out of interval*" $message]
+} {1 1}
+
 # the model, sequencer and datasheet scripts' own tests
 foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     source $file
