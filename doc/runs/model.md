@@ -1,23 +1,23 @@
 # Model fit at every corner and crossing
 
-Written by scripts/make_model.tcl (make model) on commit 4388f25. Each corner is one ngspice run of the whole PA (pa_core extracted by Magic, capacitance only, the rest as schematic) with VDDPA held at the corner's own value for the wake-up, then stepped by +50, -50 and -100 mV, and EN falling after the last level. The power law and the envelope are fitted on the three stepped levels, the wake-up and the stop; the model (model/pa_model.sv in Icarus) is then compared with the transistors at the corner's own VDDPA, which the fit did not use. Every Pout is the average of the last five carrier periods of its level.
+Written by scripts/make_model.tcl (make model) on commit 49c2d7a. Each corner is one ngspice run of the whole PA (pa_core extracted by Magic, capacitance only, the rest as schematic) with VDDPA held at the corner's own value for the wake-up, then stepped by +50, -50 and -100 mV, and EN falling after the last level. The power law and the envelope are fitted on the three stepped levels, the wake-up and the stop; the model (model/pa_model.sv in Icarus) is then compared with the transistors at the corner's own VDDPA, which the fit did not use. Every Pout is the average of the last five carrier periods of its level.
 
 | corner | process | temp (C) | VDDPA (V) | K_POUT | N_POUT | DE_REF (%) | N_DE | T_RISE (ns) | TAU_RISE (ns) | T_FADE (ns) | TAU_FADE (ns) | model Pout (dBm) | transistors (dBm) | error (dB) | model wake (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | tt | 27 | 0.9 | 0.61721 | 1.907 | 57.537 | -0.092473 | -1.5224 | 5.2136 | 10.778 | 10.945 | 12.7981 | 12.8852 | 0.0871 | 29.9 |
-| slow_hot | ss | 85 | 0.85 | 0.51916 | 1.9154 | 52.934 | -0.10404 | -1.2774 | 5.4741 | 9.7678 | 11.759 | 11.5358 | 11.5993 | 0.0635 | 30.7 |
-| slow_cold | ss | -40 | 0.85 | 0.60486 | 1.959 | 56.574 | -0.14162 | -1.3025 | 5.6575 | 10.097 | 8.4872 | 12.1897 | 12.2600 | 0.0703 | 31.1 |
-| fast_hot | ff | 85 | 0.95 | 0.60149 | 1.8655 | 57.182 | -0.037003 | -2.0262 | 4.8036 | 10.05 | 12.319 | 13.1736 | 13.2095 | 0.0359 | 28.5 |
-| ff_cold | ff | -40 | 0.95 | 0.68205 | 1.9039 | 60.706 | -0.054048 | -2.1933 | 5.1297 | 11.24 | 8.6997 | 13.7098 | 13.7673 | 0.0575 | 29.1 |
-| ff_hot_low | ff | 85 | 0.85 | 0.57884 | 1.8647 | 56.549 | -0.076337 | -1.9238 | 4.9324 | 9.2595 | 12.822 | 12.0362 | 12.0741 | 0.0379 | 28.9 |
-| ss_hot_typcap | ss | 85 | 0.85 | 0.54444 | 1.8988 | 55.215 | -0.10882 | -1.3617 | 5.6142 | 8.6677 | 11.067 | 11.7357 | 11.8217 | 0.0860 | 31.0 |
-| ff_hot_wcscap | ff | 85 | 0.95 | 0.55974 | 1.9288 | 53.603 | -0.078897 | -2.2094 | 5.1657 | 12.723 | 14.603 | 12.8502 | 12.9197 | 0.0695 | 29.1 |
-| ss_hot_bcscap | ss | 85 | 0.85 | 0.54583 | 1.8945 | 56.805 | -0.12387 | -1.3158 | 5.5084 | 7.7455 | 10.26 | 11.7520 | 11.8404 | 0.0884 | 30.8 |
-| tt_cold | tt | -40 | 0.9 | 0.66071 | 1.9202 | 59.354 | -0.10065 | -1.523 | 5.3457 | 11.09 | 9.0564 | 13.0880 | 13.1935 | 0.1055 | 30.2 |
-| tt_hot | tt | 85 | 0.9 | 0.57509 | 1.8924 | 55.63 | -0.087037 | -1.5168 | 5.0607 | 10.27 | 12.973 | 12.4973 | 12.5648 | 0.0675 | 29.6 |
+| typ | tt | 27 | 0.9 | 0.6172 | 1.907 | 57.537 | -0.092482 | -1.521 | 5.2138 | 10.784 | 10.947 | 12.7980 | 12.8852 | 0.0872 | 29.9 |
+| slow_hot | ss | 85 | 0.85 | 0.51915 | 1.9154 | 52.934 | -0.10403 | -1.2787 | 5.477 | 9.7743 | 11.755 | 11.5356 | 11.5992 | 0.0636 | 30.7 |
+| slow_cold | ss | -40 | 0.85 | 0.60484 | 1.959 | 56.574 | -0.14161 | -1.3029 | 5.659 | 10.102 | 8.4893 | 12.1895 | 12.2598 | 0.0703 | 31.1 |
+| fast_hot | ff | 85 | 0.95 | 0.60153 | 1.8662 | 57.184 | -0.036399 | -2.0263 | 4.8043 | 10.055 | 12.321 | 13.1739 | 13.2097 | 0.0358 | 28.5 |
+| ff_cold | ff | -40 | 0.95 | 0.68205 | 1.9041 | 60.706 | -0.054048 | -2.193 | 5.1298 | 11.245 | 8.7007 | 13.7098 | 13.7673 | 0.0575 | 29.1 |
+| ff_hot_low | ff | 85 | 0.85 | 0.57882 | 1.8647 | 56.549 | -0.076345 | -1.9235 | 4.9326 | 9.2647 | 12.825 | 12.0361 | 12.0740 | 0.0379 | 28.9 |
+| ss_hot_typcap | ss | 85 | 0.85 | 0.54441 | 1.8987 | 55.215 | -0.10883 | -1.3635 | 5.6178 | 8.6731 | 11.07 | 11.7353 | 11.8214 | 0.0861 | 31.0 |
+| ff_hot_wcscap | ff | 85 | 0.95 | 0.55974 | 1.9288 | 53.603 | -0.078897 | -2.209 | 5.1659 | 12.728 | 14.604 | 12.8502 | 12.9197 | 0.0695 | 29.1 |
+| ss_hot_bcscap | ss | 85 | 0.85 | 0.54579 | 1.8945 | 56.805 | -0.12387 | -1.3185 | 5.5134 | 7.7514 | 10.263 | 11.7515 | 11.8400 | 0.0885 | 30.8 |
+| tt_cold | tt | -40 | 0.9 | 0.6607 | 1.9203 | 59.354 | -0.10066 | -1.5213 | 5.3457 | 11.095 | 9.0606 | 13.0880 | 13.1935 | 0.1055 | 30.2 |
+| tt_hot | tt | 85 | 0.9 | 0.57507 | 1.8924 | 55.63 | -0.087033 | -1.5152 | 5.0606 | 10.275 | 12.978 | 12.4972 | 12.5647 | 0.0675 | 29.6 |
 
 Temperature terms of the typical fit (from tt at -40, 27 and 85 C, a line through zero at 27 C): TC_POUT_PER_C = -0.001105, TC_DE_PER_C = -0.0005141.
 The typical model with these terms at tt_cold (-40 C, 0.9 V) gives 13.108 dBm against 13.194 dBm on the transistors, 0.085 dB apart.
-The typical model with these terms at tt_hot (85 C, 0.9 V) gives 12.510 dBm against 12.565 dBm on the transistors, 0.054 dB apart.
+The typical model with these terms at tt_hot (85 C, 0.9 V) gives 12.510 dBm against 12.565 dBm on the transistors, 0.055 dB apart.
 
 The tables beside this record (model_params.csv, model_points.csv, model_curves.csv, model_envelope.csv) are generated by the same run.
