@@ -652,6 +652,7 @@ proc datasheet::compose {data run out} {
     lappend text "## Enable, clock and reset" ""
     lappend text "The sequencer turns the PA on and off from EN, clocked by CLK. When EN rises, the gate bias and the driver rail are switched on at once, and the carrier is released on the next rising CLK edge, 16 to 20 ns later. When EN falls, the bias and the rail are switched off at once, so the drive fades out over about 10 ns. The carrier is gated off on the second rising CLK edge after EN fell. The PA does not start again before that edge. If EN is high by then, the bias comes on right after it and the carrier one clock period later. The flip-flops are clocked only from EN's rise to the end of the stop, so CLK can keep running in power-down." ""
     lappend text [table {signal requirement} {
+        {RFIN "900 MHz, 0 to VDDD, toggling from before the first rising CLK edge after EN rises until the stop has run (with CLK stopped, until the predriver's rail has gone off). Held at a level meanwhile, it can leave the switch on, and the drain then rings above the specification's 3.6 V."}
         {CLK "48 MHz, 0 to VDDD. It may stop at either level at any time."}
         {EN "both edges launched 1 to 5 ns after a rising CLK edge"}
         {RST_N "asynchronous, active low, at least 1 ns long, with CLK running or stopped"}
@@ -672,9 +673,10 @@ proc datasheet::compose {data run out} {
         {"driver, bias and sequencer supply VDDD" 1.14 1.26 V}
         {temperature -40 85 C}
         {carrier "" 900 MHz}
-        {"sequencer clock CLK" "" 48 MHz}
+        {"sequencer clock CLK" 48 48 MHz}
         {load "" 50 ohm}
     }] ""
+    lappend text "The wake-up waits for the first rising CLK edge after EN, so the wake-up figures hold at 48 MHz." ""
     lappend text "The specification's rows are judged at the locked corners below. The corner runs (make corners, make pex) add five crossings of the same ranges, and the model's records add the typical process at -40 and 85 C." ""
     set rows {}
     foreach corner [dict get $data corners] {
