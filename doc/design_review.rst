@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, a second review added one case on reset, a review of the first cut added findings 11 to 13, the review of the drawn core findings 14 to 21, and the review of the redrawn core findings 22 to 28. Each finding below has the run or test that shows it on the transistors and its state now. The figures are from the redrawn, extracted core (pa_core extracted by Magic, capacitance only, the switch as its 20 instances, the drawn drain and ground paths carried as resistors at the core's pins, the boost copies' ground as a resistor in the core, the rest of the PA as schematic):
+The plan was reviewed before any circuit existed, a second review added one case on reset, a review of the first cut added findings 11 to 13, the review of the drawn core findings 14 to 21, and the review of the redrawn core findings 22 to 28. Findings 34 and 35 are cases met after that review, and findings 29 to 33 belong to the later modes, which are not built yet. Each finding below has the run or test that shows it on the transistors and its state now. The figures are from the redrawn, extracted core (pa_core extracted by Magic, capacitance only, the switch as its 20 instances, the drawn drain and ground paths carried as resistors at the core's pins, the boost copies' ground as a resistor in the core, the rest of the PA as schematic):
 
-- "signoff run" is the recorded ``signoff run`` of both configurations in ``doc/runs/signoff.md`` (extracted core, the CI run of commit c949905 on a clean clone);
-- "make pex" is ``doc/runs/corners_pex.md`` (extracted core, the corners, crossings, sweeps, mismatch samples, VSWR, EN gap, routed-sequencer, switch current and ports runs, commit 084c56d);
-- "make model" is ``doc/runs/model.md`` (commit 4388f25);
-- "make corners" is ``doc/runs/corners.md`` (schematic, commit 084c56d).
+- "signoff run" is the recorded ``signoff run`` of both configurations in ``doc/runs/signoff.md`` (extracted core, the CI run of commit 9753664 on a clean clone);
+- "make pex" is ``doc/runs/corners_pex.md`` (extracted core, the corners, crossings, sweeps, mismatch samples, VSWR, EN gap, routed-sequencer, switch current, ports and clock-stopped runs, commit 49c2d7a);
+- "make model" is ``doc/runs/model.md`` (commit 49c2d7a);
+- "make corners" is ``doc/runs/corners.md`` (schematic, commit 49c2d7a).
 
-Each was made in a clean clone of its commit. The four commits hold the cells, layout and RTL of commit 89f0c49 and the benches that the records run: the commits after it changed the scripts that run the records, the records, the documents and the density bench, which no record runs. make model of 4388f25 also wrote the model's defaults (``model/pa_model_typical.svh``); the signoff run's model bench passes the parameters it fits at each corner and runs no stop, so those defaults do not enter its figures.
+Each was made in a clean clone of its commit, and 9753664 holds the cells, layout, RTL and benches of 49c2d7a. make model of 49c2d7a also wrote the model's defaults (``model/pa_model_typical.svh``); the signoff run's model bench passes the parameters it fits at each corner and runs no stop, so those defaults do not enter its figures.
 
 A block bench is a run of one block with a stand-in of the rest, made while that block was designed. Those decks are not kept in the project, and their figures are marked as such.
 
@@ -50,7 +50,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - fast_hot, 1.26 V, 48 MHz: 0.9 uA for each idle flip-flop
      - high
      - Flip-flops on ``gclk = CLK | !run``, ``run = EN | DRV_EN``
-     - ``idd_off_ua`` at fast_hot: 0.243 uA, of which 0.233 uA from VDDD (signoff run and make pex; it was 0.171 uA before the bias redraw, finding 25). The planted fault that removes the gate is caught by the row ``idd_off`` (signoff run), and the sequencer's testbench also fails under it (384 failures in ``make seq_bench`` on a patched copy), because a register written in a long gap must keep its value over two CLK edges. Shown, with a small catch margin, because the rest of the PA draws far less than budgeted
+     - ``idd_off_ua`` at fast_hot: 0.247 uA, of which 0.229 uA from VDDD (signoff run and make pex; it was 0.171 uA before the bias redraw, finding 25). The planted fault that removes the gate is caught by the row ``idd_off`` (signoff run), and the sequencer's testbench also fails under it (384 failures in ``make seq_bench`` on a patched copy), because a register written in a long gap must keep its value over two CLK edges. Shown, with a small catch margin, because the rest of the PA draws far less than budgeted
    * - 7. Driver leakage in power-down
      - fast_hot: 700 um of sg13_lv off devices leak 3 to 7 uA
      - high
@@ -65,7 +65,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - slow_cold against fast_hot: 75 mV of spread in a 60 mV window, and 28 mV of RF drag on the replica
      - medium
      - VB decoupling of 50.7 pF, replica fed from a mirror with a current-ratio sink, nine wake copies for the settling; XRTOP lengthened to 4.05 um (finding 13)
-     - ``park_margin_mv`` in the wake bench at every corner and crossing, with EN 1 ns and 5 ns after the clock edge: 32.9 mV (fast_hot) to 67.3 mV (slow_hot, EN 5 ns after the edge), with the boost copies' ground drop carried (make pex), and 33.2 to 51.2 mV over ten mismatch samples each at typ and fast_hot with EN 5 ns after the edge (findings 21 and 24). Shown, inside the 20 to 80 mV window by 12.9 mV and 12.7 mV. ``vb_park_v`` is 0.52 V (ff, 85 C, cap wcs) to 0.71 V (slow_cold) 15 ns after EN. ``i_park_ua`` does not show a park current yet: Rg with Cc and the gate gives about 34 ns, so the gate is still well below VB when the drive starts, and the figure (-43 to -25 uA) is the feed network recharging. A park current needs a longer bias-only phase than the sequence has
+     - ``park_margin_mv`` in the wake bench at every corner and crossing, with EN 1 ns and 5 ns after the clock edge: 32.9 mV (fast_hot) to 67.3 mV (slow_hot, EN 5 ns after the edge), with the boost copies' ground drop carried (make pex), and 32.1 to 50.0 mV over ten mismatch samples each at typ and fast_hot with EN 5 ns after the edge (findings 21 and 24). Shown, inside the 20 to 80 mV window by 12.1 mV and 12.7 mV. ``vb_park_v`` is 0.52 V (ff, 85 C, cap wcs) to 0.71 V (slow_cold) 15 ns after EN. ``i_park_ua`` does not show a park current yet: Rg with Cc and the gate gives about 34 ns, so the gate is still well below VB when the drive starts, and the figure (-43 to -25 uA) is the feed network recharging. A park current needs a longer bias-only phase than the sequence has
    * - 10. Sign-off time
      - about 225 CPU-minutes of simulation, 28 minutes on 8 cores before the flow
      - medium
@@ -115,7 +115,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - the bias's gated rails floated in power-down, so ngspice found the slow_cold operating point only through its transient fallback
      - high
      - Pull-downs XPDM and XPDB on the gated rails, held by en_b (``doc/failures/bias-powerdown-rails.md``, ``doc/failures/seq-operating-point.md``)
-     - Operating points of make pex: 165 runs by gmin stepping and 4 direct, none by the transient fallback, slow_cold included. ``idd_off_ua`` at fast_hot 0.243 uA (signoff run). Shown
+     - Operating points of make pex: 176 runs by gmin stepping and 4 direct, none by the transient fallback, slow_cold included. ``idd_off_ua`` at fast_hot 0.247 uA (signoff run). Shown
    * - 19. Reset does not clear the flip-flops
      - RST_N acted only through BIAS_EN; a short reset or one with CLK stopped left DRV_EN at its power-up value
      - high
@@ -125,17 +125,17 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - the EN gap, the slow_cold operating point and the unsimulated routed sequencer stood in prose while ``signoff/pending`` was empty
      - medium
      - Every open item is a row of ``signoff/pending`` with its reason; the records are made from the landed code
-     - ``signoff/pending`` holds the open rows, printed by CI. The signoff run is of c949905, make corners of 084c56d, make model of 4388f25 and make pex of 084c56d; none of the commits after 89f0c49 changes a cell, the layout, the RTL or a bench that a record runs (make model of 4388f25 wrote the model's defaults, which the signoff run's model bench does not read). Shown
+     - ``signoff/pending`` holds the open rows, printed by CI. The signoff run is of 9753664, and make corners, make model and make pex of 49c2d7a, which holds the cells, layout, RTL and benches of 9753664 (make model wrote the model's defaults, which the signoff run's model bench does not read). Shown
    * - 21. The core is a long strip with its replica far from the switch
      - 1.59 mm by 0.16 mm; the main replica 0.25 to 0.55 mm from the switch; the park margin 1 mV inside its window and never sampled under mismatch
      - medium
      - Floorplan of 560.5 um by 298.1 um (0.167 mm², aspect 1.88), the main replica XMAIN 41 um above the switch's top row, centre to centre, with the switch's finger width, length and orientation, the nine boost copies in two rows across the core, every pin on the edge (``doc/layout.md``)
-     - Park margin over ten fixed-seed mismatch samples with EN 5 ns after the clock edge: 49.0 to 51.2 mV at typ and 33.2 to 35.8 mV at fast_hot (make pex). signoff's lef check of the core (signoff run). Shown
+     - Park margin over ten fixed-seed mismatch samples with EN 5 ns after the clock edge: 48.2 to 50.0 mV at typ and 32.1 to 34.3 mV at fast_hot (make pex). signoff's lef check of the core (signoff run). Shown
    * - 22. A stop into a mismatched antenna rings the drain with the switch conducting
      - fast_hot, VSWR 3:1, load phase 0, stop phase 5: 3.554 V, gate at 0.666 V against a threshold of 0.564 V; 4.215 V at load phase 315
      - high
      - The predriver runs on its own rail (VPRE), held until DRV_EN falls, and VDRV's header turns off at once, so the last stage's output fades with VDRV (172 pF) over about 20 ns without stalling (``doc/failures/stop-mismatched-antenna.md``). The vswr bench prints the drain's peak while the gate is above the switch's threshold (``vd_conduct_v``) and the burst's drain-to-gate peak; make pex runs 8 load phases by 4 stop phases at fast_hot and, from commit fa8198c, 8 load phases at ff, -40 C, then every stop phase at each corner's two worst load phases and the reset-phase sweep into its worst
-     - make pex (084c56d), extracted core, antenna at VSWR 3:1. At fast_hot over 8 load phases by 4 stop phases, and all 8 stop phases at load phases 225 and 270: the stop peaks at 3.125 V (load phase 270, stop phase 2), 0.02 V above that load phase's steady burst of 3.105 V; load phase 315 gives 2.869 V, against 4.215 V before, and load phase 0 at most 2.358 V, against 3.554 V at stop phase 5. The drain while the gate is above the switch's threshold is at most 2.478 V over the whole run, at load phase 90 in the burst itself. At ff, -40 C, all 8 stop phases at load phases 225 and 270: at most 3.292 V at the stop, 2.011 V while conducting, 3.272 V in the burst. RST_N at 8 phases into load phase 270: 3.126 V at fast_hot and 3.291 V at ff, -40 C. That record takes ff, -40 C at fast_hot's two worst load phases; make pex now sweeps ff, -40 C's own (commit fa8198c), and the cases it adds were run one by one with the vswr and reset benches on the same cells (commits 6415f5c and 552a1bf): every load phase at stop phase 0 gives 2.39 to 2.84 V at the stop and 2.31 to 2.83 V in the burst outside load phases 225 to 315, and load phase 315 rings to 3.497 to 3.720 V over the 8 stop phases (3.720 V at stop phase 2, all of it with the gate above threshold, 3.085 V drain to gate), with its burst at 3.019 V, and RST_N into it to 3.495 to 3.718 V. Met: the stop and the reset at fast_hot at every load phase (at most 3.126 V against 3.6 V, at most 2.48 V while conducting against 3.0 V) and the burst's drain-to-gate everywhere (at most 2.66 V). Open, on the pending list (``vswr_stop``): ff, -40 C at load phase 315, above 3.6 V and conducting above 3.0 V, and the steady burst above the card's 3.0 V at load phases 225 to 315. Three attempts on the stop and one on the match are in ``doc/failures/stop-mismatched-antenna.md``; the datasheet shows the stop with the highest drain peak in the record, with its drain, gate and choke current
+     - make pex (49c2d7a), extracted core, antenna at VSWR 3:1. At fast_hot over 8 load phases by 4 stop phases, and all 8 stop phases at load phases 225 and 270: the stop peaks at 3.125 V (load phase 270, stop phase 6), 0.02 V above that load phase's steady burst of 3.105 V; load phase 315 gives 2.869 V, against 4.215 V before, and load phase 0 at most 2.358 V, against 3.554 V at stop phase 5. The drain while the gate is above the switch's threshold is at most 2.478 V over the whole run, at load phase 90 in the burst itself. At ff, -40 C, every load phase at stop phase 0 and all 8 stop phases at its two worst, 270 and 315: load phases 0 to 180 give 2.39 to 2.84 V at the stop and 225 gives 3.075 V; load phase 270 stops at most at 3.292 V, 2.008 V while conducting, with its burst at 3.272 V; load phase 315 rings to 3.497 to 3.721 V over the 8 stop phases (3.721 V at stop phase 2, all of it with the gate above threshold, 3.086 V drain to gate), with its burst at 3.019 V. RST_N at 8 phases: 3.126 V at fast_hot (load phase 270) and 3.494 to 3.719 V at ff, -40 C (load phase 315). Met: the stop and the reset at fast_hot at every load phase (at most 3.126 V against 3.6 V, at most 2.48 V while conducting against 3.0 V) and the burst's drain-to-gate everywhere (at most 2.66 V). Open, on the pending list (``vswr_stop``): ff, -40 C at load phase 315, above 3.6 V and conducting above 3.0 V, and the steady burst above the card's 3.0 V at load phases 225 to 315. Three attempts on the stop and one on the match are in ``doc/failures/stop-mismatched-antenna.md``; the datasheet shows the stop with the highest drain peak in the record, with its drain, gate and choke current
    * - 23. The switch's Metal1 source lines exceed their electromigration rating
      - continuous transmit into VSWR 3:1 at fast_hot: 0.396 mA a source line against 0.36 mA (margin 0.91)
      - medium
@@ -145,7 +145,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - fast_hot, EN 5 ns after CLK, schematic core: 17.61 mV with 1.8 ohm in the boost copies' ground
      - high
      - A TopMetal2 spine and a 16 um strip along each row from the switch's outer VSS finger, where XMAIN is tied, to every boost copy: 0.19 ohm at 85 C, 2.1 mV at the farthest copy in the wake window. ``scripts/pex.tcl`` carries it as a resistor on the boost copies' tails in every extracted run (``doc/failures/bias-boost-ground-drop.md``). The schematic runs (make corners) do not carry it
-     - Park margin on the extracted core with the resistor in place (make pex): 32.9 mV at fast_hot with EN 1 ns after the clock edge and 33.7 mV with EN 5 ns after, the earliest drive edge; over ten mismatch samples with EN 5 ns after, 33.2 to 35.8 mV at fast_hot and 49.0 to 51.2 mV at typ; at every corner and crossing 32.9 to 67.3 mV. make corners, on the schematic without the resistor, gives 35.5 mV at fast_hot, so the drawn 0.19 ohm costs 2.6 mV there; the failing case's 17.61 mV came from 1.8 ohm (the failure note). Shown, inside 20 to 80 mV by 12.9 mV at its low end
+     - Park margin on the extracted core with the resistor in place (make pex): 32.9 mV at fast_hot with EN 1 ns after the clock edge and 33.7 mV with EN 5 ns after, the earliest drive edge; over ten mismatch samples with EN 5 ns after, 32.1 to 34.3 mV at fast_hot and 48.2 to 50.0 mV at typ; at every corner and crossing 32.9 to 67.3 mV. make corners, on the schematic without the resistor, gives 35.5 mV at fast_hot, so the drawn 0.19 ohm costs 2.6 mV there; the failing case's 17.61 mV came from 1.8 ohm (the failure note). Shown, inside 20 to 80 mV by 12.1 mV at its low end
    * - 25. The bias redraw raised VDDD's power by about 6 mW
      - make typ, schematic: VDDD 21.4 mW and PAE 35.3 %
      - medium
@@ -166,6 +166,16 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - medium
      - ``tests/saves.test`` names any vector a measure reads that its bench does not save. The LEF's pins carry their direction and use (VDDD and VDRV power, VSS ground, G and VB kept as probe pins). The ports bench (``benches/ports.sp``) gives each input's charge and each supply's current in the wake window and the burst. ``make typ`` and ``make wake`` name their netlist, and the README says which netlist each target runs. The missing-input tests match the error they expect; one of them (``reset-no-fall``) had passed on an unrelated error, an unsaved ground node, and its case now has that node
      - The datasheet: the core's pin map from its LEF, the on- and off-chip split with areas, supply current by state, inputs and the RFIN edge, H3 at typ, the PAE definition, the reset and power-up rule. make pex runs ports at every locked corner and the pa bench at slow_hot with 200 and 300 ps carrier ramps. Shown
+   * - 34. A stopped clock holds the predriver on
+     - fast_hot, CLK stopped before the stop: 3233 uA
+     - high
+     - A hold on BIAS_EN ends VPRE; VDRV is emptied after
+     - pdown_clkstop: 0.368 uA at fast_hot (signoff run). Shown
+   * - 35. RFIN's timing and CLK's minimum unstated
+     - RFIN held low rings the drain; a slower CLK lengthens the wake
+     - low
+     - Datasheet: an RFIN row, CLK at least 48 MHz
+     - Documents only. Shown
 
 Minor findings
 --------------

@@ -28,15 +28,15 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-The extracted column is the recorded `signoff run` of both configurations in the CI run of commit c949905 on a clean clone (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only, the switch as its 20 instances and the clamp as its one), the drawn drain and ground paths as resistors at the core's pins and the boost copies' ground as one in the core, the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists. The crossings, sweeps, mismatch samples of the park margin, VSWR, EN gap and routed-sequencer runs are `make pex` on 084c56d (`doc/runs/corners_pex.md`, extracted core), the model's records are `make model` on 4388f25 (`doc/runs/model.md`), and the schematic record is `make corners` on 084c56d (`doc/runs/corners.md`), each in a clean clone of its commit. Those four commits and the later ones hold the cells, layout and RTL of commit 89f0c49 and the benches that the records run; they changed the scripts that make the records, the records, the documents and the density bench, which no record runs (its antenna's VSWR). A figure is the worst over the locked corners unless a corner is named.
+The extracted column is the recorded `signoff run` of both configurations in the CI run of commit 9753664 on a clean clone (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only, the switch as its 20 instances and the clamp as its one), the drawn drain and ground paths as resistors at the core's pins and the boost copies' ground as one in the core, the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists. The crossings, sweeps, mismatch samples of the park margin, VSWR, EN gap, clock-stopped and routed-sequencer runs are `make pex` on 49c2d7a (`doc/runs/corners_pex.md`, extracted core), the model's records are `make model` on 49c2d7a (`doc/runs/model.md`), and the schematic record is `make corners` on 49c2d7a (`doc/runs/corners.md`), each in a clean clone of its commit. Commit 9753664 holds the cells, layout, RTL and benches of 49c2d7a. A figure is the worst over the locked corners unless a corner is named.
 
-The whole `.ci/run` of commit 089da6e, which holds these records, took 969 s (16.2 minutes) on the 8-core machine with nothing else running, against the project's 30 minutes (`doc/cpu_times.md`).
+The whole `.ci/run` of commit 9753664 took 1201 s (20.0 minutes) on the 8-core machine with nothing else running, against the project's 30 minutes (`doc/cpu_times.md`).
 
 | figure | limit | extracted core | where |
 |---|---|---|---|
 | Pout | at least 10 dBm | 12.85 dBm | typ |
 | Pout, every corner | at least 10 dBm | 11.59 dBm (11.59 to 13.21) | slow_hot |
-| Pout, ten mismatch samples | at least 10 dBm | 12.81 dBm (12.81 to 12.88) | typ |
+| Pout, ten mismatch samples | at least 10 dBm | 12.82 dBm (12.82 to 12.89) | typ |
 | drain efficiency | at least 35 % | 52.9 % | slow_hot |
 | drain efficiency (stretch) | at least 50 % | 57.5 % | typ |
 | PAE, both supplies (make pex) | at least 40 % at typ (aim) | 39.1 % at typ, 35.6 % at slow_hot | |
@@ -44,9 +44,11 @@ The whole `.ci/run` of commit 089da6e, which holds these records, took 969 s (16
 | peak drain voltage, RST_N mid-burst (project row) | at most 3.6 V | 2.46 V (2.33 to 2.46) | slow_cold |
 | Pout of the burst that RST_N interrupts (project row) | at least 10 dBm | 11.59 dBm (11.59 to 13.21) | slow_hot |
 | drain voltage at the gate's rising mid-swing (make pex) | | 1.12 V at typ, 1.50 V at ff, -40 C | |
-| park margin below the switch threshold (1 uA/um), first drive edge, with mismatch samples (make pex) | 20 to 80 mV (plan) | 32.9 to 67.3 mV | fast_hot, slow_hot |
+| park margin below the switch threshold (1 uA/um), first drive edge, with mismatch samples (make pex) | 20 to 80 mV (plan) | 32.1 to 67.3 mV | fast_hot, slow_hot |
 | wake-up from EN, sequencer included | at most 60 ns | 32.2 ns (30 to 32.2) | slow_hot |
-| power-down current, both supplies | at most 2 uA | 0.243 uA | fast_hot |
+| power-down current, both supplies | at most 2 uA | 0.247 uA | fast_hot |
+| power-down current, EN falling and CLK stopped before the stop, 167 to 250 ns after EN (project row) | at most 2 uA | 0.368 uA | fast_hot |
+| peak drain voltage, burst and stop with CLK stopped (project row) | at most 3.6 V | 2.41 V | fast_hot |
 | second harmonic | at most -25 dBc | -36.5 dBc at typ, -34.4 dBc at worst (slow_cold, make pex) | typ |
 | DC power, both supplies | at most 80 mW | 49.3 mW | typ |
 | model against the transistors on Pout, same corner | at most 0.5 dB | 0.087 dB (0.036 to 0.087) | typ |
@@ -61,7 +63,7 @@ The whole `.ci/run` of commit 089da6e, which holds these records, took 969 s (16
 
 The first drawn core had 3.1 ohm of Metal4 in its ground return that no run saw: with it in the pa bench at slow_hot on the extracted core of commit a3b486c, Pout was 9.36 dBm and drain efficiency 38.0 % (`doc/failures/core-ground-return.md`); that commit is cited on purpose, as the failing layout. The redrawn core gives 11.59 dBm and 52.9 % there with its drawn paths in place (signoff run).
 
-The switch has L = 0.45 um. The kit's sg13_hv model card gives VDS, VGD, VGS and VGB limits of 3.0 V and drain- and source-to-bulk limits of 1.6 V, and the specification bounds the drain at 3.6 V. In a 50 ohm load the drain stays at or below 2.66 V and the drain-to-gate voltage at or below 2.15 V in every run of make pex, and the switch conducts only while its drain is near zero (at most 0.15 V at the end of the on-phase, slow_hot). The drain is also the switch's drain-to-bulk voltage, so every burst exceeds the card's 1.6 V junction limit; the datasheet's stress table gives each limit with its source and every margin. Into a VSWR 3:1 antenna the stop now fades the drive over about 20 ns on the last stage's own rail, so at fast_hot the stop peaks at 3.13 V, no more than the steady burst there (make pex; 4.22 V before, at load phase 315). At ff, -40 C, 0.95 V the last stage still stalls before the choke's current has ended: at load phase 315 the stop rings the drain to 3.72 V with the switch conducting (bench runs outside the record), and the steady burst reaches 3.11 V at fast_hot and 3.27 V at ff, -40 C at load phase 270, above the card's 3.0 V. Those cases are open (`vswr_stop` in `signoff/pending`). The drain still stands at 1.12 V (typ) to 1.50 V (ff, -40 C) when the gate rises, so turn-on is not at zero voltage (`zero_voltage_turnon`).
+The switch has L = 0.45 um. The kit's sg13_hv model card gives VDS, VGD, VGS and VGB limits of 3.0 V and drain- and source-to-bulk limits of 1.6 V, and the specification bounds the drain at 3.6 V. In a 50 ohm load the drain stays at or below 2.66 V and the drain-to-gate voltage at or below 2.15 V in every run of make pex, and the switch conducts only while its drain is near zero (at most 0.15 V at the end of the on-phase, slow_hot). The drain is also the switch's drain-to-bulk voltage, so every burst exceeds the card's 1.6 V junction limit; the datasheet's stress table gives each limit with its source and every margin. Into a VSWR 3:1 antenna the stop now fades the drive over about 20 ns on the last stage's own rail, so at fast_hot the stop peaks at 3.13 V, no more than the steady burst there (make pex; 4.22 V before, at load phase 315). At ff, -40 C, 0.95 V the last stage still stalls before the choke's current has ended: at load phase 315 the stop rings the drain to 3.72 V with the switch conducting, and the steady burst reaches 3.11 V at fast_hot and 3.27 V at ff, -40 C at load phase 270, above the card's 3.0 V. Those cases are open (`vswr_stop` in `signoff/pending`). The drain still stands at 1.12 V (typ) to 1.50 V (ff, -40 C) when the gate rises, so turn-on is not at zero voltage (`zero_voltage_turnon`).
 
 Since the bias's gated rails have pull-downs in power-down, every run of make pex found its operating point by gmin stepping or directly, none through ngspice's transient fallback (the record lists each run's method).
 
@@ -73,7 +75,7 @@ The review findings and the runs that cover them are in `doc/design_review.rst`,
 |---|---|---|
 | `goolark` | `cells/goolark.sp` | top level, feed choke, the drawn drain and ground paths at the core's pins, estimated wire loads outside the core |
 | `pa_seq` | `rtl/pa_seq.sv` | EN sequencer with its clock gate, mapped to sg13g2 cells by `scripts/synth_seq.tcl` |
-| `pa_drvsup`, `pa_predrv`, `pa_drvout` | `cells/pa_driver.sp` | rail headers (VDRV for the last stage, VPRE for the predriver), predriver, last stage with Cc |
+| `pa_drvsup`, `pa_predrv`, `pa_drvout` | `cells/pa_driver.sp` | rail headers (VDRV for the last stage, VPRE for the predriver, with the hold that ends VPRE when CLK has stopped), predriver, last stage with Cc |
 | `pa_bias`, `pa_bias_ref` | `cells/pa_bias.sp` | replica bias with wake boost, enable buffer, power-down pull-downs, VB decoupling, Rg; the reference copy placed ten times |
 | `pa_switch`, `pa_tank` | `cells/pa_switch.sp` | 3 mm switch as 20 instances, shunt MIM and clamp; series branch C1 and L2 |
 | `pa_match` | `cells/pa_match.sp` | L-match and 1.8 GHz trap |
@@ -111,7 +113,7 @@ The parameters come from one transient of the whole PA (extracted core) at each 
 | VDDD | supply | 1.14 to 1.26 V | driver, bias and sequencer |
 | VSS | ground | | |
 
-EN high turns on the bias and the driver rail at once, and the carrier is released on the next rising CLK edge. EN low (or RST_N low) turns them off at once, and the carrier gate closes on the second rising CLK edge after, so the drive fades out with the rail. The PA does not start again before that edge, however short the gap in EN. The datasheet states what EN, CLK and RST_N must do.
+EN high turns on the bias and the driver rail at once, and the carrier is released on the next rising CLK edge. EN low (or RST_N low) turns them off at once, and the carrier gate closes on the second rising CLK edge after, so the drive fades out with the rail. The PA does not start again before that edge, however short the gap in EN. If CLK stops before that edge, the predriver's rail goes off on its own when a hold charged during the burst runs out, so the PA still reaches power-down. The datasheet states what RFIN, EN, CLK and RST_N must do.
 
 ## Use
 
@@ -134,7 +136,7 @@ The test command is:
 make test
 ```
 
-It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`: the whole PA with the extracted core, the model, the sequencer's testbench and its flow; `goolark_core.toml`: the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet. On the 8-core machine with nothing else running, the whole `.ci/run` of commit 089da6e on a clean clone took 969 s (16.2 minutes), installing its packages and then running `make test` (`doc/cpu_times.md`).
+It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`: the whole PA with the extracted core, the model, the sequencer's testbench and its flow; `goolark_core.toml`: the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet. On the 8-core machine with nothing else running, the whole `.ci/run` of commit 9753664 on a clean clone took 1201 s (20.0 minutes), installing its packages and then running `make test` (`doc/cpu_times.md`).
 
 ## Tools
 

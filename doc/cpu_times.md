@@ -79,3 +79,9 @@ The pa bench now runs to 140 ns and the pdown bench to 193 ns, so that each meas
 Wall times of the records, each in a clean clone of its commit on the 8-core machine, with other records running beside it: `make pex` of commit 084c56d took 4851 s (80.9 minutes, `JOBS=8`, 169 runs, with `make model` at `JOBS=3` and lowest priority beside it); `make model` of 4388f25 took 22 minutes (`JOBS=5`, 11 runs, beside make pex and make corners). A `make pex` of fa8198c, which adds the load-phase sweep at ff, -40 C (about 185 runs), was stopped after 60 minutes with 78 runs done, beside make corners and the density bench: on the full machine it needs about 95 minutes, so the record of 084c56d stands and the ff, -40 C cases it lacks were run one by one (design review, finding 22).
 
 The whole `.ci/run` of commit 089da6e on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 969 s (16.2 minutes): 104 measurement tests passed, `goolark.toml` took 725 s for its 19 rows and 198 s for its five planted faults, and `goolark_core.toml` drc 74 s, lvs 37 s, pex 30 s, lef 7 s, the core bench 118 s and its fault 42 s, side by side. The cells, layout and benches that CI runs are those of c949905, whose run took 1536 s; that run shared the machine with another clone's build for its first minutes, and the rest of the difference was not traced. Its figures match the record of c949905 (`doc/runs/signoff_goolark.csv`) except the reset bench's rows, which moved by at most 0.05 mV and 0.0001 dB.
+
+## With the clock-stopped bench
+
+The pdown_clkstop bench runs 418.7 ns at fast_hot, a burst, the stop and 250 ns with CLK stopped, and its one run is the longest of the sign-off: 391 s of wall time in the CI run below, against 204 to 235 s for the pa and reset runs beside it. The whole `.ci/run` of commit 9753664 on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 1201 s (20.0 minutes): 108 measurement tests passed, `goolark.toml` took 944 s for its 21 rows and 213 s for its five planted faults, and `goolark_core.toml` drc 83 s, lvs 46 s, pex 36 s, lef 8 s, the core bench 168 s and its fault 46 s, side by side. The rows took 944 s against 725 s for 089da6e, and the run stays inside the project's 30 minutes with 10 minutes to spare.
+
+The records of commit 49c2d7a, each in a clean clone, ran side by side: `make pex` took 74 minutes with `JOBS=6` (180 runs), beside `make model` with `JOBS=1` (38 minutes) and `make corners` with `JOBS=2`; `make corners` was then restarted alone with `JOBS=8` and took 31 minutes (90 runs).

@@ -46,7 +46,7 @@ The PA is on chip except its four coils. Only the core is drawn so far. The othe
 |---|---|---|---|
 | core: last driver stage with Cc, bias, switch with shunt MIM and clamp | on chip | 0.167 mm² (560.5 um by 298.1 um) | yes |
 | sequencer, sg13g2 standard cells | on chip | 140 um by 140 um die of the stock flow (flow/pa_seq) | by the stock flow |
-| driver rail headers with their MIMs (172 pF on VDRV, 20 pF on VPRE), predriver | on chip | 0.129 mm² of MIM | no |
+| driver rail headers with their MIMs (172 pF on VDRV, 20 pF on VPRE), predriver | on chip | 0.130 mm² of MIM | no |
 | series branch C1 (84 pF) | on chip | 0.056 mm² of MIM | no |
 | L-match Cm and trap Ct | on chip | 0.0029 mm² of MIM | no |
 | feed coil 68 nH with 0.3 ohm, series coil L2 4.5 nH, match coil Lm 2 nH, trap coil Lt 2 nH | off chip, the integrator's |  | no |
@@ -59,13 +59,14 @@ The sequencer turns the PA on and off from EN, clocked by CLK. When EN rises, th
 
 | signal | requirement |
 |---|---|
+| RFIN | 900 MHz, 0 to VDDD, toggling from before the first rising CLK edge after EN rises until the stop has run (with CLK stopped, until the predriver's rail has gone off). Held at a level meanwhile, it can leave the switch on, and the drain then rings above the specification's 3.6 V. |
 | CLK | 48 MHz, 0 to VDDD. It may stop at either level at any time. |
 | EN | both edges launched 1 to 5 ns after a rising CLK edge |
 | RST_N | asynchronous, active low, at least 1 ns long, with CLK running or stopped |
 
-RST_N low has the same effect as EN low. The bias and the rail go off at once and the carrier gate closes on the second rising CLK edge after RST_N fell, so a reset during a burst stops the PA as gently as EN does. The next EN rise after the reset gets a full sequenced start. If EN is already high when RST_N rises, the PA starts at that moment, so RST_N must then rise 1 to 5 ns after a rising CLK edge, as EN would. The flip-flops power up in an arbitrary state, so EN or RST_N must be low at power-up. The first two CLK edges then clear them.
+RST_N low has the same effect as EN low. The bias and the rail go off at once and the carrier gate closes on the second rising CLK edge after RST_N fell, so a reset during a burst stops the PA as gently as EN does. The next EN rise after the reset gets a full sequenced start. If EN is already high when RST_N rises, the PA starts at that moment, so RST_N must then rise 1 to 5 ns after a rising CLK edge, as EN would. The flip-flops power up in an arbitrary state, so EN or RST_N must be low at power-up. The first two CLK edges then clear them. Until then the predriver's rail stays off, because the hold that keeps it up after a burst starts low.
 
-Any low on EN ends the burst with the full stop, however short it is and whether or not it holds a CLK edge. A gap that holds fewer than two rising CLK edges therefore delays the restart (see the gap runs in doc/runs/corners_pex.md). A pulse on EN or RST_N shorter than 1 ns may not be seen. With CLK stopped, EN or RST_N low still switches the PA off at once. The carrier gate then stays open on a rail that is already off until CLK runs again and the stop completes. EN rising with CLK stopped switches the bias on only if the previous stop has finished, and the carrier always waits for the clock.
+Any low on EN ends the burst with the full stop, however short it is and whether or not it holds a CLK edge. A gap that holds fewer than two rising CLK edges therefore delays the restart (see the gap runs in doc/runs/corners_pex.md). A pulse on EN or RST_N shorter than 1 ns may not be seen. With CLK stopped, EN or RST_N low still switches the bias and the last stage's rail off at once, and the carrier gate stays open until CLK runs again and the stop completes. The predriver's rail then goes off on its own, when a hold charged during the burst runs out, so the PA reaches power-down without the clock. In the pdown_clkstop bench EN falls and CLK stops low before the first stop edge. The predriver's rail falls through half its level 63.68 to 106.6 ns after EN (5 runs of make pex at the locked corners and ff, -40 C, extracted core), and both supplies draw 0.3683 uA from 167 to 250 ns after EN fell at fast_hot (at most 2 uA, signoff run). EN rising with CLK stopped switches the bias on only if the previous stop has finished, and the carrier always waits for the clock.
 
 ## Operating conditions
 
@@ -75,8 +76,10 @@ Any low on EN ends the burst with the full stop, however short it is and whether
 | driver, bias and sequencer supply VDDD | 1.14 | 1.26 | V |
 | temperature | -40 | 85 | C |
 | carrier |  | 900 | MHz |
-| sequencer clock CLK |  | 48 | MHz |
+| sequencer clock CLK | 48 | 48 | MHz |
 | load |  | 50 | ohm |
+
+The wake-up waits for the first rising CLK edge after EN, so the wake-up figures hold at 48 MHz.
 
 The specification's rows are judged at the locked corners below. The corner runs (make corners, make pex) add five crossings of the same ranges, and the model's records add the typical process at -40 and 85 C.
 
@@ -89,41 +92,43 @@ The specification's rows are judged at the locked corners below. The corner runs
 
 ## Electrical characteristics
 
-The figures are from the last recorded sign-off run (`signoff run` on commit c949905), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit 084c56d, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
+The figures are from the last recorded sign-off run (`signoff run` on commit 9753664), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit 49c2d7a, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
 
 | row | limit | worst | where | range | from | schematic | status |
 |---|---|---|---|---|---|---|---|
 | output power into the 50 ohm antenna port | at least 10 dBm | 12.85 dBm | typ |  | extracted core | 12.96 at typ | met |
 | output power into 50 ohm at every corner, VDDPA 0.85 to 0.95 V | at least 10 dBm | 11.59 dBm | slow_hot | 11.59 to 13.21 | extracted core | 11.8 at slow_hot | met |
-| output power over ten fixed-seed mismatch samples | at least 10 dBm | 12.81 dBm | typ sample 8 | 12.81 to 12.88 | extracted core | not run | met |
+| output power over ten fixed-seed mismatch samples | at least 10 dBm | 12.82 dBm | typ sample 9 | 12.82 to 12.89 | extracted core | not run | met |
 | output power at slow, 0.85 V, 85 C, extracted | at least 10 dBm | 11.59 dBm | slow_hot |  | extracted core | 11.8 at slow_hot | met |
 | drain efficiency at slow, 0.85 V, 85 C, extracted | at least 35 % | 52.86 % | slow_hot |  | extracted core | 51.09 at slow_hot | met |
 | peak drain voltage over EN rising, steady state and EN falling | at most 3.6 V | 2.457 V | slow_cold | 2.329 to 2.457 | extracted core | 2.723 at slow_cold | met |
 | EN to Pout within 1 dB of its settled value, sequencer included | at most 60 ns | 32.22 ns | slow_hot | 30 to 32.22 | extracted core | 32.22 at slow_hot | met |
-| power-down current, VDDPA and VDDD together | at most 2 uA | 0.2429 uA | fast_hot |  | extracted core | 0.2418 at fast_hot | met |
+| power-down current, VDDPA and VDDD together | at most 2 uA | 0.2475 uA | fast_hot |  | extracted core | 0.2473 at fast_hot | met |
 | second harmonic at the antenna port, extracted | at most -25 dBc | -36.46 dBc | typ |  | extracted core | -34.49 at typ | met |
 | DC power from VDDPA and VDDD together | at most 80 mW | 49.26 mW | typ |  | extracted core | 49.56 at typ | met |
 | drain efficiency at typical, extracted | at least 50 % | 57.55 % | typ |  | extracted core | 56.48 at typ | met (stretch) |
-| real-number model against the transistors on Pout, same corner | at most 0.5 dB | 0.0869 dB | typ | 0.0357 to 0.0869 | model | not run | met |
+| real-number model against the transistors on Pout, same corner | at most 0.5 dB | 0.087 dB | typ | 0.0356 to 0.087 | model | not run | met |
 | self-checking bench and reset test, any unknown output counted | at most 0 | 0 | typ |  | RTL in Icarus | not run | met |
 | worst setup slack of the routed sequencer, slow and fast | at least 0 ns | 0.808 ns | typ |  | routed sequencer | not run | met |
 | worst hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.1294 ns | typ |  | routed sequencer | not run | met |
 | violations left after detailed routing | at most 0 | 0 | typ |  | routed sequencer | not run | met |
 | peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 V | 2.456 V | slow_cold | 2.329 to 2.456 | extracted core | not run | met |
 | output power of the burst that RST_N interrupts | at least 10 dBm | 11.59 dBm | slow_hot | 11.59 to 13.21 | extracted core | not run | met |
+| power-down current, VDDPA and VDDD together, 167 to 250 ns after EN falls with CLK stopped low before the stop | at most 2 uA | 0.3683 uA | fast_hot |  | extracted core | 0.3508 at fast_hot | met |
+| peak drain voltage over a burst and its stop with CLK stopped low before the stop | at most 3.6 V | 2.406 V | fast_hot |  | extracted core | 2.617 at fast_hot | met |
 | the model's own output power at the corner, fitted from that corner's transistor run | at least 10 dBm | 11.54 dBm | slow_hot | 11.54 to 13.17 | model | not run | met |
 | the model's own output power at the typical corner, fitted from that corner's transistor run | at least 10 dBm | 12.8 dBm | typ |  | model | not run | met |
 | output power of the extracted core in its class-E network into 50 ohm, at every corner | at least 10 dBm | 11.6 dBm | slow_hot | 11.6 to 13.21 | extracted core |  | met |
 
 ## Steady burst
 
-The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit abb6054 and gave 12.85 dBm at 57.5 % drain efficiency, a drain peak of 2.42 V and a drain-to-gate peak of 1.80 V. The drain stands at 1.12 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
+The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit 9753664 and gave 12.85 dBm at 57.5 % drain efficiency, a drain peak of 2.42 V and a drain-to-gate peak of 1.80 V. The drain stands at 1.12 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
 
 ![drain and gate at typ, extracted core](figures/burst_waveforms.png)
 
 ## Switch on-current
 
-The switch's drain current at 0.1 V and 0.2 V, with its gate held at the on-level that the pa bench on the extracted core reached at the same corner (benches/switch_iv.sp, make pex, commit 084c56d). The switch in this bench is its schematic, 20 instances of the kit's sg13_hv, without the drawn drain and ground paths (RWD and RWS of cells/goolark.sp, 0.105 ohm together at 85 C), which would take about 15 mV of the 0.2 V at 140 mA. At slow_hot the class-E peak is about 94 mA (2.86 times the DC current into 15 ohm), and the design review's budget line asks for 140 mA at 0.2 V there, 1.5 times the peak. It is missed at 120.9 mA, 1.29 times the peak (switch_current_budget in signoff/pending). In the pa bench the drain at the end of the on-phase is at most 0.1543 V (pa slow_hot).
+The switch's drain current at 0.1 V and 0.2 V, with its gate held at the on-level that the pa bench on the extracted core reached at the same corner (benches/switch_iv.sp, make pex, commit 49c2d7a). The switch in this bench is its schematic, 20 instances of the kit's sg13_hv, without the drawn drain and ground paths (RWD and RWS of cells/goolark.sp, 0.105 ohm together at 85 C), which would take about 15 mV of the 0.2 V at 140 mA. At slow_hot the class-E peak is about 94 mA (2.86 times the DC current into 15 ohm), and the design review's budget line asks for 140 mA at 0.2 V there, 1.5 times the peak. It is missed at 120.9 mA, 1.29 times the peak (switch_current_budget in signoff/pending). In the pa bench the drain at the end of the on-phase is at most 0.1543 V (pa slow_hot).
 
 | corner | gate on-level (V) | Id at 0.1 V (mA) | Id at 0.2 V (mA) | Vds/Id at 0.1 V (ohm) |
 |---|---|---|---|---|
@@ -134,7 +139,7 @@ The switch's drain current at 0.1 V and 0.2 V, with its gate held at the on-leve
 
 ## Supply and temperature (model)
 
-The real-number model of make model (commit 4388f25) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is doc/runs/model.md.
+The real-number model of make model (commit 49c2d7a) gives output power and drain efficiency against VDDPA, temperature and EN timing. It is fitted at each corner from a run with VDDPA stepped on the extracted core. One step of each run is held out of the fit. The curves below are the model's own, for the typical process at -40, 27 and 85 C. The points are the transistor runs (extracted core), filled where the model was fitted and open for the held-out step. The model's record is doc/runs/model.md.
 
 ![Pout and drain efficiency against VDDPA, model and extracted core](figures/supply_sweep.png)
 
@@ -154,24 +159,24 @@ At each corner and crossing the model's Pout is compared with the transistors' (
 | tt_cold | tt | -40 | 0.9 | 1.2 | 13.09 | 13.19 | +0.11 |
 | tt_hot | tt | 85 | 0.9 | 1.2 | 12.50 | 12.56 | +0.07 |
 
-The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit 4388f25. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN.
+The output envelope at wake-up and at the stop is shown below for the typical corner, one point a carrier period, from the transistors (extracted core) and from the model, both from make model on commit 49c2d7a. The wake-up is timed from the CLK edge that sets DRV_EN, and the stop from the fall of BIAS_EN.
 
 ![output envelope at wake-up and stop, model and extracted core](figures/envelope.png)
 
 ## Supply current
 
-Power-down is EN low with CLK and the carrier running. The sign-off row gives 0.2429 uA from both supplies at fast_hot (at most 2 uA). It is split by supply and block further below. After every burst, VDDD draws a further 0.5 pC or so over about 70 ns from the clock edge that ends the stop, while the predriver's rail discharges (doc/failures/pdown-predriver-rail.md).
+Power-down is EN low with CLK and the carrier running. The sign-off row gives 0.2475 uA from both supplies at fast_hot (at most 2 uA). It is split by supply and block further below. With CLK stopped low before the stop's first edge, both supplies draw 0.3683 uA at fast_hot from 167 to 250 ns after EN fell (pdown_clkstop, signoff run). After every burst, VDDD draws a further current for some tens of nanoseconds after the predriver's rail goes off, at the second CLK edge after EN or at the end of the rail's hold, while that rail discharges (doc/failures/pdown-predriver-rail.md, doc/failures/pdown-clock-stopped.md).
 
-The wake window runs from EN's rise to DRV_EN's rise, while the bias and the driver rail come up and the carrier is still held. The burst is the last 20 carrier periods of a run of 140 ns. Each figure is a supply's average current over that window, from the ports bench on the extracted core (benches/ports.sp, make pex, commit 084c56d). VDDPA carries almost nothing in the wake window, because the switch is off and the feed coil carries no current yet.
+The wake window runs from EN's rise to DRV_EN's rise, while the bias and the driver rail come up and the carrier is still held. The burst is the last 20 carrier periods of a run of 140 ns. Each figure is a supply's average current over that window, from the ports bench on the extracted core (benches/ports.sp, make pex, commit 49c2d7a). VDDPA carries almost nothing in the wake window, because the switch is off and the feed coil carries no current yet.
 
 | corner | wake window (ns) | VDDPA, wake (mA) | VDDD, wake (mA) | VDDPA, burst (mA) | VDDD, burst (mA) |
 |---|---|---|---|---|---|
-| typ | 20.4 | -0.02 | 22.15 | 37.18 | 13.17 |
-| slow_hot | 20.5 | -0.02 | 19.39 | 32.08 | 11.60 |
-| slow_cold | 20.5 | -0.02 | 19.84 | 34.81 | 12.02 |
-| fast_hot | 20.2 | 0.00 | 23.98 | 38.52 | 14.81 |
+| typ | 20.4 | -0.02 | 22.25 | 37.18 | 13.17 |
+| slow_hot | 20.5 | -0.02 | 19.48 | 32.08 | 11.60 |
+| slow_cold | 20.5 | -0.02 | 19.92 | 34.81 | 12.02 |
+| fast_hot | 20.2 | 0.00 | 24.67 | 38.52 | 14.81 |
 
-VDDD's power in the burst at typ, by block, is below. It comes from the power bench (benches/power.sp), which puts a 0 V probe in each block's supply, with the core as schematic, because only there can the bias's headers be probed by name. This ngspice run was made by make datasheet on commit abb6054.
+VDDD's power in the burst at typ, by block, is below. It comes from the power bench (benches/power.sp), which puts a 0 V probe in each block's supply, with the core as schematic, because only there can the bias's headers be probed by name. This ngspice run was made by make datasheet on commit 9753664.
 
 | block | power at typ (mW) |
 |---|---|
@@ -189,12 +194,12 @@ The power-down current at fast_hot by block, from the same bench and commit:
 | block | current at fast_hot (uA) |
 |---|---|
 | VDDPA (switch, clamp, shunt and network leakage) | 0.0183 |
-| VDDD, sequencer | 0.1337 |
-| VDDD, driver rail headers and the driver behind them | 0.0486 |
+| VDDD, sequencer | 0.135 |
+| VDDD, driver rail headers and the driver behind them | 0.04924 |
 | VDDD, bias main copy header | 0.00355 |
 | VDDD, bias boost copies' header | 0.03195 |
-| VDDD, rest of the bias | 0.009121 |
-| both supplies | 0.2453 |
+| VDDD, rest of the bias | 0.009113 |
+| both supplies | 0.2472 |
 
 Drain efficiency is Pout over the power from VDDPA. PAE is Pout less the carrier power that the 50 ohm source delivers into RFIN, over the power from both supplies, VDDPA and VDDD (benches/measure_pa.inc). VDDD feeds the driver, the bias and the sequencer, so PAE counts them all.
 
@@ -206,8 +211,8 @@ Each input's load is given as the charge it draws over one rising edge from 0 to
 |---|---|---|---|---|---|---|
 | typ | 42.8 | 27.2 | 2.7 | 2.6 | 5.8 | 5.5 |
 | slow_hot | 40.4 | 26.1 | 2.6 | 2.4 | 5.5 | 5.2 |
-| slow_cold | 40.4 | 25.7 | 2.5 | 2.4 | 5.5 | 5.3 |
-| fast_hot | 45.2 | 45.2 | 2.9 | 2.7 | 6.1 | 5.8 |
+| slow_cold | 40.4 | 25.7 | 2.5 | 1.9 | 5.5 | 5.3 |
+| fast_hot | 45.2 | 28.8 | 2.9 | 2.7 | 6.1 | 5.8 |
 
 RFIN must be a square carrier from 0 to VDDD with a duty cycle near 50 %. The benches drive it through 50 ohm with linear ramps of 100 ps (80 ps from 10 to 90 %). Slower ramps at slow_hot, the corner with the least margin, give the figures below (pa bench, make pex, extracted core).
 
@@ -223,22 +228,22 @@ The third harmonic at the antenna port is -32.3 dBc at typ (pa bench, make pex).
 
 The switch's peaks are held to two sets of limits. The specification bounds the drain at 3.6 V, at every corner and in every transient. The kit's sg13_hv model card gives VDS_MAX, VGD_MAX, VGS_MAX and VGB_MAX of 3.0, 3.0, 3.0 and 3.0 V, and VDB_MAX and VSB_MAX of 1.6 and 1.6 V (libs.tech/ngspice/models/sg13g2_moshv_parm.lib of the kit, read by make datasheet). The switch's source and bulk are both on the core's VSS, so its gate-to-source peak is also its gate-to-bulk peak and its drain peak is also its drain-to-bulk peak. A margin is the limit less the peak, and a negative one means the peak is above the limit.
 
-The runs of make pex (commit 084c56d) and make corners (commit 084c56d) cover the pa, wake and reset benches at the corners and crossings, the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only.
+The runs of make pex (commit 49c2d7a) and make corners (commit 49c2d7a) cover the pa, wake and reset benches at the corners and crossings, the stop with CLK stopped (pdown_clkstop), the stop-phase and reset-phase sweeps, the park-margin samples and, on the extracted core, the EN gap runs and the VSWR 3:1 sweep. The steady pa bench and the benches that include the stress measure print the gate-to-source peak; the wake bench prints the drain and drain-to-gate peaks only.
 
 | peak | worst | where | from | card limit | margin to card | specification | margin to specification |
 |---|---|---|---|---|---|---|---|
 | peak drain voltage over EN rising, steady state and EN falling (signoff run) | 2.457 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.54 V | 3.6 V | +1.14 V |
 | peak drain voltage with RST_N asserted in the middle of a burst (signoff run) | 2.456 V | slow_cold | extracted core | VDS_MAX 3.0 V | +0.54 V | 3.6 V | +1.14 V |
-| drain to source, every run of make pex | 3.292 V | vswr ff_cold load_phase=270 stop_phase=5 | extracted core | VDS_MAX 3.0 V | -0.29 V | 3.6 V | +0.31 V |
-| drain to gate, every run of make pex | 2.677 V | vswr ff_cold load_phase=270 stop_phase=5 | extracted core | VGD_MAX 3.0 V | +0.32 V |  |  |
+| drain to source, every run of make pex | 3.721 V | vswr ff_cold load_phase=315 stop_phase=2 | extracted core | VDS_MAX 3.0 V | -0.72 V | 3.6 V | -0.12 V |
+| drain to gate, every run of make pex | 3.086 V | vswr ff_cold load_phase=315 stop_phase=2 | extracted core | VGD_MAX 3.0 V | -0.09 V |  |  |
 | gate to source and bulk, every run of make pex | 1.62 V | wake slow_cold | extracted core | VGS_MAX 3.0 V | +1.38 V |  |  |
-| drain to bulk, every run of make pex | 3.292 V | vswr ff_cold load_phase=270 stop_phase=5 | extracted core | VDB_MAX 1.6 V | -1.69 V |  |  |
+| drain to bulk, every run of make pex | 3.721 V | vswr ff_cold load_phase=315 stop_phase=2 | extracted core | VDB_MAX 1.6 V | -2.12 V |  |  |
 | drain to source, every run of make corners | 2.94 V | wake ff_hot_wcscap en_delay=5n | schematic | VDS_MAX 3.0 V | +0.06 V | 3.6 V | +0.66 V |
 | drain to gate, every run of make corners | 2.42 V | wake ff_hot_wcscap en_delay=5n | schematic | VGD_MAX 3.0 V | +0.58 V |  |  |
 | gate to source and bulk, every run of make corners | 1.642 V | wake slow_cold | schematic | VGS_MAX 3.0 V | +1.36 V |  |  |
 | drain to bulk, every run of make corners | 2.94 V | wake ff_hot_wcscap en_delay=5n | schematic | VDB_MAX 1.6 V | -1.34 V |  |  |
 
-With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 0.5 at eight phases, 45 degrees apart, benches/antenna.inc), extracted core, make pex on commit 084c56d. The vswr bench runs a burst from EN's rise to its fall, then the stop. EN falls at a stop phase of 0 to 7 eighths of a carrier period, and the reset bench drives the same antenna with RST_N at eight phases. make pex takes the load phases with the highest drain peaks for the full stop and reset sweeps; the runs that this record holds are at fast_hot load phases 0, 45, 90, 135, 180, 315 at stop phases 0, 2, 4, 6, load phases 225, 270 at stop phases 0, 1, 2, 3, 4, 5, 6, 7, and the reset bench at load phase 270; at ff_cold load phases 225, 270 at stop phases 0, 1, 2, 3, 4, 5, 6, 7, and the reset bench at load phase 270. A row's range is over its runs. While the gate is above the switch's threshold (1 uA/um on a copy of the switch, as in the wake bench) the switch conducts, and the drain must then stay at most the card's 3.0 V.
+With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 0.5 at eight phases, 45 degrees apart, benches/antenna.inc), extracted core, make pex on commit 49c2d7a. The vswr bench runs a burst from EN's rise to its fall, then the stop. EN falls at a stop phase of 0 to 7 eighths of a carrier period, and the reset bench drives the same antenna with RST_N at eight phases. make pex takes the load phases with the highest drain peaks for the full stop and reset sweeps; the runs that this record holds are at fast_hot load phases 0, 45, 90, 135, 180, 315 at stop phases 0, 2, 4, 6, load phases 225, 270 at stop phases 0, 1, 2, 3, 4, 5, 6, 7, and the reset bench at load phase 270; at ff_cold load phases 0, 45, 90, 135, 180, 225 at stop phase 0, load phases 270, 315 at stop phases 0, 1, 2, 3, 4, 5, 6, 7, and the reset bench at load phase 315. A row's range is over its runs. While the gate is above the switch's threshold (1 uA/um on a copy of the switch, as in the wake bench) the switch conducts, and the drain must then stay at most the card's 3.0 V.
 
 | corner | peak | worst | where | range | runs | card limit | margin to card | specification | margin to specification |
 |---|---|---|---|---|---|---|---|---|---|
@@ -249,25 +254,25 @@ With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 
 | fast_hot | drain to gate, burst and stop | 2.578 V | vswr fast_hot load_phase=270 stop_phase=4 | 1.655 to 2.578 V | 40 | VGD_MAX 3.0 V | +0.42 V |  |  |
 | fast_hot | gate to source, burst and stop | 1.455 V | vswr fast_hot load_phase=270 stop_phase=0 | 1.378 to 1.455 V | 40 | VGS_MAX 3.0 V | +1.54 V |  |  |
 | fast_hot | drain to source, RST_N mid-burst | 3.126 V | reset fast_hot vswr=3 load_phase=270 reset_phase=4 | 3.123 to 3.126 V | 8 | VDS_MAX 3.0 V | -0.13 V | 3.6 V | +0.47 V |
-| ff_cold | drain to source, steady burst | 3.272 V | vswr ff_cold load_phase=270 stop_phase=0 | 3.071 to 3.272 V | 16 | VDS_MAX 3.0 V | -0.27 V | 3.6 V | +0.33 V |
-| ff_cold | drain to gate, steady burst | 2.659 V | vswr ff_cold load_phase=270 stop_phase=0 | 2.467 to 2.659 V | 16 | VGD_MAX 3.0 V | +0.34 V |  |  |
-| ff_cold | drain to source, stop after EN falls | 3.292 V | vswr ff_cold load_phase=270 stop_phase=5 | 3.074 to 3.292 V | 16 | VDS_MAX 3.0 V | -0.29 V | 3.6 V | +0.31 V |
-| ff_cold | drain to source while the gate is above the switch's threshold | 2.011 V | vswr ff_cold load_phase=270 stop_phase=5 | 1.306 to 2.011 V | 16 | VDS_MAX 3.0 V | +0.99 V | 3.6 V | +1.59 V |
-| ff_cold | drain to gate, burst and stop | 2.677 V | vswr ff_cold load_phase=270 stop_phase=5 | 2.467 to 2.677 V | 16 | VGD_MAX 3.0 V | +0.32 V |  |  |
-| ff_cold | gate to source, burst and stop | 1.52 V | vswr ff_cold load_phase=270 stop_phase=0 | 1.518 to 1.52 V | 16 | VGS_MAX 3.0 V | +1.48 V |  |  |
-| ff_cold | drain to source, RST_N mid-burst | 3.291 V | reset ff_cold vswr=3 load_phase=270 reset_phase=3 | 3.289 to 3.291 V | 8 | VDS_MAX 3.0 V | -0.29 V | 3.6 V | +0.31 V |
+| ff_cold | drain to source, steady burst | 3.272 V | vswr ff_cold load_phase=270 stop_phase=0 | 2.314 to 3.272 V | 22 | VDS_MAX 3.0 V | -0.27 V | 3.6 V | +0.33 V |
+| ff_cold | drain to gate, steady burst | 2.659 V | vswr ff_cold load_phase=270 stop_phase=0 | 1.765 to 2.659 V | 22 | VGD_MAX 3.0 V | +0.34 V |  |  |
+| ff_cold | drain to source, stop after EN falls | 3.721 V | vswr ff_cold load_phase=315 stop_phase=2 | 2.39 to 3.721 V | 22 | VDS_MAX 3.0 V | -0.72 V | 3.6 V | -0.12 V |
+| ff_cold | drain to source while the gate is above the switch's threshold | 3.721 V | vswr ff_cold load_phase=315 stop_phase=2 | 1.182 to 3.721 V | 22 | VDS_MAX 3.0 V | -0.72 V | 3.6 V | -0.12 V |
+| ff_cold | drain to gate, burst and stop | 3.086 V | vswr ff_cold load_phase=315 stop_phase=2 | 1.776 to 3.086 V | 22 | VGD_MAX 3.0 V | -0.09 V |  |  |
+| ff_cold | gate to source, burst and stop | 1.521 V | vswr ff_cold load_phase=315 stop_phase=7 | 1.381 to 1.521 V | 22 | VGS_MAX 3.0 V | +1.48 V |  |  |
+| ff_cold | drain to source, RST_N mid-burst | 3.719 V | reset ff_cold vswr=3 load_phase=315 reset_phase=2 | 3.494 to 3.719 V | 8 | VDS_MAX 3.0 V | -0.72 V | 3.6 V | -0.12 V |
 
 The table holds only the runs of this record. Cases run outside it, and every peak still above a limit, are in the section Open items, which is the project's list of open items (signoff/pending).
 
-The stop with the highest drain peak of these runs, ff_cold load_phase=270 stop_phase=5, is shown below from EN's fall: the drain, the switch's gate and the feed choke's current (the current in its DC resistance), from the vswr bench rerun by make datasheet on commit abb6054, extracted core. It printed a drain peak after EN falls of 3.292 V, a drain peak while the gate was above the switch's threshold (0.6338 V there) of 2.011 V over the whole run, and 3.272 V in the burst before the stop.
+The stop with the highest drain peak of these runs, ff_cold load_phase=315 stop_phase=2, is shown below from EN's fall: the drain, the switch's gate and the feed choke's current (the current in its DC resistance), from the vswr bench rerun by make datasheet on commit 9753664, extracted core. It printed a drain peak after EN falls of 3.721 V, a drain peak while the gate was above the switch's threshold (0.6338 V there) of 3.721 V over the whole run, and 3.019 V in the burst before the stop.
 
 ![the stop into VSWR 3:1: drain, gate and choke current](figures/stop_vswr.png)
 
-Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, which every run above meets. The card's VDS_MAX of 3.0 V is the model's safe-operating bound. Where a drain margin to it is negative, the switch holds only the specification's limit, and the process specification's breakdown below is what that limit stands on.
+Which limit each peak is held to, and why. The drain is held to the specification's 3.6 V, which the runs above miss at 3.721 V. The card's VDS_MAX of 3.0 V is the model's safe-operating bound. Where a drain margin to it is negative, the switch holds only the specification's limit, and the process specification's breakdown below is what that limit stands on.
 
 | rating | value | what it covers | held |
 |---|---|---|---|
-| drain-source breakdown BVDSSNHV045 | at least 5.3 V, 6.1 V typical | W x L = 10 x 0.45 um, VGS = VBS = 0, at 100 pA/um | by every drain peak, 2.01 V above the highest, 3.292 V |
+| drain-source breakdown BVDSSNHV045 | at least 5.3 V, 6.1 V typical | W x L = 10 x 0.45 um, VGS = VBS = 0, at 100 pA/um | by every drain peak, 1.58 V above the highest, 3.721 V |
 | drain junction to p-well breakdown BVNPWhv | 12 V | the drain-to-bulk junction | by every drain peak |
 | gate-source rating | at most 3.3 V at 27 C | L of 0.6 um and more | not applicable: the switch has L = 0.45 um |
 
@@ -311,8 +316,8 @@ signoff/pending lists the rows not met yet and the parts not built yet. It reads
 |---|---|
 | goolark_cas | the 1.5 V mode (stacked switch, its top level and benches cas_pa, cas_wake, cas_reset and cas_pdown) is not built yet, so signoff/goolark_cas.toml does not exist and none of its locked rows is run |
 | goolark_cas_core | the 1.5 V mode's drawn core pa_core_cas and its configuration are not built yet |
-| zero_voltage_turnon | the drain still stands at 1.122 V (typ) to 1.498 V (ff, -40 C) when the gate rises, extracted core, make pex on 084c56d, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
-| vswr_stop | into a VSWR 3:1 antenna at ff, -40 C, 0.95 V, load phase 315, the stop rings the drain to 3.720 V (stop phase 2), all of it with the gate above the switch threshold, with 3.085 V drain to gate, and RST_N into it to 3.718 V (vswr and reset benches run one by one, extracted core, commits 6415f5c and 552a1bf, since make pex on 084c56d took ff, -40 C at fast_hot's worst load phases); the steady burst peaks at 3.105 V at fast_hot and 3.272 V at ff, -40 C (load phase 270, make pex on 084c56d), against the specification's 3.6 V and the kit card's 3.0 V (design review, finding 22); fast_hot's stop is met (at most 3.126 V, 2.48 V while conducting); three attempts on the stop and one on the match are in doc/failures/stop-mismatched-antenna.md |
-| vddd_power | PAE at typ is 39.06 % on the extracted core against the 40 % aim, with 49.26 mW from both supplies of which VDDD 15.80 mW (pa bench, make pex on 084c56d; signoff run of c949905, 49.263 mW), after the wake window was shortened; power-down is 0.243 uA at fast_hot (signoff run of c949905) against 0.171 uA before the bias redraw, the rise in the sequencer's latch and placed cells (design review, finding 25); three attempts (the wake window, and as trials a narrower predriver output and a narrower last-stage PMOS, 39.34 % and 39.30 %) are in doc/failures/bias-wake-window-power.md |
-| switch_current_budget | the switch carries 120.9 mA at Vds 0.2 V at slow_hot with its gate at the on-level of the extracted pa run (switch_iv, make pex on 084c56d, schematic switch without the drawn paths), against the design review's budget line of 140 mA (1.5 times the 94 mA class-E peak); the rows it protects are met (Pout 11.59 dBm, drain at most 0.154 V at the end of the on-phase), but the budget is not |
+| zero_voltage_turnon | the drain still stands at 1.122 V (typ) to 1.498 V (ff, -40 C) when the gate rises, extracted core, make pex on 49c2d7a, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
+| vswr_stop | into a VSWR 3:1 antenna at ff, -40 C, 0.95 V, load phase 315, the stop rings the drain to 3.721 V (stop phase 2), all of it with the gate above the switch threshold, with 3.086 V drain to gate, and RST_N into it to 3.719 V; the steady burst peaks at 3.105 V at fast_hot and 3.272 V at ff, -40 C (load phase 270); make pex on 49c2d7a, extracted core, against the specification's 3.6 V and the kit card's 3.0 V (design review, finding 22); fast_hot's stop is met (at most 3.126 V, 2.48 V while conducting); three attempts on the stop and one on the match are in doc/failures/stop-mismatched-antenna.md |
+| vddd_power | PAE at typ is 39.06 % on the extracted core against the 40 % aim, with 49.26 mW from both supplies of which VDDD 15.80 mW (pa bench, make pex on 49c2d7a; signoff run of 9753664, 49.262 mW), after the wake window was shortened; power-down is 0.247 uA at fast_hot (signoff run of 9753664) against 0.171 uA before the bias redraw, the rise in the sequencer's latch and placed cells (design review, finding 25); three attempts (the wake window, and as trials a narrower predriver output and a narrower last-stage PMOS, 39.34 % and 39.30 %) are in doc/failures/bias-wake-window-power.md |
+| switch_current_budget | the switch carries 120.9 mA at Vds 0.2 V at slow_hot with its gate at the on-level of the extracted pa run (switch_iv, make pex on 49c2d7a, schematic switch without the drawn paths), against the design review's budget line of 140 mA (1.5 times the 94 mA class-E peak); the rows it protects are met (Pout 11.59 dBm, drain at most 0.154 V at the end of the on-phase), but the budget is not |
 
