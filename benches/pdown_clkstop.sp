@@ -31,7 +31,7 @@ RRST rstsrc rst_n 50
 
 .control
 set num_threads=1
-save i(vpa) i(vdd) v(xpa.d) v(xpa.g) v(xpa.vssc) v(en) v(xpa.vpre)
+save i(vpa) i(vdd) v(xpa.d) v(xpa.g) v(xpa.vssc) v(en) v(xpa.vpre) v(rfout)
 tran 10p $&t_stop 0 10p
 .endc
 .include measure_stress.inc

@@ -160,11 +160,14 @@ test pdown-missing-supply {a missing VDDD source stops the measurement} {
 } {1 1}
 
 # predriver rail after EN falls with CLK stopped
-test clkstop-known {the rail's last fall after EN, dips in the burst ignored} {
-    check [case clkstop_known] {pre_off_ns 60.0 0.2}
+test clkstop-known {burst power before EN falls, and the rail's last fall after EN with dips in the burst ignored} {
+    check [case clkstop_known] {pre_off_ns 60.0 0.2  pout_dbm 10.0 0.02}
 } ok
 test clkstop-early {a rail that falls before EN stops the measurement} {
     list [catch {case clkstop_early} message] [string match "*the predriver rail fell -40 ns after EN*" $message]
+} {1 1}
+test clkstop-no-output {a missing RFOUT stops the measurement} {
+    list [catch {case clkstop_no_output} message] [string match "*RHS \"v(rfout)*v(rfout)/50\" invalid*" $message]
 } {1 1}
 test clkstop-no-fall {a rail that never falls stops the measurement} {
     list [catch {case clkstop_no_fall} message] [string match "*measure  t_pre_fall  when(WHEN) : out of interval*" $message]

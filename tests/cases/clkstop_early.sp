@@ -8,6 +8,8 @@ RPRE vpre 0 1k
 
 XPA standin
 VEN en 0 pwl(0 0 9n 0 11n 1.26 99n 1.26 101n 0)
+BOUT rfout 0 v = sin(2*pi*900e6*time)
+RL rfout 0 50
 
 .control
 set num_threads=1
