@@ -13,7 +13,7 @@ XMPG HG BIAS_EN VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=2       ; header off wit
 XMNG HG BIAS_EN VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6         ; VDRV up well before the first edge at 16 ns
 XMPH VDRV HG VDDD VDDD sg13_hv_pmos w=4400u l=0.45u ng=440      ; 46 mV drop at ss 85 C, 41 nA off at ff 85 C
 XMND VDRV HG VSS VSS sg13_hv_nmos w=4u l=0.45u                  ; weak, so that the last stage's load sets the fade
-XMNE VDRV HP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8            ; empties VDRV once VPRE is off, within 60 ns at ss -40 C
+XMNE VDRV HP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8            ; empties VDRV once VPRE is off, to 10 mV within 70 ns at ss -40 C
 XCD VDRV VSS cap_cmim w=240u l=240u m=2                         ; 172 pF, sets the fade with the last stage's load
 
 * predriver rail hold
@@ -23,7 +23,7 @@ XCD VDRV VSS cap_cmim w=240u l=240u m=2                         ; 172 pF, sets t
 * 59 to 94 ns later. The second CLK edge, at most 42 ns after BIAS_EN, comes
 * first whenever CLK runs, and by then the drive has faded at every corner.
 * hold is low at power-up, so a DRV_EN that powers up high leaves VPRE off.
-XHC hold HG VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2           ; hold up within 5 ns of BIAS_EN
+XHC hold HG VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2           ; hold up 7 to 19 ns after BIAS_EN, as HG falls
 XHN hold_r HG VSS VSS sg13_hv_nmos w=2u l=0.45u                 ; no current in XRH while BIAS_EN is high
 XRH hold hold_r VSS rppd w=0.5u l=130u                          ; 68 kohm
 XCH hold VSS cap_cmim w=30u l=30u                               ; 1.34 pF
