@@ -3,12 +3,12 @@ Design review
 
 The plan was reviewed before any circuit existed, a second review added one case on reset, a review of the first cut added findings 11 to 13, the review of the drawn core findings 14 to 21, and the review of the redrawn core findings 22 to 28. Findings 34 and 35 are cases met after that review, and findings 29 to 33 belong to the later modes, which are not built yet. Each finding below has the run or test that shows it on the transistors and its state now. The figures are from the redrawn, extracted core (pa_core extracted by Magic, capacitance only, the switch as its 20 instances, the drawn drain and ground paths carried as resistors at the core's pins, the boost copies' ground as a resistor in the core, the rest of the PA as schematic):
 
-- "signoff run" is the recorded ``signoff run`` of both configurations in ``doc/runs/signoff.md`` (extracted core, the CI run of commit 9753664 on a clean clone);
+- "signoff run" is the recorded ``signoff run`` of both configurations in ``doc/runs/signoff.md`` (extracted core, the CI run of commit 36b6ec8 on a clean clone);
 - "make pex" is ``doc/runs/corners_pex.md`` (extracted core, the corners, crossings, sweeps, mismatch samples, VSWR, EN gap, routed-sequencer, switch current, ports and clock-stopped runs, commit 49c2d7a);
 - "make model" is ``doc/runs/model.md`` (commit 49c2d7a);
 - "make corners" is ``doc/runs/corners.md`` (schematic, commit 49c2d7a).
 
-Each was made in a clean clone of its commit, and 9753664 holds the cells, layout, RTL and benches of 49c2d7a. make model of 49c2d7a also wrote the model's defaults (``model/pa_model_typical.svh``); the signoff run's model bench passes the parameters it fits at each corner and runs no stop, so those defaults do not enter its figures.
+Each was made in a clean clone of its commit. 36b6ec8 holds the circuits, layout and RTL of 49c2d7a, and its pdown_clkstop bench also prints the burst's output power, which the records of 49c2d7a lack. make model of 49c2d7a also wrote the model's defaults (``model/pa_model_typical.svh``); the signoff run's model bench passes the parameters it fits at each corner and runs no stop, so those defaults do not enter its figures.
 
 A block bench is a run of one block with a stand-in of the rest, made while that block was designed. Those decks are not kept in the project, and their figures are marked as such.
 
@@ -125,7 +125,7 @@ A block bench is a run of one block with a stand-in of the rest, made while that
      - the EN gap, the slow_cold operating point and the unsimulated routed sequencer stood in prose while ``signoff/pending`` was empty
      - medium
      - Every open item is a row of ``signoff/pending`` with its reason; the records are made from the landed code
-     - ``signoff/pending`` holds the open rows, printed by CI. The signoff run is of 9753664, and make corners, make model and make pex of 49c2d7a, which holds the cells, layout, RTL and benches of 9753664 (make model wrote the model's defaults, which the signoff run's model bench does not read). Shown
+     - ``signoff/pending`` holds the open rows, printed by CI. The signoff run is of 36b6ec8, and make corners, make model and make pex of 49c2d7a, which holds the circuits, layout and RTL of 36b6ec8 (make model wrote the model's defaults, which the signoff run's model bench does not read). Shown
    * - 21. The core is a long strip with its replica far from the switch
      - 1.59 mm by 0.16 mm; the main replica 0.25 to 0.55 mm from the switch; the park margin 1 mV inside its window and never sampled under mismatch
      - medium

@@ -28,9 +28,9 @@ The switch is an sg13_hv NMOS whose gate is parked just below threshold by a div
 
 ## Results
 
-The extracted column is the recorded `signoff run` of both configurations in the CI run of commit 9753664 on a clean clone (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only, the switch as its 20 instances and the clamp as its one), the drawn drain and ground paths as resistors at the core's pins and the boost copies' ground as one in the core, the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists. The crossings, sweeps, mismatch samples of the park margin, VSWR, EN gap, clock-stopped and routed-sequencer runs are `make pex` on 49c2d7a (`doc/runs/corners_pex.md`, extracted core), the model's records are `make model` on 49c2d7a (`doc/runs/model.md`), and the schematic record is `make corners` on 49c2d7a (`doc/runs/corners.md`), each in a clean clone of its commit. Commit 9753664 holds the cells, layout, RTL and benches of 49c2d7a. A figure is the worst over the locked corners unless a corner is named.
+The extracted column is the recorded `signoff run` of both configurations in the CI run of commit 36b6ec8 on a clean clone (`doc/runs/signoff.md`): pa_core extracted by Magic (capacitance only, the switch as its 20 instances and the clamp as its one), the drawn drain and ground paths as resistors at the core's pins and the boost copies' ground as one in the core, the rest of the PA as schematic, simulated by ngspice at the locked corners typ, slow_hot, slow_cold and fast_hot. signoff labels these figures "met on the schematic", because the sequencer's standard cells are simulated from their SPICE netlists. The crossings, sweeps, mismatch samples of the park margin, VSWR, EN gap, clock-stopped and routed-sequencer runs are `make pex` on 49c2d7a (`doc/runs/corners_pex.md`, extracted core), the model's records are `make model` on 49c2d7a (`doc/runs/model.md`), and the schematic record is `make corners` on 49c2d7a (`doc/runs/corners.md`), each in a clean clone of its commit. Commit 36b6ec8 holds the circuits, layout and RTL of 49c2d7a; its pdown_clkstop bench also prints the output power of the burst before EN falls, which the records of 49c2d7a lack. A figure is the worst over the locked corners unless a corner is named.
 
-The whole `.ci/run` of commit 9753664 took 1201 s (20.0 minutes) on the 8-core machine with nothing else running, against the project's 30 minutes (`doc/cpu_times.md`).
+The whole `.ci/run` of commit 36b6ec8 took 1285 s (21.4 minutes) on the 8-core machine with nothing else running, against the project's 30 minutes (`doc/cpu_times.md`).
 
 | figure | limit | extracted core | where |
 |---|---|---|---|
@@ -49,6 +49,7 @@ The whole `.ci/run` of commit 9753664 took 1201 s (20.0 minutes) on the 8-core m
 | power-down current, both supplies | at most 2 uA | 0.247 uA | fast_hot |
 | power-down current, EN falling and CLK stopped before the stop, 167 to 250 ns after EN (project row) | at most 2 uA | 0.368 uA | fast_hot |
 | peak drain voltage, burst and stop with CLK stopped (project row) | at most 3.6 V | 2.41 V | fast_hot |
+| Pout of the burst before EN falls with CLK then stopped (project row) | at least 10 dBm | 13.21 dBm | fast_hot |
 | second harmonic | at most -25 dBc | -36.5 dBc at typ, -34.4 dBc at worst (slow_cold, make pex) | typ |
 | DC power, both supplies | at most 80 mW | 49.3 mW | typ |
 | model against the transistors on Pout, same corner | at most 0.5 dB | 0.087 dB (0.036 to 0.087) | typ |
@@ -136,7 +137,7 @@ The test command is:
 make test
 ```
 
-It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`: the whole PA with the extracted core, the model, the sequencer's testbench and its flow; `goolark_core.toml`: the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet. On the 8-core machine with nothing else running, the whole `.ci/run` of commit 9753664 on a clean clone took 1201 s (20.0 minutes), installing its packages and then running `make test` (`doc/cpu_times.md`).
+It builds the sequencer netlist, draws and extracts the core, runs the measurement tests in `tests/`, and then `signoff run` on every configuration in `signoff/` (`goolark.toml`: the whole PA with the extracted core, the model, the sequencer's testbench and its flow; `goolark_core.toml`: the drawn core), the two side by side, and prints their reports in turn. CI (`.ci/run`) runs exactly this and prints `signoff/pending`, the list of rows and parts not met or not built yet. On the 8-core machine with nothing else running, the whole `.ci/run` of commit 36b6ec8 on a clean clone took 1285 s (21.4 minutes), installing its packages and then running `make test` (`doc/cpu_times.md`).
 
 ## Tools
 

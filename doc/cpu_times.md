@@ -85,3 +85,5 @@ The whole `.ci/run` of commit 089da6e on a clean clone with an empty HOME, on th
 The pdown_clkstop bench runs 418.7 ns at fast_hot, a burst, the stop and 250 ns with CLK stopped, and its one run is the longest of the sign-off: 391 s of wall time in the CI run below, against 204 to 235 s for the pa and reset runs beside it. The whole `.ci/run` of commit 9753664 on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 1201 s (20.0 minutes): 108 measurement tests passed, `goolark.toml` took 944 s for its 21 rows and 213 s for its five planted faults, and `goolark_core.toml` drc 83 s, lvs 46 s, pex 36 s, lef 8 s, the core bench 168 s and its fault 46 s, side by side. The rows took 944 s against 725 s for 089da6e, and the run stays inside the project's 30 minutes with 10 minutes to spare.
 
 The records of commit 49c2d7a, each in a clean clone, ran side by side: `make pex` took 74 minutes with `JOBS=6` (180 runs), beside `make model` with `JOBS=1` (38 minutes) and `make corners` with `JOBS=2`; `make corners` was then restarted alone with `JOBS=8` and took 31 minutes (90 runs).
+
+The whole `.ci/run` of commit 36b6ec8, whose pdown_clkstop bench also reads the burst's output power for the row `pout_before_clkstop`, on a clean clone with an empty HOME, on the 8-core machine with nothing else running, took 1285 s (21.4 minutes): 109 measurement tests passed, `goolark.toml` took 992 s for its 22 rows and 235 s for its five planted faults, and `goolark_core.toml` drc 83 s, lvs 51 s, pex 42 s, lef 9 s, the core bench 157 s and its fault 54 s, side by side. Its figures match the record of 9753664 except the reset bench's rows, which moved by at most 0.03 mV and 0.0001 dB, as between earlier runs.

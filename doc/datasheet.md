@@ -92,7 +92,7 @@ The specification's rows are judged at the locked corners below. The corner runs
 
 ## Electrical characteristics
 
-The figures are from the last recorded sign-off run (`signoff run` on commit 9753664), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit 49c2d7a, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
+The figures are from the last recorded sign-off run (`signoff run` on commit 36b6ec8), at each row's corners. In that run pa_core is simulated from its extraction and the rest of the PA from its schematic. signoff calls these figures met on the schematic, because the sequencer's standard cells are simulated from their SPICE netlists. The worst figure is the lowest for a lower limit and the highest for an upper limit, and the corner where it occurs is given beside it. The schematic column is make corners on commit 49c2d7a, with the drawn core as schematic, worst over the same corners. Rows from the model compare the real-number model of make model with the transistors. A row with no figure was not measured in that run.
 
 | row | limit | worst | where | range | from | schematic | status |
 |---|---|---|---|---|---|---|---|
@@ -115,6 +115,7 @@ The figures are from the last recorded sign-off run (`signoff run` on commit 975
 | peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 V | 2.456 V | slow_cold | 2.329 to 2.456 | extracted core | not run | met |
 | output power of the burst that RST_N interrupts | at least 10 dBm | 11.59 dBm | slow_hot | 11.59 to 13.21 | extracted core | not run | met |
 | power-down current, VDDPA and VDDD together, 167 to 250 ns after EN falls with CLK stopped low before the stop | at most 2 uA | 0.3683 uA | fast_hot |  | extracted core | 0.3508 at fast_hot | met |
+| output power of the burst before EN falls with CLK then stopped | at least 10 dBm | 13.21 dBm | fast_hot |  | extracted core | not run | met |
 | peak drain voltage over a burst and its stop with CLK stopped low before the stop | at most 3.6 V | 2.406 V | fast_hot |  | extracted core | 2.617 at fast_hot | met |
 | the model's own output power at the corner, fitted from that corner's transistor run | at least 10 dBm | 11.54 dBm | slow_hot | 11.54 to 13.17 | model | not run | met |
 | the model's own output power at the typical corner, fitted from that corner's transistor run | at least 10 dBm | 12.8 dBm | typ |  | model | not run | met |
@@ -122,7 +123,7 @@ The figures are from the last recorded sign-off run (`signoff run` on commit 975
 
 ## Steady burst
 
-The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit 9753664 and gave 12.85 dBm at 57.5 % drain efficiency, a drain peak of 2.42 V and a drain-to-gate peak of 1.80 V. The drain stands at 1.12 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
+The drain and gate over the last four carrier periods of the pa bench at typ (VDDPA 0.9 V, VDDD 1.2 V, 27 C), on the extracted core with the rest of the PA as schematic. This ngspice run was made by make datasheet on commit 36b6ec8 and gave 12.85 dBm at 57.5 % drain efficiency, a drain peak of 2.42 V and a drain-to-gate peak of 1.80 V. The drain stands at 1.12 V when the gate rises through mid-swing, so turn-on is not at zero voltage.
 
 ![drain and gate at typ, extracted core](figures/burst_waveforms.png)
 
@@ -176,7 +177,7 @@ The wake window runs from EN's rise to DRV_EN's rise, while the bias and the dri
 | slow_cold | 20.5 | -0.02 | 19.92 | 34.81 | 12.02 |
 | fast_hot | 20.2 | 0.00 | 24.67 | 38.52 | 14.81 |
 
-VDDD's power in the burst at typ, by block, is below. It comes from the power bench (benches/power.sp), which puts a 0 V probe in each block's supply, with the core as schematic, because only there can the bias's headers be probed by name. This ngspice run was made by make datasheet on commit 9753664.
+VDDD's power in the burst at typ, by block, is below. It comes from the power bench (benches/power.sp), which puts a 0 V probe in each block's supply, with the core as schematic, because only there can the bias's headers be probed by name. This ngspice run was made by make datasheet on commit 36b6ec8.
 
 | block | power at typ (mW) |
 |---|---|
@@ -264,7 +265,7 @@ With the antenna at VSWR 3:1 (a lumped load whose reflection has a magnitude of 
 
 The table holds only the runs of this record. Cases run outside it, and every peak still above a limit, are in the section Open items, which is the project's list of open items (signoff/pending).
 
-The stop with the highest drain peak of these runs, ff_cold load_phase=315 stop_phase=2, is shown below from EN's fall: the drain, the switch's gate and the feed choke's current (the current in its DC resistance), from the vswr bench rerun by make datasheet on commit 9753664, extracted core. It printed a drain peak after EN falls of 3.721 V, a drain peak while the gate was above the switch's threshold (0.6338 V there) of 3.721 V over the whole run, and 3.019 V in the burst before the stop.
+The stop with the highest drain peak of these runs, ff_cold load_phase=315 stop_phase=2, is shown below from EN's fall: the drain, the switch's gate and the feed choke's current (the current in its DC resistance), from the vswr bench rerun by make datasheet on commit 36b6ec8, extracted core. It printed a drain peak after EN falls of 3.721 V, a drain peak while the gate was above the switch's threshold (0.6338 V there) of 3.721 V over the whole run, and 3.019 V in the burst before the stop.
 
 ![the stop into VSWR 3:1: drain, gate and choke current](figures/stop_vswr.png)
 
@@ -318,6 +319,6 @@ signoff/pending lists the rows not met yet and the parts not built yet. It reads
 | goolark_cas_core | the 1.5 V mode's drawn core pa_core_cas and its configuration are not built yet |
 | zero_voltage_turnon | the drain still stands at 1.122 V (typ) to 1.498 V (ff, -40 C) when the gate rises, extracted core, make pex on 49c2d7a, so turn-on is not at zero voltage (design review, finding 11); no row bounds it |
 | vswr_stop | into a VSWR 3:1 antenna at ff, -40 C, 0.95 V, load phase 315, the stop rings the drain to 3.721 V (stop phase 2), all of it with the gate above the switch threshold, with 3.086 V drain to gate, and RST_N into it to 3.719 V; the steady burst peaks at 3.105 V at fast_hot and 3.272 V at ff, -40 C (load phase 270); make pex on 49c2d7a, extracted core, against the specification's 3.6 V and the kit card's 3.0 V (design review, finding 22); fast_hot's stop is met (at most 3.126 V, 2.48 V while conducting); three attempts on the stop and one on the match are in doc/failures/stop-mismatched-antenna.md |
-| vddd_power | PAE at typ is 39.06 % on the extracted core against the 40 % aim, with 49.26 mW from both supplies of which VDDD 15.80 mW (pa bench, make pex on 49c2d7a; signoff run of 9753664, 49.262 mW), after the wake window was shortened; power-down is 0.247 uA at fast_hot (signoff run of 9753664) against 0.171 uA before the bias redraw, the rise in the sequencer's latch and placed cells (design review, finding 25); three attempts (the wake window, and as trials a narrower predriver output and a narrower last-stage PMOS, 39.34 % and 39.30 %) are in doc/failures/bias-wake-window-power.md |
+| vddd_power | PAE at typ is 39.06 % on the extracted core against the 40 % aim, with 49.26 mW from both supplies of which VDDD 15.80 mW (pa bench, make pex on 49c2d7a; signoff run of 36b6ec8, 49.262 mW), after the wake window was shortened; power-down is 0.247 uA at fast_hot (signoff run of 36b6ec8) against 0.171 uA before the bias redraw, the rise in the sequencer's latch and placed cells (design review, finding 25); three attempts (the wake window, and as trials a narrower predriver output and a narrower last-stage PMOS, 39.34 % and 39.30 %) are in doc/failures/bias-wake-window-power.md |
 | switch_current_budget | the switch carries 120.9 mA at Vds 0.2 V at slow_hot with its gate at the on-level of the extracted pa run (switch_iv, make pex on 49c2d7a, schematic switch without the drawn paths), against the design review's budget line of 140 mA (1.5 times the 94 mA class-E peak); the rows it protects are met (Pout 11.59 dBm, drain at most 0.154 V at the end of the on-phase), but the budget is not |
 

@@ -1,6 +1,6 @@
 # Recorded sign-off run
 
-Written by scripts/record_signoff.tcl (make record) from `signoff run` on every configuration, run on commit 9753664. Every figure is from ngspice at the locked corners, with pa_core extracted by Magic (capacitance only, make extract) and the rest of the PA as schematic.
+Written by scripts/record_signoff.tcl (make record) from `signoff run` on every configuration, run on commit 36b6ec8. Every figure is from ngspice at the locked corners, with pa_core extracted by Magic (capacitance only, make extract) and the rest of the PA as schematic.
 
 ## signoff/goolark.toml
 
@@ -26,19 +26,20 @@ Verdict: PASS.
 | worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1294 | ns | typ | 0.1294 | 0.1294 | met |
 | violations left after detailed routing | at most 0 | 0 |  | typ | 0 | 0 | met |
 | peak drain voltage with RST_N asserted in the middle of a burst | at most 3.6 | 2.4563 | V | slow_cold | 2.3294 | 2.4563 | met on the schematic |
-| output power of the burst that RST_N interrupts | at least 10 | 11.592 | dBm | slow_hot | 11.592 | 13.209 | met on the schematic |
+| output power of the burst that RST_N interrupts | at least 10 | 11.592 | dBm | slow_hot | 11.592 | 13.208 | met on the schematic |
 | power-down current, VDDPA and VDDD together, 167 to 250 ns after EN falls with CLK stopped low before the stop | at most 2 | 0.36826 | uA | fast_hot | 0.36826 | 0.36826 | met on the schematic |
+| output power of the burst before EN falls with CLK then stopped | at least 10 | 13.213 | dBm | fast_hot | 13.213 | 13.213 | met on the schematic |
 | peak drain voltage over a burst and its stop with CLK stopped low before the stop | at most 3.6 | 2.406 | V | fast_hot | 2.406 | 2.406 | met on the schematic |
 | the model's own output power at the corner, fitted from that corner's transistor run | at least 10 | 11.535 | dBm | slow_hot | 11.535 | 13.174 | met |
 | the model's own output power at the typical corner, fitted from that corner's transistor run | at least 10 | 12.798 | dBm | typ | 12.798 | 12.798 | met |
 
 | fault | status | what the run saw |
 |---|---|---|
-| idle_without_drive | pass | caught by spec:seq_failures: 60 (at most 0) at typ |
 | drv_en_reset | pass | caught by spec:seq_failures: 3306 (at most 0) at typ |
-| no_clock_gate | pass | caught by spec:idd_off: 3.059799 uA (at most 2) at fast_hot |
+| idle_without_drive | pass | caught by spec:seq_failures: 60 (at most 0) at typ |
 | header_on | pass | caught by spec:idd_off: 5634.625 uA (at most 2) at fast_hot |
 | tank_inductor | pass | caught by spec:model_pout_typ: -7.5158 dBm (at least 10) at typ |
+| no_clock_gate | pass | caught by spec:idd_off: 3.059799 uA (at most 2) at fast_hot |
 
 ## signoff/goolark_core.toml
 
