@@ -8,7 +8,7 @@ meas tran i_pa avg i_pa_t from=$&off_from to=$&off_stop
 meas tran i_dd avg i_dd_t from=$&off_from to=$&off_stop
 
 * After a burst the predriver's rail discharges for some 70 ns after it goes
-* off and VDDD draws up to 30 uA meanwhile. A window that starts in that tail
+* off and VDDD draws tens of uA meanwhile. A window that starts in that tail
 * is not power-down.
 let off_half = off_stop - 41.6667e-9
 meas tran i_dd_early avg i_dd_t from=$&off_from to=$&off_half

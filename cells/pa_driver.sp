@@ -25,8 +25,8 @@ XCD VDRV VSS cap_cmim w=240u l=240u m=2                         ; 172 pF, sets t
 * hold is low at power-up, so a DRV_EN that powers up high leaves VPRE off.
 XHC hold HG VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2           ; hold up 7 to 19 ns after BIAS_EN, as HG falls
 XHN hold_r HG VSS VSS sg13_hv_nmos w=2u l=0.45u                 ; no current in XRH while BIAS_EN is high
-XRH hold hold_r VSS rppd w=0.5u l=130u                          ; 68 kohm
-XCH hold VSS cap_cmim w=30u l=30u                               ; 1.34 pF
+XRH hold hold_r VSS rppd w=0.5u l=130u                          ; 68 kohm, with XCH the hold outlasts the second CLK edge by 17 ns at ff -40 C
+XCH hold VSS cap_cmim w=30u l=30u                               ; 1.34 pF, the largest single unit Magic's cap_cmim draws
 XHK hold HP VSS VSS sg13_hv_nmos w=2u l=0.45u                   ; clears hold once VPRE is off, so the trip is clean and the lv pair stops leaking
 
 * predriver rail, on while BIAS_EN is high, or while DRV_EN and hold both are
@@ -35,10 +35,10 @@ XHK hold HP VSS VSS sg13_hv_nmos w=2u l=0.45u                   ; clears hold on
 * tripped 38 ns later there.
 XNRP1 nr_mid BIAS_EN VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2
 XNRP2 nr DRV_EN nr_mid VDDD sg13_hv_pmos w=16u l=0.45u ng=2
-XNRP3 nr hold nr_mid VDDD sg13_lv_pmos w=4u l=0.13u
+XNRP3 nr hold nr_mid VDDD sg13_lv_pmos w=4u l=0.13u             ; twice XNRN3 for the lv mobility ratio, trip near mid-rail
 XNRN1 nr BIAS_EN VSS VSS sg13_hv_nmos w=4u l=0.45u              ; small, BIAS_EN's edge sets the park margin
 XNRN2 nr DRV_EN nr_ns VSS sg13_hv_nmos w=4u l=0.45u
-XNRN3 nr_ns hold VSS VSS sg13_lv_nmos w=2u l=0.13u
+XNRN3 nr_ns hold VSS VSS sg13_lv_nmos w=2u l=0.13u              ; small, it only leaks through XNRN2 in power-down
 XB1P nr_b nr VDDD VDDD sg13_hv_pmos w=16u l=0.45u ng=2
 XB1N nr_b nr VSS VSS sg13_hv_nmos w=8u l=0.45u
 XB2P HP nr_b VDDD VDDD sg13_hv_pmos w=80u l=0.45u ng=8
